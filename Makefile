@@ -1,0 +1,71 @@
+PYTHON ?= python3
+VENV := .venv
+CARTS := $(VENV)/bin/python -m carts.cli
+RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+DESIGNS := carts_rzt
+CONFIG := signoff/cgm_bias.toml
+
+.PHONY: views venv characterise size build signoff test test-unit lvs-klayout refresh-views lock pending clean
+
+views: venv characterise size build
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+characterise: venv
+	$(CARTS) characterise rppd --corner typ
+
+# size each design again from its target, beside the pinned file that the build reads
+size: venv
+	@for design in $(DESIGNS); do \
+		$(CARTS) size --like designs/$$design.toml --fit build/characterise/rppd_typ.json --out build/designs/$$design.toml || exit 1; \
+	done
+
+build: venv
+	@for design in $(DESIGNS); do \
+		$(CARTS) build designs/$$design.toml || exit 1; \
+	done
+
+signoff: venv
+	$(RUN) signoff run $(CONFIG)
+
+test-unit: venv
+	$(VENV)/bin/python -m pytest -q
+
+lvs-klayout: venv
+	@for design in $(DESIGNS); do \
+		$(VENV)/bin/python -m carts.lvs_klayout build/gds/$$design.gds build/spice/$$design.cdl $$design || exit 1; \
+	done
+
+pending:
+	@echo "pending rows (signoff/pending)"
+	@cat signoff/pending
+
+# views, unit tests, own checks and one whole sign-off run, each timed
+test:
+	@total=$$(date +%s); \
+	for stage in views lvs-klayout test-unit signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage; status=$$?; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s, exit $$status"; \
+		if [ $$status -ne 0 ]; then $(MAKE) --no-print-directory pending; exit $$status; fi; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test: $$(( $$(date +%s) - total )) s"
+
+refresh-views:
+	@for design in $(DESIGNS); do \
+		cp build/spice/$$design.spice cells/$$design.spice; \
+		cp build/designs/$$design.toml designs/$$design.toml; \
+	done
+
+# copy of the locked specification, never edited here
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+import os
+import sys
+
+from carts.design import read
+from carts.model import CartsError
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "value.dat")
+    try:
+        with open(path) as stream:
+            words = stream.read().split()
+        if len(words) != 1:
+            raise CartsError(f"{path}: expected one resistance, got {len(words)} words")
+        resistance = float(words[0])
+        target = read("designs/carts_rzt.toml").target_r
+    except (OSError, ValueError, CartsError) as error:
+        print(f"value_post: {error}", file=sys.stderr)
+        return 1
+    print(f"r_err_pct = {abs(resistance / target - 1) * 100:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+import argparse
+import math
+import os
+import sys
+
+from .model import CartsError
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CartsError(message)
+
+
+def _positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} must be a positive number")
+    return value
+
+
+def _finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} must be a finite number")
+    return value
+
+
+def parser():
+    main = _Parser(prog="carts", description="Contact-aware resistor temperature sizer for IHP SG13G2")
+    commands = main.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    characterise = commands.add_parser("characterise", help="fit a resistor type from the kit's models")
+    characterise.add_argument("type")
+    characterise.add_argument("--corner", default="typ", choices=["typ", "bcs", "wcs"])
+    characterise.add_argument("--root", default="build/characterise")
+    characterise.add_argument("--kit", default="ihp-sg13g2")
+
+    size = commands.add_parser("size", help="size a resistor and write its design file")
+    size.add_argument("--type")
+    size.add_argument("--r", type=_positive, help="target resistance in ohm")
+    size.add_argument("--tc", type=_finite, default=0.0, help="target end-point TC in ppm/C")
+    size.add_argument("--name", default="resistor")
+    size.add_argument("--like", help="take name, type and target from this design file")
+    size.add_argument("--fit", help="a characterisation JSON to use instead of a new fit")
+    size.add_argument("--out", help="design file to write (default build/designs/NAME.toml)")
+    size.add_argument("--kit", default="ihp-sg13g2")
+
+    build = commands.add_parser("build", help="write the netlist, CDL and GDS of a design file")
+    build.add_argument("design")
+    build.add_argument("--build", default="build")
+    build.add_argument("--no-gds", action="store_true", help="write the netlists only")
+    return main
+
+
+def run_characterise(arguments):
+    from . import characterise
+
+    rtype, report = characterise.characterise(arguments.type, arguments.corner, root=arguments.root, kit=arguments.kit)
+    print(f"{rtype.name} {arguments.corner}: rsh {rtype.rsh:.2f} ohm/sq, rend {rtype.rend:.2f} ohm um, "
+          f"dW {rtype.dw * 1e3:.1f} nm, TC body {rtype.tc_body * 1e6:.1f} ppm/C, "
+          f"TC2 {rtype.tc2_body * 1e6:.3f} ppm/C2, TC end {rtype.tc_end * 1e6:.1f} ppm/C")
+    worst = report["worst"]
+    print(f"worst fit point {worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C")
+
+
+def run_size(arguments):
+    from . import balance, characterise, design
+    from .design import check_kit
+
+    if arguments.like:
+        pinned = design.read(arguments.like)
+        arguments.type = design.design_unit(pinned).type.name
+        arguments.r = pinned.target_r
+        arguments.tc = pinned.target_tc
+        arguments.name = pinned.name
+    if arguments.type is None or arguments.r is None:
+        raise CartsError("size needs --type and --r, or --like DESIGN.toml")
+    check_kit(arguments.kit)
+    if not arguments.name.isidentifier():
+        raise CartsError(f"name {arguments.name!r} is not a cell name")
+    if arguments.fit:
+        rtype = characterise.load(arguments.fit)
+        if rtype.name != arguments.type:
+            raise CartsError(f"{arguments.fit} holds a fit of {rtype.name}, not {arguments.type}")
+    else:
+        rtype, _ = characterise.characterise(arguments.type, "typ", kit=arguments.kit)
+    sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name)
+    out = arguments.out or os.path.join("build", "designs", f"{arguments.name}.toml")
+    design.write(sized, out)
+    for note in sized.notes:
+        print(note)
+    print(f"wrote {out}")
+
+
+def run_build(arguments):
+    from . import design, netlist
+    from .files import write_atomic
+
+    sized = design.read(arguments.design)
+    spice = os.path.join(arguments.build, "spice", f"{sized.name}.spice")
+    cdl = os.path.join(arguments.build, "spice", f"{sized.name}.cdl")
+    texts = {spice: netlist.spice(sized), cdl: netlist.cdl(sized)}
+    for path, text in texts.items():
+        write_atomic(path, text)
+    written = list(texts)
+    if not arguments.no_gds:
+        from . import layout
+
+        gds = os.path.join(arguments.build, "gds", f"{sized.name}.gds")
+        layout.build_gds(sized, gds)
+        written.append(gds)
+    print("wrote " + " ".join(written))
+
+
+def main(argv=None):
+    try:
+        arguments = parser().parse_args(argv)
+        {"characterise": run_characterise, "size": run_size, "build": run_build}[arguments.command](arguments)
+    except CartsError as error:
+        print(f"carts: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,200 @@
+import json
+
+import pya
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+POLYRES = (128, 0)
+
+# rule values in nm
+GRID = 5
+SALBLOCK_OVERHANG = 200
+SALBLOCK_SPACE = 420  # Sal.b
+EXTBLOCK_TO_PSD = 310  # EXTB.c
+CONT_SIZE = 160  # Cnt.a
+CONT_SPACE = 180  # Cnt.b
+CONT_ENCLOSURE = 100  # above Cnt.c and M1.c1
+RING_WIDTH = CONT_SIZE + 2 * CONT_ENCLOSURE
+PSD_ENCLOSURE = 100  # above pSD.c1
+LABEL_SIZE = 100
+
+
+def box(left, bottom, right, top):
+    return pya.Box(int(left), int(bottom), int(right), int(top))
+
+
+def snap(value):
+    return value - value % GRID
+
+
+def read_design(path):
+    with open(path) as handle:
+        design = json.load(handle)
+    groups = design["groups"]
+    if not groups or any(int(size) < 1 for size in groups):
+        raise ValueError(f"design {path}: groups must be a list of positive counts")
+    if design["device"] != "rppd":
+        raise ValueError(f"design {path}: device {design['device']} has no layout here")
+    return design
+
+
+def unit_cell(layout, width, length):
+    cell = layout.create_cell(
+        "rppd", "SG13_dev",
+        {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "b": 0, "ps": "0.18u"})
+    if cell is None:
+        raise RuntimeError("SG13_dev rppd PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
+
+    # the routing below relies on the body sitting at the origin
+    body = cell.bbox_per_layer(layout.layer(*POLYRES))
+    if body != box(0, 0, width, length):
+        raise RuntimeError(f"rppd PCell body is {body}, expected {box(0, 0, width, length)}")
+
+    heads = sorted((shape.bbox() for shape in cell.shapes(layout.layer(*METAL1)).each()),
+                   key=lambda head: head.bottom)
+    if len(heads) != 2 or heads[0].top > 0 or heads[1].bottom < length:
+        raise RuntimeError(f"rppd PCell heads are {heads}, expected one below and one above the body")
+    return cell, heads[0], heads[1]
+
+
+def head_nets(groups):
+    """Nets on the bottom and top heads of each slot, dummies included."""
+    bottom = ["SUB"]
+    top = ["SUB"]
+    last = len(groups) - 1
+    for index, size in enumerate(groups):
+        entry = "A" if index == 0 else f"n{index}"
+        outlet = "B" if index == last else f"n{index + 1}"
+
+        # serpentine: even groups enter at the bottom, odd groups at the top
+        if index % 2 == 0:
+            bottom += [entry] * size
+            top += [outlet] * size
+        else:
+            bottom += [outlet] * size
+            top += [entry] * size
+    bottom.append("SUB")
+    top.append("SUB")
+    return bottom, top
+
+
+def runs(nets):
+    start = 0
+    for index in range(1, len(nets) + 1):
+        if index == len(nets) or nets[index] != nets[start]:
+            yield nets[start], start, index - 1
+            start = index
+
+
+def add_label(top, layout, text, head):
+    x = snap((head.left + head.right) // 2)
+    y = snap((head.bottom + head.top) // 2)
+    half = snap(min(head.width(), head.height()) // 2)
+    top.shapes(layout.layer(*METAL1_PIN)).insert(box(x - half, y - half, x + half, y + half))
+    for layer in (METAL1_PIN, METAL1_TEXT):
+        label = pya.Text(text, pya.Trans(x, y))
+        label.size = LABEL_SIZE
+        top.shapes(layout.layer(*layer)).insert(label)
+
+
+def contact_row(top, layout, start, stop, fixed, horizontal):
+    step = CONT_SIZE + CONT_SPACE
+    count = (stop - start + CONT_SPACE) // step
+    if count < 1:
+        return
+    offset = start + (stop - start - (count * step - CONT_SPACE)) // 2
+    offset = snap(offset)
+    shapes = top.shapes(layout.layer(*CONT))
+    for index in range(count):
+        low = offset + index * step
+        if horizontal:
+            shapes.insert(box(low, fixed, low + CONT_SIZE, fixed + CONT_SIZE))
+        else:
+            shapes.insert(box(fixed, low, fixed + CONT_SIZE, low + CONT_SIZE))
+
+
+def draw_ring(top, layout, core):
+    # The ring's pSD keeps EXTB.c from the units' blocks, which also clears Sal.d and pSD.b.
+    inner = core.enlarged(EXTBLOCK_TO_PSD + PSD_ENCLOSURE, EXTBLOCK_TO_PSD + PSD_ENCLOSURE)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    activ = pya.Region(outer) - pya.Region(inner)
+    top.shapes(layout.layer(*ACTIV)).insert(activ)
+    top.shapes(layout.layer(*METAL1)).insert(activ)
+    psd = (pya.Region(outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+           - pya.Region(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE)))
+    top.shapes(layout.layer(*PSD)).insert(psd)
+
+    # contact rows, the vertical ones stopping short of the corner contacts
+    margin = CONT_ENCLOSURE
+    contact_row(top, layout, outer.left + margin, outer.right - margin, outer.bottom + margin, True)
+    contact_row(top, layout, outer.left + margin, outer.right - margin, inner.top + margin, True)
+    gap = RING_WIDTH + CONT_SPACE - margin
+    contact_row(top, layout, outer.bottom + gap, outer.top - gap, outer.left + margin, False)
+    contact_row(top, layout, outer.bottom + gap, outer.top - gap, inner.right + margin, False)
+    return inner, outer
+
+
+def build(design):
+    width = round(design["w_um"] * 1000)
+    length = round(design["l_um"] * 1000)
+    groups = [int(size) for size in design["groups"]]
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(design["name"])
+    cell, bottom_head, top_head = unit_cell(layout, width, length)
+
+    # SalBlock spacing Sal.b sets the pitch, with each block 0.2 um wider than its body on both sides
+    unit_pitch = width + 2 * SALBLOCK_OVERHANG + SALBLOCK_SPACE
+
+    # row of units with one dummy at each end
+    bottom_nets, top_nets = head_nets(groups)
+    slots = len(bottom_nets)
+    for slot in range(slots):
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(slot * unit_pitch, 0)))
+
+    def head(slot, side):
+        return (bottom_head if side == "bottom" else top_head).moved(slot * unit_pitch, 0)
+
+    # straps and group bars
+    metal1 = top.shapes(layout.layer(*METAL1))
+    for side, nets in (("bottom", bottom_nets), ("top", top_nets)):
+        for net, first, last in runs(nets):
+            if net != "SUB" and last > first:
+                metal1.insert(head(first, side) + head(last, side))
+
+    core = pya.Box()
+    for slot in range(slots):
+        core += cell.bbox().moved(slot * unit_pitch, 0)
+    inner, outer = draw_ring(top, layout, core)
+
+    # dummy heads tied to the ring
+    for slot in (0, slots - 1):
+        low = head(slot, "bottom")
+        metal1.insert(box(low.left, outer.bottom, low.right, low.top))
+        high = head(slot, "top")
+        metal1.insert(box(high.left, high.bottom, high.right, outer.top))
+
+    # port labels
+    add_label(top, layout, "A", head(bottom_nets.index("A"), "bottom"))
+    last_side = "top" if len(groups) % 2 else "bottom"
+    add_label(top, layout, "B", head(slots - 2, last_side))
+    center = snap((inner.left + inner.right) // 2)
+    add_label(top, layout, "SUB", box(center - RING_WIDTH // 2, outer.bottom, center + RING_WIDTH // 2, inner.bottom))
+    return layout
+
+
+def main():
+    layout = build(read_design(design))
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    layout.write(out, options)
+
+
+main()

@@ -1,0 +1,166 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .files import write_atomic
+from .model import CartsError
+
+DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+
+_ERROR_ENTRY = re.compile(r"\bM\(E\b|\bmessage\(error\b")
+_MESSAGE = re.compile(r"(?:B|description)\('((?:[^'\\]|\\.)*)'\)")
+
+
+def deck_script():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CartsError("PDK_ROOT is not set")
+    return Path(pdk_root) / DECK
+
+
+def _matched(status, xref):
+    return status in (xref.Match, xref.MatchWithWarning)
+
+
+def _name(item):
+    if item is None:
+        return "-"
+    name = item.name
+    return name() if callable(name) else (name or "?")
+
+
+def _circuit_errors(text, cell):
+    """Error entries that the deck logged against the cross-reference of one circuit."""
+    start = text.find("\nZ(")
+    if start < 0:
+        start = text.find("\nxref(")
+    if start < 0:
+        raise ValueError("no cross-reference section")
+    section = text[start:]
+    heading = re.search(rf"^\s*(?:X|circuit)\({re.escape(cell)}\s", section, re.IGNORECASE | re.MULTILINE)
+    if heading is None:
+        return None
+    following = re.search(r"^\s*(?:X|circuit)\(", section[heading.end():], re.MULTILINE)
+    block = section[heading.end():heading.end() + following.start()] if following else section[heading.end():]
+    errors = []
+    for line in block.splitlines():
+        if _ERROR_ENTRY.search(line):
+            message = _MESSAGE.search(line)
+            errors.append(message.group(1).replace("\\'", "'") if message else line.strip())
+    return errors
+
+
+def read_lvsdb(path, cell):
+    """Returns (match, detail) for the top circuit of a kit LVS database."""
+    path = Path(path)
+    if not path.is_file():
+        return False, f"no lvsdb at {path}"
+    try:
+        text = path.read_text(errors="replace")
+        if not text.startswith("#%lvsdb-klayout"):
+            raise ValueError("not a KLayout lvsdb")
+        database = kdb.LayoutVsSchematic()
+        database.read(str(path))
+        xref = database.xref()
+        errors = _circuit_errors(text, cell)
+    except Exception as error:
+        return False, f"unreadable lvsdb {path}: {str(error).splitlines()[0] if str(error) else type(error).__name__}"
+    if xref is None:
+        return False, f"lvsdb {path} holds no comparison"
+
+    pair = None
+    for candidate in xref.each_circuit_pair():
+        names = {_name(candidate.first()).lower(), _name(candidate.second()).lower()}
+        if cell.lower() in names:
+            pair = candidate
+            break
+    if pair is None or errors is None:
+        return False, f"lvsdb {path} holds no comparison of circuit {cell}"
+
+    misses = []
+    for kind, items in (("pin", xref.each_pin_pair(pair)),
+                        ("net", xref.each_net_pair(pair)),
+                        ("device", xref.each_device_pair(pair))):
+        for item in items:
+            if item.first() is None or item.second() is None or not _matched(item.status(), xref):
+                misses.append(f"{kind} {_name(item.first())}/{_name(item.second())}")
+    devices = sum(1 for item in xref.each_device_pair(pair) if item.first() is not None)
+    nets = sum(1 for item in xref.each_net_pair(pair) if item.first() is not None)
+
+    if not _matched(pair.status(), xref) or misses or errors:
+        parts = [f"circuit {cell} {str(pair.status()).split('.')[-1]}"]
+        if misses:
+            parts.append(f"{len(misses)} unmatched ({', '.join(misses[:6])})")
+        if errors:
+            parts.append(f"deck errors: {errors[0]}")
+        return False, "; ".join(parts)
+    return True, f"circuit {cell} matches with {devices} devices and {nets} nets after the deck's merging"
+
+
+def _run_deck(gds, cdl, cell, run_dir):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        return False, "PYTHON_EXE is not set"
+    if shutil.which(python) is None:
+        return False, f"{python} not found"
+    for what, path in (("layout", gds), ("netlist", cdl)):
+        if not path.is_file():
+            return False, f"{what} {path} not found"
+    try:
+        script = deck_script()
+    except CartsError as error:
+        return False, str(error)
+    if not script.is_file():
+        return False, f"kit LVS deck {script} not found"
+
+    # the deck starts klayout through a shell, so it gets absolute paths
+    command = [python, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
+               f"--run_dir={run_dir.resolve()}", f"--topcell={cell}"]
+    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "deck.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        return False, f"kit LVS deck failed with status {result.returncode}, see {run_dir / 'deck.out'}"
+
+    databases = sorted(run_dir.glob("*.lvsdb"))
+    if len(databases) != 1:
+        return False, f"kit LVS deck wrote {len(databases)} lvsdb files in {run_dir}"
+    return read_lvsdb(databases[0], cell)
+
+
+def run(gds, cdl, cell, root="build/checks/lvs_klayout"):
+    root = Path(root)
+    run_dir = root / cell
+
+    # a stale lvsdb from an earlier run must not be read as this run's result
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+
+    match, detail = _run_deck(Path(gds), Path(cdl), cell, run_dir)
+    result = {"cell": cell, "match": match, "detail": detail}
+    write_atomic(str(root.parent / f"{root.name}_{cell}.json"), json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 3:
+        print("usage: python -m carts.lvs_klayout GDS CDL CELL", file=sys.stderr)
+        return 2
+    gds, cdl, cell = arguments
+    try:
+        result = run(gds, cdl, cell)
+    except CartsError as error:
+        print(f"lvs_klayout: {error}", file=sys.stderr)
+        return 2
+    print(f"lvs_klayout {cell}: {'match' if result['match'] else 'MISMATCH'}, {result['detail']}")
+    return 0 if result["match"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

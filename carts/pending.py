@@ -1,0 +1,147 @@
+import json
+import os
+import sys
+import tomllib
+
+from .model import CartsError
+
+
+def _files(*paths):
+    return lambda root: all(os.path.isfile(os.path.join(root, path)) for path in paths)
+
+
+def _fault(name):
+    def delivered(root):
+        faults = _config(root).get("fault", [])
+        return any(fault.get("name") == name for fault in faults)
+    return delivered
+
+
+def _cell(name, *paths):
+    def delivered(root):
+        cells = [cell.get("name") for cell in _config(root).get("cell", []) if cell.get("layout")]
+        return name in cells and _files(*paths)(root)
+    return delivered
+
+
+def _lvs_klayout(cell):
+    def delivered(root):
+        path = os.path.join(root, "build", "checks", f"lvs_klayout_{cell}.json")
+        if not os.path.isfile(path):
+            return False
+        try:
+            with open(path) as stream:
+                return json.load(stream)["match"] is True
+        except (OSError, ValueError, KeyError, TypeError):
+            raise CartsError(f"{path}: unreadable result") from None
+    return delivered
+
+
+def _review_complete(root):
+    path = os.path.join(root, "doc", "design_review.rst")
+    if not os.path.isfile(path):
+        return False
+    rows = []
+    with open(path) as stream:
+        for line in stream:
+            item = line.strip()
+            if item.startswith("* - "):
+                rows.append([item[4:]])
+            elif item.startswith("- ") and rows:
+                rows[-1].append(item[2:])
+    findings = [row for row in rows if row[0].startswith("DR")]
+    return len(findings) == 8 and all(not row[-1].startswith("open") for row in findings)
+
+
+def _never(root):
+    return False
+
+
+def _config(root):
+    path = os.path.join(root, "signoff", "cgm_bias.toml")
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CartsError(f"{path}: cannot read ({error})") from None
+
+
+# each project row and the part that delivers it
+PARTS = {
+    "carts:usecase:characterise": _files("tests/test_usecase_characterise.py"),
+    "carts:usecase:no_balanced_unit": _files("tests/test_composite.py"),
+    "carts:usecase:paper_acceptance": _files("tests/test_paper_acceptance.py"),
+    "carts:usecase:residual_bruteforce": _files("carts/residual.py", "tests/test_residual.py"),
+    "carts:cell:carts_rzt": _cell("carts_rzt", "designs/carts_rzt.toml", "cells/carts_rzt.spice", "benches/tc.sp", "benches/value.sp"),
+    "carts:view:netlist": _files("carts/netlist.py", "carts/templates/resistor.spice.j2", "carts/templates/resistor.cdl.j2"),
+    "carts:view:gds": _files("carts/layout.py", "carts/klayout/resistor_array.py"),
+    "carts:view:lef": _files("carts/lef.py", "lef/carts_rzt.lef"),
+    "carts:view:verilog_a": _files("carts/vamodel.py", "model/carts_rzt.va"),
+    "carts:cell:cgm_bias": _cell("cgm_bias", "cells/cgm_bias.spice", "layout/cgm_bias.py"),
+    "carts:lvs-klayout:carts_rzt": _lvs_klayout("carts_rzt"),
+    "carts:lvs-klayout:cgm_bias": _lvs_klayout("cgm_bias"),
+    "carts:check:guard_ring": _files("carts/checks/guard_ring.py"),
+    "carts:check:lu_b": _files("carts/checks/lu_b.py"),
+    "carts:check:wide_metal_spacing": _files("carts/checks/wide_metal_spacing.py"),
+    "carts:fault:unit_length_doubled": _fault("unit_length_doubled"),
+    "carts:fault:strap_opened": _fault("strap_opened"),
+    "carts:fault:poly_spacing_cut": _fault("poly_spacing_cut"),
+    "carts:fault:emitter_ratio_one": _fault("emitter_ratio_one"),
+    "carts:fault:tc_minmax_swapped": _fault("tc_minmax_swapped"),
+    "carts:fault:guard_ring_missing": _fault("guard_ring_missing"),
+    "carts:corners:crossings": _files("doc/crossings.rst"),
+    "carts:doc:design_review": _review_complete,
+    "carts:next:ptc_ntc_variants": _never,
+    "carts:next:trimmed_reference": _never,
+    "carts:next:mc_yield": _never,
+}
+
+
+def rows(path):
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise CartsError(f"{path}: cannot read ({error.strerror})") from None
+    result = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2:
+            raise CartsError(f"{path}:{number}: a row needs a key and a reason")
+        result[words[0]] = words[1].strip()
+    return result
+
+
+def problems(path, root="."):
+    """Project rows that stand while their part is delivered, or are gone while it is not."""
+    standing = {key: reason for key, reason in rows(path).items() if key.startswith("carts:")}
+    found = []
+    for key in standing:
+        if key not in PARTS and not standing[key].startswith("tool:"):
+            found.append(f"{key}: no part is known to deliver this row")
+    for key, delivered in PARTS.items():
+        done = delivered(root)
+        if key in standing and done and not standing[key].startswith("tool:"):
+            found.append(f"{key}: the part that delivers it exists, so the row must go")
+        if key not in standing and not done:
+            found.append(f"{key}: the row is gone but its part is not delivered")
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = argv[0] if argv else "signoff/pending"
+    try:
+        found = problems(path)
+    except CartsError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 2
+    for line in found:
+        print(f"pending: {line}")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+from .model import CartsError
+
+
+def _curve(temperatures, values):
+    temperatures, values = list(temperatures), list(values)
+    if len(temperatures) != len(values):
+        raise CartsError(f"tc: {len(temperatures)} temperatures for {len(values)} values")
+    points = []
+    for temperature, value in zip(temperatures, values):
+        try:
+            points.append((float(temperature), float(value)))
+        except (TypeError, ValueError):
+            raise CartsError(f"tc: cannot read the point {temperature!r}, {value!r}") from None
+    if len(points) < 2:
+        raise CartsError("tc: a curve needs at least two points")
+    if any(value != value or abs(value) == float("inf") for _, value in points):
+        raise CartsError("tc: the curve holds a value that is not a number")
+    if len({temperature for temperature, _ in points}) != len(points):
+        raise CartsError("tc: a temperature appears twice")
+    return sorted(points)
+
+
+def value_at(temperatures, values, temperature):
+    points = _curve(temperatures, values)
+    if not points[0][0] <= temperature <= points[-1][0]:
+        raise CartsError(f"tc: {temperature} C lies outside the sweep {points[0][0]} to {points[-1][0]} C")
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= temperature <= t1:
+            return v0 + (v1 - v0) * (temperature - t0) / (t1 - t0)
+
+
+def end_point_tc(temperatures, values, t_ref=27.0):
+    """Signed end-point TC in ppm/C: the change from the coldest to the hottest point over the value at t_ref."""
+    points = _curve(temperatures, values)
+    coldest = min(points)
+    hottest = max(points)
+    reference = value_at(temperatures, values, t_ref)
+    if reference == 0:
+        raise CartsError("tc: the value at the reference temperature is zero")
+    return 1e6 * (hottest[1] - coldest[1]) / (reference * (hottest[0] - coldest[0]))
+
+
+def end_point_tc_abs(temperatures, values, t_ref=27.0):
+    return abs(end_point_tc(temperatures, values, t_ref))

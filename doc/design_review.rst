@@ -1,0 +1,70 @@
+Design review findings
+======================
+
+The architecture review of CARTS left eight findings. Each finding has a test or a run in this project that shows that it stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 42 20
+
+   * - Finding
+     - Fault
+     - Guard
+     - State
+   * - DR1
+     - Monte Carlo yield is set by the per-instance area mismatch of npn13G2
+     - a 300-sample schematic Monte Carlo at 1.08 V and -40 C, and the row ``mc_startup_gm``
+     - open, with the block cgm_bias (pending row ``cgm_bias:spec:mc_startup_gm*``)
+   * - DR2
+     - the characterisation fit had no width offset
+     - ``tests/test_characterise.py``: the rppd fit over widths 0.5 to 5 um within 0.5 % with its width offset within 2 nm of the model's, and the kit-form case that a fit without the offset fails
+     - built for rppd, open for rsil and rhigh with use case 1 (issue 3)
+   * - DR3
+     - the start-up and Monte Carlo benches could not see a reference that never started
+     - the fault that removes the start-up device, and a post-script test with a stuck waveform
+     - open, with the block cgm_bias (pending row ``cgm_bias:spec:startup*``)
+   * - DR4
+     - the rebuilt check compared each file with itself
+     - ``tests/test_rebuilt_views.py``, which edits a template in a copy and sees the built netlist differ from the committed one, and the ``[[rebuilt]]`` pairs in ``signoff/cgm_bias.toml``
+     - built
+   * - DR5
+     - the unit-length fault could be absorbed by sizing again
+     - the fault ``unit_length_doubled`` (``spec:r_value``) and ``tests/test_cli.py``, which builds the pinned design file and finds its tree
+     - built, with the listed miss below
+   * - DR6
+     - the pending rules contradicted the locked pending list
+     - ``tests/test_pending.py``, which maps each project row to the part that delivers it, with a stale row in a test copy, and the block's empty layout path
+     - built
+   * - DR7
+     - the model's capacitance and TC were taken from the wrong netlist
+     - a hand calculation of the pi network's -3 dB frequency against the model, and the rows ``model_r``, ``model_tc`` and ``model_f3db``
+     - open, with the Verilog-A view (pending row ``carts:view:verilog_a``)
+   * - DR8
+     - CI ran sign-off twice, or inside its own faults
+     - ``make test`` runs one sign-off and prints the time of each stage, the fault builds call ``make views``, and the README records the time of a whole CI run
+     - built
+
+Listed misses
+-------------
+
+The specification's row ``tc_end`` cannot see the fault ``unit_length_doubled``. A doubled unit keeps the string's end-point TC under the 100 ppm/C limit at every corner, so only the row ``r_value`` catches it. The limit is unchanged. The figures below come from ``signoff sim signoff/cgm_bias.toml tc --schematic --corner CORNER`` at each corner on a copy of the project with the fault's patch applied and the netlist rebuilt, and ``value`` at tt in the same copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - End-point TC of the faulty string (ppm/C)
+   * - tt
+     - +83.3
+   * - ss_cold
+     - +91.6
+   * - ff_hot
+     - +73.4
+   * - ff_hot_low
+     - +73.4
+   * - ss_cold_rlow
+     - +73.4
+   * - ff_hot_rhigh
+     - +91.6
+
+The faulty string measures 19086 ohm at tt, 83.6 % above its target, against the 1 % limit of ``r_value``.

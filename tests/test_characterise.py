@@ -1,0 +1,209 @@
+import json
+import math
+import re
+
+import pytest
+
+from carts import characterise as ch
+from carts.kit import MODELS, kit_file
+from carts.model import CartsError, ResistorType
+from carts.tc import end_point_tc, value_at
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    return tmp_path_factory.mktemp("characterise")
+
+
+@pytest.fixture(scope="module")
+def rppd(root):
+    return ch.characterise("rppd", "typ", root=root)
+
+
+def kit_model(corner="typ"):
+    corners = kit_file(f"{MODELS}/cornerRES.lib").read_text()
+    section = re.search(rf"\.LIB res_{corner}\b(.*?)\.ENDL res_{corner}\b", corners, re.S | re.I).group(1)
+    cards = kit_file(f"{MODELS}/resistors_mod.lib").read_text()
+    subcircuit = re.search(r"\.subckt rppd\b(.*?)\.ends rppd", cards, re.S | re.I).group(1)
+
+    def number(pattern, text):
+        return float(re.search(pattern, text).group(1))
+
+    # The model card gives the weff offset in m and xw in um.
+    return {
+        "rsh": number(r"rsh_rppd\s*=\s*([-+.\de]+)", section),
+        "rend": 1e6 * number(r"rzspec=([-+.\de]+)", subcircuit),
+        "dw": 1e6 * number(r"weff=w\+([-+.\de]+)", subcircuit) + number(r"\bxw=([-+.\de]+)", subcircuit),
+        "tc_body": number(r"\btc1=([-+.\de]+)", subcircuit),
+        "tc2_body": number(r"\btc2=([-+.\de]+)", subcircuit),
+        "tc_end": number(r"\btc1rc=([-+.\de]+)", subcircuit),
+    }
+
+
+def synthetic_points(rtype):
+    return [
+        (l, w, float(temp), rtype.unit_resistance(w, l, temp))
+        for l in (0.5, 1, 2, 5, 10, 20)
+        for w in (0.5, 1, 2, 5)
+        for temp in range(-40, 130, 5)
+    ]
+
+
+SYNTHETIC = ResistorType("synthetic", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
+
+
+def scaled(points, index, factor):
+    l, w, temp, r = points[index]
+    return points[:index] + [(l, w, temp, r * factor)] + points[index + 1 :]
+
+
+def test_fit_matches_kit_model(rppd):
+    rtype, report = rppd
+    model = kit_model()
+    assert model["rsh"] == 260.0 and model["rend"] == pytest.approx(35.0) and model["dw"] == pytest.approx(0.012)
+    assert rtype.rsh == pytest.approx(model["rsh"], rel=0.01)
+    assert rtype.rend == pytest.approx(model["rend"], rel=0.01)
+    assert abs(rtype.dw - model["dw"]) < 0.002
+    assert rtype.tc_body == pytest.approx(model["tc_body"], rel=0.01)
+    assert rtype.tc2_body == pytest.approx(model["tc2_body"], rel=0.01)
+    assert rtype.tc_end == pytest.approx(model["tc_end"], rel=0.01)
+    assert (rtype.w_min, rtype.l_min, rtype.w_grid) == (0.5, 0.5, 0.005)
+    assert abs(report["worst"]["error_pct"]) < 0.5
+
+
+def test_unit_against_hand_calculation(rppd, root):
+    rtype, _ = rppd
+    model = kit_model()
+    hand = model["rsh"] * 1.44 / (0.5 + model["dw"]) + 2 * model["rend"] / 0.5
+    temperatures, values = ch.simulate_unit("rppd", 0.5, 1.44, root=root)
+    simulated = value_at(temperatures, values, 27.0)
+    assert hand == pytest.approx(871.25, abs=0.01)
+    assert simulated == pytest.approx(hand, rel=0.001)
+    assert rtype.unit_resistance(0.5, 1.44) == pytest.approx(hand, rel=0.001)
+
+
+def test_fit_without_width_offset_fails_on_kit(root):
+    with pytest.raises(CartsError, match=r"more than 0.5 % off"):
+        ch.characterise("rppd", "typ", root=root / "plain", width_offset=False)
+    assert not (root / "plain" / "rppd_typ.json").exists()
+
+
+@pytest.mark.parametrize("corner, sheet", [("bcs", 234.0), ("wcs", 286.0)])
+def test_corner_fits(root, corner, sheet):
+    rtype, report = ch.characterise("rppd", corner, root=root)
+    assert abs(report["worst"]["error_pct"]) < 0.5
+    assert rtype.rsh == pytest.approx(sheet, rel=0.01)
+    assert ch.load(root / f"rppd_{corner}.json") == rtype
+
+
+def test_br_length_against_simulated_crossing(rppd, root):
+    from carts.balance import br_length
+
+    rtype, _ = rppd
+    short, long = 1.40, 1.48
+    tc_short = end_point_tc(*ch.simulate_unit("rppd", 0.5, short, root=root))
+    tc_long = end_point_tc(*ch.simulate_unit("rppd", 0.5, long, root=root))
+    assert tc_short < 0 < tc_long
+    crossing = short + (long - short) * (0 - tc_short) / (tc_long - tc_short)
+    assert abs(br_length(rtype, 0.5) - crossing) < 0.02
+
+
+def test_json_round_trip(rppd, root):
+    rtype, report = rppd
+    data = json.loads((root / "rppd_typ.json").read_text())
+    assert data["worst"] == report["worst"]
+    assert data["grid"]["widths"] == [0.5, 1.0, 2.0, 5.0]
+    assert len(data["grid"]["lengths"]) >= 4 and len(data["grid"]["temperatures"]) == 34
+    assert ch.load(root / "rppd_typ.json") == rtype
+    assert not list(root.glob(".*.tmp"))
+
+
+def test_synthetic_fit_recovers_fields():
+    fitted, quality = ch.fit(synthetic_points(SYNTHETIC))
+    for name in ch.FITTED:
+        assert fitted[name] == pytest.approx(getattr(SYNTHETIC, name), rel=1e-6)
+    assert abs(quality["worst"]["error_pct"]) < 1e-6
+
+
+def test_synthetic_fit_gate():
+    points = synthetic_points(SYNTHETIC)
+    with pytest.raises(CartsError, match=r"L 5 um, W 2 um, 80 C"):
+        ch.fit(scaled(points, 500, 1.0052))
+    _, quality = ch.fit(scaled(points, 500, 1.0048))
+    assert 0.45 < abs(quality["worst"]["error_pct"]) < 0.5
+
+
+def test_synthetic_worst_point_in_both_orders():
+    points = synthetic_points(SYNTHETIC)
+    first = scaled(scaled(points, 100, 1.003), 600, 1.004)
+    second = scaled(scaled(points, 100, 1.004), 600, 1.003)
+    assert ch.fit(first)[1]["worst"]["l"] == points[600][0]
+    assert ch.fit(second)[1]["worst"]["l"] == points[100][0]
+
+
+@pytest.mark.parametrize(
+    "points",
+    [
+        [],
+        [(1.0, 0.5, 27.0)],
+        [(1.0, 0.5, 27.0, math.nan)] + synthetic_points(SYNTHETIC)[1:],
+        [(1.0, 0.5, 27.0, "garbled")] + synthetic_points(SYNTHETIC)[1:],
+        [(1.0, 0.5, 27.0, -5.0)] + synthetic_points(SYNTHETIC)[1:],
+        synthetic_points(SYNTHETIC)[:5],
+    ],
+)
+def test_fit_refuses_garbled_points(points):
+    with pytest.raises(CartsError):
+        ch.fit(points)
+
+
+def test_unknown_kit_type_and_corner(root):
+    with pytest.raises(CartsError, match="nokit"):
+        ch.characterise("rppd", root=root, kit="nokit")
+    with pytest.raises(CartsError, match="resistor type"):
+        ch.characterise("rnone", root=root)
+    with pytest.raises(CartsError, match="corner"):
+        ch.characterise("rppd", "slow", root=root)
+    with pytest.raises(CartsError, match="below the kit minimum"):
+        ch.simulate_unit("rppd", 0.45, 1.44, root=root)
+
+
+def test_failed_run(root, monkeypatch):
+    monkeypatch.setitem(ch.TYPES, "rbroken", ch.KitResistor(model="rbroken", pcell="rppd"))
+    with pytest.raises(CartsError, match="ngspice failed.*unknown subckt"):
+        ch.characterise("rbroken", root=root)
+    assert not (root / "rbroken_typ.json").exists()
+
+
+def test_missing_ngspice(root, monkeypatch):
+    monkeypatch.setattr(ch._Ngspice, "spice_exe", [])
+    with pytest.raises(CartsError, match="ngspice is not installed"):
+        ch.simulate_unit("rppd", 0.5, 1.44, root=root)
+
+
+def test_missing_kit_file(tmp_path, monkeypatch):
+    (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    with pytest.raises(CartsError, match="missing file"):
+        ch.characterise("rppd", root=tmp_path / "out")
+
+
+@pytest.mark.parametrize(
+    "text",
+    [None, "{not json", '{"fields": {"name": "rppd"}}', '{"fields": {"name": "rppd", "rsh": "x"}}', "[]"],
+)
+def test_load_refuses_missing_or_garbled(tmp_path, rppd, text):
+    path = tmp_path / "rppd_typ.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CartsError):
+        ch.load(path)
+
+
+def test_load_refuses_missing_field(tmp_path, rppd, root):
+    data = json.loads((root / "rppd_typ.json").read_text())
+    del data["fields"]["dw"]
+    path = tmp_path / "rppd_typ.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CartsError, match="dw"):
+        ch.load(path)

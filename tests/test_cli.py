@@ -1,0 +1,70 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from carts.cli import main
+from carts.design import read
+from carts.model import format_tree, units
+
+DESIGN = "designs/carts_rzt.toml"
+
+
+def run(tmp_path, *arguments):
+    return subprocess.run([sys.executable, "-m", "carts.cli", *arguments], capture_output=True, text=True, cwd=os.getcwd())
+
+
+def built(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def test_build_reproduces_pinned_tree(tmp_path):
+    result = run(tmp_path, "build", DESIGN, "--build", str(tmp_path), "--no-gds")
+    assert result.returncode == 0, result.stderr
+    pinned = read(DESIGN)
+    text = open(DESIGN).read()
+    assert f'tree = "{format_tree(pinned.tree)}"' in text
+    lines = (tmp_path / "spice" / "carts_rzt.spice").read_text().splitlines()
+    instances = [line for line in lines if line.startswith("X")]
+    assert len(instances) == len(units(pinned.tree)) == 13
+    assert all(" m=" not in line for line in lines)
+    assert instances[0].split()[1] == "A" and instances[-1].split()[2] == "B"
+
+
+def design_file(tmp_path, **changes):
+    lines = []
+    for line in open(DESIGN).read().splitlines():
+        key = line.split("=")[0].strip()
+        lines.append(f"{key} = {changes[key]}" if key in changes else line)
+    path = tmp_path / "design.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("make_input, message", [
+    (lambda tmp_path: str(tmp_path / "absent.toml"), "no such design file"),
+    (lambda tmp_path: (tmp_path / "bad.toml").write_text("name = \"x\nw_um = \n") and str(tmp_path / "bad.toml"), "not valid TOML"),
+    (lambda tmp_path: design_file(tmp_path, kit='"nokit"'), "nokit"),
+    (lambda tmp_path: design_file(tmp_path, w_um="-0.5"), "must be positive"),
+])
+def test_bad_input_gives_one_line_and_no_view(tmp_path, make_input, message):
+    path = make_input(tmp_path)
+    out = tmp_path / "build"
+    result = run(tmp_path, "build", path, "--build", str(out))
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+    assert not out.exists() or built(out) == []
+
+
+def test_size_refuses_negative_target(capsys):
+    assert main(["size", "--type", "rppd", "--r", "-10"]) == 2
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and "positive" in error
+
+
+def test_unknown_command_is_one_line(capsys):
+    assert main(["grow"]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1

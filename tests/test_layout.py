@@ -1,0 +1,102 @@
+import json
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from carts import layout
+from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
+
+RPPD = ResistorType("rppd", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
+UNIT = Unit(RPPD, 0.51, 1.435)
+SMALL = Series((UNIT, UNIT, UNIT, Parallel((UNIT, UNIT))))
+
+
+def design(tree, name="small"):
+    return Design(name, tree, 4300.0, 0.0)
+
+
+def test_layout_data_lists_groups_in_tree_order():
+    tree = Series((UNIT, UNIT, Parallel((UNIT, UNIT, UNIT)), UNIT, Parallel((UNIT, UNIT))))
+    assert layout.layout_data(design(tree, "carts_rzt")) == {
+        "name": "carts_rzt", "device": "rppd", "w_um": 0.51, "l_um": 1.435, "groups": [1, 1, 3, 1, 2]}
+
+
+def test_layout_data_takes_one_unit():
+    assert layout.layout_data(design(UNIT))["groups"] == [1]
+
+
+@pytest.mark.parametrize("tree", [
+    Parallel((Series((UNIT, UNIT)), UNIT)),
+    Series((UNIT, Parallel((UNIT, Parallel((UNIT, UNIT)))))),
+    Series((UNIT, Unit(RPPD, 0.512, 1.435))),
+    Unit(RPPD, 0.512, 1.435),
+])
+def test_layout_data_refuses_other_trees(tree):
+    with pytest.raises(CartsError):
+        layout.layout_data(design(tree))
+
+
+@pytest.fixture(scope="module")
+def small_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(folder)
+        path = layout.build_gds(design(SMALL))
+    return folder, path
+
+
+def test_build_gds_writes_design_file_and_gds(small_gds):
+    folder, path = small_gds
+    assert path == Path("build/gds/small.gds")
+    assert sorted(item.name for item in (folder / "build" / "gds").iterdir()) == ["small.gds"]
+    data = json.loads((folder / "build" / "layout" / "small.json").read_text())
+    assert data["groups"] == [1, 1, 1, 2]
+
+
+def test_gds_holds_units_dummies_labels_and_ring(small_gds):
+    folder, path = small_gds
+    gds = kdb.Layout()
+    gds.read(str(folder / path))
+    tops = gds.top_cells()
+    assert [cell.name for cell in tops] == ["small"]
+    top = tops[0]
+
+    instances = [instance for instance in top.each_inst() if instance.cell.name.startswith("rppd")]
+    assert sum(instance.size() for instance in instances) == 5 + 2
+
+    labels = {shape.text_string for shape in top.shapes(gds.layer(8, 25)).each() if shape.is_text()}
+    assert labels == {"A", "B", "SUB"}
+
+    activ = kdb.Region(top.begin_shapes_rec(gds.layer(1, 0))).merged()
+    rings = list(activ.each())
+    assert len(rings) == 1
+    assert rings[0].holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(rings[0].each_point_hole(0))))
+    bodies = kdb.Region(top.begin_shapes_rec(gds.layer(128, 0)))
+    assert bodies.count() == 7
+    assert (bodies - hole).is_empty()
+
+
+def failing_script(folder):
+    script = folder / "failing.py"
+    script.write_text('open(out, "w").write("half a GDS")\nraise RuntimeError("drawing failed")\n')
+    return script
+
+
+def test_failing_script_leaves_no_gds(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(layout, "SCRIPT", failing_script(tmp_path))
+    with pytest.raises(CartsError, match="drawing failed") as caught:
+        layout.build_gds(design(SMALL))
+    assert "\n" not in str(caught.value)
+    assert list((tmp_path / "build" / "gds").iterdir()) == []
+
+
+def test_missing_klayout_leaves_no_gds(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(CartsError, match="klayout not found"):
+        layout.build_gds(design(SMALL))
+    assert not list(tmp_path.glob("build/gds/*"))

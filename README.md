@@ -1,0 +1,41 @@
+# CARTS
+
+CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a chosen temperature coefficient on IHP SG13G2 from the kit's models. It writes their netlist, CDL and GDS views and proves them inside a constant-gm bias block. A poly resistor is split into a body and two end contacts whose resistances drift with temperature in opposite directions, so a unit of one length, the balanced resistor, has zero TC. Any value is then built from identical balanced units by series count, width trim and a series/parallel residual.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | sets up `.venv`, characterises rppd from the kit's models, sizes each design from its target, builds the netlist, CDL and GDS of each design under `build/`, and prints the sizing summary |
+| `make test` | runs `make views`, the unit tests, the project's own checks and one whole sign-off run, and prints the time of each stage and the pending list |
+
+`make signoff` runs the sign-off alone, and `make refresh-views` copies the generated netlist and design files to their committed places after a change that is meant. CI runs `.ci/run`, which calls `make test` and never `make refresh-views`.
+
+## Tools
+
+CARTS needs Python 3.11, ngspice, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under `PDK_ROOT`. The kit's KLayout LVS deck runs under the Python named by `PYTHON_EXE`, which must have the klayout module.
+
+Sign-off is the installed `signoff` command, which the project needs and does not change. It reads `signoff/cgm_bias.toml`, judges the built views against the locked specification and ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make test` prints.
+
+## Command line
+
+| command | result |
+|---|---|
+| `carts characterise TYPE [--corner typ\|bcs\|wcs]` | fit of sheet and end resistance with their TCs and the width offset, in `build/characterise/TYPE_CORNER.json` |
+| `carts size --type TYPE --r OHM --tc PPM --name NAME` | a design file in `build/designs/NAME.toml` that pins unit size, count and tree |
+| `carts size --like DESIGN.toml` | the same, with the name, type and target taken from a design file |
+| `carts build DESIGN.toml` | `build/spice/NAME.spice`, `build/spice/NAME.cdl` and `build/gds/NAME.gds` |
+
+Bad input gets a one-line error and exit status 2. Every view is written to a temporary name and renamed, so none is left half written.
+
+## Designs
+
+| design | type | target | pinned tree |
+|---|---|---|---|
+| carts_rzt | rppd | 10397.2 ohm (ln 8 / 200 uS), 0 ppm/C | 13 units of W 0.545 um and L 1.435 um in series |
+
+The design review table and its listed misses are in `doc/design_review.rst`.
+
+## CI time
+
+CI_TIME_PLACEHOLDER
