@@ -1,13 +1,12 @@
 import math
 from fractions import Fraction
 
-from .model import CartsError, Design, Parallel, Series, Unit, count
+from .model import CartsError, Design, Series, Unit, count
 
 T_MIN = -40.0
 T_MAX = 125.0
 VALUE_GOAL = 0.0025
 VALUE_LIMIT = 0.01
-PARALLEL_COUNTS = range(2, 9)
 MAX_UNITS = 2000
 
 
@@ -39,8 +38,9 @@ def _check_balanced(rtype):
     body = tc_body_end_point(rtype)
     if body == 0 or rtype.tc_end == 0 or (body > 0) == (rtype.tc_end > 0):
         raise CartsError(
-            f"size: no balanced unit, {rtype.name} has body TC {1e6 * body:+.0f} and end TC"
-            f" {1e6 * rtype.tc_end:+.0f} ppm/C of the same sign"
+            f"size: no balanced unit for {rtype.name}, because its body TC {1e6 * body:+.0f} ppm/C"
+            f" and end TC {1e6 * rtype.tc_end:+.0f} ppm/C do not have opposite signs,"
+            " so use the rsil/rhigh composite instead"
         )
     return body
 
@@ -51,8 +51,8 @@ def balance_factor(rtype, w):
     return abs(rtype.tc_end * rtype.ends(w) / (body * rtype.body(w, rtype.l_min)))
 
 
-def br_length(rtype, w, target_tc_ppm=0.0):
-    """Unit length in um whose end-point TC over the sweep is target_tc_ppm, on the drawing grid."""
+def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
+    """Unit length in um whose end-point TC over the sweep is target_tc_ppm, on the drawing grid unless on_grid is false."""
     w = _width(rtype, w)
     target = _finite("target TC", target_tc_ppm) * 1e-6
     body = _check_balanced(rtype)
@@ -66,7 +66,7 @@ def br_length(rtype, w, target_tc_ppm=0.0):
     # body and end resistance weighted so that their TCs average to the target
     body_r = rtype.ends(w) * (target - rtype.tc_end) / (body - target)
     exact = body_r * (w + rtype.dw) / rtype.rsh
-    length = round(round(exact / rtype.w_grid) * rtype.w_grid, 9)
+    length = round(round(exact / rtype.w_grid) * rtype.w_grid, 9) if on_grid else exact
     if length < rtype.l_min - 1e-9:
         raise CartsError(
             f"size: the unit for {target_tc_ppm:+g} ppm/C at W {w:g} um would be {exact:.3f} um long,"
@@ -82,6 +82,33 @@ def end_point_tc(rtype, w, l):
     return 1e6 * (body * tc_body_end_point(rtype) + ends * rtype.tc_end) / (body + ends)
 
 
+def trim_width(rtype, target_r, units, target_tc_ppm=0.0, on_grid=True):
+    """Unit width on the grid that brings a series string of this many units nearest the target."""
+    target_r = _positive("target resistance", target_r)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise CartsError(f"size: the unit count must be a positive whole number, not {units!r}")
+
+    def string(w):
+        return units * rtype.unit_resistance(w, br_length(rtype, w, target_tc_ppm, on_grid=False))
+
+    # the string falls as W grows, so bisect for the exact width before rounding
+    low, high = rtype.w_min, rtype.w_min
+    if string(low) < target_r:
+        raise CartsError(f"size: {units} units at the minimum width {rtype.w_min:g} um stay below {target_r:g} ohm")
+    while string(high) > target_r:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if string(middle) > target_r else (low, middle)
+    exact = (low + high) / 2
+    if not on_grid:
+        return exact
+    steps = exact / rtype.w_grid
+    below, above = math.floor(steps) * rtype.w_grid, math.ceil(steps) * rtype.w_grid
+    candidates = [round(w, 9) for w in (below, above) if w >= rtype.w_min - 1e-9]
+    return min(candidates, key=lambda w: abs(string(w) - target_r))
+
+
 def _widths(rtype):
     steps = int(math.floor(rtype.w_min / rtype.w_grid + 1e-9))
     first = steps if abs(steps * rtype.w_grid - rtype.w_min) < 1e-9 else steps + 1
@@ -89,20 +116,29 @@ def _widths(rtype):
     return [round(step * rtype.w_grid, 9) for step in range(first, last + 1)]
 
 
-def _shapes(ratio):
-    """Series counts near ratio units, alone or with one parallel group of 2 to 8 units."""
-    for parallel in (0, *PARALLEL_COUNTS):
-        share = Fraction(1, parallel) if parallel else Fraction(0)
-        centre = ratio - float(share)
-        for series in range(max(0, math.floor(centre)), math.ceil(centre) + 1):
-            if series or parallel:
-                yield series, parallel, series + share
+def _candidates(ratio, mode, max_units):
+    """(series count, residual row or None) near ratio units, the residual from the search of that mode."""
+    from . import residual
+
+    series = math.floor(ratio)
+    if series >= 1:
+        yield series, None
+    yield series + 1, None
+    rest = Fraction(ratio) - series
+    if rest > 0:
+        for row in residual.front(rest, max_units, mode):
+            yield series, row
 
 
-def _tree(unit, series, parallel):
+def _tree(unit, series, row, mode, max_units):
+    from . import residual
+
     parts = [unit] * series
-    if parallel:
-        parts.append(Parallel(tuple([unit] * parallel)))
+    if row is not None:
+        part = residual.search(max_units, mode).tree(row.value, unit)
+        parts.extend(part.parts if isinstance(part, Series) else [part])
+    if len(parts) == 1:
+        return parts[0]
     return Series(tuple(parts))
 
 
@@ -113,29 +149,42 @@ def _rank(units, error):
     return (1, abs(error), units)
 
 
-def size(rtype, target_r, target_tc_ppm=0.0, name="design"):
+def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restricted", max_units=None):
+    """Balanced units at the best width, in series with a residual from the search of the given mode."""
+    from . import residual
+
     target_r = _positive("target resistance", target_r)
     target_tc_ppm = _finite("target TC", target_tc_ppm)
+    residual.check_mode(mode)
+    max_units = residual.check_units(max_units, mode)
+    if w is None:
+        widths = _widths(rtype)
+    else:
+        w = _width(rtype, w)
+        steps = w / rtype.w_grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise CartsError(f"size: width {w:g} um is off the {rtype.w_grid:g} um grid")
+        widths = [w]
 
     best = None
-    for w in _widths(rtype):
-        length = br_length(rtype, w, target_tc_ppm)
-        unit = Unit(rtype, w, length)
-        unit_r = rtype.unit_resistance(w, length)
+    for width in widths:
+        length = br_length(rtype, width, target_tc_ppm)
+        unit = Unit(rtype, width, length)
+        unit_r = rtype.unit_resistance(width, length)
         if target_r / unit_r > MAX_UNITS:
             continue
-        for series, parallel, units_value in _shapes(target_r / unit_r):
-            units = series + parallel
-            value = float(units_value) * unit_r
+        for series, row in _candidates(target_r / unit_r, mode, max_units):
+            units = series + (row.count if row else 0)
+            value = float(series + (row.value if row else 0)) * unit_r
             error = (value - target_r) / target_r
-            key = (*_rank(units, error), w)
+            key = (*_rank(units, error), width)
             if best is None or key < best[0]:
-                best = (key, (series, parallel), unit, units)
+                best = (key, series, row, unit, units)
 
     if best is None:
         raise CartsError(f"size: {target_r:g} ohm needs more than {MAX_UNITS} units")
-    key, (series, parallel), unit, units = best
-    tree = _tree(unit, series, parallel)
+    _, series, row, unit, units = best
+    tree = _tree(unit, series, row, mode, max_units)
     value = float(count(tree)) * rtype.unit_resistance(unit.w, unit.l)
     error = (value - target_r) / target_r
     if abs(error) > VALUE_LIMIT:
@@ -154,7 +203,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design"):
         f"{unit_word} length {first_length:g} um at W {first:g} um, {first_r:.1f} ohm",
         f"N = target/R_{unit_word} = {target_r / first_r:.3f}",
         f"chosen W {unit.w:g} um, unit length {unit.l:g} um, {rtype.unit_resistance(unit.w, unit.l):.1f} ohm a unit",
-        f"units {units}, {series} in series and {parallel} in parallel",
+        f"units {units}, {series} in series" + (f" and {row.count} in the residual {row.tree} ({mode} search)" if row else ""),
         f"predicted R {value:.1f} ohm, error {100 * error:+.3f} %",
         f"predicted end-point TC {end_point_tc(rtype, unit.w, unit.l):+.1f} ppm/C",
     )

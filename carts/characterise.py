@@ -3,6 +3,7 @@ import math
 import os
 import shutil
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -95,8 +96,25 @@ def _deck(entry, corner, geometries, limits, title):
     return "\n".join(lines)
 
 
-def _run(entry, corner, geometries, limits, title, folder, name, kit):
-    """Runs one deck in its own folder and returns the temperatures and one voltage array a geometry."""
+@contextmanager
+def kit_environment(kit):
+    """Sets PDK, which the kit's .spiceinit reads, and one OpenMP thread for the block's runs, then restores both."""
+    saved = {key: os.environ.get(key) for key in ("PDK", "OMP_NUM_THREADS")}
+    os.environ["PDK"] = kit
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        yield
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def run_deck(text, folder, name, kit, traces, label="characterise"):
+    """Runs one deck in its own folder inside kit_environment(kit) and returns one real array a trace."""
+    # Leave os.environ alone here, because workers in threads run decks side by side.
     spiceinit = kit_file(SPICEINIT, kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,43 +124,41 @@ def _run(entry, corner, geometries, limits, title, folder, name, kit):
     console = folder / f"{name}.exe.log"
     for stale in (raw, log, console):
         stale.unlink(missing_ok=True)
-    deck.write_text(_deck(entry, corner, geometries, limits, title))
+    deck.write_text(text)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
     if not _Ngspice.is_available():
-        raise CartsError("characterise: ngspice is not installed")
+        raise CartsError(f"{label}: ngspice is not installed")
+    if os.environ.get("PDK") != kit:
+        raise CartsError(f"{label}: PDK is not set to {kit} for the run of {deck}")
 
-    # The kit's .spiceinit reads PDK, so set it for this run only and put the caller's value back.
-    saved = {key: os.environ.get(key) for key in ("PDK", "OMP_NUM_THREADS")}
-    os.environ["PDK"] = kit
-    os.environ["OMP_NUM_THREADS"] = "1"
     try:
         status = _Ngspice.run(deck.resolve(), cwd=folder, timeout=RUN_LIMIT, exe_log=True)
     except subprocess.TimeoutExpired:
-        raise CartsError(f"characterise: ngspice ran longer than {RUN_LIMIT} s on {deck}") from None
-    finally:
-        for key, value in saved.items():
-            if value is None:
-                os.environ.pop(key, None)
-            else:
-                os.environ[key] = value
+        raise CartsError(f"{label}: ngspice ran longer than {RUN_LIMIT} s on {deck}") from None
 
     messages = "\n".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
     errors = [line.strip() for line in messages.splitlines() if line.lower().lstrip().startswith("error")]
     if errors:
-        raise CartsError(f"characterise: ngspice failed on {deck}: {errors[0]}")
+        raise CartsError(f"{label}: ngspice failed on {deck}: {errors[0]}")
     if status != 0 or not raw.exists():
-        raise CartsError(f"characterise: ngspice failed on {deck} with exit status {status} and no raw file")
+        raise CartsError(f"{label}: ngspice failed on {deck} with exit status {status} and no raw file")
 
     try:
         data = RawRead(str(raw), verbose=False)
-        sweep = np.real(np.asarray(data.get_trace("temp-sweep").get_wave(), dtype=complex)).astype(float)
-        voltages = [
-            np.real(np.asarray(data.get_trace(f"v(n{index})").get_wave(), dtype=complex)).astype(float)
-            for index in range(len(geometries))
+        return [
+            np.real(np.asarray(data.get_trace(trace).get_wave(), dtype=complex)).astype(float) for trace in traces
         ]
     except Exception as error:
-        raise CartsError(f"characterise: cannot read {raw}: {error}") from None
+        raise CartsError(f"{label}: cannot read {raw}: {error}") from None
+
+
+def _run(entry, corner, geometries, limits, title, folder, name, kit):
+    """Runs one deck in its own folder and returns the temperatures and one voltage array a geometry."""
+    traces = ["temp-sweep"] + [f"v(n{index})" for index in range(len(geometries))]
+    with kit_environment(kit):
+        sweep, *voltages = run_deck(_deck(entry, corner, geometries, limits, title), folder, name, kit, traces)
+    raw = Path(folder) / f"{name}.raw"
 
     expected = temperatures()
     if len(sweep) != len(expected) or not np.allclose(sweep, expected, atol=1e-6):

@@ -50,11 +50,20 @@ def parser():
     size.add_argument("--fit", help="a characterisation JSON to use instead of a new fit")
     size.add_argument("--out", help="design file to write (default build/designs/NAME.toml)")
     size.add_argument("--kit", default="ihp-sg13g2")
+    size.add_argument("--w", type=_positive, help="unit width in um, which turns the width trim off")
+    size.add_argument("--mode", default="restricted", help="residual search, restricted (every part below one BR) or free")
+    size.add_argument("--units", help="largest unit count of the residual (default the mode's limit)")
 
     build = commands.add_parser("build", help="write the netlist, CDL and GDS of a design file")
     build.add_argument("design")
     build.add_argument("--build", default="build")
     build.add_argument("--no-gds", action="store_true", help="write the netlists only")
+
+    residual = commands.add_parser("residual", help="find the series/parallel residual nearest a fraction of one BR")
+    residual.add_argument("fraction", help="target residual in BR, between 0 and 1")
+    residual.add_argument("--units", help="largest unit count (default the mode's limit)")
+    residual.add_argument("--mode", default="restricted", help="restricted (every part below one BR) or free")
+    residual.add_argument("--tolerance", help="take the fewest units within this many BR of the target")
     return main
 
 
@@ -62,11 +71,24 @@ def run_characterise(arguments):
     from . import characterise
 
     rtype, report = characterise.characterise(arguments.type, arguments.corner, root=arguments.root, kit=arguments.kit)
-    print(f"{rtype.name} {arguments.corner}: rsh {rtype.rsh:.2f} ohm/sq, rend {rtype.rend:.2f} ohm um, "
-          f"dW {rtype.dw * 1e3:.1f} nm, TC body {rtype.tc_body * 1e6:.1f} ppm/C, "
-          f"TC2 {rtype.tc2_body * 1e6:.3f} ppm/C2, TC end {rtype.tc_end * 1e6:.1f} ppm/C")
     worst = report["worst"]
-    print(f"worst fit point {worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C")
+    rows = [
+        ("sheet resistance", f"{rtype.rsh:.2f} ohm/sq"),
+        ("end resistance", f"{rtype.rend:.2f} ohm um"),
+        ("width offset", f"{rtype.dw * 1e3:+.1f} nm"),
+        ("body TC", f"{rtype.tc_body * 1e6:+.1f} ppm/C"),
+        ("body TC2", f"{rtype.tc2_body * 1e6:+.3f} ppm/C2"),
+        ("end TC", f"{rtype.tc_end * 1e6:+.1f} ppm/C"),
+        ("worst fit point", f"{worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C"),
+    ]
+    if report.get("br_length") is None:
+        rows.append(("balanced unit", "none, body and ends drift the same way"))
+    else:
+        rows.append(("balance factor", f"{report['balance_factor']:.3f} at W {rtype.w_min:g} um"))
+        rows.append(("balanced unit", f"L {report['br_length']:g} um at W {rtype.w_min:g} um"))
+    print(f"{rtype.name} at {arguments.corner}, fit limit {report['limit_pct']:g} %")
+    for name, value in rows:
+        print(f"  {name:<18} {value}")
 
 
 def run_size(arguments):
@@ -90,12 +112,31 @@ def run_size(arguments):
             raise CartsError(f"{arguments.fit} holds a fit of {rtype.name}, not {arguments.type}")
     else:
         rtype, _ = characterise.characterise(arguments.type, "typ", kit=arguments.kit)
-    sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name)
+    try:
+        sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name, w=arguments.w,
+                             mode=arguments.mode, max_units=arguments.units)
+    except CartsError as error:
+        if "no balanced unit" not in str(error):
+            raise
+        offer_composite(error, arguments)
+        return
     out = arguments.out or os.path.join("build", "designs", f"{arguments.name}.toml")
     design.write(sized, out)
     for note in sized.notes:
         print(note)
     print(f"wrote {out}")
+
+
+def offer_composite(error, arguments):
+    from . import composite
+
+    print(str(error).removeprefix("size: "))
+    if arguments.tc != 0:
+        raise CartsError("the rsil/rhigh composite is offered for a TC of 0 only")
+    offer = composite.offer(arguments.r, kit=arguments.kit, w=arguments.w, name=arguments.name)
+    for line in composite.report(offer):
+        print(line)
+    print(f"no design file was written, the composite's netlist is {offer.netlist}")
 
 
 def run_build(arguments):
@@ -118,10 +159,26 @@ def run_build(arguments):
     print("wrote " + " ".join(written))
 
 
+def run_residual(arguments):
+    from . import residual
+
+    target = residual.fraction(arguments.fraction)
+    if not 0 < target < 1:
+        raise CartsError(f"residual {arguments.fraction} must lie between 0 and 1 BR")
+    rows = residual.front(target, arguments.units, arguments.mode, arguments.tolerance)
+    limit = residual.check_units(arguments.units, arguments.mode)
+    print(f"target {float(target):.6f} BR, {arguments.mode} mode, at most {limit} units")
+    print(f"{'value':>10}  {'exact':>12}  {'error':>10}  {'units':>5}  tree")
+    for row in rows:
+        exact = f"{row.value.numerator}/{row.value.denominator}"
+        print(f"{float(row.value):10.6f}  {exact:>12}  {float(row.value - target):+10.6f}  {row.count:5d}  {row.tree}")
+
+
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
-        {"characterise": run_characterise, "size": run_size, "build": run_build}[arguments.command](arguments)
+        {"characterise": run_characterise, "size": run_size, "build": run_build,
+         "residual": run_residual}[arguments.command](arguments)
     except CartsError as error:
         print(f"carts: error: {error}", file=sys.stderr)
         return 2

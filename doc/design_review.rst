@@ -17,8 +17,8 @@ The architecture review of CARTS left eight findings. Each finding has a test or
      - open, with the block cgm_bias (pending row ``cgm_bias:spec:mc_startup_gm*``)
    * - DR2
      - the characterisation fit had no width offset
-     - ``tests/test_characterise.py``: the rppd fit over widths 0.5 to 5 um within 0.5 % with its width offset within 2 nm of the model's, and the kit-form case that a fit without the offset fails
-     - built for rppd, open for rsil and rhigh with use case 1 (issue 3)
+     - ``tests/test_characterise.py`` and ``tests/test_usecase_characterise.py``, which fit rppd, rsil and rhigh over widths 0.5 to 5 um at the corners typ, bcs and wcs within 0.5 % with each width offset within 2 nm of the model's, and the kit-form cases that a fit without the offset fails for each type
+     - built
    * - DR3
      - the start-up and Monte Carlo benches could not see a reference that never started
      - the fault that removes the start-up device, and a post-script test with a stuck waveform
@@ -68,3 +68,5 @@ The specification's row ``tc_end`` cannot see the fault ``unit_length_doubled``.
      - +91.6
 
 The faulty string measures 19086 ohm at tt, 83.6 % above its target, against the 1 % limit of ``r_value``.
+
+The restricted residual search does not reproduce one interval of Table 2 of "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts". For the interval from 0 to 0.05 BR the paper gives 1/22 BR from 22 units, while 21 units in parallel give 1/21 BR, which also lies below 0.05 BR. The case stands in ``tests/test_residual.py`` as an expected failure, and the other 19 intervals agree in unit count and printed value.

@@ -103,12 +103,13 @@ def test_rank_in_both_orders(first, second, better):
     assert ranked[0] == (first, second)[better]
 
 
+# eight units in parallel are the least value that a search bounded at eight units reaches
 def test_value_limit():
     smallest = 100.0 / 8
-    design = size(SQUARE, smallest / 1.0099)
-    assert design.tree == Series((Parallel(tuple([Unit(SQUARE, 2.0, 1.0)] * 8)),))
+    design = size(SQUARE, smallest / 1.0099, max_units=8)
+    assert design.tree == Parallel(tuple([Unit(SQUARE, 2.0, 1.0)] * 8))
     with pytest.raises(CartsError, match="more than 1 %"):
-        size(SQUARE, smallest / 1.0101)
+        size(SQUARE, smallest / 1.0101, max_units=8)
 
 
 @pytest.mark.parametrize("target", [-10397.2, 0.0, math.nan, math.inf, "10k"])

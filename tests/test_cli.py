@@ -68,3 +68,37 @@ def test_size_refuses_negative_target(capsys):
 def test_unknown_command_is_one_line(capsys):
     assert main(["grow"]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--type", "nokit", "--r", "10000"], "unknown resistor type"),
+    (["--type", "rppd", "--r", "-5"], "positive"),
+    (["--type", "rppd", "--r", "10k"], "not a number"),
+    (["--type", "rppd", "--r", "10000", "--w", "wide"], "not a number"),
+    (["--type", "rppd", "--r", "10000", "--w", "0.4"], "below the minimum"),
+    (["--type", "rppd", "--r", "10000", "--mode", "nokit"], "mode"),
+    (["--type", "rppd", "--r", "10000", "--mode", "free", "--units", "13"], "limited to 12 units"),
+])
+def test_size_bad_input_is_one_line(tmp_path, capsys, arguments, message):
+    out = tmp_path / "design.toml"
+    assert main(["size", *arguments, "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and message in error
+    assert not out.exists()
+
+
+def test_size_at_a_given_width_keeps_it(tmp_path, capsys):
+    out = tmp_path / "design.toml"
+    assert main(["size", "--type", "rppd", "--r", "15000", "--w", "0.5", "--name", "r15k", "--out", str(out)]) == 0
+    pinned = read(str(out))
+    assert {unit.w for unit in units(pinned.tree)} == {0.5}
+    assert format_tree(pinned.tree) == "s(17*u, p(4*u))"
+
+
+def test_size_of_a_type_without_balanced_unit_offers_the_composite(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert main(["size", "--type", "rhigh", "--r", "10000", "--name", "mix"]) == 0
+    printed = capsys.readouterr().out
+    assert "no balanced unit for rhigh" in printed
+    assert all(f"\n{corner} " in printed for corner in ("typ", "bcs", "wcs"))
+    assert not (tmp_path / "build" / "designs").exists()

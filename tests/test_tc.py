@@ -9,13 +9,13 @@ TEMPERATURES = [-40, 27, 125]
 
 
 # 2 ohm over 165 C on 101 ohm at 27 C is 120.012 ppm/C
-def test_rising_curve_in_both_orders():
+def test_signed_ptc_on_a_rising_curve_in_both_orders():
     values = [100.0, 101.0, 102.0]
     assert end_point_tc(TEMPERATURES, values) == pytest.approx(120.012, abs=1e-3)
     assert end_point_tc(TEMPERATURES[::-1], values[::-1]) == pytest.approx(120.012, abs=1e-3)
 
 
-def test_falling_curve_in_both_orders():
+def test_signed_ntc_on_a_falling_curve_in_both_orders():
     values = [102.0, 101.0, 100.0]
     assert end_point_tc(TEMPERATURES, values) == pytest.approx(-120.012, abs=1e-3)
     assert end_point_tc(TEMPERATURES[::-1], values[::-1]) == pytest.approx(-120.012, abs=1e-3)

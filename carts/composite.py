@@ -1,0 +1,341 @@
+import json
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import characterise
+from .balance import VALUE_GOAL, VALUE_LIMIT
+from .balance import end_point_tc as unit_tc
+from .files import write_atomic
+from .kit import KIT, kit_root, resistor_limits
+from .model import CartsError
+from .tc import end_point_tc, value_at
+
+POSITIVE = "rsil"
+NEGATIVE = "rhigh"
+CORNERS = ("typ", "bcs", "wcs")
+PORTS = ("A", "B", "SUB")
+MAX_LENGTH = 100.0
+MAX_UNITS = 64
+MAX_WORKERS = 3
+SPLIT_ROUNDS = 50
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(os.path.join(os.path.dirname(__file__), "templates")),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+@dataclass(frozen=True, slots=True)
+class Part:
+    type: str
+    w: float
+    l: float
+    n: int
+    r: float
+    tc: float
+
+
+@dataclass(frozen=True, slots=True)
+class Corner:
+    name: str
+    r: float
+    tc: float
+
+
+@dataclass(frozen=True, slots=True)
+class Offer:
+    """An rsil/rhigh series composite. R in ohm at 27 C, TCs end-point over the sweep in ppm/C, sizes in um."""
+
+    name: str
+    target_r: float
+    parts: tuple
+    predicted_r: float
+    predicted_tc: float
+    corners: tuple = ()
+    netlist: str = ""
+
+
+def _target(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CartsError(f"composite: the target resistance must be a positive finite number, not {value!r}")
+    return float(value)
+
+
+def _width(rtype, w):
+    if w is None:
+        return rtype.w_min
+    if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w) or w <= 0:
+        raise CartsError(f"composite: the width must be a positive finite number, not {w!r}")
+    if w < rtype.w_min - 1e-9:
+        raise CartsError(f"composite: width {w:g} um is below the minimum {rtype.w_min:g} um of {rtype.name}")
+    steps = w / rtype.w_grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise CartsError(f"composite: width {w:g} um is off the {rtype.w_grid:g} um grid")
+    return round(float(w), 9)
+
+
+def _corners(corners):
+    if isinstance(corners, str) or not isinstance(corners, (tuple, list)) or not corners:
+        raise CartsError(f"composite: corners must be a list of corner names, not {corners!r}")
+    for corner in corners:
+        if corner not in characterise.CORNERS:
+            raise CartsError(f"composite: unknown corner {corner!r}, known are {', '.join(characterise.CORNERS)}")
+    if len(set(corners)) != len(corners):
+        raise CartsError("composite: a corner appears twice")
+    return tuple(corners)
+
+
+def unit_length(rtype, w, unit_r):
+    """Exact length in um of one unit of this resistance at W, off the drawing grid."""
+    return (unit_r - rtype.ends(w)) * (w + rtype.dw) / rtype.rsh
+
+
+def unit_count(rtype, w, part_r):
+    """The fewest units no longer than MAX_LENGTH that make part_r in series, and their exact length."""
+    for count in range(1, MAX_UNITS + 1):
+        length = unit_length(rtype, w, part_r / count)
+        if length <= MAX_LENGTH + 1e-9:
+            break
+    else:
+        raise CartsError(
+            f"composite: the {rtype.name} part of {part_r:.1f} ohm needs more than {MAX_UNITS} units"
+            f" of at most {MAX_LENGTH:g} um"
+        )
+    if length < rtype.l_min - 1e-9:
+        raise CartsError(
+            f"composite: the {rtype.name} part of {part_r:.1f} ohm needs a unit {length:.3f} um long at W {w:g} um,"
+            f" below the minimum {rtype.l_min:g} um, so give a larger target or a wider W"
+        )
+    return count, length
+
+
+def split(target_r, tc_positive, tc_negative):
+    """The two resistances whose sum is target_r and whose weighted TC is zero."""
+    if not tc_positive > 0 > tc_negative:
+        raise CartsError(
+            f"composite: the parts need TCs of opposite sign, not {tc_positive:+.0f} and {tc_negative:+.0f} ppm/C"
+        )
+    negative = target_r * tc_positive / (tc_positive - tc_negative)
+    return target_r - negative, negative
+
+
+def _grid_lengths(rtype, exact):
+    steps = exact / rtype.w_grid
+    lengths = {round(math.floor(steps + 1e-9) * rtype.w_grid, 9), round(math.ceil(steps - 1e-9) * rtype.w_grid, 9)}
+    return sorted(length for length in lengths if length >= rtype.l_min - 1e-9)
+
+
+def _part(rtype, w, l, n):
+    return Part(rtype.name, w, l, n, n * rtype.unit_resistance(w, l), unit_tc(rtype, w, l))
+
+
+def _whole(parts):
+    value = sum(part.r for part in parts)
+    return value, sum(part.r * part.tc for part in parts) / value
+
+
+def rank(target_r, parts):
+    """Sort key of a candidate pair, the least TC inside VALUE_GOAL first, else the least value error."""
+    value, tc = _whole(parts)
+    error = abs(value - target_r) / target_r
+    if error <= VALUE_GOAL:
+        return (0, abs(tc), error)
+    return (1, error, abs(tc))
+
+
+def size(target_r, positive, negative, w=None, name="carts_composite"):
+    """Sizes the series pair from two fitted types at typical, positive TC first."""
+    target_r = _target(target_r)
+    if not isinstance(name, str) or not name.isidentifier():
+        raise CartsError(f"composite: name {name!r} is not a cell name")
+
+    # widths
+    types = (positive, negative)
+    widths = tuple(_width(rtype, w) for rtype in types)
+
+    # Repeat the exact split until the TCs settle, because a unit's TC moves a little with its length.
+    tcs = tuple(unit_tc(rtype, width, rtype.l_min) for rtype, width in zip(types, widths))
+    for _ in range(SPLIT_ROUNDS):
+        resistances = split(target_r, *tcs)
+        shapes = [unit_count(rtype, width, part_r) for rtype, width, part_r in zip(types, widths, resistances)]
+        settled = tuple(unit_tc(rtype, width, length) for rtype, width, (_, length) in zip(types, widths, shapes))
+        if max(abs(new - old) for new, old in zip(settled, tcs)) < 1e-9:
+            break
+        tcs = settled
+    else:
+        raise CartsError(f"composite: the split of {target_r:g} ohm did not settle in {SPLIT_ROUNDS} rounds")
+    (positive_count, _), (negative_count, negative_length) = shapes
+    positive_width, negative_width = widths
+
+    # Snap the rhigh length first and solve rsil for zero TC around it, because one grid step of rhigh
+    # moves the TC by a few ppm/C while one step of rsil moves it by far less.
+    candidates = []
+    for length in _grid_lengths(negative, negative_length):
+        negative_part = _part(negative, negative_width, length, negative_count)
+        tc_positive = unit_tc(positive, positive_width, MAX_LENGTH)
+        for _ in range(SPLIT_ROUNDS):
+            positive_r = -negative_part.r * negative_part.tc / tc_positive
+            exact = unit_length(positive, positive_width, positive_r / positive_count)
+            tc_positive, previous = unit_tc(positive, positive_width, exact), tc_positive
+            if abs(tc_positive - previous) < 1e-9:
+                break
+        for positive_length in _grid_lengths(positive, exact):
+            candidates.append((_part(positive, positive_width, positive_length, positive_count), negative_part))
+    if not candidates:
+        raise CartsError(f"composite: no pair of grid lengths makes {target_r:g} ohm")
+
+    # best pair and value gate
+    parts = min(candidates, key=lambda pair: rank(target_r, pair))
+    value, tc = _whole(parts)
+    error = (value - target_r) / target_r
+    if abs(error) > VALUE_LIMIT:
+        raise CartsError(
+            f"composite: the nearest value is {value:.1f} ohm, {100 * error:+.2f} % from {target_r:g} ohm,"
+            f" more than {100 * VALUE_LIMIT:g} %"
+        )
+    return Offer(name, target_r, tuple(parts), value, tc)
+
+
+def _micron(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def unit_lines(result, kit=KIT):
+    units = []
+    for part in result.parts:
+        limits = resistor_limits(characterise.TYPES[part.type].pcell, kit)
+        for _ in range(part.n):
+            units.append({
+                "index": len(units) + 1,
+                "device": characterise.TYPES[part.type].model,
+                "w": _micron(part.w),
+                "l": _micron(part.l),
+                "bends": limits["b"],
+                "ps": _micron(limits["ps"]),
+            })
+    nets = ["A"] + [f"n{index}" for index in range(1, len(units))] + ["B"]
+    for position, unit in enumerate(units):
+        unit["a"], unit["b"] = nets[position], nets[position + 1]
+    return units
+
+
+def spice(result, kit=KIT, generator="carts composite"):
+    try:
+        return _environment.get_template("composite.spice.j2").render(
+            name=result.name, ports=PORTS, units=unit_lines(result, kit), generator=generator
+        )
+    except jinja2.TemplateError as error:
+        raise CartsError(f"template composite.spice.j2: {error}") from None
+
+
+def _deck(result, netlist, corner):
+    lines = [
+        f"* {result.name} at {corner}",
+        f".lib cornerRES.lib {characterise.CORNERS[corner]}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"I1 0 a {characterise.TEST_CURRENT:g}",
+        f"X1 a 0 0 {result.name}",
+        ".save v(a)",
+        f".dc temp {characterise.T_MIN:g} {characterise.T_MAX:g} {characterise.T_STEP:g}",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _simulate_corner(result, netlist, corner, root, kit):
+    name = f"{result.name}_{corner}"
+    folder = Path(root) / corner
+    sweep, voltage = characterise.run_deck(
+        _deck(result, netlist, corner), folder, name, kit, ["temp-sweep", "v(a)"], label="composite"
+    )
+
+    # sweep and values from the raw file
+    raw = folder / f"{name}.raw"
+    expected = characterise.temperatures()
+    if len(sweep) != len(expected) or not np.allclose(sweep, expected, atol=1e-6):
+        raise CartsError(f"composite: {raw} does not hold the sweep {expected[0]:g} to {expected[-1]:g} C")
+    if len(voltage) != len(expected) or not np.all(np.isfinite(voltage)) or np.any(voltage <= 0):
+        raise CartsError(f"composite: {raw} holds a missing or non-positive voltage")
+    values = [float(value / characterise.TEST_CURRENT) for value in voltage]
+    temperatures = list(map(float, sweep))
+    return Corner(corner, value_at(temperatures, values, characterise.T_REF), end_point_tc(temperatures, values))
+
+
+def simulate(result, kit=KIT, root="build/composite", corners=CORNERS):
+    """Writes the composite's netlist and simulates it at each corner, one run folder a worker."""
+    corners = _corners(corners)
+    kit_root(kit)
+    netlist = Path(root) / f"{result.name}.spice"
+    write_atomic(str(netlist), spice(result, kit))
+
+    # one worker a corner
+    with characterise.kit_environment(kit):
+        with ThreadPoolExecutor(max_workers=min(MAX_WORKERS, len(corners))) as pool:
+            jobs = [pool.submit(_simulate_corner, result, netlist, corner, root, kit) for corner in corners]
+            measured = tuple(job.result() for job in jobs)
+    return replace(result, corners=measured, netlist=str(netlist))
+
+
+def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, name="carts_composite"):
+    """Sizes an rsil/rhigh composite for target_r ohm at typical and simulates it at each corner."""
+    target_r = _target(target_r)
+    corners = _corners(corners)
+    kit_root(kit)
+
+    # fits at typical
+    fits = [characterise.characterise(kind, "typ", root=Path(root) / "characterise", kit=kit)[0]
+            for kind in (POSITIVE, NEGATIVE)]
+    result = simulate(size(target_r, *fits, w=w, name=name), kit, root, corners)
+    write_atomic(str(Path(root) / f"{result.name}.json"), json.dumps(asdict(result), indent=2) + "\n")
+    return result
+
+
+def report(result):
+    """Lines of text for a designer, the two parts and one row a simulated corner."""
+    if not isinstance(result, Offer):
+        raise CartsError(f"composite: cannot report {type(result).__name__}, only a composite offer")
+    if len(result.parts) != 2 or not result.corners:
+        raise CartsError(f"composite: {result.name} has no two parts or no simulated corner to report")
+
+
+    # parts
+    error = 100 * (result.predicted_r - result.target_r) / result.target_r
+    lines = [
+        f"{result.name}, rsil/rhigh composite for {result.target_r:g} ohm, balanced at typ",
+        "",
+        f"{'part':<6} {'units':>5} {'W um':>7} {'L um':>9} {'R ohm':>10} {'TC ppm/C':>9}",
+    ]
+    for part in result.parts:
+        lines.append(f"{part.type:<6} {part.n:>5} {part.w:>7g} {part.l:>9g} {part.r:>10.1f} {part.tc:>+9.1f}")
+    lines += [
+        "",
+        f"predicted at typ {result.predicted_r:.1f} ohm ({error:+.3f} % from the target)"
+        f" and {result.predicted_tc:+.2f} ppm/C",
+        "",
+        f"{'corner':<6} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9}",
+    ]
+
+    # corners
+    for corner in result.corners:
+        shift = 100 * (corner.r - result.predicted_r) / result.predicted_r
+        lines.append(f"{corner.name:<6} {corner.r:>12.1f} {shift:>+14.2f}% {corner.tc:>+9.1f}")
+    if len(result.corners) > 1:
+        low = min(result.corners, key=lambda corner: corner.tc)
+        high = max(result.corners, key=lambda corner: corner.tc)
+        lines += [
+            "",
+            f"The TC drifts from {low.tc:+.1f} ppm/C at {low.name} to {high.tc:+.1f} ppm/C at {high.name},"
+            " because rsil and rhigh do not track over the corners.",
+        ]
+    return lines

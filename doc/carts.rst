@@ -1,0 +1,101 @@
+CARTS user manual
+=================
+
+Design
+------
+
+CARTS sizes a poly resistor whose temperature coefficient is set by its contacts, after "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts" (sections 2 and 3). A kit resistor is a body with a sheet resistance and two end contacts. On rppd the body rises with temperature and the ends fall, so a unit of one length, the balanced resistor (BR), has zero end-point TC from -40 to 125 C. A longer unit has a positive TC and a shorter one a negative TC. Every value is built from identical units of that length, so the whole string keeps the unit's TC.
+
+The sizer reaches a value in two ways. It trims the width of every unit on the kit's 5 nm grid between the minimum width and twice that, and it adds a series/parallel residual of whole units to a series count. It takes the fewest units that come within 0.25 % of the target, and otherwise the least error. A result more than 1 % from the target is refused.
+
+Normal use
+----------
+
+``make`` characterises rppd from the kit's models, sizes each design in ``designs/`` again from its target into ``build/designs/``, and builds the netlist, CDL and GDS of the pinned design files. A new resistor is made in three steps.
+
+.. code-block:: sh
+
+   carts characterise rppd
+   carts size --type rppd --r 15000 --tc 0 --name r15k
+   carts build build/designs/r15k.toml
+
+``carts size`` prints the balance factor, the BR length, the count N, the chosen width and tree, and the predicted value and TC, and writes a design file that pins the type, unit size and tree. ``carts build`` reads a design file and never sizes again, so a rebuild draws the same tree.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``carts characterise TYPE [--corner typ|bcs|wcs]``
+     - a table of the fitted sheet and end resistance, their TCs, the body TC2, the width offset, the worst fit point, and the BR where one exists, written to ``build/characterise/TYPE_CORNER.json``
+   * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE]``
+     - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another
+   * - ``carts size --like DESIGN.toml``
+     - the same, with the name, type and target of a design file
+   * - ``carts residual FRACTION [--units N] [--mode restricted|free] [--tolerance BR]``
+     - a table of the nearest residual values to a fraction of one BR, one row for each unit count that comes nearer
+   * - ``carts build DESIGN.toml [--build FOLDER] [--no-gds]``
+     - ``NAME.spice`` and ``NAME.cdl`` in ``build/spice/`` and ``NAME.gds`` in ``build/gds/``
+
+The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits the sheet resistance, end resistance, body TC and TC2, end TC and the body width offset, and refuses a fit whose worst point is more than 0.5 % off.
+
+``--w`` fixes the unit width and leaves only the residual to reach the value. ``--tc`` takes a positive or negative end-point TC, which changes only the unit length. It must lie between the body's and the ends' own TCs.
+
+Residual search
+---------------
+
+The residual search is a dynamic program over unit counts with exact fractions. It holds every value reachable with exactly k units, built as series or parallel of two reachable sets whose counts add up to k, and keeps the least count of each value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Trees kept
+     - Unit limit
+   * - restricted
+     - every part below one BR, as in Table 2 of the paper
+     - 22
+   * - free
+     - every series/parallel tree
+     - 12
+
+A larger unit count is refused with a one-line error. The restricted mode reaches 0.42 BR first with 7 units and the free mode reaches 0.40 BR with 4 units. A brute-force enumeration of every series/parallel tree of up to 8 units gives the same least count for every value in both modes. The times of both are in ``doc/residual_benchmark.txt``.
+
+``carts build`` draws a tree of units in series and groups of units in parallel. A residual of another shape is written to the design file and the netlist, and the layout refuses it with a one-line error.
+
+Types without a balanced unit
+-----------------------------
+
+The body and ends of rsil both rise with temperature and those of rhigh both fall, so neither has a BR. ``carts size`` on such a type says so and offers an rsil/rhigh composite instead, a series pair whose resistances make the weighted TC zero at the typical corner. It simulates the composite at the corners typ, bcs and wcs and prints its value and TC at each. The two types do not track over the resistor corners, so the composite's TC drifts. A 10 kOhm composite measured -0.7 ppm/C at typ, +158.7 ppm/C at bcs and -108.0 ppm/C at wcs in the run ``carts size --type rsil --r 10000`` of 2026-12-25. No design file is written for it.
+
+Acceptance case
+---------------
+
+The paper's Table 1 is the acceptance case, fed as a resistor type with no width offset and a 10 nm grid. The paper rounds its BR to 3.65 kOhm. The tests assert both the paper's figures and those from unrounded inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure for 15 kOhm
+     - From the paper's rounded BR
+     - From unrounded inputs
+   * - balance factor
+     - 3.15
+     - 3.15
+   * - count N
+     - 4.12
+     - 4.12
+   * - 5 BRs at W 0.49 um
+     - 14.90 kOhm
+     - 14.85 kOhm
+   * - 4 BRs and 11 in parallel
+     - 14.93 kOhm
+     - 14.88 kOhm
+
+Errors
+------
+
+Bad input, such as an unknown type or kit, a negative value, a garbled number, a residual outside (0, 1) or a unit count past the mode's limit, gets a one-line error and exit status 2. Every file is written to a temporary name and renamed, so none is left half written.

@@ -22,9 +22,12 @@ Sign-off is the installed `signoff` command, which the project needs and does no
 | command | result |
 |---|---|
 | `carts characterise TYPE [--corner typ\|bcs\|wcs]` | fit of sheet and end resistance with their TCs and the width offset, in `build/characterise/TYPE_CORNER.json` |
-| `carts size --type TYPE --r OHM --tc PPM --name NAME` | a design file in `build/designs/NAME.toml` that pins unit size, count and tree |
+| `carts size --type TYPE --r OHM --tc PPM --name NAME` | a design file in `build/designs/NAME.toml` that pins unit size, count and tree, or for rsil and rhigh the offer of an rsil/rhigh composite |
 | `carts size --like DESIGN.toml` | the same, with the name, type and target taken from a design file |
+| `carts residual FRACTION --units N --mode restricted\|free` | the nearest series/parallel residuals to a fraction of one balanced unit |
 | `carts build DESIGN.toml` | `build/spice/NAME.spice`, `build/spice/NAME.cdl` and `build/gds/NAME.gds` |
+
+The user manual is `doc/carts.rst`.
 
 Bad input gets a one-line error and exit status 2. Every view is written to a temporary name and renamed, so none is left half written.
 
