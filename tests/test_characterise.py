@@ -1,11 +1,10 @@
 import json
 import math
-import re
 
 import pytest
+from kit_models import kit_model
 
 from carts import characterise as ch
-from carts.kit import MODELS, kit_file
 from carts.model import CartsError, ResistorType
 from carts.tc import end_point_tc, value_at
 
@@ -18,26 +17,6 @@ def root(tmp_path_factory):
 @pytest.fixture(scope="module")
 def rppd(root):
     return ch.characterise("rppd", "typ", root=root)
-
-
-def kit_model(corner="typ"):
-    corners = kit_file(f"{MODELS}/cornerRES.lib").read_text()
-    section = re.search(rf"\.LIB res_{corner}\b(.*?)\.ENDL res_{corner}\b", corners, re.S | re.I).group(1)
-    cards = kit_file(f"{MODELS}/resistors_mod.lib").read_text()
-    subcircuit = re.search(r"\.subckt rppd\b(.*?)\.ends rppd", cards, re.S | re.I).group(1)
-
-    def number(pattern, text):
-        return float(re.search(pattern, text).group(1))
-
-    # The model card gives the weff offset in m and xw in um.
-    return {
-        "rsh": number(r"rsh_rppd\s*=\s*([-+.\de]+)", section),
-        "rend": 1e6 * number(r"rzspec=([-+.\de]+)", subcircuit),
-        "dw": 1e6 * number(r"weff=w\+([-+.\de]+)", subcircuit) + number(r"\bxw=([-+.\de]+)", subcircuit),
-        "tc_body": number(r"\btc1=([-+.\de]+)", subcircuit),
-        "tc2_body": number(r"\btc2=([-+.\de]+)", subcircuit),
-        "tc_end": number(r"\btc1rc=([-+.\de]+)", subcircuit),
-    }
 
 
 def synthetic_points(rtype):

@@ -1,10 +1,9 @@
 import json
-import re
 
 import pytest
+from kit_models import kit_model
 
 from carts import characterise as ch
-from carts.kit import MODELS, kit_file
 from carts.model import CartsError
 
 TYPES = ("rppd", "rsil", "rhigh")
@@ -14,23 +13,6 @@ CORNERS = ("typ", "bcs", "wcs")
 @pytest.fixture(scope="module")
 def root(tmp_path_factory):
     return tmp_path_factory.mktemp("usecase_characterise")
-
-
-def kit_model(kind, corner):
-    corners = kit_file(f"{MODELS}/cornerRES.lib").read_text()
-    section = re.search(rf"\.LIB res_{corner}\b(.*?)\.ENDL res_{corner}\b", corners, re.S | re.I).group(1)
-    cards = kit_file(f"{MODELS}/resistors_mod.lib").read_text()
-    subcircuit = re.search(rf"\.subckt {kind}\b(.*?)\.ends {kind}\b", cards, re.S | re.I).group(1)
-
-    def number(pattern, text):
-        return float(re.search(pattern, text).group(1))
-
-    # The body width is weff from the subcircuit in m plus xw from the model card in um.
-    weff = number(r"weff=w([-+]\d*\.?\d+(?:e[-+]?\d+)?)", subcircuit)
-    return {
-        "rsh": number(rf"rsh_{kind}\s*=\s*([-+.\de]+)", section),
-        "dw": 1e6 * weff + number(r"\bxw=([-+.\de]+)", subcircuit),
-    }
 
 
 def test_kit_width_offsets():
