@@ -83,8 +83,13 @@ def _deck(entry, corner, geometries, limits, title):
         lines.append(
             f"X{index} n{index} 0 0 {entry.model} w={w:.6g}e-6 l={l:.6g}e-6 b={limits['b']} ps={limits['ps']:.6g}e-6"
         )
-    lines += [
-        ".save " + " ".join(f"v(n{index})" for index in range(len(geometries))),
+    lines.append(".save " + " ".join(f"v(n{index})" for index in range(len(geometries))))
+    return "\n".join(lines + temperature_sweep())
+
+
+def temperature_sweep():
+    """The closing lines of a deck that sweeps temperature in batch mode, one thread a run."""
+    return [
         f".dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}",
         # Batch mode runs the analysis into the raw file after this block, so it only sets the thread count.
         ".control",
@@ -93,7 +98,6 @@ def _deck(entry, corner, geometries, limits, title):
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 @contextmanager

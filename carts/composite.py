@@ -243,14 +243,8 @@ def _deck(result, netlist, corner):
         f"I1 0 a {characterise.TEST_CURRENT:g}",
         f"X1 a 0 0 {result.name}",
         ".save v(a)",
-        f".dc temp {characterise.T_MIN:g} {characterise.T_MAX:g} {characterise.T_STEP:g}",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-        "",
     ]
-    return "\n".join(lines)
+    return "\n".join(lines + characterise.temperature_sweep())
 
 
 def _simulate_corner(result, netlist, corner, root, kit):
