@@ -1,6 +1,7 @@
 import math
 from fractions import Fraction
 
+from .kit import on_grid
 from .model import CartsError, Design, Series, Unit, count
 
 T_MIN = -40.0
@@ -161,8 +162,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
         widths = _widths(rtype)
     else:
         w = _width(rtype, w)
-        steps = w / rtype.w_grid
-        if abs(steps - round(steps)) > 1e-6:
+        if not on_grid(w, rtype.w_grid):
             raise CartsError(f"size: width {w:g} um is off the {rtype.w_grid:g} um grid")
         widths = [w]
 

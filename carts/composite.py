@@ -12,7 +12,7 @@ from . import characterise
 from .balance import VALUE_GOAL, VALUE_LIMIT
 from .balance import end_point_tc as unit_tc
 from .files import write_atomic
-from .kit import KIT, kit_root, resistor_limits
+from .kit import KIT, kit_root, on_grid, resistor_limits
 from .model import CartsError
 from .tc import end_point_tc, value_at
 
@@ -75,8 +75,7 @@ def _width(rtype, w):
         raise CartsError(f"composite: the width must be a positive finite number, not {w!r}")
     if w < rtype.w_min - 1e-9:
         raise CartsError(f"composite: width {w:g} um is below the minimum {rtype.w_min:g} um of {rtype.name}")
-    steps = w / rtype.w_grid
-    if abs(steps - round(steps)) > 1e-6:
+    if not on_grid(w, rtype.w_grid):
         raise CartsError(f"composite: width {w:g} um is off the {rtype.w_grid:g} um grid")
     return round(float(w), 9)
 

@@ -2,6 +2,7 @@ import math
 import tomllib
 
 from .files import write_atomic
+from .kit import kit_root, on_grid, resistor_limits
 from .model import CartsError, Design, ResistorType, Unit, format_tree, parse_tree
 
 KIT = "ihp-sg13g2"
@@ -9,8 +10,6 @@ FIELDS = ("name", "kit", "type", "target_r_ohm", "target_tc_ppm", "w_um", "l_um"
 
 
 def check_kit(kit):
-    from .kit import kit_root
-
     kit_root(kit)
 
 
@@ -62,8 +61,7 @@ def read(path, rtype=None):
     if w < rtype.w_min or l < rtype.l_min:
         raise CartsError(f"{path}: unit {w} x {l} um is below the {rtype.name} minimum {rtype.w_min} x {rtype.l_min} um")
     for key, value in (("w_um", w), ("l_um", l)):
-        steps = value / rtype.w_grid
-        if abs(steps - round(steps)) > 1e-6:
+        if not on_grid(value, rtype.w_grid):
             raise CartsError(f"{path}: {key} {value} is off the {rtype.w_grid} um grid")
 
     try:
@@ -74,8 +72,6 @@ def read(path, rtype=None):
 
 
 def drawn_type(name):
-    from .kit import resistor_limits
-
     limits = resistor_limits(name)
     nan = float("nan")
     return ResistorType(name, nan, nan, nan, nan, nan, nan, limits["w_min"], limits["l_min"], limits["w_grid"])

@@ -80,5 +80,10 @@ def resistor_limits(pcell, kit=KIT):
     return {key: round(value, 9) if key != "b" else value for key, value in limits.items()}
 
 
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) <= 1e-6
+
+
 def snap(value, grid):
     return round(round(value / grid) * grid, 9)
