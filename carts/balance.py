@@ -2,7 +2,7 @@ import math
 from fractions import Fraction
 
 from .kit import on_grid
-from .model import CartsError, Design, Series, Unit, count
+from .model import CartsError, Design, NoBalancedUnit, Series, Unit, count
 
 T_MIN = -40.0
 T_MAX = 125.0
@@ -38,7 +38,7 @@ def tc_body_end_point(rtype):
 def _check_balanced(rtype):
     body = tc_body_end_point(rtype)
     if body == 0 or rtype.tc_end == 0 or (body > 0) == (rtype.tc_end > 0):
-        raise CartsError(
+        raise NoBalancedUnit(
             f"size: no balanced unit for {rtype.name}, because its body TC {1e6 * body:+.0f} ppm/C"
             f" and end TC {1e6 * rtype.tc_end:+.0f} ppm/C do not have opposite signs,"
             " so use the rsil/rhigh composite instead"

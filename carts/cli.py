@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from .model import CartsError
+from .model import CartsError, NoBalancedUnit
 
 
 class _Parser(argparse.ArgumentParser):
@@ -115,9 +115,7 @@ def run_size(arguments):
     try:
         sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name, w=arguments.w,
                              mode=arguments.mode, max_units=arguments.units)
-    except CartsError as error:
-        if "no balanced unit" not in str(error):
-            raise
+    except NoBalancedUnit as error:
         offer_composite(error, arguments)
         return
     out = arguments.out or os.path.join("build", "designs", f"{arguments.name}.toml")

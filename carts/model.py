@@ -7,6 +7,10 @@ class CartsError(Exception):
     """An input that the tool refuses, reported in one line with exit status 2."""
 
 
+class NoBalancedUnit(CartsError):
+    """A type whose body and ends drift the same way, for which the sizer offers a composite."""
+
+
 @dataclass(frozen=True, slots=True)
 class ResistorType:
     """A kit resistor as fitted: lengths in um, resistances in ohm, TCs in 1/C and 1/C^2."""
