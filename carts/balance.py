@@ -1,63 +1,61 @@
 import math
 from fractions import Fraction
 
+from . import residual
 from .kit import on_grid
-from .model import CartsError, Design, NoBalancedUnit, Series, Unit, count
+from .model import CartsError, Design, NoBalancedUnit, Series, Unit, count, number
+from .tc import T_MAX, T_MIN
 
-T_MIN = -40.0
-T_MAX = 125.0
 VALUE_GOAL = 0.0025
 VALUE_LIMIT = 0.01
 MAX_UNITS = 2000
 
 
-def _positive(label, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CartsError(f"size: {label} must be a positive finite number, not {value!r}")
-    return float(value)
-
-
-def _finite(label, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CartsError(f"size: {label} must be a finite number, not {value!r}")
-    return float(value)
-
-
-def _width(rtype, w):
-    w = _positive("width", w)
+def unit_width(rtype, w, label="size", grid=False):
+    w = number(w, f"{label}: the width", positive=True)
     if w < rtype.w_min - 1e-9:
-        raise CartsError(f"size: width {w:g} um is below the minimum {rtype.w_min:g} um of {rtype.name}")
+        raise CartsError(f"{label}: width {w:g} um is below the minimum {rtype.w_min:g} um of {rtype.name}")
+    if grid and not on_grid(w, rtype.w_grid):
+        raise CartsError(f"{label}: width {w:g} um is off the {rtype.w_grid:g} um grid")
     return w
 
 
+def sweep_tc(tc1, tc2, t_ref):
+    """End-point TC over the sweep from T_MIN to T_MAX of a quadratic in temperature, in 1/C."""
+    return tc1 + tc2 * (T_MIN + T_MAX - 2 * t_ref)
+
+
 def tc_body_end_point(rtype):
-    """Body TC over the sweep from T_MIN to T_MAX, in 1/C, with TC2 folded in."""
-    return rtype.tc_body + rtype.tc2_body * (T_MIN + T_MAX - 2 * rtype.t_ref)
+    return sweep_tc(rtype.tc_body, rtype.tc2_body, rtype.t_ref)
+
+
+def tc_end_end_point(rtype):
+    return sweep_tc(rtype.tc_end, rtype.tc2_end, rtype.t_ref)
 
 
 def _check_balanced(rtype):
-    body = tc_body_end_point(rtype)
-    if body == 0 or rtype.tc_end == 0 or (body > 0) == (rtype.tc_end > 0):
+    body, end = tc_body_end_point(rtype), tc_end_end_point(rtype)
+    if body == 0 or end == 0 or (body > 0) == (end > 0):
         raise NoBalancedUnit(
             f"size: no balanced unit for {rtype.name}, because its body TC {1e6 * body:+.0f} ppm/C"
-            f" and end TC {1e6 * rtype.tc_end:+.0f} ppm/C do not have opposite signs,"
+            f" and end TC {1e6 * end:+.0f} ppm/C do not have opposite signs,"
             " so use the rsil/rhigh composite instead"
         )
-    return body
+    return body, end
 
 
 def balance_factor(rtype, w):
-    w = _width(rtype, w)
-    body = _check_balanced(rtype)
-    return abs(rtype.tc_end * rtype.ends(w) / (body * rtype.body(w, rtype.l_min)))
+    w = unit_width(rtype, w)
+    body, end = _check_balanced(rtype)
+    return abs(end * rtype.ends(w) / (body * rtype.body(w, rtype.l_min)))
 
 
 def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
     """Unit length in um whose end-point TC over the sweep is target_tc_ppm, on the drawing grid unless on_grid is false."""
-    w = _width(rtype, w)
-    target = _finite("target TC", target_tc_ppm) * 1e-6
-    body = _check_balanced(rtype)
-    low, high = sorted((body, rtype.tc_end))
+    w = unit_width(rtype, w)
+    target = number(target_tc_ppm, "size: the target TC") * 1e-6
+    body, end = _check_balanced(rtype)
+    low, high = sorted((body, end))
     if not low < target < high:
         raise CartsError(
             f"size: a TC of {target_tc_ppm:+g} ppm/C lies outside the reach of {rtype.name},"
@@ -65,7 +63,7 @@ def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
         )
 
     # body and end resistance weighted so that their TCs average to the target
-    body_r = rtype.ends(w) * (target - rtype.tc_end) / (body - target)
+    body_r = rtype.ends(w) * (target - end) / (body - target)
     exact = body_r * (w + rtype.dw) / rtype.rsh
     length = round(round(exact / rtype.w_grid) * rtype.w_grid, 9) if on_grid else exact
     if length < rtype.l_min - 1e-9:
@@ -80,34 +78,7 @@ def end_point_tc(rtype, w, l):
     """End-point TC of one unit over the sweep, in ppm/C."""
     body = rtype.body(w, l)
     ends = rtype.ends(w)
-    return 1e6 * (body * tc_body_end_point(rtype) + ends * rtype.tc_end) / (body + ends)
-
-
-def trim_width(rtype, target_r, units, target_tc_ppm=0.0, on_grid=True):
-    """Unit width on the grid that brings a series string of this many units nearest the target."""
-    target_r = _positive("target resistance", target_r)
-    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-        raise CartsError(f"size: the unit count must be a positive whole number, not {units!r}")
-
-    def string(w):
-        return units * rtype.unit_resistance(w, br_length(rtype, w, target_tc_ppm, on_grid=False))
-
-    # the string falls as W grows, so bisect for the exact width before rounding
-    low, high = rtype.w_min, rtype.w_min
-    if string(low) < target_r:
-        raise CartsError(f"size: {units} units at the minimum width {rtype.w_min:g} um stay below {target_r:g} ohm")
-    while string(high) > target_r:
-        high *= 2
-    for _ in range(100):
-        middle = (low + high) / 2
-        low, high = (middle, high) if string(middle) > target_r else (low, middle)
-    exact = (low + high) / 2
-    if not on_grid:
-        return exact
-    steps = exact / rtype.w_grid
-    below, above = math.floor(steps) * rtype.w_grid, math.ceil(steps) * rtype.w_grid
-    candidates = [round(w, 9) for w in (below, above) if w >= rtype.w_min - 1e-9]
-    return min(candidates, key=lambda w: abs(string(w) - target_r))
+    return 1e6 * (body * tc_body_end_point(rtype) + ends * tc_end_end_point(rtype)) / (body + ends)
 
 
 def _widths(rtype):
@@ -119,8 +90,6 @@ def _widths(rtype):
 
 def _candidates(ratio, mode, max_units):
     """(series count, residual row or None) near ratio units, the residual from the search of that mode."""
-    from . import residual
-
     series = math.floor(ratio)
     if series >= 1:
         yield series, None
@@ -132,8 +101,6 @@ def _candidates(ratio, mode, max_units):
 
 
 def _tree(unit, series, row, mode, max_units):
-    from . import residual
-
     parts = [unit] * series
     if row is not None:
         part = residual.search(max_units, mode).tree(row.value, unit)
@@ -152,19 +119,11 @@ def _rank(units, error):
 
 def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restricted", max_units=None):
     """Balanced units at the best width, in series with a residual from the search of the given mode."""
-    from . import residual
-
-    target_r = _positive("target resistance", target_r)
-    target_tc_ppm = _finite("target TC", target_tc_ppm)
+    target_r = number(target_r, "size: the target resistance", positive=True)
+    target_tc_ppm = number(target_tc_ppm, "size: the target TC")
     residual.check_mode(mode)
     max_units = residual.check_units(max_units, mode)
-    if w is None:
-        widths = _widths(rtype)
-    else:
-        w = _width(rtype, w)
-        if not on_grid(w, rtype.w_grid):
-            raise CartsError(f"size: width {w:g} um is off the {rtype.w_grid:g} um grid")
-        widths = [w]
+    widths = _widths(rtype) if w is None else [unit_width(rtype, w, grid=True)]
 
     best = None
     for width in widths:
@@ -202,7 +161,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
         f"balance factor {balance_factor(rtype, first):.3f} at W {first:g} um",
         f"{unit_word} length {first_length:g} um at W {first:g} um, {first_r:.1f} ohm",
         f"N = target/R_{unit_word} = {target_r / first_r:.3f}",
-        f"chosen W {unit.w:g} um, unit length {unit.l:g} um, {rtype.unit_resistance(unit.w, unit.l):.1f} ohm a unit",
+        f"chosen W {unit.w:g} um, unit length {unit.l:g} um, {rtype.unit_resistance(unit.w, unit.l):.1f} ohm per unit",
         f"units {units}, {series} in series" + (f" and {row.count} in the residual {row.tree} ({mode} search)" if row else ""),
         f"predicted R {value:.1f} ohm, error {100 * error:+.3f} %",
         f"predicted end-point TC {end_point_tc(rtype, unit.w, unit.l):+.1f} ppm/C",

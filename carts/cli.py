@@ -79,6 +79,7 @@ def run_characterise(arguments):
         ("body TC", f"{rtype.tc_body * 1e6:+.1f} ppm/C"),
         ("body TC2", f"{rtype.tc2_body * 1e6:+.3f} ppm/C2"),
         ("end TC", f"{rtype.tc_end * 1e6:+.1f} ppm/C"),
+        ("end TC2", f"{rtype.tc2_end * 1e6:+.3f} ppm/C2"),
         ("worst fit point", f"{worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C"),
     ]
     if report.get("br_length") is None:

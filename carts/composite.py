@@ -1,35 +1,24 @@
 import json
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-import jinja2
-import numpy as np
-
-from . import characterise
-from .balance import VALUE_GOAL, VALUE_LIMIT
+from . import characterise, netlist, spice
+from .balance import VALUE_GOAL, VALUE_LIMIT, unit_width
 from .balance import end_point_tc as unit_tc
 from .files import write_atomic
-from .kit import KIT, kit_root, on_grid, resistor_limits
-from .model import CartsError
-from .tc import end_point_tc, value_at
+from .kit import KIT, RESISTOR_CORNERS, kit_root, resistor_corner
+from .model import CartsError, number
+from .tc import T_REF, end_point_tc, value_at
 
 POSITIVE = "rsil"
 NEGATIVE = "rhigh"
-CORNERS = ("typ", "bcs", "wcs")
-PORTS = ("A", "B", "SUB")
+CORNERS = tuple(RESISTOR_CORNERS)
 MAX_LENGTH = 100.0
 MAX_UNITS = 64
 MAX_WORKERS = 3
 SPLIT_ROUNDS = 50
-
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(os.path.join(os.path.dirname(__file__), "templates")),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
 
 
 @dataclass(frozen=True, slots=True)
@@ -63,29 +52,18 @@ class Offer:
 
 
 def _target(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CartsError(f"composite: the target resistance must be a positive finite number, not {value!r}")
-    return float(value)
+    return number(value, "composite: the target resistance", positive=True)
 
 
 def _width(rtype, w):
-    if w is None:
-        return rtype.w_min
-    if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w) or w <= 0:
-        raise CartsError(f"composite: the width must be a positive finite number, not {w!r}")
-    if w < rtype.w_min - 1e-9:
-        raise CartsError(f"composite: width {w:g} um is below the minimum {rtype.w_min:g} um of {rtype.name}")
-    if not on_grid(w, rtype.w_grid):
-        raise CartsError(f"composite: width {w:g} um is off the {rtype.w_grid:g} um grid")
-    return round(float(w), 9)
+    return rtype.w_min if w is None else round(unit_width(rtype, w, "composite", grid=True), 9)
 
 
 def _corners(corners):
     if isinstance(corners, str) or not isinstance(corners, (tuple, list)) or not corners:
         raise CartsError(f"composite: corners must be a list of corner names, not {corners!r}")
     for corner in corners:
-        if corner not in characterise.CORNERS:
-            raise CartsError(f"composite: unknown corner {corner!r}, known are {', '.join(characterise.CORNERS)}")
+        resistor_corner(corner)
     if len(set(corners)) != len(corners):
         raise CartsError("composite: a corner appears twice")
     return tuple(corners)
@@ -202,82 +180,39 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
     return Offer(name, target_r, tuple(parts), value, tc)
 
 
-def _micron(value):
-    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
-
-
-def unit_lines(result, kit=KIT):
-    units = []
-    for part in result.parts:
-        limits = resistor_limits(characterise.TYPES[part.type].pcell, kit)
-        for _ in range(part.n):
-            units.append({
-                "index": len(units) + 1,
-                "device": characterise.TYPES[part.type].model,
-                "w": _micron(part.w),
-                "l": _micron(part.l),
-                "bends": limits["b"],
-                "ps": _micron(limits["ps"]),
-            })
-    nets = ["A"] + [f"n{index}" for index in range(1, len(units))] + ["B"]
-    for position, unit in enumerate(units):
-        unit["a"], unit["b"] = nets[position], nets[position + 1]
-    return units
-
-
-def spice(result, kit=KIT, generator="carts composite"):
-    try:
-        return _environment.get_template("composite.spice.j2").render(
-            name=result.name, ports=PORTS, units=unit_lines(result, kit), generator=generator
-        )
-    except jinja2.TemplateError as error:
-        raise CartsError(f"template composite.spice.j2: {error}") from None
-
-
-def _deck(result, netlist, corner):
+def _deck(result, path, corner):
     lines = [
         f"* {result.name} at {corner}",
-        f".lib cornerRES.lib {characterise.CORNERS[corner]}",
-        f'.include "{Path(netlist).resolve()}"',
-        f"I1 0 a {characterise.TEST_CURRENT:g}",
+        f".lib cornerRES.lib {resistor_corner(corner)}",
+        f'.include "{Path(path).resolve()}"',
+        f"I1 0 a {spice.TEST_CURRENT:g}",
         f"X1 a 0 0 {result.name}",
         ".save v(a)",
     ]
-    return "\n".join(lines + characterise.temperature_sweep())
+    return "\n".join(lines + spice.temperature_sweep())
 
 
-def _simulate_corner(result, netlist, corner, root, kit):
+def _simulate_corner(result, path, corner, root, kit):
     name = f"{result.name}_{corner}"
-    folder = Path(root) / corner
-    sweep, voltage = characterise.run_deck(
-        _deck(result, netlist, corner), folder, name, kit, ["temp-sweep", "v(a)"], label="composite"
+    temperatures, (values,) = spice.resistance_sweep(
+        _deck(result, path, corner), Path(root) / corner, name, kit, ["a"], "composite"
     )
-
-    # sweep and values from the raw file
-    raw = folder / f"{name}.raw"
-    expected = characterise.temperatures()
-    if len(sweep) != len(expected) or not np.allclose(sweep, expected, atol=1e-6):
-        raise CartsError(f"composite: {raw} does not hold the sweep {expected[0]:g} to {expected[-1]:g} C")
-    if len(voltage) != len(expected) or not np.all(np.isfinite(voltage)) or np.any(voltage <= 0):
-        raise CartsError(f"composite: {raw} holds a missing or non-positive voltage")
-    values = [float(value / characterise.TEST_CURRENT) for value in voltage]
-    temperatures = list(map(float, sweep))
-    return Corner(corner, value_at(temperatures, values, characterise.T_REF), end_point_tc(temperatures, values))
+    return Corner(corner, value_at(temperatures, values, T_REF), end_point_tc(temperatures, values))
 
 
 def simulate(result, kit=KIT, root="build/composite", corners=CORNERS):
-    """Writes the composite's netlist and simulates it at each corner, one run folder a worker."""
+    """Writes the composite's netlist and simulates it at each corner, each in a run folder of its own."""
     corners = _corners(corners)
     kit_root(kit)
-    netlist = Path(root) / f"{result.name}.spice"
-    write_atomic(str(netlist), spice(result, kit))
+    path = Path(root) / f"{result.name}.spice"
+    write_atomic(str(path), netlist.composite_spice(result, kit))
 
-    # one worker a corner
-    with characterise.kit_environment(kit):
+    # one worker for each corner
+    with spice.kit_environment(kit):
         with ThreadPoolExecutor(max_workers=min(MAX_WORKERS, len(corners))) as pool:
-            jobs = [pool.submit(_simulate_corner, result, netlist, corner, root, kit) for corner in corners]
+            jobs = [pool.submit(_simulate_corner, result, path, corner, root, kit) for corner in corners]
             measured = tuple(job.result() for job in jobs)
-    return replace(result, corners=measured, netlist=str(netlist))
+    return replace(result, corners=measured, netlist=str(path))
 
 
 def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, name="carts_composite"):
@@ -295,12 +230,11 @@ def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, na
 
 
 def report(result):
-    """Lines of text for a designer, the two parts and one row a simulated corner."""
+    """Lines of text for a designer, with the two parts and a row for each simulated corner."""
     if not isinstance(result, Offer):
         raise CartsError(f"composite: cannot report {type(result).__name__}, only a composite offer")
     if len(result.parts) != 2 or not result.corners:
         raise CartsError(f"composite: {result.name} has no two parts or no simulated corner to report")
-
 
     # parts
     error = 100 * (result.predicted_r - result.target_r) / result.target_r
@@ -316,13 +250,14 @@ def report(result):
         f"predicted at typ {result.predicted_r:.1f} ohm ({error:+.3f} % from the target)"
         f" and {result.predicted_tc:+.2f} ppm/C",
         "",
-        f"{'corner':<6} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9}",
+        f"{'corner':<6} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9} {'predicted':>10}",
     ]
 
-    # corners
+    # corners, with the prediction beside the typical one only, because the fits are at typ
     for corner in result.corners:
         shift = 100 * (corner.r - result.predicted_r) / result.predicted_r
-        lines.append(f"{corner.name:<6} {corner.r:>12.1f} {shift:>+14.2f}% {corner.tc:>+9.1f}")
+        predicted = f"{result.predicted_tc:>+10.2f}" if corner.name == "typ" else f"{'-':>10}"
+        lines.append(f"{corner.name:<6} {corner.r:>12.1f} {shift:>+14.2f}% {corner.tc:>+9.1f} {predicted}")
     if len(result.corners) > 1:
         low = min(result.corners, key=lambda corner: corner.tc)
         high = max(result.corners, key=lambda corner: corner.tc)

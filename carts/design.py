@@ -1,23 +1,14 @@
-import math
 import tomllib
 
 from .files import write_atomic
-from .kit import kit_root, on_grid, resistor_limits
-from .model import CartsError, Design, ResistorType, Unit, format_tree, parse_tree
+from .kit import KIT, kit_root, on_grid, resistor_limits
+from .model import CartsError, Design, ResistorType, Unit, format_tree, number, parse_tree, units
 
-KIT = "ihp-sg13g2"
 FIELDS = ("name", "kit", "type", "target_r_ohm", "target_tc_ppm", "w_um", "l_um", "tree")
 
 
 def check_kit(kit):
     kit_root(kit)
-
-
-def _number(data, key, path):
-    value = data[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CartsError(f"{path}: {key} must be a finite number, not {value!r}")
-    return float(value)
 
 
 def read(path, rtype=None):
@@ -45,10 +36,8 @@ def read(path, rtype=None):
         raise CartsError(f"{path}: name {data['name']!r} is not a cell name")
     check_kit(data["kit"])
 
-    w = _number(data, "w_um", path)
-    l = _number(data, "l_um", path)
-    target_r = _number(data, "target_r_ohm", path)
-    target_tc = _number(data, "target_tc_ppm", path)
+    w, l, target_r, target_tc = (number(data[key], f"{path}: {key}")
+                                  for key in ("w_um", "l_um", "target_r_ohm", "target_tc_ppm"))
     if w <= 0 or l <= 0:
         raise CartsError(f"{path}: the unit's w_um and l_um must be positive, not {w} and {l}")
     if target_r <= 0:
@@ -98,8 +87,6 @@ def write(design, path, generator="carts size"):
 
 
 def design_unit(design):
-    from .model import units
-
     every = units(design.tree)
     if any(unit != every[0] for unit in every):
         raise CartsError(f"{design.name}: a design holds units of one type and one size")

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from .model import CartsError
@@ -10,6 +11,20 @@ KIT = "ihp-sg13g2"
 TECH_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MODELS = "libs.tech/ngspice/models"
+
+
+@dataclass(frozen=True, slots=True)
+class KitResistor:
+    model: str
+    pcell: str
+
+
+RESISTORS = {
+    "rppd": KitResistor(model="rppd", pcell="rppd"),
+    "rsil": KitResistor(model="rsil", pcell="rsil"),
+    "rhigh": KitResistor(model="rhigh", pcell="rhigh"),
+}
+RESISTOR_CORNERS = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 _NUMBER = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*")
@@ -25,6 +40,18 @@ def kit_root(kit=KIT):
     if not root.is_dir():
         raise CartsError(f"kit: {root} does not exist")
     return root
+
+
+def resistor(type_name):
+    if type_name not in RESISTORS:
+        raise CartsError(f"unknown resistor type {type_name!r}, known are {', '.join(RESISTORS)}")
+    return RESISTORS[type_name]
+
+
+def resistor_corner(corner):
+    if corner not in RESISTOR_CORNERS:
+        raise CartsError(f"unknown corner {corner!r}, known are {', '.join(RESISTOR_CORNERS)}")
+    return RESISTOR_CORNERS[corner]
 
 
 def kit_file(relative, kit=KIT):
@@ -59,25 +86,42 @@ def tech_params(kit=KIT):
     return params
 
 
+def _tech_value(params, key, scale):
+    if key not in params:
+        raise CartsError(f"kit: {key} is missing from the PCell tech parameters")
+    return si_value(params[key]) * scale
+
+
 def resistor_limits(pcell, kit=KIT):
     """Minimum W and L, the drawing grid and the default PCell bend count and poly spacing, in um."""
     params = tech_params(kit)
-
-    def read(key, scale):
-        if key not in params:
-            raise CartsError(f"kit: {key} is missing from the PCell tech parameters")
-        return si_value(params[key]) * scale
-
     limits = {
-        "w_min": read(f"{pcell}_minW", 1e6),
-        "l_min": read(f"{pcell}_minL", 1e6),
-        "w_grid": read("grid", 1.0),
-        "b": int(read(f"{pcell}_defB", 1.0)),
-        "ps": read(f"{pcell}_defPS", 1e6),
+        "w_min": _tech_value(params, f"{pcell}_minW", 1e6),
+        "l_min": _tech_value(params, f"{pcell}_minL", 1e6),
+        "w_grid": _tech_value(params, "grid", 1.0),
+        "b": int(_tech_value(params, f"{pcell}_defB", 1.0)),
+        "ps": _tech_value(params, f"{pcell}_defPS", 1e6),
     }
     if min(limits["w_min"], limits["l_min"], limits["w_grid"]) <= 0:
         raise CartsError(f"kit: {pcell} has a non-positive minimum size or grid")
     return {key: round(value, 9) if key != "b" else value for key, value in limits.items()}
+
+
+def layout_rules(keys, kit=KIT):
+    """Rule values in nm from the PCell tech parameters, which give rule lengths as plain numbers in um."""
+    params = tech_params(kit)
+    rules = {}
+    for key in keys:
+        value = _tech_value(params, key, 1e3)
+        if isinstance(params[key], str) or value < 0 or abs(value - round(value)) > 1e-6:
+            raise CartsError(f"kit: {key} = {params[key]!r} is not a length in um on the nm grid")
+        rules[key] = int(round(value))
+    return rules
+
+
+def micron(value):
+    """A length in um as SPICE text, such as 0.18u."""
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def on_grid(value, grid):

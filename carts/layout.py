@@ -7,23 +7,24 @@ import tempfile
 from pathlib import Path
 
 from .files import write_atomic
+from .kit import KIT, kit_root, layout_rules, resistor_limits
 from .model import CartsError, series_groups, units
 
 SCRIPT = Path(__file__).resolve().parent / "klayout" / "resistor_array.py"
 KLAYOUT = "klayout"
-GRID_NM = 5
+RULES = ("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c")
 
 _CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
 
-def _on_grid(value, what):
+def _on_grid(value, what, grid):
     nanometres = round(value * 1000)
-    if abs(value * 1000 - nanometres) > 1e-6 or nanometres % GRID_NM:
-        raise CartsError(f"layout: {what} {value} um is off the {GRID_NM} nm grid")
+    if abs(value * 1000 - nanometres) > 1e-6 or nanometres % grid:
+        raise CartsError(f"layout: {what} {value} um is off the {grid} nm grid")
     return nanometres / 1000
 
 
-def layout_data(design):
+def layout_data(design, kit=KIT):
     if not _CELL_NAME.match(design.name):
         raise CartsError(f"layout: {design.name!r} is not a usable cell name")
     groups = series_groups(design.tree)
@@ -33,12 +34,17 @@ def layout_data(design):
         raise CartsError("layout: every unit of a design must share one type and one size")
     if first.type.name != "rppd":
         raise CartsError(f"layout: no array layout for device {first.type.name}, only rppd")
+    limits = resistor_limits(first.type.name, kit)
+    rules = layout_rules(RULES, kit)
     return {
         "name": design.name,
         "device": first.type.name,
-        "w_um": _on_grid(first.w, "W"),
-        "l_um": _on_grid(first.l, "L"),
+        "w_um": _on_grid(first.w, "W", rules["grid"]),
+        "l_um": _on_grid(first.l, "L", rules["grid"]),
+        "bends": limits["b"],
+        "ps_um": limits["ps"],
         "groups": groups,
+        "rules_nm": rules,
     }
 
 
@@ -57,10 +63,7 @@ def build_gds(design, path=None):
     klayout = shutil.which(KLAYOUT)
     if klayout is None:
         raise CartsError(f"layout: {KLAYOUT} not found on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CartsError("layout: PDK_ROOT is not set")
-    library = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    library = kit_root() / "libs.tech" / "klayout"
     if not library.is_dir():
         raise CartsError(f"layout: {library} not found")
 

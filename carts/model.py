@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -11,9 +12,17 @@ class NoBalancedUnit(CartsError):
     """A type whose body and ends drift the same way, for which the sizer offers a composite."""
 
 
+def number(value, what, positive=False):
+    """A finite float, or a one-line error that names what was given."""
+    if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+            or (positive and value <= 0)):
+        raise CartsError(f"{what} must be a {'positive ' if positive else ''}finite number, not {value!r}")
+    return float(value)
+
+
 @dataclass(frozen=True, slots=True)
 class ResistorType:
-    """A kit resistor as fitted: lengths in um, resistances in ohm, TCs in 1/C and 1/C^2."""
+    """A kit resistor as fitted, with lengths in um, resistances in ohm and TCs in 1/C and 1/C^2."""
 
     name: str
     rsh: float
@@ -26,6 +35,7 @@ class ResistorType:
     l_min: float
     w_grid: float
     t_ref: float = 27.0
+    tc2_end: float = 0.0
 
     def body(self, w, l):
         return self.rsh * l / (w + self.dw)
@@ -38,7 +48,7 @@ class ResistorType:
             return self.body(w, l) + self.ends(w)
         dt = temp - self.t_ref
         body = self.body(w, l) * (1.0 + self.tc_body * dt + self.tc2_body * dt * dt)
-        return body + self.ends(w) * (1.0 + self.tc_end * dt)
+        return body + self.ends(w) * (1.0 + self.tc_end * dt + self.tc2_end * dt * dt)
 
 
 @dataclass(frozen=True, slots=True)
@@ -81,15 +91,6 @@ def count(tree):
     if isinstance(tree, Series):
         return sum(values, Fraction(0))
     return 1 / sum((1 / value for value in values), Fraction(0))
-
-
-def resistance(tree, temp=None):
-    """Resistance of a tree whose units all share one type and one size."""
-    every = units(tree)
-    first = every[0]
-    if any(unit != first for unit in every):
-        raise CartsError("a tree must hold units of one type and one size")
-    return float(count(tree)) * first.type.unit_resistance(first.w, first.l, temp)
 
 
 def series_groups(tree):

@@ -2,7 +2,8 @@ import os
 
 import jinja2
 
-from .files import write_atomic
+from .design import design_unit
+from .kit import KIT, micron, resistor, resistor_limits
 from .model import CartsError, series_groups
 
 PORTS = ["A", "B", "SUB"]
@@ -15,42 +16,48 @@ _environment = jinja2.Environment(
 )
 
 
-def unit_lines(design):
-    from .design import design_unit
+def _unit(type_name, w, l, kit):
+    entry = resistor(type_name)
+    limits = resistor_limits(entry.pcell, kit)
+    return {"device": entry.model, "w": micron(w), "l": micron(l), "bends": limits["b"], "ps": micron(limits["ps"])}
 
-    first = design_unit(design)
-    counts = series_groups(design.tree)
-    nets = ["A"] + [f"n{index}" for index in range(1, len(counts))] + ["B"]
+
+def _string(groups):
+    """Units from A to B, each a dict of its nets and sizes, for groups of (unit fields, count in parallel)."""
+    nets = ["A"] + [f"n{index}" for index in range(1, len(groups))] + ["B"]
     units = []
-    for position, count in enumerate(counts):
+    for position, (fields, count) in enumerate(groups):
         for _ in range(count):
-            units.append({
-                "index": len(units) + 1,
-                "a": nets[position],
-                "b": nets[position + 1],
-                "w_um": round(first.w, 4),
-                "l_um": round(first.l, 4),
-                "device": first.type.name,
-            })
+            units.append({**fields, "index": len(units) + 1, "a": nets[position], "b": nets[position + 1]})
     return units
 
 
-def render(template, design, generator):
+def unit_lines(design, kit=KIT):
+    first = design_unit(design)
+    fields = _unit(first.type.name, first.w, first.l, kit)
+    return _string([(fields, count) for count in series_groups(design.tree)])
+
+
+def composite_lines(offer, kit=KIT):
+    return _string([(_unit(part.type, part.w, part.l, kit), 1) for part in offer.parts for _ in range(part.n)])
+
+
+def _render(template, name, units, generator):
     try:
         return _environment.get_template(template).render(
-            name=design.name,
-            ports=PORTS,
-            units=unit_lines(design),
-            dummies=DUMMIES,
-            generator=generator,
+            name=name, ports=PORTS, units=units, dummies=DUMMIES, generator=generator
         )
     except jinja2.TemplateError as error:
         raise CartsError(f"template {template}: {error}") from None
 
 
 def spice(design, generator="carts build"):
-    return render("resistor.spice.j2", design, generator)
+    return _render("resistor.spice.j2", design.name, unit_lines(design), generator)
 
 
 def cdl(design, generator="carts build"):
-    return render("resistor.cdl.j2", design, generator)
+    return _render("resistor.cdl.j2", design.name, unit_lines(design), generator)
+
+
+def composite_spice(offer, kit=KIT, generator="carts composite"):
+    return _render("resistor.spice.j2", offer.name, composite_lines(offer, kit), generator)

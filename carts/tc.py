@@ -1,5 +1,9 @@
 from .model import CartsError
 
+T_MIN = -40.0
+T_MAX = 125.0
+T_REF = 27.0
+
 
 def _curve(temperatures, values):
     temperatures, values = list(temperatures), list(values)
@@ -29,7 +33,7 @@ def value_at(temperatures, values, temperature):
             return v0 + (v1 - v0) * (temperature - t0) / (t1 - t0)
 
 
-def end_point_tc(temperatures, values, t_ref=27.0):
+def end_point_tc(temperatures, values, t_ref=T_REF):
     """Signed end-point TC in ppm/C: the change from the coldest to the hottest point over the value at t_ref."""
     points = _curve(temperatures, values)
     coldest = min(points)
@@ -40,5 +44,5 @@ def end_point_tc(temperatures, values, t_ref=27.0):
     return 1e6 * (hottest[1] - coldest[1]) / (reference * (hottest[0] - coldest[0]))
 
 
-def end_point_tc_abs(temperatures, values, t_ref=27.0):
+def end_point_tc_abs(temperatures, values, t_ref=T_REF):
     return abs(end_point_tc(temperatures, values, t_ref))

@@ -22,8 +22,29 @@ def kit_model(kind="rppd", corner="typ"):
         "tc_body": number(r"\btc1=([-+.\de]+)", subcircuit),
         "tc2_body": number(r"\btc2=([-+.\de]+)", subcircuit),
         "tc_end": number(r"\btc1rc=([-+.\de]+)", subcircuit),
+        "tc2_end": number(r"\btc2rc=([-+.\de]+)", subcircuit),
     }
+
+    # rppd's card gives no tc2rc, which the r3_cmc model then takes as zero
+    if model["tc2_end"] is None:
+        model["tc2_end"] = 0.0
     rend = number(r"rzspec=([-+.\de]+)", subcircuit)
     if rend is not None:
         model["rend"] = 1e6 * rend
     return model
+
+
+def off_the_card(rtype, model, rel=0.01, dw_nm=2.0, zero=1e-9):
+    """Fitted fields more than rel from the card, the width offset by more than dw_nm, and zeros by more than zero."""
+    found = []
+    for name, expected in model.items():
+        fitted = getattr(rtype, name)
+        if name == "dw":
+            bad = abs(fitted - expected) * 1e3 > dw_nm
+        elif expected == 0:
+            bad = abs(fitted) > zero
+        else:
+            bad = abs(fitted / expected - 1) > rel
+        if bad:
+            found.append(f"{name} {fitted:.6g} against {expected:.6g}")
+    return found

@@ -1,10 +1,12 @@
 import json
 import math
+from dataclasses import replace
 
 import pytest
-from kit_models import kit_model
+from kit_models import kit_model, off_the_card
 
 from carts import characterise as ch
+from carts import kit, spice
 from carts.model import CartsError, ResistorType
 from carts.tc import end_point_tc, value_at
 
@@ -28,7 +30,7 @@ def synthetic_points(rtype):
     ]
 
 
-SYNTHETIC = ResistorType("synthetic", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
+SYNTHETIC = ResistorType("synthetic", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005, tc2_end=1.5e-6)
 
 
 def scaled(points, index, factor):
@@ -40,14 +42,20 @@ def test_fit_matches_kit_model(rppd):
     rtype, report = rppd
     model = kit_model()
     assert model["rsh"] == 260.0 and model["rend"] == pytest.approx(35.0) and model["dw"] == pytest.approx(0.012)
-    assert rtype.rsh == pytest.approx(model["rsh"], rel=0.01)
-    assert rtype.rend == pytest.approx(model["rend"], rel=0.01)
-    assert abs(rtype.dw - model["dw"]) < 0.002
-    assert rtype.tc_body == pytest.approx(model["tc_body"], rel=0.01)
-    assert rtype.tc2_body == pytest.approx(model["tc2_body"], rel=0.01)
-    assert rtype.tc_end == pytest.approx(model["tc_end"], rel=0.01)
+    assert off_the_card(rtype, model) == []
     assert (rtype.w_min, rtype.l_min, rtype.w_grid) == (0.5, 0.5, 0.005)
     assert abs(report["worst"]["error_pct"]) < 0.5
+
+
+@pytest.mark.parametrize("name, factor", [("rsh", 1.011), ("tc2_body", 0.989), ("tc_end", 1.011)])
+def test_card_comparison_flags_a_field_past_one_percent(rppd, name, factor):
+    rtype, _ = rppd
+    model = kit_model()
+    assert off_the_card(replace(rtype, **{name: model[name] * factor}), model) == [
+        f"{name} {model[name] * factor:.6g} against {model[name]:.6g}"
+    ]
+    assert off_the_card(replace(rtype, tc2_end=2e-9), model) == ["tc2_end 2e-09 against 0"]
+    assert off_the_card(replace(rtype, dw=model["dw"] + 0.0021), model)[0].startswith("dw ")
 
 
 def test_unit_against_hand_calculation(rppd, root):
@@ -147,15 +155,31 @@ def test_unknown_kit_type_and_corner(root):
         ch.simulate_unit("rppd", 0.45, 1.44, root=root)
 
 
+@pytest.mark.parametrize("cut, message", [("sweep", "does not hold the sweep"), ("negative", "non-positive voltage")])
+def test_garbled_run(root, monkeypatch, cut, message):
+    run_deck = spice.run_deck
+
+    def garbled(*arguments, **options):
+        sweep, *voltages = run_deck(*arguments, **options)
+        if cut == "sweep":
+            return [sweep[:-1], *voltages]
+        return [sweep, *voltages[:-1], -voltages[-1]]
+
+    monkeypatch.setattr(spice, "run_deck", garbled)
+    with pytest.raises(CartsError, match=message):
+        ch.characterise("rppd", root=root / f"garbled_{cut}")
+    assert not (root / f"garbled_{cut}" / "rppd_typ.json").exists()
+
+
 def test_failed_run(root, monkeypatch):
-    monkeypatch.setitem(ch.TYPES, "rbroken", ch.KitResistor(model="rbroken", pcell="rppd"))
+    monkeypatch.setitem(kit.RESISTORS, "rbroken", kit.KitResistor(model="rbroken", pcell="rppd"))
     with pytest.raises(CartsError, match="ngspice failed.*unknown subckt"):
         ch.characterise("rbroken", root=root)
     assert not (root / "rbroken_typ.json").exists()
 
 
 def test_missing_ngspice(root, monkeypatch):
-    monkeypatch.setattr(ch._Ngspice, "spice_exe", [])
+    monkeypatch.setattr(spice._Ngspice, "spice_exe", [])
     with pytest.raises(CartsError, match="ngspice is not installed"):
         ch.simulate_unit("rppd", 0.5, 1.44, root=root)
 

@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from carts import balance, characterise, composite
+from carts import balance, composite, kit, spice
+from carts.characterise import characterise
 from carts.composite import Corner, Offer, Part
 from carts.model import CartsError, ResistorType
 
@@ -22,7 +23,7 @@ def root(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def fits(root):
-    return {kind: characterise.characterise(kind, "typ", root=root / "fits")[0] for kind in ("rsil", "rhigh")}
+    return {kind: characterise(kind, "typ", root=root / "fits")[0] for kind in ("rsil", "rhigh")}
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +35,7 @@ def offered(root):
 def test_no_balanced_unit_names_both_tcs(fits, kind):
     rtype = fits[kind]
     body = f"{1e6 * balance.tc_body_end_point(rtype):+.0f} ppm/C"
-    end = f"{1e6 * rtype.tc_end:+.0f} ppm/C"
+    end = f"{1e6 * balance.tc_end_end_point(rtype):+.0f} ppm/C"
     for attempt in (lambda: balance.br_length(rtype, rtype.w_min), lambda: balance.size(rtype, TARGET)):
         with pytest.raises(CartsError, match="no balanced unit") as caught:
             attempt()
@@ -64,6 +65,8 @@ def test_report_rows(offered):
     lines = composite.report(offered)
     for corner in ("typ", "bcs", "wcs"):
         assert len([line for line in lines if line.split()[:1] == [corner]]) == 1
+    rows = {line.split()[0]: line.split() for line in lines if line.split()[:1] in (["typ"], ["bcs"], ["wcs"])}
+    assert rows["typ"][-1] == f"{offered.predicted_tc:+.2f}" and rows["bcs"][-1] == rows["wcs"][-1] == "-"
     assert len([line for line in lines if line.split()[:1] in (["rsil"], ["rhigh"])]) == 2
 
 
@@ -109,6 +112,12 @@ def test_rank_in_both_orders():
     better, worse = pair(1.0), pair(2.0)
     for candidates in ([better, worse], [worse, better]):
         assert min(candidates, key=lambda candidate: composite.rank(1000.0, candidate)) is better
+
+    # -2 ppm/C against +1 ppm/C, so a rank by the signed TC picks the wrong one
+    negative, positive = pair(-4.0), pair(2.0)
+    assert composite._whole(negative)[1] == pytest.approx(-2.0) and composite._whole(positive)[1] == pytest.approx(1.0)
+    for candidates in ([negative, positive], [positive, negative]):
+        assert min(candidates, key=lambda candidate: composite.rank(1000.0, candidate)) is positive
 
 
 def test_report_drift_in_both_orders():
@@ -163,14 +172,14 @@ def test_target_too_small(fits):
 
 
 def test_missing_ngspice(root, monkeypatch):
-    monkeypatch.setattr(characterise._Ngspice, "spice_exe", [])
+    monkeypatch.setattr(spice._Ngspice, "spice_exe", [])
     result = composite.size(1000.0, POSITIVE, NEGATIVE)
     with pytest.raises(CartsError, match="ngspice is not installed"):
         composite.simulate(result, root=root / "missing")
 
 
 def test_failed_run(root, monkeypatch):
-    monkeypatch.setitem(characterise.TYPES, "rhigh", characterise.KitResistor(model="rbroken", pcell="rhigh"))
+    monkeypatch.setitem(kit.RESISTORS, "rhigh", kit.KitResistor(model="rbroken", pcell="rhigh"))
     result = composite.size(1000.0, POSITIVE, NEGATIVE)
     with pytest.raises(CartsError, match="ngspice failed.*unknown subckt"):
         composite.simulate(result, root=root / "broken")
@@ -178,13 +187,13 @@ def test_failed_run(root, monkeypatch):
 
 @pytest.mark.parametrize("cut", ["sweep", "negative"])
 def test_garbled_run(root, monkeypatch, cut):
-    run_deck = characterise.run_deck
+    run_deck = spice.run_deck
 
     def garbled(*arguments, **options):
         sweep, voltage = run_deck(*arguments, **options)
         return (sweep[:-1], voltage) if cut == "sweep" else (sweep, -voltage)
 
-    monkeypatch.setattr(characterise, "run_deck", garbled)
+    monkeypatch.setattr(spice, "run_deck", garbled)
     with pytest.raises(CartsError, match="sweep" if cut == "sweep" else "non-positive"):
         composite.simulate(composite.size(1000.0, POSITIVE, NEGATIVE), root=root / f"garbled_{cut}")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from carts import layout
+from carts import kit, layout
 from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
 
 RPPD = ResistorType("rppd", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
@@ -18,8 +18,16 @@ def design(tree, name="small"):
 
 def test_layout_data_lists_groups_in_tree_order():
     tree = Series((UNIT, UNIT, Parallel((UNIT, UNIT, UNIT)), UNIT, Parallel((UNIT, UNIT))))
-    assert layout.layout_data(design(tree, "carts_rzt")) == {
-        "name": "carts_rzt", "device": "rppd", "w_um": 0.51, "l_um": 1.435, "groups": [1, 1, 3, 1, 2]}
+    data = layout.layout_data(design(tree, "carts_rzt"))
+    assert data["groups"] == [1, 1, 3, 1, 2]
+    assert (data["name"], data["device"], data["w_um"], data["l_um"]) == ("carts_rzt", "rppd", 0.51, 1.435)
+
+
+# the kit's tech parameters give these, and the layout takes them from there
+def test_layout_data_carries_the_kit_rules():
+    data = layout.layout_data(design(UNIT))
+    assert data["rules_nm"] == {"grid": 5, "Cnt_a": 160, "Cnt_b": 180, "Sal_b": 420, "Sal_c": 200, "EXTB_c": 310}
+    assert (data["bends"], data["ps_um"]) == (0, 0.18)
 
 
 def test_layout_data_takes_one_unit():
@@ -98,5 +106,42 @@ def test_missing_klayout_leaves_no_gds(tmp_path, monkeypatch):
     (tmp_path / "empty").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(CartsError, match="klayout not found"):
+        layout.build_gds(design(SMALL))
+    assert not list(tmp_path.glob("build/gds/*"))
+
+
+def kit_copy(tmp_path, monkeypatch, edit):
+    source = kit.kit_file(kit.TECH_FILE)
+    data = json.loads(source.read_text())
+    edit(data["techParams"])
+    target = tmp_path / "pdk" / kit.KIT / kit.TECH_FILE
+    target.parent.mkdir(parents=True)
+    target.write_text(json.dumps(data))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+def test_missing_kit_rule_fails(tmp_path, monkeypatch):
+    kit_copy(tmp_path, monkeypatch, lambda params: params.pop("Sal_c"))
+    with pytest.raises(CartsError, match="Sal_c is missing"):
+        layout.layout_data(design(SMALL))
+
+
+def test_kit_rule_with_a_unit_fails(tmp_path, monkeypatch):
+    kit_copy(tmp_path, monkeypatch, lambda params: params.update(Sal_b="0.42u"))
+    with pytest.raises(CartsError, match="Sal_b"):
+        layout.layout_data(design(SMALL))
+
+
+def test_script_refuses_a_design_file_without_a_rule(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    layout_data = layout.layout_data
+
+    def short(*arguments):
+        data = layout_data(*arguments)
+        del data["rules_nm"]["EXTB_c"]
+        return data
+
+    monkeypatch.setattr(layout, "layout_data", short)
+    with pytest.raises(CartsError, match="EXTB_c is missing"):
         layout.build_gds(design(SMALL))
     assert not list(tmp_path.glob("build/gds/*"))

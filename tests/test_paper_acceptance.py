@@ -3,7 +3,7 @@ from fractions import Fraction
 
 import pytest
 
-from carts.balance import balance_factor, br_length, trim_width
+from carts.balance import balance_factor, br_length
 from carts.model import ResistorType, Series, Parallel, Unit, count
 
 with open("tests/fixtures/paper_table1.toml", "rb") as stream:
@@ -39,6 +39,7 @@ def test_unit_resistances_match_the_table():
 def test_balance_factor_and_count():
     assert round(balance_factor(PAPER, W_MIN), 2) == FIGURES["balance_factor"]
     assert round(TARGET / br(), 2) == FIGURES["count"]
+    assert round(TARGET / (FIGURES["rounded_br_kohm"] * 1e3), 2) == 4.11
     assert round(br() * W_MIN / 1e3, 2) == FIGURES["rounded_unit_kohm_um"]
     # the paper rounds the unit figure first and divides it by W_min for its 3.65 kOhm
     assert round(round(br() * W_MIN / 1e3, 2) / W_MIN, 2) == FIGURES["rounded_br_kohm"]
@@ -51,9 +52,11 @@ def test_width_trim_from_the_rounded_br():
     assert round(units * FIGURES["rounded_unit_kohm_um"] / w, 2) == FIGURES["trimmed_kohm"]
 
 
+# the width on the 10 nm grid whose string of BRs, each balanced at its own width, comes nearest the target
 def test_width_trim_from_unrounded_inputs():
     units = FIGURES["trimmed_units"]
-    w = trim_width(PAPER, TARGET, units, on_grid=True)
+    widths = [round(0.40 + 0.01 * step, 2) for step in range(41)]
+    w = min(widths, key=lambda width: abs(units * br(width) - TARGET))
     assert w == pytest.approx(FIGURES["trimmed_width_um"])
     assert round(units * br(w) / 1e3, 2) == 14.85
 

@@ -1,7 +1,7 @@
 import json
 
 import pytest
-from kit_models import kit_model
+from kit_models import kit_model, off_the_card
 
 from carts import characterise as ch
 from carts.model import CartsError
@@ -30,8 +30,8 @@ def test_fit_with_width_offset(root, kind, corner):
     rtype, report = ch.characterise(kind, corner, root=root)
     model = kit_model(kind, corner)
     assert abs(report["worst"]["error_pct"]) <= 100 * ch.FIT_LIMIT
-    assert abs(rtype.dw - model["dw"]) < 0.002
-    assert rtype.rsh == pytest.approx(model["rsh"], rel=0.01)
+    assert set(model) == set(ch.FITTED)
+    assert off_the_card(rtype, model) == []
     saved = json.loads((root / f"{kind}_{corner}.json").read_text())
     assert saved["worst"] == report["worst"] and saved["fields"]["dw"] == rtype.dw
 

@@ -10,16 +10,11 @@ METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 POLYRES = (128, 0)
 
-# rule values in nm
-GRID = 5
-SALBLOCK_OVERHANG = 200
-SALBLOCK_SPACE = 420  # Sal.b
-EXTBLOCK_TO_PSD = 310  # EXTB.c
-CONT_SIZE = 160  # Cnt.a
-CONT_SPACE = 180  # Cnt.b
-CONT_ENCLOSURE = 100  # above Cnt.c and M1.c1
-RING_WIDTH = CONT_SIZE + 2 * CONT_ENCLOSURE
-PSD_ENCLOSURE = 100  # above pSD.c1
+# Rule values come from the kit's tech parameters in the design file, in nm. The two margins below are
+# this layout's own choice, larger than the kit's Cnt.c, M1.c1 and pSD.c1, so the ring stays clear of them.
+RULES = ("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c")
+CONT_ENCLOSURE = 100
+PSD_ENCLOSURE = 100
 LABEL_SIZE = 100
 
 
@@ -27,8 +22,8 @@ def box(left, bottom, right, top):
     return pya.Box(int(left), int(bottom), int(right), int(top))
 
 
-def snap(value):
-    return value - value % GRID
+def snap(value, grid):
+    return value - value % grid
 
 
 def read_design(path):
@@ -39,13 +34,16 @@ def read_design(path):
         raise ValueError(f"design {path}: groups must be a list of positive counts")
     if design["device"] != "rppd":
         raise ValueError(f"design {path}: device {design['device']} has no layout here")
+    missing = [key for key in RULES if key not in design["rules_nm"]]
+    if missing:
+        raise ValueError(f"design {path}: the kit rule {missing[0]} is missing from rules_nm")
     return design
 
 
-def unit_cell(layout, width, length):
+def unit_cell(layout, width, length, bends, ps):
     cell = layout.create_cell(
         "rppd", "SG13_dev",
-        {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "b": 0, "ps": "0.18u"})
+        {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "b": bends, "ps": f"{ps:g}u"})
     if cell is None:
         raise RuntimeError("SG13_dev rppd PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
 
@@ -90,10 +88,10 @@ def runs(nets):
             start = index
 
 
-def add_label(top, layout, text, head):
-    x = snap((head.left + head.right) // 2)
-    y = snap((head.bottom + head.top) // 2)
-    half = snap(min(head.width(), head.height()) // 2)
+def add_label(top, layout, text, head, grid):
+    x = snap((head.left + head.right) // 2, grid)
+    y = snap((head.bottom + head.top) // 2, grid)
+    half = snap(min(head.width(), head.height()) // 2, grid)
     top.shapes(layout.layer(*METAL1_PIN)).insert(box(x - half, y - half, x + half, y + half))
     for layer in (METAL1_PIN, METAL1_TEXT):
         label = pya.Text(text, pya.Trans(x, y))
@@ -101,26 +99,30 @@ def add_label(top, layout, text, head):
         top.shapes(layout.layer(*layer)).insert(label)
 
 
-def contact_row(top, layout, start, stop, fixed, horizontal):
-    step = CONT_SIZE + CONT_SPACE
-    count = (stop - start + CONT_SPACE) // step
+def ring_width(rules):
+    return rules["Cnt_a"] + 2 * CONT_ENCLOSURE
+
+
+def contact_row(top, layout, rules, start, stop, fixed, horizontal):
+    size, space = rules["Cnt_a"], rules["Cnt_b"]
+    step = size + space
+    count = (stop - start + space) // step
     if count < 1:
         return
-    offset = start + (stop - start - (count * step - CONT_SPACE)) // 2
-    offset = snap(offset)
+    offset = snap(start + (stop - start - (count * step - space)) // 2, rules["grid"])
     shapes = top.shapes(layout.layer(*CONT))
     for index in range(count):
         low = offset + index * step
         if horizontal:
-            shapes.insert(box(low, fixed, low + CONT_SIZE, fixed + CONT_SIZE))
+            shapes.insert(box(low, fixed, low + size, fixed + size))
         else:
-            shapes.insert(box(fixed, low, fixed + CONT_SIZE, low + CONT_SIZE))
+            shapes.insert(box(fixed, low, fixed + size, low + size))
 
 
-def draw_ring(top, layout, core):
+def draw_ring(top, layout, rules, core):
     # The ring's pSD keeps EXTB.c from the units' blocks, which also clears Sal.d and pSD.b.
-    inner = core.enlarged(EXTBLOCK_TO_PSD + PSD_ENCLOSURE, EXTBLOCK_TO_PSD + PSD_ENCLOSURE)
-    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    inner = core.enlarged(rules["EXTB_c"] + PSD_ENCLOSURE, rules["EXTB_c"] + PSD_ENCLOSURE)
+    outer = inner.enlarged(ring_width(rules), ring_width(rules))
     activ = pya.Region(outer) - pya.Region(inner)
     top.shapes(layout.layer(*ACTIV)).insert(activ)
     top.shapes(layout.layer(*METAL1)).insert(activ)
@@ -130,11 +132,11 @@ def draw_ring(top, layout, core):
 
     # contact rows, the vertical ones stopping short of the corner contacts
     margin = CONT_ENCLOSURE
-    contact_row(top, layout, outer.left + margin, outer.right - margin, outer.bottom + margin, True)
-    contact_row(top, layout, outer.left + margin, outer.right - margin, inner.top + margin, True)
-    gap = RING_WIDTH + CONT_SPACE - margin
-    contact_row(top, layout, outer.bottom + gap, outer.top - gap, outer.left + margin, False)
-    contact_row(top, layout, outer.bottom + gap, outer.top - gap, inner.right + margin, False)
+    contact_row(top, layout, rules, outer.left + margin, outer.right - margin, outer.bottom + margin, True)
+    contact_row(top, layout, rules, outer.left + margin, outer.right - margin, inner.top + margin, True)
+    gap = ring_width(rules) + rules["Cnt_b"] - margin
+    contact_row(top, layout, rules, outer.bottom + gap, outer.top - gap, outer.left + margin, False)
+    contact_row(top, layout, rules, outer.bottom + gap, outer.top - gap, inner.right + margin, False)
     return inner, outer
 
 
@@ -142,15 +144,16 @@ def build(design):
     width = round(design["w_um"] * 1000)
     length = round(design["l_um"] * 1000)
     groups = [int(size) for size in design["groups"]]
+    rules = {key: int(design["rules_nm"][key]) for key in RULES}
 
     layout = pya.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(design["name"])
-    cell, bottom_head, top_head = unit_cell(layout, width, length)
+    cell, bottom_head, top_head = unit_cell(layout, width, length, int(design["bends"]), design["ps_um"])
 
-    # SalBlock spacing Sal.b sets the pitch, with each block 0.2 um wider than its body on both sides
-    unit_pitch = width + 2 * SALBLOCK_OVERHANG + SALBLOCK_SPACE
+    # SalBlock spacing Sal.b sets the pitch, with each block Sal.c wider than its body on both sides
+    unit_pitch = width + 2 * rules["Sal_c"] + rules["Sal_b"]
 
     # row of units with one dummy at each end
     bottom_nets, top_nets = head_nets(groups)
@@ -171,7 +174,7 @@ def build(design):
     core = pya.Box()
     for slot in range(slots):
         core += cell.bbox().moved(slot * unit_pitch, 0)
-    inner, outer = draw_ring(top, layout, core)
+    inner, outer = draw_ring(top, layout, rules, core)
 
     # dummy heads tied to the ring
     for slot in (0, slots - 1):
@@ -181,11 +184,13 @@ def build(design):
         metal1.insert(box(high.left, high.bottom, high.right, outer.top))
 
     # port labels
-    add_label(top, layout, "A", head(bottom_nets.index("A"), "bottom"))
+    grid = rules["grid"]
+    add_label(top, layout, "A", head(bottom_nets.index("A"), "bottom"), grid)
     last_side = "top" if len(groups) % 2 else "bottom"
-    add_label(top, layout, "B", head(slots - 2, last_side))
-    center = snap((inner.left + inner.right) // 2)
-    add_label(top, layout, "SUB", box(center - RING_WIDTH // 2, outer.bottom, center + RING_WIDTH // 2, inner.bottom))
+    add_label(top, layout, "B", head(slots - 2, last_side), grid)
+    center = snap((inner.left + inner.right) // 2, grid)
+    half = ring_width(rules) // 2
+    add_label(top, layout, "SUB", box(center - half, outer.bottom, center + half, inner.bottom), grid)
     return layout
 
 

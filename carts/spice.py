@@ -1,0 +1,111 @@
+import os
+import shutil
+import subprocess
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from .kit import SPICEINIT, kit_file
+from .model import CartsError
+from .tc import T_MAX, T_MIN
+
+T_STEP = 5.0
+TEST_CURRENT = 1e-6
+RUN_LIMIT = 600
+
+
+class _Ngspice(NGspiceSimulator):
+    # The kit's .spiceinit sets no compatibility mode, so spicelib must not add its own.
+    _compatibility_mode = None
+
+
+def temperatures():
+    count = int(round((T_MAX - T_MIN) / T_STEP))
+    return [T_MIN + T_STEP * step for step in range(count + 1)]
+
+
+def temperature_sweep():
+    # Batch mode runs the analysis into the raw file after the control block, so the block only sets the threads.
+    return [
+        f".dc temp {T_MIN:g} {T_MAX:g} {T_STEP:g}",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+@contextmanager
+def kit_environment(kit):
+    """Sets PDK, which the kit's .spiceinit reads, and one OpenMP thread, and restores both afterwards."""
+    saved = {key: os.environ.get(key) for key in ("PDK", "OMP_NUM_THREADS")}
+    os.environ["PDK"] = kit
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        yield
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def run_deck(text, folder, name, kit, traces, label):
+    """Runs one deck in its own folder and returns a real array for each trace."""
+    # Workers in threads run decks side by side, so os.environ is only read here.
+    spiceinit = kit_file(SPICEINIT, kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.cir"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    console = folder / f"{name}.exe.log"
+    for stale in (raw, log, console):
+        stale.unlink(missing_ok=True)
+    deck.write_text(text)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+    if not _Ngspice.is_available():
+        raise CartsError(f"{label}: ngspice is not installed")
+    if os.environ.get("PDK") != kit:
+        raise CartsError(f"{label}: PDK is not set to {kit} for the run of {deck}")
+
+    try:
+        status = _Ngspice.run(deck.resolve(), cwd=folder, timeout=RUN_LIMIT, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise CartsError(f"{label}: ngspice ran longer than {RUN_LIMIT} s on {deck}") from None
+
+    messages = "\n".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
+    errors = [line.strip() for line in messages.splitlines() if line.lower().lstrip().startswith("error")]
+    if errors:
+        raise CartsError(f"{label}: ngspice failed on {deck}: {errors[0]}")
+    if status != 0 or not raw.exists():
+        raise CartsError(f"{label}: ngspice failed on {deck} with exit status {status} and no raw file")
+
+    try:
+        data = RawRead(str(raw), verbose=False)
+        return [
+            np.real(np.asarray(data.get_trace(trace).get_wave(), dtype=complex)).astype(float) for trace in traces
+        ]
+    except Exception as error:
+        raise CartsError(f"{label}: cannot read {raw}: {error}") from None
+
+
+def resistance_sweep(text, folder, name, kit, nodes, label):
+    """Temperatures in C and, for each node driven by TEST_CURRENT, its resistance in ohm over the sweep."""
+    sweep, *voltages = run_deck(text, folder, name, kit, ["temp-sweep"] + [f"v({node})" for node in nodes], label)
+    raw = Path(folder) / f"{name}.raw"
+
+    # sweep and voltages from the raw file
+    expected = temperatures()
+    if len(sweep) != len(expected) or not np.allclose(sweep, expected, atol=1e-6):
+        raise CartsError(f"{label}: {raw} does not hold the sweep {T_MIN:g} to {T_MAX:g} C")
+    for node, voltage in zip(nodes, voltages):
+        if len(voltage) != len(expected) or not np.all(np.isfinite(voltage)) or np.any(voltage <= 0):
+            raise CartsError(f"{label}: {raw} holds a missing or non-positive voltage at v({node})")
+    return [float(temperature) for temperature in sweep], [voltage / TEST_CURRENT for voltage in voltages]
