@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -9,13 +10,18 @@ def read_sweep(path):
     temperatures, values = [], []
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
-            if not line.strip():
-                continue
             words = line.split()
+            if not words:
+                continue
             if len(words) != 2:
                 raise CartsError(f"{path}:{number}: expected temperature and resistance, got {line.strip()!r}")
-            temperatures.append(float(words[0]))
-            values.append(float(words[1]))
+            temperature, value = float(words[0]), float(words[1])
+            if not math.isfinite(temperature) or not math.isfinite(value):
+                raise CartsError(f"{path}:{number}: {line.strip()!r} is not two finite numbers")
+            temperatures.append(temperature)
+            values.append(value)
+    if not temperatures:
+        raise CartsError(f"{path}: no sweep")
     return temperatures, values
 
 
@@ -23,10 +29,12 @@ def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tc.dat")
     try:
         temperatures, values = read_sweep(path)
-        if temperatures[0] > -40 or temperatures[-1] < 125:
-            raise CartsError(f"{path}: the sweep runs from {temperatures[0]} to {temperatures[-1]} C, not -40 to 125 C")
+
+        # refuse a wider sweep as well as a narrower one, because the end-point TC is defined from -40 to 125 C
+        if min(temperatures) != -40 or max(temperatures) != 125:
+            raise CartsError(f"{path}: the sweep runs from {min(temperatures)} to {max(temperatures)} C, not -40 to 125 C")
         tc = end_point_tc(temperatures, values)
-    except (OSError, ValueError, IndexError, CartsError) as error:
+    except (OSError, ValueError, CartsError) as error:
         print(f"tc_post: {error}", file=sys.stderr)
         return 1
     print(f"tc_ppm = {tc:.3f}")

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -5,15 +6,20 @@ from carts.design import read
 from carts.model import CartsError
 
 
-def main():
+def main(arguments):
+    if len(arguments) != 1:
+        print("value_post: expected one argument, the design file", file=sys.stderr)
+        return 1
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "value.dat")
     try:
+        target = read(arguments[0]).target_r
         with open(path) as stream:
             words = stream.read().split()
         if len(words) != 1:
             raise CartsError(f"{path}: expected one resistance, got {len(words)} words")
         resistance = float(words[0])
-        target = read("designs/carts_rzt.toml").target_r
+        if not math.isfinite(resistance):
+            raise CartsError(f"{path}: the resistance {words[0]} is not finite")
     except (OSError, ValueError, CartsError) as error:
         print(f"value_post: {error}", file=sys.stderr)
         return 1
@@ -22,4 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
