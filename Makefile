@@ -41,9 +41,10 @@ lvs-klayout: venv
 		$(VENV)/bin/python -m carts.lvs_klayout build/gds/$$design.gds build/spice/$$design.cdl $$design || exit 1; \
 	done
 
-pending:
+pending: venv
 	@echo "pending rows (signoff/pending)"
 	@cat signoff/pending
+	$(VENV)/bin/python -m carts.pending signoff/pending
 
 # views, unit tests, own checks and one whole sign-off run, each timed
 test:
@@ -54,8 +55,9 @@ test:
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s, exit $$status"; \
 		if [ $$status -ne 0 ]; then $(MAKE) --no-print-directory pending; exit $$status; fi; \
 	done; \
-	$(MAKE) --no-print-directory pending; \
-	echo "make test: $$(( $$(date +%s) - total )) s"
+	$(MAKE) --no-print-directory pending; status=$$?; \
+	echo "make test: $$(( $$(date +%s) - total )) s"; \
+	exit $$status
 
 refresh-views:
 	@for design in $(DESIGNS); do \

@@ -10,6 +10,10 @@ def _files(*paths):
     return lambda root: all(os.path.isfile(os.path.join(root, path)) for path in paths)
 
 
+def _all(*parts):
+    return lambda root: all(part(root) for part in parts)
+
+
 def _fault(name):
     def delivered(root):
         faults = _config(root).get("fault", [])
@@ -18,9 +22,17 @@ def _fault(name):
 
 
 def _cell(name, *paths):
+    # Count a cell only when it names a layout, because signoff merely notes a cell whose layout is empty.
     def delivered(root):
         cells = [cell.get("name") for cell in _config(root).get("cell", []) if cell.get("layout")]
         return name in cells and _files(*paths)(root)
+    return delivered
+
+
+def _bench(cell):
+    def delivered(root):
+        benches = _config(root).get("bench", [])
+        return any(bench.get("cell") == cell for bench in benches)
     return delivered
 
 
@@ -29,11 +41,37 @@ def _lvs_klayout(cell):
         path = os.path.join(root, "build", "checks", f"lvs_klayout_{cell}.json")
         if not os.path.isfile(path):
             return False
+
+        # Raise on a result that cannot be read rather than take it as a miss, so that a broken run never hides behind a standing row.
         try:
             with open(path) as stream:
-                return json.load(stream)["match"] is True
+                match = json.load(stream)["match"]
         except (OSError, ValueError, KeyError, TypeError):
             raise CartsError(f"{path}: unreadable result") from None
+        if not isinstance(match, bool):
+            raise CartsError(f"{path}: match is {match!r}, not true or false")
+        return match
+    return delivered
+
+
+def _make_rule(target):
+    # Read rule heads only, so that a .PHONY list, a recipe line or a variable of that name does not count.
+    def delivered(root):
+        path = os.path.join(root, "Makefile")
+        try:
+            with open(path) as stream:
+                lines = stream.read().splitlines()
+        except OSError as error:
+            raise CartsError(f"{path}: cannot read ({error.strerror})") from None
+        for line in lines:
+            if line.startswith(("\t", "#")) or ":" not in line:
+                continue
+            head, rest = line.split(":", 1)
+            if rest.lstrip(":").startswith("=") or "=" in head:
+                continue
+            if target in head.split():
+                return True
+        return False
     return delivered
 
 
@@ -41,6 +79,8 @@ def _review_complete(root):
     path = os.path.join(root, "doc", "design_review.rst")
     if not os.path.isfile(path):
         return False
+
+    # rows of the list table
     rows = []
     with open(path) as stream:
         for line in stream:
@@ -49,12 +89,10 @@ def _review_complete(root):
                 rows.append([item[4:]])
             elif item.startswith("- ") and rows:
                 rows[-1].append(item[2:])
+
+    # eight findings, none open
     findings = [row for row in rows if row[0].startswith("DR")]
     return len(findings) == 8 and all(not row[-1].startswith("open") for row in findings)
-
-
-def _never(root):
-    return False
 
 
 def _config(root):
@@ -66,7 +104,7 @@ def _config(root):
         raise CartsError(f"{path}: cannot read ({error})") from None
 
 
-# each project row and the part that delivers it
+# part for each project row
 PARTS = {
     "carts:usecase:characterise": _files("tests/test_usecase_characterise.py"),
     "carts:usecase:no_balanced_unit": _files("tests/test_composite.py"),
@@ -91,9 +129,11 @@ PARTS = {
     "carts:fault:guard_ring_missing": _fault("guard_ring_missing"),
     "carts:corners:crossings": _files("doc/crossings.rst"),
     "carts:doc:design_review": _review_complete,
-    "carts:next:ptc_ntc_variants": _never,
-    "carts:next:trimmed_reference": _never,
-    "carts:next:mc_yield": _never,
+    "carts:next:ptc_ntc_variants": _all(
+        _cell("carts_rptc", "designs/carts_rptc.toml"), _bench("carts_rptc"),
+        _cell("carts_rntc", "designs/carts_rntc.toml"), _bench("carts_rntc")),
+    "carts:next:trimmed_reference": _cell("cgm_bias_trim", "cells/cgm_bias_trim.spice"),
+    "carts:next:mc_yield": _make_rule("mc-yield"),
 }
 
 
@@ -117,10 +157,14 @@ def rows(path):
 def problems(path, root="."):
     """Project rows that stand while their part is delivered, or are gone while it is not."""
     standing = {key: reason for key, reason in rows(path).items() if key.startswith("carts:")}
+
+    # A row whose reason starts with tool: waits on a tool outside the project, so it may stand with or without a part.
     found = []
     for key in standing:
         if key not in PARTS and not standing[key].startswith("tool:"):
             found.append(f"{key}: no part is known to deliver this row")
+
+    # rows against their parts
     for key, delivered in PARTS.items():
         done = delivered(root)
         if key in standing and done and not standing[key].startswith("tool:"):

@@ -1,48 +1,80 @@
+import json
 import shutil
+from pathlib import Path
 
 import pytest
 
 from carts.model import CartsError
 from carts.pending import PARTS, problems
 
+PROJECT = Path(__file__).resolve().parents[1]
 
-def copy_list(tmp_path, change=None):
-    lines = open("signoff/pending").read().splitlines()
+
+@pytest.fixture
+def project(tmp_path):
+    # Copy the project without its build folder and plant the one kit LVS result the list needs, so no test depends on build order.
+    root = tmp_path / "project"
+    shutil.copytree(PROJECT, root, ignore=shutil.ignore_patterns(
+        "build", ".venv", ".git", "__pycache__", ".pytest_cache", "*.egg-info"))
+    write_result(root, "carts_rzt", {"cell": "carts_rzt", "match": True, "detail": "planted by a test"})
+    return root
+
+
+def write_result(root, cell, result):
+    path = Path(root) / "build" / "checks" / f"lvs_klayout_{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(result if isinstance(result, str) else json.dumps(result))
+    return path
+
+
+def copy_list(root, change=None):
+    path = root / "signoff" / "pending"
+    lines = path.read_text().splitlines()
     if change:
         lines = change(lines)
-    path = tmp_path / "pending"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_project_list_matches_parts():
-    assert problems("signoff/pending") == []
+def test_copy_holds_no_build_but_the_planted_result(project):
+    assert sorted(str(path.relative_to(project)) for path in (project / "build").rglob("*")) == [
+        "build/checks", "build/checks/lvs_klayout_carts_rzt.json"]
 
 
-def test_stale_row_is_found(tmp_path):
-    path = copy_list(tmp_path, lambda lines: lines + ["carts:view:netlist  the netlist writer is not built yet"])
-    assert problems(path) == ["carts:view:netlist: the part that delivers it exists, so the row must go"]
+def test_project_list_matches_parts(project):
+    assert problems(copy_list(project), root=project) == []
 
 
-def test_dropped_row_without_its_part_is_found(tmp_path):
-    path = copy_list(tmp_path, lambda lines: [line for line in lines if not line.startswith("carts:next:mc_yield")])
-    assert problems(path) == ["carts:next:mc_yield: the row is gone but its part is not delivered"]
+def test_stale_row_is_found(project):
+    path = copy_list(project, lambda lines: lines + ["carts:view:netlist  the netlist writer is not built yet"])
+    assert problems(path, root=project) == ["carts:view:netlist: the part that delivers it exists, so the row must go"]
 
 
-def test_unknown_row_is_found(tmp_path):
-    path = copy_list(tmp_path, lambda lines: lines + ["carts:view:schematic  not built yet"])
-    assert problems(path) == ["carts:view:schematic: no part is known to deliver this row"]
+def test_dropped_row_without_its_part_is_found(project):
+    path = copy_list(project, lambda lines: [line for line in lines if not line.startswith("carts:next:mc_yield")])
+    assert problems(path, root=project) == ["carts:next:mc_yield: the row is gone but its part is not delivered"]
 
 
-def test_tool_row_may_stand(tmp_path):
-    path = copy_list(tmp_path, lambda lines: lines + ["carts:view:netlist  tool: seen in a test copy"])
-    assert problems(path) == []
+def test_unknown_row_is_found(project):
+    path = copy_list(project, lambda lines: lines + ["carts:view:schematic  not built yet"])
+    assert problems(path, root=project) == ["carts:view:schematic: no part is known to deliver this row"]
 
 
-def test_row_without_reason_fails(tmp_path):
-    path = copy_list(tmp_path, lambda lines: lines + ["carts:view:lef"])
+def test_tool_row_may_stand(project):
+    path = copy_list(project, lambda lines: lines + ["carts:view:netlist  tool: seen in a test copy"])
+    assert problems(path, root=project) == []
+
+
+def test_failed_lvs_with_its_row_gone_is_found(project):
+    write_result(project, "carts_rzt", {"cell": "carts_rzt", "match": False, "detail": "planted by a test"})
+    assert problems(copy_list(project), root=project) == [
+        "carts:lvs-klayout:carts_rzt: the row is gone but its part is not delivered"]
+
+
+def test_row_without_reason_fails(project):
+    path = copy_list(project, lambda lines: lines + ["carts:view:lef"])
     with pytest.raises(CartsError, match="a key and a reason"):
-        problems(path)
+        problems(path, root=project)
 
 
 def test_missing_list_fails(tmp_path):
@@ -50,17 +82,181 @@ def test_missing_list_fails(tmp_path):
         problems(tmp_path / "pending")
 
 
-def test_garbled_configuration_fails(tmp_path):
-    shutil.copytree("signoff", tmp_path / "signoff")
-    (tmp_path / "signoff" / "cgm_bias.toml").write_text("[[cell]\nname = 1\n")
+def test_garbled_configuration_fails(project):
+    (project / "signoff" / "cgm_bias.toml").write_text("[[cell]\nname = 1\n")
     with pytest.raises(CartsError, match="cannot read"):
-        problems(tmp_path / "signoff" / "pending", root=tmp_path)
+        problems(copy_list(project), root=project)
 
 
-def test_every_locked_project_row_has_a_part():
-    keys = [line.split()[0] for line in open("signoff/pending") if line.startswith("carts:")]
-    assert all(key in PARTS for key in keys)
+def test_every_project_row_has_a_part(project):
+    keys = [line.split()[0] for line in copy_list(project).read_text().splitlines() if line.startswith("carts:")]
+    assert keys and all(key in PARTS for key in keys)
 
+
+# kit LVS result
+
+def test_lvs_without_result_is_not_delivered(tmp_path):
+    assert not PARTS["carts:lvs-klayout:cgm_bias"](tmp_path)
+
+
+def test_lvs_mismatch_is_not_delivered(tmp_path):
+    write_result(tmp_path, "cgm_bias", {"cell": "cgm_bias", "match": False, "detail": "planted by a test"})
+    assert not PARTS["carts:lvs-klayout:cgm_bias"](tmp_path)
+
+
+def test_lvs_match_is_delivered(tmp_path):
+    write_result(tmp_path, "cgm_bias", {"cell": "cgm_bias", "match": True, "detail": "planted by a test"})
+    assert PARTS["carts:lvs-klayout:cgm_bias"](tmp_path)
+
+
+def test_lvs_match_of_another_cell_is_not_delivered(tmp_path):
+    write_result(tmp_path, "carts_rzt", {"cell": "carts_rzt", "match": True, "detail": "planted by a test"})
+    assert not PARTS["carts:lvs-klayout:cgm_bias"](tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    '{"cell": "cgm_bias", "match": tru',
+    "",
+    '["match", true]',
+    '{"cell": "cgm_bias", "detail": "no match key"}',
+    '{"cell": "cgm_bias", "match": "true"}',
+    '{"cell": "cgm_bias", "match": 1}',
+], ids=["truncated", "empty", "list", "no match", "match as text", "match as number"])
+def test_lvs_garbled_result_fails(tmp_path, text):
+    write_result(tmp_path, "cgm_bias", text)
+    with pytest.raises(CartsError, match="lvs_klayout_cgm_bias.json"):
+        PARTS["carts:lvs-klayout:cgm_bias"](tmp_path)
+
+
+# cell rows
+
+def cell_copy(root, cells, files):
+    rows = "".join(f'[[cell]]\nname = "{name}"\nlayout = "{layout}"\n\n' for name, layout in cells)
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "signoff" / "cgm_bias.toml").write_text(rows)
+    for name in files:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text("* planted by a test\n")
+    return root
+
+
+def test_cell_with_empty_layout_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias", "")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    assert not PARTS["carts:cell:cgm_bias"](root)
+
+
+def test_cell_with_layout_is_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias", "build/gds/cgm_bias.gds")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    assert PARTS["carts:cell:cgm_bias"](root)
+
+
+def test_cell_short_of_a_file_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias", "build/gds/cgm_bias.gds")], ["cells/cgm_bias.spice"])
+    assert not PARTS["carts:cell:cgm_bias"](root)
+
+
+def test_cell_without_a_row_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("carts_rzt", "build/gds/carts_rzt.gds")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    assert not PARTS["carts:cell:cgm_bias"](root)
+
+
+# fault rows
+
+def fault_copy(root, names):
+    rows = "".join(f'[[fault]]\nname = "{name}"\nbuild = "make views"\nfails = "lvs"\n\n' for name in names)
+    (root / "signoff").mkdir()
+    (root / "signoff" / "cgm_bias.toml").write_text(rows)
+    return root
+
+
+def test_fault_present_is_delivered(tmp_path):
+    root = fault_copy(tmp_path, ["strap_opened", "guard_ring_missing"])
+    assert PARTS["carts:fault:guard_ring_missing"](root)
+
+
+def test_fault_absent_is_not_delivered(tmp_path):
+    root = fault_copy(tmp_path, ["strap_opened"])
+    assert not PARTS["carts:fault:guard_ring_missing"](root)
+
+
+# next release
+
+def variants_copy(root, leave_out=None):
+    rows = ""
+    for name in ("carts_rptc", "carts_rntc"):
+        if leave_out != ("[[cell]]", name):
+            rows += f'[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n\n'
+        if leave_out != ("[[bench]]", name):
+            rows += f'[[bench]]\nname = "tc_{name}"\ncell = "{name}"\n\n'
+        if leave_out != ("design", name):
+            (root / "designs").mkdir(exist_ok=True)
+            (root / "designs" / f"{name}.toml").write_text("# planted by a test\n")
+    (root / "signoff").mkdir()
+    (root / "signoff" / "cgm_bias.toml").write_text(rows)
+    return root
+
+
+def test_variants_with_every_part_are_delivered(tmp_path):
+    assert PARTS["carts:next:ptc_ntc_variants"](variants_copy(tmp_path))
+
+
+@pytest.mark.parametrize("leave_out", [
+    ("[[cell]]", "carts_rptc"), ("[[cell]]", "carts_rntc"),
+    ("[[bench]]", "carts_rptc"), ("[[bench]]", "carts_rntc"),
+    ("design", "carts_rptc"), ("design", "carts_rntc"),
+], ids=lambda part: f"{part[0]} {part[1]}")
+def test_variants_short_of_a_part_are_not_delivered(tmp_path, leave_out):
+    assert not PARTS["carts:next:ptc_ntc_variants"](variants_copy(tmp_path, leave_out))
+
+
+def test_trimmed_reference_is_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], ["cells/cgm_bias_trim.spice"])
+    assert PARTS["carts:next:trimmed_reference"](root)
+
+
+def test_trimmed_reference_without_layout_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "")], ["cells/cgm_bias_trim.spice"])
+    assert not PARTS["carts:next:trimmed_reference"](root)
+
+
+def test_trimmed_reference_without_schematic_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], [])
+    assert not PARTS["carts:next:trimmed_reference"](root)
+
+
+def makefile_copy(root, text):
+    (root / "Makefile").write_text(text)
+    return root
+
+
+@pytest.mark.parametrize("text", [
+    "mc-yield: venv\n\t$(VENV)/bin/python -m carts.mc_yield\n",
+    "mc-yield:\n\ttrue\n",
+    "mc-yield pending: venv\n\ttrue\n",
+], ids=["with prerequisite", "alone", "with another target"])
+def test_mc_yield_rule_is_delivered(tmp_path, text):
+    assert PARTS["carts:next:mc_yield"](makefile_copy(tmp_path, text))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".PHONY: views mc-yield\n\nviews:\n\ttrue\n",
+    "test:\n\tmc-yield: true\n",
+    "# mc-yield: later\n",
+    "mc-yield := 1\n",
+    "MC = mc-yield: 1\n",
+    "mc-yields:\n\ttrue\n",
+], ids=["empty", "phony only", "recipe line", "comment", "variable", "variable value", "longer name"])
+def test_mc_yield_without_rule_is_not_delivered(tmp_path, text):
+    assert not PARTS["carts:next:mc_yield"](makefile_copy(tmp_path, text))
+
+
+def test_mc_yield_without_makefile_fails(tmp_path):
+    with pytest.raises(CartsError, match="Makefile: cannot read"):
+        PARTS["carts:next:mc_yield"](tmp_path)
+
+
+# design review
 
 def review_copy(tmp_path, states):
     rows = "".join(f"   * - DR{index}\n     - a fault\n     - a guard\n     - {state}\n" for index, state in enumerate(states, 1))
