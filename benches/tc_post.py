@@ -26,7 +26,11 @@ def read_sweep(path):
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tc.dat")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("tc_post: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
+        return 1
+    path = os.path.join(folder, "tc.dat")
     try:
         temperatures, values = read_sweep(path)
 

@@ -10,7 +10,11 @@ def main(arguments):
     if len(arguments) != 1:
         print("value_post: expected one argument, the design file", file=sys.stderr)
         return 1
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "value.dat")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("value_post: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
+        return 1
+    path = os.path.join(folder, "value.dat")
     try:
         target = read(arguments[0]).target_r
         with open(path) as stream:

@@ -1,3 +1,5 @@
+import math
+
 from .model import CartsError
 
 T_MIN = -40.0
@@ -17,8 +19,8 @@ def _curve(temperatures, values):
             raise CartsError(f"tc: cannot read the point {temperature!r}, {value!r}") from None
     if len(points) < 2:
         raise CartsError("tc: a curve needs at least two points")
-    if any(value != value or abs(value) == float("inf") for _, value in points):
-        raise CartsError("tc: the curve holds a value that is not a number")
+    if not all(math.isfinite(temperature) and math.isfinite(value) for temperature, value in points):
+        raise CartsError("tc: the curve holds a temperature or value that is not a finite number")
     if len({temperature for temperature, _ in points}) != len(points):
         raise CartsError("tc: a temperature appears twice")
     return sorted(points)

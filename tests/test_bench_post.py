@@ -12,10 +12,12 @@ PYTHON = str(ROOT / ".venv" / "bin" / "python")
 DESIGN = str(CASES / "design_10k.toml")
 
 
-def run(command, case, data, tmp_path):
+def run(command, case, data, tmp_path, folder=True):
     if case is not None:
         shutil.copy(CASES / case, tmp_path / data)
-    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path)}
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder:
+        environment["SIGNOFF_DIR"] = str(tmp_path)
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=environment)
 
 
@@ -99,3 +101,14 @@ def test_post_lines_of_the_signoff_benches(tmp_path, bench, case, data, printed)
     result = run(["bash", "-e", "-o", "pipefail", "-c", posts[bench]], case, data, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == printed
+
+
+# a stale tc.dat or value.dat in the project's root must not be read as this run's
+@pytest.mark.parametrize("command, case, data", [
+    (["benches.tc_post"], "tc_rising.dat", "tc.dat"),
+    (["benches.value_post", DESIGN], "value_high.dat", "value.dat"),
+])
+def test_refused_without_a_run_folder(tmp_path, command, case, data):
+    result = run([PYTHON, "-m", *command], case, data, tmp_path, folder=False)
+    assert_refused(result)
+    assert "SIGNOFF_DIR" in result.stderr

@@ -32,9 +32,11 @@ def test_reference_outside_sweep_fails():
 
 
 @pytest.mark.parametrize("temperatures, values, message", [
-    ([-40, 125], [100.0, math.nan], "not a number"),
-    ([-40, 125], [100.0, math.inf], "not a number"),
-    ([-40, 125], [-math.inf, 100.0], "not a number"),
+    ([-40, 125], [100.0, math.nan], "not a finite number"),
+    ([-40, 125], [100.0, math.inf], "not a finite number"),
+    ([-40, 125], [-math.inf, 100.0], "not a finite number"),
+    ([-40, 27, math.inf], [100.0, 101.0, 102.0], "not a finite number"),
+    ([-40, math.nan, 125], [100.0, 101.0, 102.0], "not a finite number"),
     ([-40, "hot"], [100.0, 101.0], "cannot read"),
     ([27], [100.0], "two points"),
     ([-40, -40, 125], [100.0, 100.0, 101.0], "twice"),
