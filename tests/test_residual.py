@@ -57,7 +57,7 @@ def test_paper_truncates_its_values():
         assert math.floor(value * 100) == printed(entry), entry
 
 
-SMALLEST = pytest.mark.xfail(strict=False, reason="the paper prints 1/22 from 22 units for [0, 0.05), "
+SMALLEST = pytest.mark.xfail(strict=True, reason="listed miss: the paper prints 1/22 from 22 units for [0, 0.05), "
                              "but 21 units in parallel give 1/21 = 0.0476, which lies in the interval")
 
 
@@ -68,6 +68,13 @@ def test_table2_intervals(step):
     assert row.count == entry["s"]
     assert math.floor(row.value * 100) == printed(entry)
     assert rebuilt(row.tree) == (row.value, row.count)
+
+
+def test_first_interval_is_reached_with_21_units():
+    row = residual.intervals(STEP)[0]
+    assert (row.low, row.high, row.value, row.count) == (0, STEP, Fraction(1, 21), 21)
+    assert rebuilt(row.tree) == (Fraction(1, 21), 21)
+    assert residual.intervals(STEP, max_units=20)[0].value is None
 
 
 def test_042_first_reached_with_seven_units():
@@ -83,6 +90,38 @@ def test_free_mode_reaches_040_with_four_units():
     assert table.count(Fraction(2, 5)) == 4
     assert rebuilt(table.text(Fraction(2, 5))) == (Fraction(2, 5), 4)
     assert residual.search(7).count(Fraction(2, 5)) == 7
+
+
+CATALAN = [1, 1, 2, 5, 14, 42, 132, 429]
+
+
+# each tree of n leaves is one of Catalan(n - 1) shapes with a series or parallel choice at each of its n - 1 nodes
+@pytest.mark.parametrize("leaves", range(1, 9))
+def test_bruteforce_tree_count(leaves):
+    expected = [1, 2, 8, 40, 224, 1344, 8448, 54912][leaves - 1]
+    assert len(bruteforce.trees(leaves)) == 2 ** (leaves - 1) * CATALAN[leaves - 1] == expected
+
+
+# least counts of every value of up to three units, written out by hand
+@pytest.mark.parametrize("mode, table", [
+    ("free", {Fraction(1): 1, Fraction(2): 2, Fraction(1, 2): 2, Fraction(3): 3, Fraction(1, 3): 3,
+              Fraction(3, 2): 3, Fraction(2, 3): 3}),
+    ("restricted", {Fraction(1): 1, Fraction(1, 2): 2, Fraction(1, 3): 3}),
+])
+def test_bruteforce_small_tables_by_hand(mode, table):
+    assert bruteforce.least_counts(3, mode) == table
+
+
+@pytest.mark.parametrize("leaves", [0, 9])
+def test_bruteforce_refuses_past_its_limit(leaves):
+    with pytest.raises(CartsError, match="1 to 8 units"):
+        bruteforce.trees(leaves)
+
+
+# distinct values of series-parallel networks of at most n equal resistors, a known sequence
+def test_free_value_counts_follow_the_known_sequence():
+    known = [1, 3, 7, 15, 35, 77, 179, 429, 1039, 2525, 6235, 15463]
+    assert [len(residual.search(units, "free")) for units in range(1, 13)] == known
 
 
 def test_against_bruteforce(brute):
