@@ -8,6 +8,45 @@ CARTS sizes a poly resistor whose temperature coefficient is set by its contacts
 
 The sizer reaches a value in two ways. It trims the width of every unit on the kit's 5 nm grid between the minimum width and twice that, and it adds a series/parallel residual of whole units to a series count. It takes the fewest units that come within 0.25 % of the target, and otherwise the least error. A result more than 1 % from the target is refused.
 
+The zero-TC resistor carts_rzt
+------------------------------
+
+carts_rzt is the resistor of the constant-gm bias block. Its target is ln 8 / 200 uS = 10397.2 ohm at 0 ppm/C, and its design file ``designs/carts_rzt.toml`` pins 13 rppd units of W 0.545 um and L 1.435 um in series. The layout places the units in one row with a dummy unit at each end and a closed ptap guard ring round the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - A
+     - resistor end, to the emitter of Q2 in the block
+   * - B
+     - resistor end, to VSS in the block
+   * - SUB
+     - substrate, guard ring and dummy units
+
+The table below is read from ``build/signoff/cgm_bias/spec/table.md`` of the run ``make signoff`` on commit f5a973d, on 2026-12-25. Every figure comes from the extracted netlist. The TC bench drives the string with a 10 uA test current, since the resistor alone has no supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+   * - ``tc_end``, end-point TC from -40 to 125 C
+     - at most 100 ppm/C
+     - 16.488 ppm/C
+     - ff_hot
+   * - ``tc_end_stretch``, the same as a stretch goal
+     - at most 30 ppm/C
+     - 16.488 ppm/C
+     - ff_hot
+   * - ``r_value``, resistance error against the target at 27 C
+     - at most 1 %
+     - 0.1885 %
+     - tt, the only corner of the row
+
 Normal use
 ----------
 
@@ -24,25 +63,32 @@ Normal use
 Commands
 --------
 
+Only the options in square brackets may be left out. ``carts size`` needs ``--type`` and ``--r``, or ``--like`` in their place.
+
 .. list-table::
    :header-rows: 1
 
    * - Command
      - Result
    * - ``carts characterise TYPE [--corner typ|bcs|wcs]``
-     - a table of the fitted sheet and end resistance, their TCs, the body TC2, the width offset, the worst fit point, and the BR where one exists, written to ``build/characterise/TYPE_CORNER.json``
-   * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE]``
-     - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another
+     - a table of the fitted sheet and end resistance, their TCs and TC2s, the width offset, the worst fit point, and the BR where one exists, written to ``build/characterise/TYPE_CORNER.json``
+   * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE] [--fit FILE]``
+     - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another, or for rsil and rhigh the offer of an rsil/rhigh composite
    * - ``carts size --like DESIGN.toml``
      - the same, with the name, type and target of a design file
    * - ``carts residual FRACTION [--units N] [--mode restricted|free] [--tolerance BR]``
-     - a table of the nearest residual values to a fraction of one BR, one row for each unit count that comes nearer
+     - a table of the nearest residual values to a fraction of one BR, with a row for each unit count that comes nearer
    * - ``carts build DESIGN.toml [--build FOLDER] [--no-gds]``
      - ``NAME.spice`` and ``NAME.cdl`` in ``build/spice/`` and ``NAME.gds`` in ``build/gds/``
 
-The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits the sheet resistance, end resistance, body TC and TC2, end TC and the body width offset, and refuses a fit whose worst point is more than 0.5 % off.
+The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits seven parameters, the sheet resistance, the end resistance, the body's TC and TC2, the ends' TC and TC2 and the body width offset, and refuses a fit whose worst point is more than 0.5 % off. ``--fit`` takes such a characterisation file in place of a new run.
 
 ``--w`` fixes the unit width and leaves only the residual to reach the value. ``--tc`` takes a positive or negative end-point TC, which changes only the unit length. It must lie between the body's and the ends' own TCs.
+
+The bench post scripts
+----------------------
+
+signoff runs ``benches/tc_post.py`` after each run of the TC bench and ``benches/value_post.py`` after each run of the value bench, in the project's root, with ``SIGNOFF_DIR`` naming the run folder. The value script takes the design file as its one argument, so each design's bench names its own target. Both print a line ``name = number`` for each figure and exit with status 1 and one line on standard error when a file is missing, garbled, cut short or not finite.
 
 Residual search
 ---------------
@@ -62,19 +108,41 @@ The residual search is a dynamic program over unit counts with exact fractions. 
      - every series/parallel tree
      - 12
 
-A larger unit count is refused with a one-line error. The restricted mode reaches 0.42 BR first with 7 units and the free mode reaches 0.40 BR with 4 units. A brute-force enumeration of every series/parallel tree of up to 8 units gives the same least count for every value in both modes. The times of both are in ``doc/residual_benchmark.txt``.
+A larger unit count is refused with a one-line error. The restricted mode first reaches the interval from 0.40 to 0.45 BR with 7 units, at 3/7 = 0.4286 BR, which Table 2 of the paper prints truncated as 0.42. The free mode reaches 0.40 BR with 4 units. A brute-force enumeration of every series/parallel tree of up to 8 units gives the same least count for every value in both modes. The times of both are in ``doc/residual_benchmark.txt``.
 
 ``carts build`` draws a tree of units in series and groups of units in parallel. A residual of another shape is written to the design file and the netlist, and the layout refuses it with a one-line error.
 
 Types without a balanced unit
 -----------------------------
 
-The body and ends of rsil both rise with temperature and those of rhigh both fall, so neither has a BR. ``carts size`` on such a type says so and offers an rsil/rhigh composite instead, a series pair whose resistances make the weighted TC zero at the typical corner. It simulates the composite at the corners typ, bcs and wcs and prints its value and TC at each. The two types do not track over the resistor corners, so the composite's TC drifts. A 10 kOhm composite measured -0.7 ppm/C at typ, +158.7 ppm/C at bcs and -108.0 ppm/C at wcs in the run ``carts size --type rsil --r 10000`` of 2026-12-25. No design file is written for it.
+The body and ends of rsil both rise with temperature and those of rhigh both fall, so neither has a BR. ``carts size`` on such a type says so and offers an rsil/rhigh composite instead, a series pair whose resistances make the weighted TC zero at the typical corner. It simulates the composite at the corners typ, bcs and wcs and prints its value and TC at each. The two types do not track over the resistor corners, so the composite's TC drifts. No design file is written for it.
+
+The table gives a 10 kOhm composite of 4 rsil units of 0.5 by 76.2 um and one rhigh unit of 0.5 by 1.695 um, from the run ``carts size --type rsil --r 10000`` on commit f5a973d, on 2026-12-25. The prediction comes from the fits at typ only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R at 27 C (ohm)
+     - Simulated TC (ppm/C)
+     - Predicted TC (ppm/C)
+   * - typ
+     - 9983.7
+     - -0.0
+     - -0.00
+   * - bcs
+     - 8037.1
+     - +159.3
+     - none
+   * - wcs
+     - 11930.3
+     - -107.3
+     - none
 
 Acceptance case
 ---------------
 
-The paper's Table 1 is the acceptance case, fed as a resistor type with no width offset and a 10 nm grid. The paper rounds its BR to 3.65 kOhm. The tests assert both the paper's figures and those from unrounded inputs.
+The paper's Table 1 is the acceptance case, fed as a resistor type with no width offset and a 10 nm grid. The paper rounds its BR to 3.65 kOhm and takes its count N from unrounded inputs. The tests assert both the paper's figures and those from unrounded inputs.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +154,7 @@ The paper's Table 1 is the acceptance case, fed as a resistor type with no width
      - 3.15
      - 3.15
    * - count N
-     - 4.12
+     - 4.11
      - 4.12
    * - 5 BRs at W 0.49 um
      - 14.90 kOhm

@@ -25,7 +25,7 @@ The architecture review of CARTS left eight findings. Each finding has a test or
      - open, with the block cgm_bias (pending row ``cgm_bias:spec:startup*``)
    * - DR4
      - the rebuilt check compared each file with itself
-     - ``tests/test_rebuilt_views.py``, which edits a template in a copy and sees the built netlist differ from the committed one, and the ``[[rebuilt]]`` pairs in ``signoff/cgm_bias.toml``
+     - ``tests/test_rebuilt_views.py``, which edits the SPICE template in a copy, rebuilds, and finds the committed netlist unchanged and its ``build/`` twin changed, so the generator writes only under ``build/``, and the ``[[rebuilt]]`` pairs in ``signoff/cgm_bias.toml``, which signoff compares on every run
      - built
    * - DR5
      - the unit-length fault could be absorbed by sizing again
@@ -33,7 +33,7 @@ The architecture review of CARTS left eight findings. Each finding has a test or
      - built, with the listed miss below
    * - DR6
      - the pending rules contradicted the locked pending list
-     - ``tests/test_pending.py``, which maps each project row to the part that delivers it, with a stale row in a test copy, and the block's empty layout path
+     - ``make pending``, which checks the project's list against the parts that deliver each row after the kit's KLayout LVS, and ``tests/test_pending.py``, which tests that map in a copy of the project with a stale, a dropped and an unknown row, a failed kit LVS result and a cell whose layout is empty
      - built
    * - DR7
      - the model's capacitance and TC were taken from the wrong netlist
@@ -69,4 +69,4 @@ The specification's row ``tc_end`` cannot see the fault ``unit_length_doubled``.
 
 The faulty string measures 19086 ohm at tt, 83.6 % above its target, against the 1 % limit of ``r_value``.
 
-The restricted residual search does not reproduce one interval of Table 2 of "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts". For the interval from 0 to 0.05 BR the paper gives 1/22 BR from 22 units, while 21 units in parallel give 1/21 BR, which also lies below 0.05 BR. The case stands in ``tests/test_residual.py`` as an expected failure, and the other 19 intervals agree in unit count and printed value.
+The restricted residual search does not reproduce one interval of Table 2 of "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts". For the interval from 0 to 0.05 BR the paper gives 1/22 BR from 22 units, while 21 units in parallel give 1/21 BR, which also lies below 0.05 BR. The paper's case stands in ``tests/test_residual.py`` as a strict expected failure, beside a test that pins the project's answer of 1/21 BR from 21 units, and the other 19 intervals agree in unit count and printed value.

@@ -7,7 +7,7 @@ CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a 
 | command | what it does |
 |---|---|
 | `make` | sets up `.venv`, characterises rppd from the kit's models, sizes each design from its target, builds the netlist, CDL and GDS of each design under `build/`, and prints the sizing summary |
-| `make test` | runs `make views`, the unit tests, the project's own checks and one whole sign-off run, and prints the time of each stage and the pending list |
+| `make test` | runs `make views`, the kit's KLayout LVS, the unit tests and one whole sign-off run, prints the time of each stage, and prints and checks the pending list |
 
 `make signoff` runs the sign-off alone, and `make refresh-views` copies the generated netlist and design files to their committed places after a change that is meant. CI runs `.ci/run`, which calls `make test` and never `make refresh-views`.
 
@@ -15,19 +15,11 @@ CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a 
 
 CARTS needs Python 3.11, ngspice, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under `PDK_ROOT`. The kit's KLayout LVS deck runs under the Python named by `PYTHON_EXE`, which must have the klayout module.
 
-Sign-off is the installed `signoff` command, which the project needs and does not change. It reads `signoff/cgm_bias.toml`, judges the built views against the locked specification and ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make test` prints.
+Sign-off is the installed `signoff` command, which the project needs and does not change. It reads `signoff/cgm_bias.toml`, judges the built views against the locked specification and ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make test` prints. `make pending` prints the list and fails when a project row (`carts:...`) stands while the part that delivers it exists, or is gone while the part is missing.
 
 ## Command line
 
-| command | result |
-|---|---|
-| `carts characterise TYPE [--corner typ\|bcs\|wcs]` | fit of sheet and end resistance with their TCs and the width offset, in `build/characterise/TYPE_CORNER.json` |
-| `carts size --type TYPE --r OHM --tc PPM --name NAME` | a design file in `build/designs/NAME.toml` that pins unit size, count and tree, or for rsil and rhigh the offer of an rsil/rhigh composite |
-| `carts size --like DESIGN.toml` | the same, with the name, type and target taken from a design file |
-| `carts residual FRACTION --units N --mode restricted\|free` | the nearest series/parallel residuals to a fraction of one balanced unit |
-| `carts build DESIGN.toml` | `build/spice/NAME.spice`, `build/spice/NAME.cdl` and `build/gds/NAME.gds` |
-
-The user manual is `doc/carts.rst`.
+The command line `carts` characterises, sizes and builds resistors. Its commands and options are in the user manual, `doc/carts.rst`.
 
 Bad input gets a one-line error and exit status 2. Every view is written to a temporary name and renamed, so none is left half written.
 
