@@ -51,7 +51,7 @@ def balance_factor(rtype, w):
 
 
 def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
-    """Unit length in um whose end-point TC over the sweep is target_tc_ppm, on the drawing grid unless on_grid is false."""
+    """Unit length in um for an end-point TC of target_tc_ppm, on the drawing grid unless on_grid is false."""
     w = unit_width(rtype, w)
     target = number(target_tc_ppm, "size: the target TC") * 1e-6
     body, end = _check_balanced(rtype)
@@ -62,7 +62,7 @@ def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
             f" {1e6 * low:+.0f} to {1e6 * high:+.0f} ppm/C"
         )
 
-    # body and end resistance weighted so that their TCs average to the target
+    # body resistance for the target TC
     body_r = rtype.ends(w) * (target - end) / (body - target)
     exact = body_r * (w + rtype.dw) / rtype.rsh
     length = round(round(exact / rtype.w_grid) * rtype.w_grid, 9) if on_grid else exact
@@ -89,7 +89,6 @@ def _widths(rtype):
 
 
 def _candidates(ratio, mode, max_units):
-    """(series count, residual row or None) near ratio units, the residual from the search of that mode."""
     series = math.floor(ratio)
     if series >= 1:
         yield series, None
@@ -118,13 +117,13 @@ def _rank(units, error):
 
 
 def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restricted", max_units=None):
-    """Balanced units at the best width, in series with a residual from the search of the given mode."""
     target_r = number(target_r, "size: the target resistance", positive=True)
     target_tc_ppm = number(target_tc_ppm, "size: the target TC")
     residual.check_mode(mode)
     max_units = residual.check_units(max_units, mode)
     widths = _widths(rtype) if w is None else [unit_width(rtype, w, grid=True)]
 
+    # best candidate over the widths
     best = None
     for width in widths:
         length = br_length(rtype, width, target_tc_ppm)
@@ -142,6 +141,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
 
     if best is None:
         raise CartsError(f"size: {target_r:g} ohm needs more than {MAX_UNITS} units")
+    # tree and value gate
     _, series, row, unit, units = best
     tree = _tree(unit, series, row, mode, max_units)
     value = float(count(tree)) * rtype.unit_resistance(unit.w, unit.l)
@@ -152,6 +152,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
             f" more than {100 * VALUE_LIMIT:g} %"
         )
 
+    # notes at the minimum width
     first = rtype.w_min
     first_length = br_length(rtype, first, target_tc_ppm)
     first_r = rtype.unit_resistance(first, first_length)

@@ -4,7 +4,7 @@ from .model import CartsError
 
 LIMIT = 8
 
-# each tree is (value, every internal node below one unit)
+# a tree as (value, restricted)
 _UNIT = (Fraction(1), True)
 
 
@@ -28,7 +28,6 @@ def trees(leaves):
 
 
 def least_counts(max_units, mode="restricted"):
-    """{value: least unit count} over every tree of up to max_units units."""
     if mode not in ("restricted", "free"):
         raise CartsError(f"mode {mode!r} is not one of restricted, free")
     least = {}

@@ -72,6 +72,7 @@ def _model(parameters, l, w, dt):
 
 def fit(points, width_offset=True):
     """Fits R(L, W, T) to (l, w, temp, r) points in um, C and ohm and returns the fitted fields and the worst point."""
+    # points and unknowns
     table = _check_points(points)
     l, w, temp, r = table.T
     dt = temp - T_REF
@@ -81,7 +82,7 @@ def fit(points, width_offset=True):
     if len(set(temp)) < 3 or len(set(w)) < 2 or len(set(zip(l, w))) < 3:
         raise CartsError("fit: the points need three temperatures, two widths and three geometries")
 
-    # start value from the points nearest the reference temperature
+    # start at the reference temperature
     nearest = np.abs(dt) == np.min(np.abs(dt))
     basis = np.column_stack([l[nearest] / w[nearest], 2 / w[nearest]])
     (rsh0, rend0), *_ = np.linalg.lstsq(basis / r[nearest, None], np.ones(nearest.sum()), rcond=None)
@@ -102,6 +103,7 @@ def fit(points, width_offset=True):
     def residuals(x):
         return _model(unpack(x), l, w, dt) / r - 1
 
+    # least squares
     start = np.array([rsh0, rend0, 0.0, 0.0, 0.0, 0.0, 0.0])[:unknowns]
     with np.errstate(all="ignore"):
         result = least_squares(residuals, start, method="lm", x_scale="jac", max_nfev=2000)
@@ -112,6 +114,7 @@ def fit(points, width_offset=True):
     if width_offset and np.min(w) + values[-1] <= 0:
         raise CartsError("fit: the width offset is wider than the narrowest width")
 
+    # worst point and fit gate
     worst_index = int(np.argmax(np.abs(relative)))
     worst = {
         "l": float(l[worst_index]),
@@ -152,6 +155,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
     lengths, widths = geometry_grid(limits)
     geometries = [(w, l) for w in widths for l in lengths]
 
+    # one deck over the grid
     name = f"{type_name}_{corner}"
     title = f"{type_name} characterisation at {corner}"
     sweep, resistances = _run(entry, corner, geometries, limits, title, Path(root) / name, name, kit)
@@ -161,6 +165,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
         for (w, l), curve in zip(geometries, resistances)
         for temp, value in zip(sweep, curve)
     ]
+    # fit and balanced unit
     fitted, quality = fit(points, width_offset=width_offset)
     rtype = ResistorType(
         name=type_name, w_min=limits["w_min"], l_min=limits["l_min"], w_grid=limits["w_grid"], t_ref=T_REF, **fitted
@@ -170,6 +175,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
     except CartsError as error:
         balance = {"balance_factor": None, "br_length": None, "balance_note": str(error)}
 
+    # report
     report = {
         "type": type_name,
         "corner": corner,

@@ -96,6 +96,7 @@ def run_size(arguments):
     from . import balance, characterise, design
     from .design import check_kit
 
+    # target from the options or a design file
     if arguments.like:
         pinned = design.read(arguments.like)
         arguments.type = design.design_unit(pinned).type.name
@@ -107,12 +108,16 @@ def run_size(arguments):
     check_kit(arguments.kit)
     if not arguments.name.isidentifier():
         raise CartsError(f"name {arguments.name!r} is not a cell name")
+
+    # fit
     if arguments.fit:
         rtype = characterise.load(arguments.fit)
         if rtype.name != arguments.type:
             raise CartsError(f"{arguments.fit} holds a fit of {rtype.name}, not {arguments.type}")
     else:
         rtype, _ = characterise.characterise(arguments.type, "typ", kit=arguments.kit)
+
+    # size, or offer a composite
     try:
         sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name, w=arguments.w,
                              mode=arguments.mode, max_units=arguments.units)

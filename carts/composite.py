@@ -94,7 +94,6 @@ def unit_count(rtype, w, part_r):
 
 
 def split(target_r, tc_positive, tc_negative):
-    """The two resistances whose sum is target_r and whose weighted TC is zero."""
     if not tc_positive > 0 > tc_negative:
         raise CartsError(
             f"composite: the parts need TCs of opposite sign, not {tc_positive:+.0f} and {tc_negative:+.0f} ppm/C"
@@ -128,7 +127,6 @@ def rank(target_r, parts):
 
 
 def size(target_r, positive, negative, w=None, name="carts_composite"):
-    """Sizes the series pair from two fitted types at typical, positive TC first."""
     target_r = _target(target_r)
     if not isinstance(name, str) or not name.isidentifier():
         raise CartsError(f"composite: name {name!r} is not a cell name")
@@ -201,7 +199,6 @@ def _simulate_corner(result, path, corner, root, kit):
 
 
 def simulate(result, kit=KIT, root="build/composite", corners=CORNERS):
-    """Writes the composite's netlist and simulates it at each corner, each in a run folder of its own."""
     corners = _corners(corners)
     kit_root(kit)
     path = Path(root) / f"{result.name}.spice"
@@ -216,7 +213,6 @@ def simulate(result, kit=KIT, root="build/composite", corners=CORNERS):
 
 
 def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, name="carts_composite"):
-    """Sizes an rsil/rhigh composite for target_r ohm at typical and simulates it at each corner."""
     target_r = _target(target_r)
     corners = _corners(corners)
     kit_root(kit)
@@ -230,7 +226,6 @@ def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, na
 
 
 def report(result):
-    """Lines of text for a designer, with the two parts and a row for each simulated corner."""
     if not isinstance(result, Offer):
         raise CartsError(f"composite: cannot report {type(result).__name__}, only a composite offer")
     if len(result.parts) != 2 or not result.corners:
@@ -253,7 +248,7 @@ def report(result):
         f"{'corner':<6} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9} {'predicted':>10}",
     ]
 
-    # corners, with the prediction beside the typical one only, because the fits are at typ
+    # corners, predicted at typ only
     for corner in result.corners:
         shift = 100 * (corner.r - result.predicted_r) / result.predicted_r
         predicted = f"{result.predicted_tc:>+10.2f}" if corner.name == "typ" else f"{'-':>10}"

@@ -12,7 +12,7 @@ def check_kit(kit):
 
 
 def read(path, rtype=None):
-    """Reads a design file. Without a fitted type the units carry a drawn-only type named after the file's type."""
+    """Without a fitted type the units carry a type that holds only the kit's drawing limits."""
     try:
         with open(path, "rb") as stream:
             data = tomllib.load(stream)
@@ -23,6 +23,7 @@ def read(path, rtype=None):
     except OSError as error:
         raise CartsError(f"{path}: cannot read ({error.strerror})") from None
 
+    # keys
     missing = [key for key in FIELDS if key not in data]
     if missing:
         raise CartsError(f"{path}: missing {', '.join(missing)}")
@@ -36,6 +37,7 @@ def read(path, rtype=None):
         raise CartsError(f"{path}: name {data['name']!r} is not a cell name")
     check_kit(data["kit"])
 
+    # numbers
     w, l, target_r, target_tc = (number(data[key], f"{path}: {key}")
                                   for key in ("w_um", "l_um", "target_r_ohm", "target_tc_ppm"))
     if w <= 0 or l <= 0:
@@ -43,6 +45,7 @@ def read(path, rtype=None):
     if target_r <= 0:
         raise CartsError(f"{path}: target_r_ohm must be positive, not {target_r}")
 
+    # unit against the kit's limits
     if rtype is None:
         rtype = drawn_type(data["type"])
     elif rtype.name != data["type"]:
@@ -53,6 +56,7 @@ def read(path, rtype=None):
         if not on_grid(value, rtype.w_grid):
             raise CartsError(f"{path}: {key} {value} is off the {rtype.w_grid} um grid")
 
+    # tree
     try:
         tree = parse_tree(data["tree"], Unit(rtype, w, l))
     except CartsError as error:

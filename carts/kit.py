@@ -62,7 +62,6 @@ def kit_file(relative, kit=KIT):
 
 
 def si_value(text):
-    """Reads a kit number such as '0.50u' or 0.005 in SI units."""
     if isinstance(text, (int, float)) and not isinstance(text, bool):
         value = float(text)
     else:
@@ -120,7 +119,6 @@ def layout_rules(keys, kit=KIT):
 
 
 def micron(value):
-    """A length in um as SPICE text, such as 0.18u."""
     return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 

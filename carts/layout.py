@@ -60,6 +60,7 @@ def build_gds(design, path=None):
     design_file = Path("build/layout") / f"{design.name}.json"
     write_atomic(str(design_file), json.dumps(data, indent=1) + "\n")
 
+    # tools
     klayout = shutil.which(KLAYOUT)
     if klayout is None:
         raise CartsError(f"layout: {KLAYOUT} not found on PATH")
@@ -67,6 +68,7 @@ def build_gds(design, path=None):
     if not library.is_dir():
         raise CartsError(f"layout: {library} not found")
 
+    # klayout into a temporary GDS
     gds.parent.mkdir(parents=True, exist_ok=True)
     temporary = gds.with_name(f".{gds.stem}.{os.getpid()}.gds")
     temporary.unlink(missing_ok=True)

@@ -13,7 +13,6 @@ class NoBalancedUnit(CartsError):
 
 
 def number(value, what, positive=False):
-    """A finite float, or a one-line error that names what was given."""
     if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
             or (positive and value <= 0)):
         raise CartsError(f"{what} must be a {'positive ' if positive else ''}finite number, not {value!r}")

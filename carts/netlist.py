@@ -23,7 +23,6 @@ def _unit(type_name, w, l, kit):
 
 
 def _string(groups):
-    """Units from A to B, each a dict of its nets and sizes, for groups of (unit fields, count in parallel)."""
     nets = ["A"] + [f"n{index}" for index in range(1, len(groups))] + ["B"]
     units = []
     for position, (fields, count) in enumerate(groups):

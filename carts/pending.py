@@ -42,7 +42,7 @@ def _lvs_klayout(cell):
         if not os.path.isfile(path):
             return False
 
-        # Raise on a result that cannot be read rather than take it as a miss, so that a broken run never hides behind a standing row.
+        # Raise on an unreadable result, so that a broken run never hides behind a standing row.
         try:
             with open(path) as stream:
                 match = json.load(stream)["match"]

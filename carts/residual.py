@@ -244,7 +244,6 @@ def front(target, max_units=None, mode="restricted", tolerance=None):
 
 
 def least(target, max_units=None, mode="restricted", tolerance=None):
-    """(value, count, tree text) as the last row of front()."""
     return front(target, max_units, mode, tolerance)[-1]
 
 
@@ -277,5 +276,4 @@ def intervals(precision=Fraction(1, 20), max_units=None, mode="restricted"):
 
 
 def tree(value, unit, mode="restricted", max_units=None):
-    """A model tree of unit that reaches value with its least count."""
     return search(max_units, mode).tree(value, unit)

@@ -56,8 +56,9 @@ def kit_environment(kit):
 
 
 def run_deck(text, folder, name, kit, traces, label):
-    """Runs one deck in its own folder and returns a real array for each trace."""
     # Workers in threads run decks side by side, so os.environ is only read here.
+
+    # deck and kit set-up
     spiceinit = kit_file(SPICEINIT, kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -70,6 +71,7 @@ def run_deck(text, folder, name, kit, traces, label):
     deck.write_text(text)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
+    # run
     if not _Ngspice.is_available():
         raise CartsError(f"{label}: ngspice is not installed")
     if os.environ.get("PDK") != kit:
@@ -80,6 +82,7 @@ def run_deck(text, folder, name, kit, traces, label):
     except subprocess.TimeoutExpired:
         raise CartsError(f"{label}: ngspice ran longer than {RUN_LIMIT} s on {deck}") from None
 
+    # errors in the logs
     messages = "\n".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
     errors = [line.strip() for line in messages.splitlines() if line.lower().lstrip().startswith("error")]
     if errors:
@@ -87,6 +90,7 @@ def run_deck(text, folder, name, kit, traces, label):
     if status != 0 or not raw.exists():
         raise CartsError(f"{label}: ngspice failed on {deck} with exit status {status} and no raw file")
 
+    # traces
     try:
         data = RawRead(str(raw), verbose=False)
         return [

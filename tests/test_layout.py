@@ -23,7 +23,7 @@ def test_layout_data_lists_groups_in_tree_order():
     assert (data["name"], data["device"], data["w_um"], data["l_um"]) == ("carts_rzt", "rppd", 0.51, 1.435)
 
 
-# the kit's tech parameters give these, and the layout takes them from there
+# rule values from the kit
 def test_layout_data_carries_the_kit_rules():
     data = layout.layout_data(design(UNIT))
     assert data["rules_nm"] == {"grid": 5, "Cnt_a": 160, "Cnt_b": 180, "Sal_b": 420, "Sal_c": 200, "EXTB_c": 310}

@@ -52,7 +52,7 @@ def test_width_trim_from_the_rounded_br():
     assert round(units * FIGURES["rounded_unit_kohm_um"] / w, 2) == FIGURES["trimmed_kohm"]
 
 
-# the width on the 10 nm grid whose string of BRs, each balanced at its own width, comes nearest the target
+# grid width nearest the target
 def test_width_trim_from_unrounded_inputs():
     units = FIGURES["trimmed_units"]
     widths = [round(0.40 + 0.01 * step, 2) for step in range(41)]

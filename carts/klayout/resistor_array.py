@@ -47,7 +47,7 @@ def unit_cell(layout, width, length, bends, ps):
     if cell is None:
         raise RuntimeError("SG13_dev rppd PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
 
-    # the routing below relies on the body sitting at the origin
+    # body at the origin
     body = cell.bbox_per_layer(layout.layer(*POLYRES))
     if body != box(0, 0, width, length):
         raise RuntimeError(f"rppd PCell body is {body}, expected {box(0, 0, width, length)}")
@@ -68,7 +68,7 @@ def head_nets(groups):
         entry = "A" if index == 0 else f"n{index}"
         outlet = "B" if index == last else f"n{index + 1}"
 
-        # serpentine: even groups enter at the bottom, odd groups at the top
+        # serpentine, even groups entering below
         if index % 2 == 0:
             bottom += [entry] * size
             top += [outlet] * size
@@ -130,7 +130,7 @@ def draw_ring(top, layout, rules, core):
            - pya.Region(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE)))
     top.shapes(layout.layer(*PSD)).insert(psd)
 
-    # contact rows, the vertical ones stopping short of the corner contacts
+    # contact rows clear of the corners
     margin = CONT_ENCLOSURE
     contact_row(top, layout, rules, outer.left + margin, outer.right - margin, outer.bottom + margin, True)
     contact_row(top, layout, rules, outer.left + margin, outer.right - margin, inner.top + margin, True)
@@ -152,7 +152,7 @@ def build(design):
     top = layout.create_cell(design["name"])
     cell, bottom_head, top_head = unit_cell(layout, width, length, int(design["bends"]), design["ps_um"])
 
-    # SalBlock spacing Sal.b sets the pitch, with each block Sal.c wider than its body on both sides
+    # pitch at the SalBlock spacing Sal.b
     unit_pitch = width + 2 * rules["Sal_c"] + rules["Sal_b"]
 
     # row of units with one dummy at each end
