@@ -35,13 +35,23 @@ def _name(item):
     return name() if callable(name) else (name or "?")
 
 
+def _has_header(text):
+    # KLayout reads a line that starts with '#' as a comment, so notes may stand before the header
+    for line in text.splitlines():
+        if line.startswith("#%lvsdb-klayout"):
+            return True
+        if not line.startswith("#"):
+            return False
+    return False
+
+
 def _circuit_errors(text, cell):
     """Error entries that the deck logged against the cross-reference of one circuit."""
     start = text.find("\nZ(")
     if start < 0:
         start = text.find("\nxref(")
     if start < 0:
-        raise ValueError("no cross-reference section")
+        return None
     section = text[start:]
     heading = re.search(rf"^\s*(?:X|circuit)\({re.escape(cell)}\s", section, re.IGNORECASE | re.MULTILINE)
     if heading is None:
@@ -63,7 +73,7 @@ def read_lvsdb(path, cell):
         return False, f"no lvsdb at {path}"
     try:
         text = path.read_text(errors="replace")
-        if not text.startswith("#%lvsdb-klayout"):
+        if not _has_header(text):
             raise ValueError("not a KLayout lvsdb")
         database = kdb.LayoutVsSchematic()
         database.read(str(path))
@@ -72,7 +82,7 @@ def read_lvsdb(path, cell):
     except Exception as error:
         return False, f"unreadable lvsdb {path}: {str(error).splitlines()[0] if str(error) else type(error).__name__}"
     if xref is None:
-        return False, f"lvsdb {path} holds no comparison"
+        return False, f"lvsdb {path} holds no cross-reference section"
 
     pair = None
     for candidate in xref.each_circuit_pair():
