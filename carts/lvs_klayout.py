@@ -9,19 +9,17 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .files import write_atomic
+from .kit import kit_root
 from .model import CartsError
 
-DECK = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+DECK = Path("libs.tech") / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
 _ERROR_ENTRY = re.compile(r"\bM\(E\b|\bmessage\(error\b")
 _MESSAGE = re.compile(r"(?:B|description)\('((?:[^'\\]|\\.)*)'\)")
 
 
 def deck_script():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CartsError("PDK_ROOT is not set")
-    return Path(pdk_root) / DECK
+    return kit_root() / DECK
 
 
 def _matched(status, xref):
@@ -46,7 +44,6 @@ def _has_header(text):
 
 
 def _circuit_errors(text, cell):
-    """Error entries that the deck logged against the cross-reference of one circuit."""
     start = text.find("\nZ(")
     if start < 0:
         start = text.find("\nxref(")
