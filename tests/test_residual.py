@@ -112,6 +112,14 @@ def test_bruteforce_small_tables_by_hand(mode, table):
     assert bruteforce.least_counts(3, mode) == table
 
 
+# least counts come from the enumerated trees and from nothing else, so a planted tree shows up in them
+def test_bruteforce_least_counts_read_the_trees(monkeypatch):
+    planted = {1: [(Fraction(7, 3), False)], 2: [(Fraction(7, 3), True), (Fraction(1, 5), True)]}
+    monkeypatch.setattr(bruteforce, "trees", lambda leaves: planted[leaves])
+    assert bruteforce.least_counts(2, "free") == {Fraction(7, 3): 1, Fraction(1, 5): 2}
+    assert bruteforce.least_counts(2, "restricted") == {Fraction(7, 3): 2, Fraction(1, 5): 2}
+
+
 @pytest.mark.parametrize("leaves", [0, 9])
 def test_bruteforce_refuses_past_its_limit(leaves):
     with pytest.raises(CartsError, match="1 to 8 units"):
