@@ -38,7 +38,10 @@ def unit_lines(design, kit=KIT):
 
 
 def composite_lines(offer, kit=KIT):
-    return _string([(_unit(part.type, part.w, part.l, kit), 1) for part in offer.parts for _ in range(part.n)])
+    groups = []
+    for part in offer.parts:
+        groups += [(_unit(part.type, part.w, part.l, kit), 1)] * part.n
+    return _string(groups)
 
 
 def _render(template, name, units, generator):
