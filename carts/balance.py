@@ -141,6 +141,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
 
     if best is None:
         raise CartsError(f"size: {target_r:g} ohm needs more than {MAX_UNITS} units")
+
     # tree and value gate
     _, series, row, unit, units = best
     tree = _tree(unit, series, row, mode, max_units)

@@ -31,6 +31,13 @@ def test_body_end_point_tc():
     assert 1e6 * tc_body_end_point(kit_like) == pytest.approx(182.4)
 
 
+# rhigh's card gives the ends -2300 ppm/C and 2.1 ppm/C2, so -2300 + 2.1 (-40 + 125 - 54) = -2234.9 ppm/C
+def test_end_end_point_tc():
+    rhigh_like = ResistorType("kit", 1360.0, 80.0, -2300e-6, -2300e-6, 2.1e-6, -0.08, 0.5, 0.96, 0.005, tc2_end=2.1e-6)
+    assert 1e6 * balance.tc_end_end_point(rhigh_like) == pytest.approx(-2234.9)
+    assert balance.end_point_tc(rhigh_like, 0.5, 10.0) == pytest.approx(-2234.9)
+
+
 def test_balance_factor_and_br_by_hand():
     assert balance_factor(SQUARE, 1.0) == pytest.approx(10.0)
     assert br_length(SQUARE, 1.0) == 1.0
