@@ -33,4 +33,4 @@ The design review table and its listed misses are in `doc/design_review.rst`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit d3ebd2b with an empty HOME took 69 s on an 8-core machine of this workplace on 2026-12-25. Of that, `make views` took 24 s (most of it the set-up of `.venv`), the kit's KLayout LVS 4 s, the unit tests 20 s and the sign-off run with its four faults 21 s. CI's limit is 60 minutes on 2 cores.
+A whole `.ci/run` on a clean clone of commit bbe31bd with an empty HOME took 86 s on an 8-core machine of this workplace on 2026-12-25. Of that, `make views` took 27 s (most of it the set-up of `.venv`), the kit's KLayout LVS 3 s, the unit tests 28 s and the sign-off run with its four faults 28 s. The time on a 2-core machine was not measured. CI's limit is 60 minutes on 2 cores.
