@@ -165,6 +165,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
         for (w, l), curve in zip(geometries, resistances)
         for temp, value in zip(sweep, curve)
     ]
+
     # fit and balanced unit
     fitted, quality = fit(points, width_offset=width_offset)
     rtype = ResistorType(
