@@ -55,7 +55,7 @@ def kit_environment(kit):
                 os.environ[key] = value
 
 
-def run_deck(text, folder, name, kit, traces, label):
+def _execute(text, folder, name, kit, label):
     # Workers in threads run decks side by side, so os.environ is only read here.
 
     # deck and kit set-up
@@ -87,8 +87,21 @@ def run_deck(text, folder, name, kit, traces, label):
     errors = [line.strip() for line in messages.splitlines() if line.lower().lstrip().startswith("error")]
     if errors:
         raise CartsError(f"{label}: ngspice failed on {deck}: {errors[0]}")
-    if status != 0 or not raw.exists():
-        raise CartsError(f"{label}: ngspice failed on {deck} with exit status {status} and no raw file")
+    if status != 0:
+        raise CartsError(f"{label}: ngspice failed on {deck} with exit status {status}")
+    return deck, raw
+
+
+def run_control(text, folder, name, kit, label):
+    """Runs a deck whose control block writes its own data files into folder, and returns the deck's path."""
+    deck, _ = _execute(text, folder, name, kit, label)
+    return deck
+
+
+def run_deck(text, folder, name, kit, traces, label):
+    deck, raw = _execute(text, folder, name, kit, label)
+    if not raw.exists():
+        raise CartsError(f"{label}: ngspice wrote no raw file for {deck}")
 
     # traces
     try:

@@ -1,0 +1,134 @@
+import math
+import re
+
+import numpy as np
+
+from .model import CartsError
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+KELVIN = 273.15
+RATIO = 8
+T_REF = 27.0
+
+# the on-state window and the settling band of the start-up row
+WINDOW = 0.20
+BAND = 0.05
+
+# the step on IN in benches/mc.sp and the end of its transient
+STEP_TIME = 25e-6
+STEP_END = 25.2e-6
+
+_TYPICAL = re.compile(r"^\.param\s+gm_typical_us\s*=\s*(\S+)\s*$")
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN_OVER_CHARGE * (temperature + KELVIN)
+
+
+def hand_current(temperature, resistance):
+    """The reference current VT ln 8 / R in A, for a temperature in C and a resistance in ohm."""
+    if not math.isfinite(resistance) or resistance <= 0:
+        raise CartsError(f"hand current: the resistance {resistance!r} ohm is not a positive number")
+    if not math.isfinite(temperature) or temperature <= -KELVIN:
+        raise CartsError(f"hand current: the temperature {temperature!r} C is not a temperature")
+    return thermal_voltage(temperature) * math.log(RATIO) / resistance
+
+
+def read_number(path):
+    with open(path) as stream:
+        words = stream.read().split()
+    if len(words) != 1:
+        raise CartsError(f"{path}: expected one number, got {len(words)} words")
+    value = float(words[0])
+    if not math.isfinite(value):
+        raise CartsError(f"{path}: {words[0]} is not a finite number")
+    return value
+
+
+def read_waveform(path, columns):
+    """Reads a wrdata file of one scale and columns - 1 vectors, and returns each column as an array."""
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != columns:
+                raise CartsError(f"{path}:{number}: expected {columns} numbers, got {line.strip()!r}")
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} numbers") from None
+            if not all(math.isfinite(value) for value in values):
+                raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} finite numbers")
+            rows.append(values)
+    if len(rows) < 2:
+        raise CartsError(f"{path}: no waveform")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CartsError(f"{path}: the scale does not rise from row to row")
+    return [table[:, index] for index in range(columns)]
+
+
+def last_entry(times, values, final, band=BAND):
+    """The time of the last entry into final within band, or None when the waveform ends outside it."""
+    inside = np.abs(np.asarray(values) - final) <= band * abs(final)
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return float(times[0])
+    return float(times[outside[-1] + 1])
+
+
+def t95(times, currents, operating_point, hand, window=WINDOW, band=BAND):
+    """The start-up time in s, or the transient's length when the on state is not reached or not trusted."""
+    length = float(times[-1])
+
+    # An operating point outside the window may be the dead state itself, so it is not used as the target.
+    if hand <= 0 or abs(operating_point / hand - 1) > window:
+        return length
+    entry = last_entry(times, currents, operating_point, band)
+    return length if entry is None else entry
+
+
+def gm_deviation(temperatures, gms):
+    """The gm at 27 C and the largest magnitude of gm(T) / gm(27 C) - 1 in percent."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    gms = np.asarray(gms, dtype=float)
+    if temperatures.size != gms.size or temperatures.size < 2:
+        raise CartsError("gm: the temperatures and the gm values do not pair up")
+    reference = np.flatnonzero(np.isclose(temperatures, T_REF))
+    if reference.size != 1:
+        raise CartsError(f"gm: the sweep holds {T_REF:g} C {reference.size} times, not once")
+    gm_ref = float(gms[reference[0]])
+    if not gm_ref > 0:
+        raise CartsError(f"gm: the gm at {T_REF:g} C is {gm_ref!r}, not positive")
+    return gm_ref, float(np.max(np.abs(gms / gm_ref - 1)) * 100)
+
+
+def step_gm(times, vin, current, step_time=STEP_TIME):
+    """The stage gm in S from the step on IN, between the step's start and the end of the transient."""
+    times = np.asarray(times, dtype=float)
+    if times[0] > step_time or times[-1] <= step_time:
+        raise CartsError(f"gm: the transient from {times[0]:g} to {times[-1]:g} s does not span the step at {step_time:g} s")
+    before_v = float(np.interp(step_time, times, vin))
+    before_i = float(np.interp(step_time, times, current))
+    step = float(vin[-1]) - before_v
+    if step == 0:
+        return 0.0
+    return (float(current[-1]) - before_i) / step
+
+
+def read_typical(path):
+    with open(path) as stream:
+        lines = [line.strip() for line in stream if line.strip() and not line.lstrip().startswith("*")]
+    if len(lines) != 1:
+        raise CartsError(f"{path}: expected one .param gm_typical_us line, got {len(lines)} lines")
+    match = _TYPICAL.match(lines[0])
+    if not match:
+        raise CartsError(f"{path}: {lines[0]!r} is not a .param gm_typical_us line")
+    value = float(match.group(1))
+    if not math.isfinite(value) or value <= 0:
+        raise CartsError(f"{path}: the typical gm {match.group(1)} uS is not positive")
+    return value
