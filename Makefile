@@ -5,9 +5,9 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 DESIGNS := carts_rzt
 CONFIG := signoff/cgm_bias.toml
 
-.PHONY: views venv characterise size build signoff test test-unit lvs-klayout refresh-views lock pending clean
+.PHONY: views venv characterise size build schematic typical signoff test test-unit lvs-klayout refresh-views lock pending clean
 
-views: venv characterise size build
+views: venv characterise size build schematic typical
 
 venv: $(VENV)/.installed
 
@@ -29,6 +29,13 @@ build: venv
 	@for design in $(DESIGNS); do \
 		$(CARTS) build designs/$$design.toml || exit 1; \
 	done
+
+schematic: venv
+	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice
+
+# typical gm of the mc bench on the committed schematic, which is what signoff simulates
+typical: venv
+	$(VENV)/bin/python -m carts.bench typical build/typical.inc
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
@@ -64,6 +71,8 @@ refresh-views:
 		cp build/spice/$$design.spice cells/$$design.spice; \
 		cp build/designs/$$design.toml designs/$$design.toml; \
 	done
+	cp build/spice/cgm_bias.spice cells/cgm_bias.spice
+	cp build/typical.inc benches/typical.inc
 
 # copy of the locked specification, never edited here
 lock:

@@ -5,6 +5,9 @@ import tomllib
 
 from .model import CartsError
 
+# findings of the two rounds of the architecture's design review
+REVIEW_FINDINGS = 13
+
 
 def _files(*paths):
     return lambda root: all(os.path.isfile(os.path.join(root, path)) for path in paths)
@@ -90,9 +93,12 @@ def _review_complete(root):
             elif item.startswith("- ") and rows:
                 rows[-1].append(item[2:])
 
-    # eight findings, none open
+    # every finding from DR1 on, once each, none open
     findings = [row for row in rows if row[0].startswith("DR")]
-    return len(findings) == 8 and all(not row[-1].startswith("open") for row in findings)
+    numbers = sorted(int(row[0][2:]) for row in findings if row[0][2:].isdigit())
+    if len(numbers) != len(findings) or numbers != list(range(1, len(findings) + 1)):
+        return False
+    return len(findings) >= REVIEW_FINDINGS and all(not row[-1].startswith("open") for row in findings)
 
 
 def _config(root):

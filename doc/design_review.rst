@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture review of CARTS left eight findings. Each finding has a test or a run in this project that shows that it stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
+The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR8 on the plan and DR9 to DR13 on the block's plan. Each finding has a test or a run in this project that shows that it stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
 
 .. list-table::
    :header-rows: 1
@@ -13,16 +13,16 @@ The architecture review of CARTS left eight findings. Each finding has a test or
      - State
    * - DR1
      - Monte Carlo yield is set by the per-instance area mismatch of npn13G2
-     - a 300-sample schematic Monte Carlo at 1.08 V and -40 C, and the row ``mc_startup_gm``
-     - open, with the block cgm_bias (pending row ``cgm_bias:spec:mc_startup_gm*``)
+     - k = 20 separate npn13G2 instances in Q1 and Q3 and 160 in Q2 (``cells/cgm_bias.py``), the 300-sample schematic Monte Carlo at 1.08 V and -40 C in the block's datasheet, and the row ``mc_startup_gm`` on the schematic, which gates CI
+     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:mc_startup_gm``)
    * - DR2
      - the characterisation fit had no width offset
      - ``tests/test_characterise.py`` and ``tests/test_usecase_characterise.py``, which fit rppd, rsil and rhigh over widths 0.5 to 5 um at the corners typ, bcs and wcs within 0.5 % with each width offset within 2 nm of the model's, and the kit-form cases that a fit without the offset fails for each type
      - built
    * - DR3
      - the start-up and Monte Carlo benches could not see a reference that never started
-     - the fault that removes the start-up device, and a post-script test with a stuck waveform
-     - open, with the block cgm_bias (pending row ``cgm_bias:spec:startup*``)
+     - the fault ``startup_removed`` (``spec:startup/schematic``), the post-script tests of ``tests/test_bias_post.py`` with a waveform that never starts, and the mc bench, which judges start-up and gm from its transient and prints ``mc_ok = 0`` for a dead sample
+     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:startup``)
    * - DR4
      - the rebuilt check compared each file with itself
      - ``tests/test_rebuilt_views.py``, which edits the SPICE template in a copy, rebuilds, and finds the committed netlist unchanged and its ``build/`` twin changed, so the generator writes only under ``build/``, and the ``[[rebuilt]]`` pairs in ``signoff/cgm_bias.toml``, which signoff compares on every run
@@ -43,6 +43,26 @@ The architecture review of CARTS left eight findings. Each finding has a test or
      - CI ran sign-off twice, or inside its own faults
      - ``make test`` runs one sign-off and prints the time of each stage, the fault builds call ``make views``, and the README records the time of a whole CI run
      - built
+   * - DR9
+     - the start-up bench passed a reference that never started
+     - the fault ``startup_removed``, caught by ``spec:startup/schematic`` through its -40 C cases, and the post-script test with an operating point 21 % from the hand value, which prints the transient's length and exits 0
+     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:startup``)
+   * - DR10
+     - own layout checks could pass without seeing a device
+     - a test case of each own layout check with its violation inside a subcell
+     - open, with the block's layout and the layout checks (pending rows ``carts:check:guard_ring``, ``carts:check:lu_b`` and ``carts:check:wide_metal_spacing``)
+   * - DR11
+     - the LU.b comparison with the kit's deck could not catch the error it was for
+     - the three planted cases at 19.5 um, 20.5 um and a stripe from 5 to 25 um in the LU.b script's tests and in its recorded comparison
+     - open, with the LU.b script (pending row ``carts:check:lu_b``)
+   * - DR12
+     - the crossings row could neither stand with a listed miss nor be dropped when met
+     - the pending map of ``carts:corners:crossings`` reads the study's record ``doc/crossings.csv`` and counts the row delivered only when all 80 cases of each bench are there and none misses, tested in both states in a copy in ``tests/test_pending.py``
+     - built
+   * - DR13
+     - the guard-ring fault would be refused by signoff
+     - the fault ``guard_ring_missing`` with ``says = "not enclosed by a guard ring"``, and a test that the clean output lacks that text
+     - open, with the guard-ring check (pending row ``carts:fault:guard_ring_missing``)
 
 Listed misses
 -------------

@@ -266,15 +266,35 @@ def review_copy(tmp_path, states):
 
 
 def test_review_with_every_finding_built_is_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 8)
+    root = review_copy(tmp_path, ["built"] * 13)
+    assert PARTS["carts:doc:design_review"](root)
+
+
+def test_review_with_a_later_round_built_is_delivered(tmp_path):
+    root = review_copy(tmp_path, ["built"] * 14)
     assert PARTS["carts:doc:design_review"](root)
 
 
 def test_review_with_one_open_finding_is_not_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 7 + ["open, with the block"])
+    root = review_copy(tmp_path, ["built"] * 12 + ["open, with the block"])
     assert not PARTS["carts:doc:design_review"](root)
 
 
 def test_review_short_of_a_finding_is_not_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 7)
+    root = review_copy(tmp_path, ["built"] * 12)
+    assert not PARTS["carts:doc:design_review"](root)
+
+
+def test_review_of_the_first_round_only_is_not_delivered(tmp_path):
+    root = review_copy(tmp_path, ["built"] * 8)
+    assert not PARTS["carts:doc:design_review"](root)
+
+
+def test_review_with_a_gap_or_a_repeat_is_not_delivered(tmp_path):
+    root = review_copy(tmp_path, ["built"] * 14)
+    path = root / "doc" / "design_review.rst"
+    text = path.read_text()
+    path.write_text(text.replace("* - DR5\n", "* - DR14\n"))
+    assert not PARTS["carts:doc:design_review"](root)
+    path.write_text(text.replace("* - DR14\n", "* - DR13\n"))
     assert not PARTS["carts:doc:design_review"](root)
