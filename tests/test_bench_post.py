@@ -97,7 +97,7 @@ def test_value_refuses_a_bad_input(tmp_path, case, arguments, message):
 ])
 def test_post_lines_of_the_signoff_benches(tmp_path, bench, case, data, printed):
     with open(ROOT / "signoff" / "cgm_bias.toml", "rb") as stream:
-        posts = {entry["name"]: entry["post"] for entry in tomllib.load(stream)["bench"]}
+        posts = {entry["name"]: entry["post"] for entry in tomllib.load(stream)["bench"] if "post" in entry}
     result = run(["bash", "-e", "-o", "pipefail", "-c", posts[bench]], case, data, tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == printed
