@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -10,13 +11,23 @@ KELVIN = 273.15
 RATIO = 8
 T_REF = 27.0
 
+# the sweep of the gm row
+T_COLD = -40.0
+T_HOT = 125.0
+
 # the on-state window and the settling band of the start-up row
 WINDOW = 0.20
 BAND = 0.05
 
+# the gm limit of the Monte Carlo row against the typical gm
+GM_LIMIT = 0.10
+
 # the step on IN in benches/mc.sp and the end of its transient
 STEP_TIME = 25e-6
 STEP_END = 25.2e-6
+
+# The project's test cases carry a first line that names their generator, so the readers skip such lines.
+COMMENT = ("*", "#")
 
 _TYPICAL = re.compile(r"^\.param\s+gm_typical_us\s*=\s*(\S+)\s*$")
 
@@ -34,44 +45,83 @@ def hand_current(temperature, resistance):
     return thermal_voltage(temperature) * math.log(RATIO) / resistance
 
 
-def read_number(path):
+def signoff_run(environment=None):
+    """The run folder and the temperature in C that signoff hands to a post script."""
+    environment = os.environ if environment is None else environment
+    folder = environment.get("SIGNOFF_DIR")
+    if not folder:
+        raise CartsError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    text = environment.get("SIGNOFF_TEMP")
+    if text is None or not text.strip():
+        raise CartsError("SIGNOFF_TEMP is not set, so the run's temperature is unknown")
+    try:
+        temperature = float(text)
+    except ValueError:
+        raise CartsError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+    if not math.isfinite(temperature) or temperature <= -KELVIN:
+        raise CartsError(f"SIGNOFF_TEMP {text!r} is not a temperature")
+    return folder, temperature
+
+
+def data_lines(path):
     with open(path) as stream:
-        words = stream.read().split()
+        lines = list(enumerate(stream, 1))
+    return [(number, line) for number, line in lines if line.strip() and not line.lstrip().startswith(COMMENT)]
+
+
+def read_number(path):
+    words = [word for _, line in data_lines(path) for word in line.split()]
     if len(words) != 1:
         raise CartsError(f"{path}: expected one number, got {len(words)} words")
-    value = float(words[0])
+    try:
+        value = float(words[0])
+    except ValueError:
+        raise CartsError(f"{path}: {words[0]!r} is not a number") from None
     if not math.isfinite(value):
         raise CartsError(f"{path}: {words[0]} is not a finite number")
     return value
 
 
+def read_table(path, columns):
+    """Reads rows of columns finite numbers in any order, and returns them as an array of one row per line."""
+    rows = []
+    for number, line in data_lines(path):
+        words = line.split()
+        if len(words) != columns:
+            raise CartsError(f"{path}:{number}: expected {columns} numbers, got {line.strip()!r}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} finite numbers")
+        rows.append(values)
+    if not rows:
+        raise CartsError(f"{path}: no data")
+    return np.array(rows)
+
+
 def read_waveform(path, columns):
     """Reads a wrdata file of one scale and columns - 1 vectors, and returns each column as an array."""
-    rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != columns:
-                raise CartsError(f"{path}:{number}: expected {columns} numbers, got {line.strip()!r}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} numbers") from None
-            if not all(math.isfinite(value) for value in values):
-                raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} finite numbers")
-            rows.append(values)
-    if len(rows) < 2:
+    table = read_table(path, columns)
+    if len(table) < 2:
         raise CartsError(f"{path}: no waveform")
-    table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise CartsError(f"{path}: the scale does not rise from row to row")
     return [table[:, index] for index in range(columns)]
 
 
+def started(current, hand, window=WINDOW):
+    """Whether a bias current lies within window of the hand value."""
+    return hand > 0 and abs(current / hand - 1) <= window
+
+
 def last_entry(times, values, final, band=BAND):
-    """The time of the last entry into final within band, or None when the waveform ends outside it."""
+    """The time of the last entry into final within band, or None when the waveform ends outside it.
+
+    The entry is the first sample inside the band after the last one outside, so it is late by at most one
+    time step.
+    """
     inside = np.abs(np.asarray(values) - final) <= band * abs(final)
     if not inside[-1]:
         return None
@@ -86,18 +136,21 @@ def t95(times, currents, operating_point, hand, window=WINDOW, band=BAND):
     length = float(times[-1])
 
     # An operating point outside the window may be the dead state itself, so it is not used as the target.
-    if hand <= 0 or abs(operating_point / hand - 1) > window:
+    if not started(operating_point, hand, window):
         return length
     entry = last_entry(times, currents, operating_point, band)
     return length if entry is None else entry
 
 
 def gm_deviation(temperatures, gms):
-    """The gm at 27 C and the largest magnitude of gm(T) / gm(27 C) - 1 in percent."""
+    """The gm at 27 C and the largest magnitude of gm(T) / gm(27 C) - 1 in percent, over -40 to 125 C."""
     temperatures = np.asarray(temperatures, dtype=float)
     gms = np.asarray(gms, dtype=float)
     if temperatures.size != gms.size or temperatures.size < 2:
         raise CartsError("gm: the temperatures and the gm values do not pair up")
+    if temperatures.min() != T_COLD or temperatures.max() != T_HOT:
+        raise CartsError(f"gm: the sweep runs from {temperatures.min():g} to {temperatures.max():g} C, "
+                         f"not {T_COLD:g} to {T_HOT:g} C")
     reference = np.flatnonzero(np.isclose(temperatures, T_REF))
     if reference.size != 1:
         raise CartsError(f"gm: the sweep holds {T_REF:g} C {reference.size} times, not once")
@@ -107,11 +160,13 @@ def gm_deviation(temperatures, gms):
     return gm_ref, float(np.max(np.abs(gms / gm_ref - 1)) * 100)
 
 
-def step_gm(times, vin, current, step_time=STEP_TIME):
+def step_gm(times, vin, current, step_time=STEP_TIME, end=STEP_END):
     """The stage gm in S from the step on IN, between the step's start and the end of the transient."""
     times = np.asarray(times, dtype=float)
     if times[0] > step_time or times[-1] <= step_time:
         raise CartsError(f"gm: the transient from {times[0]:g} to {times[-1]:g} s does not span the step at {step_time:g} s")
+    if not math.isclose(times[-1], end, rel_tol=1e-6):
+        raise CartsError(f"gm: the transient ends at {times[-1]:g} s, not at {end:g} s")
     before_v = float(np.interp(step_time, times, vin))
     before_i = float(np.interp(step_time, times, current))
     step = float(vin[-1]) - before_v
@@ -120,15 +175,28 @@ def step_gm(times, vin, current, step_time=STEP_TIME):
     return (float(current[-1]) - before_i) / step
 
 
+def mc_sample(times, vin, current, hand, typical, window=WINDOW, limit=GM_LIMIT):
+    """Whether a mismatch sample started and holds its gm within limit of the typical gm, its gm in S and
+    the magnitude of its deviation from the typical gm in percent."""
+    if not math.isfinite(typical) or typical <= 0:
+        raise CartsError(f"mc: the typical gm {typical!r} S is not positive")
+    gm = step_gm(times, vin, current)
+    deviation = abs(gm / typical - 1)
+    running = started(float(np.interp(STEP_TIME, times, current)), hand, window)
+    return running and deviation <= limit, gm, deviation * 100
+
+
 def read_typical(path):
-    with open(path) as stream:
-        lines = [line.strip() for line in stream if line.strip() and not line.lstrip().startswith("*")]
+    lines = [line.strip() for _, line in data_lines(path)]
     if len(lines) != 1:
         raise CartsError(f"{path}: expected one .param gm_typical_us line, got {len(lines)} lines")
     match = _TYPICAL.match(lines[0])
     if not match:
         raise CartsError(f"{path}: {lines[0]!r} is not a .param gm_typical_us line")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise CartsError(f"{path}: the typical gm {match.group(1)!r} is not a number") from None
     if not math.isfinite(value) or value <= 0:
         raise CartsError(f"{path}: the typical gm {match.group(1)} uS is not positive")
     return value

@@ -1,0 +1,24 @@
+import os
+import sys
+
+from carts import bias
+from carts.model import CartsError
+
+
+def main(arguments):
+    try:
+        if arguments:
+            raise CartsError("expected no argument")
+        folder, _ = bias.signoff_run()
+        table = bias.read_table(os.path.join(folder, "gm.dat"), 2)
+        gm, deviation = bias.gm_deviation(table[:, 0], table[:, 1])
+    except (OSError, ValueError, CartsError) as error:
+        print(f"gm_post: {error}", file=sys.stderr)
+        return 1
+    print(f"gm_us = {gm * 1e6:.3f}")
+    print(f"gm_dev_pct = {deviation:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
