@@ -3,6 +3,7 @@ import os
 import sys
 import tomllib
 
+from . import crossings
 from .model import CartsError
 
 
@@ -75,6 +76,12 @@ def _make_rule(target):
     return delivered
 
 
+def _crossings(root):
+    # A garbled record raises from the reader, so it never counts as delivered or as missing.
+    path = os.path.join(root, crossings.RECORD)
+    return os.path.isfile(path) and crossings.complete(path, root)
+
+
 def _review_complete(root):
     path = os.path.join(root, "doc", "design_review.rst")
     if not os.path.isfile(path):
@@ -127,7 +134,7 @@ PARTS = {
     "carts:fault:emitter_ratio_one": _fault("emitter_ratio_one"),
     "carts:fault:tc_minmax_swapped": _fault("tc_minmax_swapped"),
     "carts:fault:guard_ring_missing": _fault("guard_ring_missing"),
-    "carts:corners:crossings": _files("doc/crossings.rst"),
+    "carts:corners:crossings": _crossings,
     "carts:doc:design_review": _review_complete,
     "carts:next:ptc_ntc_variants": _all(
         _cell("carts_rptc", "designs/carts_rptc.toml"), _bench("carts_rptc"),

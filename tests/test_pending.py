@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from carts import crossings
 from carts.model import CartsError
 from carts.pending import PARTS, problems
 
@@ -278,3 +279,68 @@ def test_review_with_one_open_finding_is_not_delivered(tmp_path):
 def test_review_short_of_a_finding_is_not_delivered(tmp_path):
     root = review_copy(tmp_path, ["built"] * 7)
     assert not PARTS["carts:doc:design_review"](root)
+
+
+# crossing study
+
+CROSSINGS = "carts:corners:crossings"
+
+
+def crossing_record(root, verdicts=None, keep=None):
+    """A record of every case of the study with figures inside the limits, the verdict given for some cases."""
+    rows = []
+    for index, (name, corner) in enumerate(crossings.cases()):
+        row = {"bench": name, "process": corner.process, "res": corner.res, "cap": corner.cap, "hbt": corner.hbt,
+               "vdd": corner.vdd, "temp": corner.temp, "ibias_ua": 5.0, crossings.FIGURES[name][0]: 10.0,
+               "verdict": "met", "message": ""}
+        rows.append(row | (verdicts or {}).get(index, {}))
+    path = Path(root) / crossings.RECORD
+    path.write_text(crossings.record_text(rows if keep is None else keep(rows)))
+    return path
+
+
+def crossings_standing(lines):
+    return [line for line in lines if not line.startswith(CROSSINGS)] + [f"{CROSSINGS}  a crossing misses"]
+
+
+def crossings_gone(lines):
+    return [line for line in lines if not line.startswith(CROSSINGS)]
+
+
+def test_crossings_all_met_are_delivered_so_a_standing_row_is_found(project):
+    crossing_record(project)
+    assert PARTS[CROSSINGS](project)
+    assert problems(copy_list(project, crossings_standing), root=project) == [
+        f"{CROSSINGS}: the part that delivers it exists, so the row must go"]
+    assert problems(copy_list(project, crossings_gone), root=project) == []
+
+
+def test_crossings_with_one_missed_are_not_delivered_so_the_row_may_stand(project):
+    crossing_record(project, {150: {"verdict": "missed", "t95_us": 40.0}})
+    assert not PARTS[CROSSINGS](project)
+    assert problems(copy_list(project, crossings_standing), root=project) == []
+    assert problems(copy_list(project, crossings_gone), root=project) == [
+        f"{CROSSINGS}: the row is gone but its part is not delivered"]
+
+
+def test_crossings_short_of_a_case_are_not_delivered(project):
+    crossing_record(project, keep=lambda rows: rows[:40] + rows[41:])
+    assert not PARTS[CROSSINGS](project)
+
+
+def test_crossings_without_a_record_are_not_delivered(project):
+    (project / crossings.RECORD).unlink(missing_ok=True)
+    assert not PARTS[CROSSINGS](project)
+    assert problems(copy_list(project, crossings_standing), root=project) == []
+
+
+@pytest.mark.parametrize("verdicts, keep, message", [
+    ({}, lambda rows: rows[:80] + [rows[80]] + rows[80:159], "recorded twice"),
+    ({3: {"verdict": "waived"}}, None, "unknown verdict 'waived'"),
+], ids=["duplicate case", "unknown verdict"])
+def test_crossings_garbled_record_fails(project, verdicts, keep, message):
+    crossing_record(project, verdicts, keep)
+    with pytest.raises(CartsError, match=message):
+        PARTS[CROSSINGS](project)
+    with pytest.raises(CartsError, match=message):
+        problems(copy_list(project, crossings_standing), root=project)
