@@ -1,0 +1,62 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from carts import bench, bias, crossings
+from carts.bench import Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+COLD_LOW = Corner(vdd=1.08, temp=-40.0)
+
+# The start-up leaves 0.3 to 0.5 uA in its weak NMOS by design, and the op bench does not print that branch.
+STARTUP_STATIC = 0.4e-6
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    # the files that a bench run reads, so that no run writes into the project's build folder
+    root = tmp_path_factory.mktemp("hand") / "project"
+    for folder in ("benches", "cells"):
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / bench.CONFIG, root / bench.CONFIG)
+    return root
+
+
+@pytest.fixture(scope="module")
+def resistance(root):
+    folder = bench.run("value", Corner(), root / "runs" / "value", root)
+    return bias.read_number(folder / "value.dat")
+
+
+def gm_at(root, corner, temperature, name):
+    folder = bench.run("gm", corner, root / "runs" / name, root)
+    temperatures, gms = bias.read_waveform(folder / "gm.dat", 2)
+    index = np.flatnonzero(np.isclose(temperatures, temperature))
+    assert index.size == 1, f"the gm bench holds {temperature:g} C {index.size} times"
+    return float(gms[index[0]])
+
+
+def test_gm_at_typical_is_ln8_over_r(root, resistance):
+    gm = gm_at(root, Corner(), 27.0, "gm_tt")
+    hand = math.log(bias.RATIO) / resistance
+    assert gm == pytest.approx(hand, rel=0.05)
+
+
+def test_supply_current_at_typical_is_three_branches_and_the_startup(root, resistance):
+    folder = bench.run("op", Corner(), root / "runs" / "op_tt", root)
+    idd = crossings.op_figures(folder, Corner(), resistance)["idd_ua"] * 1e-6
+    hand = 3 * bias.hand_current(27.0, resistance) + STARTUP_STATIC
+
+    # 2 % of the hand value is about 0.3 uA, so a doubled start-up current fails as well as a doubled branch
+    assert idd == pytest.approx(hand, rel=0.02)
+
+
+def test_typical_gm_from_the_step_is_the_ac_gm(root, tmp_path):
+    output = tmp_path / "typical.inc"
+    step = bench.typical(output, root)
+    assert bias.read_typical(output) == pytest.approx(step * 1e6, abs=5e-4)
+    assert step == pytest.approx(gm_at(root, COLD_LOW, -40.0, "gm_cold_low"), rel=0.02)
