@@ -2,11 +2,12 @@ import math
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from carts import bench
+from carts import bench, bias
 from carts.bench import Corner
 from carts.model import CartsError
 
@@ -18,7 +19,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ng
 def root(tmp_path):
     # the files that a bench run reads
     root = tmp_path / "project"
-    for folder in ("benches", "cells"):
+    for folder in ("benches", "cells", "designs"):
         shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (root / "signoff").mkdir()
     shutil.copy(ROOT / bench.CONFIG, root / bench.CONFIG)
@@ -170,3 +171,22 @@ def test_options_are_those_of_the_configuration(root):
 def test_configuration_without_spice_options_gives_none(root):
     (root / bench.CONFIG).write_text('include = "signoff/cgm_bias.limits.toml"\n')
     assert bench.options(root) == ""
+
+
+# typical gm
+
+def test_typical_of_the_committed_schematic_is_the_committed_file(root, tmp_path):
+    output = tmp_path / "typical.inc"
+    gm = bench.typical(output, root)
+    assert output.read_text() == (ROOT / "benches" / "typical.inc").read_text()
+    assert 150e-6 < gm < 250e-6
+
+
+def test_typical_of_a_reference_that_never_starts_holds_zero(root, tmp_path):
+    patch = (ROOT / "tests" / "faults" / "startup_removed.patch").read_text()
+    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=root, check=True)
+    output = tmp_path / "typical.inc"
+    assert bench.typical(output, root) == 0.0
+    assert ".param gm_typical_us=0\n" in output.read_text()
+    with pytest.raises(CartsError, match="not positive"):
+        bias.read_typical(output)
