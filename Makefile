@@ -33,9 +33,9 @@ build: venv
 schematic: venv
 	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice
 
-# typical gm of the mc bench on the committed schematic, which is what signoff simulates
+# typical gm of the mc bench on the schematics just built, which rebuilt holds equal to the committed ones
 typical: venv
-	$(VENV)/bin/python -m carts.bench typical build/typical.inc
+	$(VENV)/bin/python -m carts.bench typical build/typical.inc build/spice/carts_rzt.spice build/spice/cgm_bias.spice
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)

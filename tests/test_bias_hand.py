@@ -19,7 +19,7 @@ STARTUP_STATIC = 0.4e-6
 def root(tmp_path_factory):
     # the files that a bench run reads, so that no run writes into the project's build folder
     root = tmp_path_factory.mktemp("hand") / "project"
-    for folder in ("benches", "cells"):
+    for folder in ("benches", "cells", "designs"):
         shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (root / "signoff").mkdir()
     shutil.copy(ROOT / bench.CONFIG, root / bench.CONFIG)
