@@ -90,6 +90,13 @@ The bench post scripts
 
 signoff runs ``benches/tc_post.py`` after each run of the TC bench and ``benches/value_post.py`` after each run of the value bench, in the project's root, with ``SIGNOFF_DIR`` naming the run folder. The value script takes the design file as its one argument, so each design's bench names its own target. Both print a line ``name = number`` for each figure and exit with status 1 and one line on standard error when a file is missing, garbled, cut short or not finite.
 
+The block cgm_bias
+------------------
+
+The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` with ``cells/cgm_bias.py`` and the typical gm of its Monte Carlo bench, ``build/typical.inc``, with ``python -m carts.bench typical``. ``make refresh-views`` copies both to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
+
+The block's study runs outside CI. ``python -m carts.crossings [--workers N] [--only crossings|slow_ramp]`` runs the op and startup benches at the 80 crossings of the specification's ranges and the start-up with a 100 us ramp at each corner at -40 C, with the project's own ngspice runner and N runs side by side (4 unless given). It writes ``doc/crossings.csv`` and ``doc/slow_ramp.csv``.
+
 Residual search
 ---------------
 

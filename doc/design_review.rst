@@ -90,3 +90,39 @@ The specification's row ``tc_end`` cannot see the fault ``unit_length_doubled``.
 The faulty string measures 19086 ohm at tt, 83.6 % above its target, against the 1 % limit of ``r_value``.
 
 The restricted residual search does not reproduce one interval of Table 2 of "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts". For the interval from 0 to 0.05 BR the paper gives 1/22 BR from 22 units, while 21 units in parallel give 1/21 BR, which also lies below 0.05 BR. The paper's case stands in ``tests/test_residual.py`` as a strict expected failure, beside a test that pins the project's answer of 1/21 BR from 21 units, and the other 19 intervals agree in unit count and printed value.
+
+Rows under the fault emitter_ratio_one
+--------------------------------------
+
+With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot reach VT ln 8 / R. The only current left is the start-up's injection into ``base``, which falls as the temperature rises. The figures below come from ``signoff sim signoff/cgm_bias.toml op gm startup mc line --schematic`` on a clone of commit 927d225 with the fault's patch applied and ``make views`` run. The fault's entry names ``spec:gm_temp/schematic``, the row of the figure that the block exists for, and the three other binding rows that the fault fails would catch it as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figures under the fault
+     - State
+   * - ``gm_temp``
+     - at most 5 %
+     - 95.3 to 135.6 %, gm at 27 C from 50.6 uS (ss_cold_rlow) to 140.2 uS (ff_hot_rhigh)
+     - missed at all six corners
+   * - ``idd``
+     - at most 30 uA
+     - 2.61 to 15.99 uA
+     - met at all 18 cases
+   * - ``startup``
+     - at most 20 us
+     - 40 us, the transient's length, in 17 of 18 cases, and 1.69 us at tt and -40 C, where the injected current lies within 20 % of the hand value
+     - missed
+   * - ``mc_startup_gm``
+     - at least 0.95
+     - 0 of 40 samples
+     - missed
+   * - ``line_reg_stretch``
+     - at most 2 %
+     - 56.0 to 109.2 %
+     - missed (stretch)
+
+Under this fault ``make views`` reports that the reference does not start at tt, 1.08 V and -40 C, and writes a typical gm of 0 into ``build/typical.inc``.
+
