@@ -69,17 +69,22 @@ def data_lines(path):
     return [(number, line) for number, line in lines if line.strip() and not line.lstrip().startswith(COMMENT)]
 
 
+def finite(text, where):
+    """text as a finite number, or a CartsError that begins with where."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CartsError(f"{where} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CartsError(f"{where} {text!r} is not finite")
+    return value
+
+
 def read_number(path):
     words = [word for _, line in data_lines(path) for word in line.split()]
     if len(words) != 1:
         raise CartsError(f"{path}: expected one number, got {len(words)} words")
-    try:
-        value = float(words[0])
-    except ValueError:
-        raise CartsError(f"{path}: {words[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CartsError(f"{path}: {words[0]} is not a finite number")
-    return value
+    return finite(words[0], f"{path}:")
 
 
 def read_table(path, columns):
@@ -193,10 +198,7 @@ def read_typical(path):
     match = _TYPICAL.match(lines[0])
     if not match:
         raise CartsError(f"{path}: {lines[0]!r} is not a .param gm_typical_us line")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise CartsError(f"{path}: the typical gm {match.group(1)!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
+    value = finite(match.group(1), f"{path}: the typical gm")
+    if value <= 0:
         raise CartsError(f"{path}: the typical gm {match.group(1)} uS is not positive")
     return value

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import io
-import math
 import re
 import shutil
 import sys
@@ -109,13 +108,7 @@ def printed(path, name):
         values = [match.group(1) for line in stream if (match := pattern.match(line))]
     if len(values) != 1:
         raise CartsError(f"{path}: {name} is printed {len(values)} times, not once")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise CartsError(f"{path}: {name} = {values[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise CartsError(f"{path}: {name} = {values[0]} is not finite")
-    return value
+    return bias.finite(values[0], f"{path}: {name} =")
 
 
 def op_figures(folder, corner, resistance):
@@ -278,12 +271,7 @@ def _parse(row, where, limit):
             raise CartsError(f"{where}: a stopped case holds its message and no figures")
         return parsed
     for field in own:
-        try:
-            parsed[field] = float(row[field])
-        except ValueError:
-            raise CartsError(f"{where}: {field} {row[field]!r} is not a number") from None
-        if not math.isfinite(parsed[field]):
-            raise CartsError(f"{where}: {field} {row[field]!r} is not finite")
+        parsed[field] = bias.finite(row[field], f"{where}: {field}")
     if judge(parsed, row["bench"], limit[row["bench"]]) != row["verdict"]:
         raise CartsError(f"{where}: {own[0]} {row[own[0]]} is not {row['verdict']} against the limit {limit[row['bench']]:g}")
     return parsed

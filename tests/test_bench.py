@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import pytest
 from carts import bench, bias
 from carts.bench import Corner
 from carts.model import CartsError
+from project_copy import bench_project
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -17,13 +17,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ng
 
 @pytest.fixture
 def root(tmp_path):
-    # the files that a bench run reads
-    root = tmp_path / "project"
-    for folder in ("benches", "cells", "designs"):
-        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    (root / "signoff").mkdir()
-    shutil.copy(ROOT / bench.CONFIG, root / bench.CONFIG)
-    return root
+    return bench_project(tmp_path / "project")
 
 
 # corner

@@ -86,7 +86,7 @@ def test_waveform_refuses_a_garbled_file(case, columns, message):
 @pytest.mark.parametrize("case, message", [
     ("startup_op_two.dat", "got 2 words"),
     ("startup_op_word.dat", "not a number"),
-    ("startup_op_nan.dat", "not a finite number"),
+    ("startup_op_nan.dat", "is not finite"),
     ("startup_op_empty.dat", "got 0 words"),
 ])
 def test_number_refuses_a_garbled_file(case, message):

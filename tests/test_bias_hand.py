@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +6,7 @@ import pytest
 
 from carts import bench, bias, crossings
 from carts.bench import Corner
+from project_copy import bench_project
 
 ROOT = Path(__file__).resolve().parents[1]
 COLD_LOW = Corner(vdd=1.08, temp=-40.0)
@@ -17,13 +17,7 @@ STARTUP_STATIC = 0.4e-6
 
 @pytest.fixture(scope="module")
 def root(tmp_path_factory):
-    # the files that a bench run reads, so that no run writes into the project's build folder
-    root = tmp_path_factory.mktemp("hand") / "project"
-    for folder in ("benches", "cells", "designs"):
-        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    (root / "signoff").mkdir()
-    shutil.copy(ROOT / bench.CONFIG, root / bench.CONFIG)
-    return root
+    return bench_project(tmp_path_factory.mktemp("hand") / "project")
 
 
 @pytest.fixture(scope="module")

@@ -168,7 +168,7 @@ def test_startup_hand_value_follows_the_run_temperature(tmp_path, temperature, l
     (None, "startup_op_hand.dat", "startup.dat"),
     ("startup_dead.dat", "startup_op_two.dat", "got 2 words"),
     ("startup_dead.dat", "startup_op_word.dat", "'ampere' is not a number"),
-    ("startup_dead.dat", "startup_op_nan.dat", "not a finite number"),
+    ("startup_dead.dat", "startup_op_nan.dat", "is not finite"),
     ("startup_dead.dat", "startup_op_empty.dat", "got 0 words"),
     ("startup_dead.dat", None, "startup_op.dat"),
 ])

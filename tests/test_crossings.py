@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +7,7 @@ from carts import bias
 from carts import crossings as cr
 from carts.bench import Corner
 from carts.model import CartsError
+from project_copy import bench_project
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 10397.2
@@ -19,14 +19,7 @@ HAND = bias.hand_current(-40.0, TARGET)
 
 @pytest.fixture
 def root(tmp_path):
-    # the files that a bench run and the record reader need, and nothing the study writes
-    root = tmp_path / "project"
-    for folder in ("benches", "cells", "designs"):
-        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    (root / "signoff").mkdir()
-    for name in ("cgm_bias.toml", "cgm_bias.limits.toml"):
-        shutil.copy(ROOT / "signoff" / name, root / "signoff" / name)
-    return root
+    return bench_project(tmp_path / "project")
 
 
 def planted_rows(verdicts=None):
