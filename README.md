@@ -41,4 +41,14 @@ The design review table and its listed misses are in `doc/design_review.rst`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit bbe31bd with an empty HOME took 86 s on an 8-core machine of this workplace on 2026-12-25. Of that, `make views` took 27 s (most of it the set-up of `.venv`), the kit's KLayout LVS 3 s, the unit tests 28 s and the sign-off run with its four faults 28 s. The time on a 2-core machine was not measured. CI's limit is 60 minutes on 2 cores.
+A whole `.ci/run` on a clean clone of commit 85ff97c with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 5 min 8 s on 2026-12-25. `make test` printed these stage times.
+
+| stage | time |
+|---|---|
+| `make views`, most of it the set-up of `.venv` | 28 s |
+| the kit's KLayout LVS | 3 s |
+| the unit tests | 51 s |
+| the sign-off run, with 108 s of its six faults | 225 s |
+| `make test` in all | 308 s |
+
+CI's limit is 60 minutes on 2 cores.
