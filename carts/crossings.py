@@ -4,7 +4,6 @@ import io
 import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 from . import bench, bias, design
 from .bench import Corner
-from .files import write_atomic
+from .files import read_toml, write_atomic
 from .model import CartsError, number
 
 BENCHES = ("op", "startup")
@@ -45,11 +44,7 @@ RAMP_TOLERANCE = 1e-6
 
 def _specification(root):
     path = Path(root) / LIMITS
-    try:
-        with open(path, "rb") as stream:
-            return path, tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CartsError(f"{path}: cannot read ({error})") from None
+    return path, read_toml(path)
 
 
 def limits(root="."):

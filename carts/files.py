@@ -1,5 +1,8 @@
 import os
 import tempfile
+import tomllib
+
+from .model import CartsError
 
 
 def write_atomic(path, text):
@@ -14,3 +17,11 @@ def write_atomic(path, text):
         if os.path.exists(temporary):
             os.unlink(temporary)
         raise
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CartsError(f"{path}: cannot read ({error})") from None

@@ -1,9 +1,9 @@
 import json
 import os
 import sys
-import tomllib
 
 from . import crossings
+from .files import read_toml
 from .model import CartsError
 
 # findings of the two rounds of the architecture's design review
@@ -109,12 +109,7 @@ def _review_complete(root):
 
 
 def _config(root):
-    path = os.path.join(root, "signoff", "cgm_bias.toml")
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CartsError(f"{path}: cannot read ({error})") from None
+    return read_toml(os.path.join(root, "signoff", "cgm_bias.toml"))
 
 
 # part for each project row
