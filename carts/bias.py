@@ -180,6 +180,11 @@ def step_gm(times, vin, current, step_time=STEP_TIME, end=STEP_END):
     return (float(current[-1]) - before_i) / step
 
 
+def started_before_step(times, current, hand, window=WINDOW):
+    """Whether the bias current at the step on IN lies within window of the hand value."""
+    return started(float(np.interp(STEP_TIME, times, current)), hand, window)
+
+
 def mc_sample(times, vin, current, hand, typical, window=WINDOW, limit=GM_LIMIT):
     """Whether a mismatch sample started and holds its gm within limit of the typical gm, its gm in S and
     the magnitude of its deviation from the typical gm in percent."""
@@ -187,7 +192,7 @@ def mc_sample(times, vin, current, hand, typical, window=WINDOW, limit=GM_LIMIT)
         raise CartsError(f"mc: the typical gm {typical!r} S is not positive")
     gm = step_gm(times, vin, current)
     deviation = abs(gm / typical - 1)
-    running = started(float(np.interp(STEP_TIME, times, current)), hand, window)
+    running = started_before_step(times, current, hand, window)
     return running and deviation <= limit, gm, deviation * 100
 
 
