@@ -5,9 +5,9 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 DESIGNS := carts_rzt
 CONFIG := signoff/cgm_bias.toml
 
-.PHONY: views venv characterise size build schematic typical signoff test test-unit lvs-klayout refresh-views lock pending clean
+.PHONY: views venv characterise size build schematic layout extract typical signoff test test-unit lvs-klayout refresh-views lock pending clean
 
-views: venv characterise size build schematic typical
+views: venv characterise size build schematic layout extract typical
 
 venv: $(VENV)/.installed
 
@@ -33,9 +33,16 @@ build: venv
 schematic: venv
 	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice
 
-# typical gm of the mc bench on the schematics just built, which rebuilt holds equal to the committed ones
+layout: venv
+	$(VENV)/bin/python -m carts.layout layout/cgm_bias.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
+
+# the netlist that sign-off simulates, with the wiring's resistance and capacitance
+extract: venv
+	$(RUN) signoff extract $(CONFIG) cgm_bias
+
+# typical gm of the mc bench on that netlist, since the mc row compares each sample with it
 typical: venv
-	$(VENV)/bin/python -m carts.bench typical build/typical.inc build/spice/carts_rzt.spice build/spice/cgm_bias.spice
+	$(VENV)/bin/python -m carts.bench typical build/typical.inc build/extracted/cgm_bias.spice
 
 signoff: venv
 	$(RUN) signoff run $(CONFIG)

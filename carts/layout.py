@@ -3,11 +3,12 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
 from .files import write_atomic
-from .kit import KIT, kit_root, layout_rules, resistor_limits
+from .kit import KIT, TECH_FILE, kit_root, layout_rules, resistor_limits
 from .model import CartsError, series_groups, units
 
 SCRIPT = Path(__file__).resolve().parent / "klayout" / "resistor_array.py"
@@ -54,13 +55,8 @@ def _last_error(output):
     return (errors or lines or ["no output"])[-1]
 
 
-def build_gds(design, path=None):
-    data = layout_data(design)
-    gds = Path(path) if path else Path("build/gds") / f"{design.name}.gds"
-    design_file = Path("build/layout") / f"{design.name}.json"
-    write_atomic(str(design_file), json.dumps(data, indent=1) + "\n")
-
-    # tools
+def run_script(script, gds, variables):
+    """Run a KLayout Python script that writes one GDS, and put the GDS in place only when it is whole."""
     klayout = shutil.which(KLAYOUT)
     if klayout is None:
         raise CartsError(f"layout: {KLAYOUT} not found on PATH")
@@ -68,24 +64,61 @@ def build_gds(design, path=None):
     if not library.is_dir():
         raise CartsError(f"layout: {library} not found")
 
-    # klayout into a temporary GDS
+    gds = Path(gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
     temporary = gds.with_name(f".{gds.stem}.{os.getpid()}.gds")
     temporary.unlink(missing_ok=True)
+    arguments = [klayout, "-zz", "-r", str(script)]
+    for key, value in {**variables, "out": temporary}.items():
+        arguments += ["-rd", f"{key}={value}"]
+
     # The kit's PCell library writes a preprocessed module to one fixed name in the temporary folder,
     # so concurrent KLayout runs clash there. Give each run a folder of its own.
     scratch = tempfile.TemporaryDirectory(prefix="carts-klayout-")
     try:
-        result = subprocess.run(
-            [klayout, "-zz", "-r", str(SCRIPT), "-rd", f"design={design_file}", "-rd", f"out={temporary}"],
-            env={**os.environ, "KLAYOUT_PATH": str(library), "TMPDIR": scratch.name},
-            capture_output=True, text=True)
+        result = subprocess.run(arguments, env={**os.environ, "KLAYOUT_PATH": str(library), "TMPDIR": scratch.name},
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise CartsError(f"layout: klayout failed ({result.returncode}): {_last_error(result.stderr + result.stdout)}")
         if not temporary.is_file() or temporary.stat().st_size == 0:
-            raise CartsError(f"layout: klayout wrote no GDS for {design.name}")
+            raise CartsError(f"layout: klayout wrote no GDS for {gds.stem}")
         os.replace(temporary, gds)
     finally:
         temporary.unlink(missing_ok=True)
         scratch.cleanup()
     return gds
+
+
+def build_gds(design, path=None):
+    data = layout_data(design)
+    gds = Path(path) if path else Path("build/gds") / f"{design.name}.gds"
+    design_file = Path("build/layout") / f"{design.name}.json"
+    write_atomic(str(design_file), json.dumps(data, indent=1) + "\n")
+    return run_script(SCRIPT, gds, {"design": design_file})
+
+
+def build_block(script, gds, resistor):
+    """Draw a block whose script places the resistor array of the design file that carts build wrote."""
+    for path in (script, resistor):
+        if not Path(path).is_file():
+            raise CartsError(f"layout: {path} not found")
+    technology = kit_root() / TECH_FILE
+    return run_script(script, gds, {"tech": technology, "rzt": resistor})
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m carts.layout SCRIPT OUTPUT.gds RESISTOR.json", file=sys.stderr)
+        return 2
+    try:
+        gds = build_block(*argv)
+    except CartsError as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"wrote {gds}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

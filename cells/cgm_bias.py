@@ -8,7 +8,9 @@ RATIO = 8
 RB_UNITS = 16
 
 RESISTOR_UNIT = "rppd w=0.545u l=1.435u b=0 ps=0.18u"
-MIRROR = "w=20u l=10u ng=2"
+# The mirror devices are split into fingers of their own, so that the layout can interleave them.
+MIRROR = "w=5u l=10u ng=1"
+MIRROR_FINGERS = 4
 SENSE = "w=4u l=10u ng=1"
 PULL_DOWN = "w=0.15u l=80u ng=1"
 INJECTOR = "w=0.5u l=1u ng=1"
@@ -28,8 +30,10 @@ def netlist():
     lines.append("XR emitter VSS VSS carts_rzt")
 
     # mirror with its diode on the Q2 side
-    lines.append(f"XM1 base gate VDD VDD sg13_lv_pmos {MIRROR}")
-    lines.append(f"XM2 gate gate VDD VDD sg13_lv_pmos {MIRROR}")
+    for index in range(1, MIRROR_FINGERS + 1):
+        lines.append(f"XM1_{index} base gate VDD VDD sg13_lv_pmos {MIRROR}")
+    for index in range(1, MIRROR_FINGERS + 1):
+        lines.append(f"XM2_{index} gate gate VDD VDD sg13_lv_pmos {MIRROR}")
 
     # current-sensing start-up
     lines.append(f"XM3 sense gate VDD VDD sg13_lv_pmos {SENSE}")

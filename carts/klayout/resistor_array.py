@@ -140,15 +140,14 @@ def draw_ring(top, layout, rules, core):
     return inner, outer
 
 
-def build(design):
+def draw(layout, design, labels=True):
+    """Draw the array as a new cell of layout. Return it with the boxes of its ports A, B and SUB and the inside
+    edge of its ring."""
     width = round(design["w_um"] * 1000)
     length = round(design["l_um"] * 1000)
     groups = [int(size) for size in design["groups"]]
     rules = {key: int(design["rules_nm"][key]) for key in RULES}
 
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
     top = layout.create_cell(design["name"])
     cell, bottom_head, top_head = unit_cell(layout, width, length, int(design["bends"]), design["ps_um"])
 
@@ -183,14 +182,27 @@ def build(design):
         high = head(slot, "top")
         metal1.insert(box(high.left, high.bottom, high.right, outer.top))
 
-    # port labels
+    # ports
     grid = rules["grid"]
-    add_label(top, layout, "A", head(bottom_nets.index("A"), "bottom"), grid)
     last_side = "top" if len(groups) % 2 else "bottom"
-    add_label(top, layout, "B", head(slots - 2, last_side), grid)
     center = snap((inner.left + inner.right) // 2, grid)
     half = ring_width(rules) // 2
-    add_label(top, layout, "SUB", box(center - half, outer.bottom, center + half, inner.bottom), grid)
+    ports = {
+        "A": head(bottom_nets.index("A"), "bottom"),
+        "B": head(slots - 2, last_side),
+        "SUB": box(center - half, outer.bottom, center + half, inner.bottom),
+    }
+    if labels:
+        for name, place in ports.items():
+            add_label(top, layout, name, place, grid)
+    return top, ports, inner
+
+
+def build(design):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    draw(layout, design)
     return layout
 
 
@@ -202,4 +214,6 @@ def main():
     layout.write(out, options)
 
 
-main()
+# The block's layout script imports this file, so draw only when KLayout runs it.
+if __name__ == "__main__":
+    main()
