@@ -3,9 +3,10 @@ VENV := .venv
 CARTS := $(VENV)/bin/python -m carts.cli
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 DESIGNS := carts_rzt
+LAYOUTS := carts_rzt
 CONFIG := signoff/cgm_bias.toml
 
-.PHONY: views venv characterise size build schematic typical signoff test test-unit lvs-klayout refresh-views lock pending clean
+.PHONY: views venv characterise size build schematic typical signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
 
 views: venv characterise size build schematic typical
 
@@ -48,6 +49,11 @@ lvs-klayout: venv
 		$(VENV)/bin/python -m carts.lvs_klayout build/gds/$$design.gds build/spice/$$design.cdl $$design || exit 1; \
 	done
 
+# The check reads the built layouts only and never rebuilds one, because a fault's build step damages a built
+# GDS and then runs this target. Each layout is named, so that a missing GDS fails.
+check-layout: venv
+	$(VENV)/bin/python -m carts.checks.guard_ring $(LAYOUTS:%=build/gds/%.gds) --out build/checks/guard_ring.json
+
 pending: venv
 	@echo "pending rows (signoff/pending)"
 	@cat signoff/pending
@@ -56,7 +62,7 @@ pending: venv
 # views, unit tests, own checks and one whole sign-off run, each timed
 test:
 	@total=$$(date +%s); \
-	for stage in views lvs-klayout test-unit signoff; do \
+	for stage in views lvs-klayout check-layout test-unit signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage; status=$$?; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s, exit $$status"; \

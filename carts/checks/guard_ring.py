@@ -1,0 +1,209 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..files import write_atomic
+from ..model import CartsError
+from .layers import device_counts, flatten, layer_numbers, read_gds, shape_summary
+
+MISS = "not enclosed by a guard ring"
+
+# The rppd body is the kit's KLayout LVS deck's rppd_res (its resistor derivations). PolyRes within EXTBlock,
+# interacting with GatPoly and clear of the deck's polyres exclusion layers, is a poly resistor, and it is rppd
+# where it also lies in pSD and SalBlock and outside nSD and the nSD block. An rsil body has no pSD or SalBlock
+# and an rhigh body carries nSD, so neither is taken for rppd.
+BODY_LAYERS = ("polyres_drw", "extblock_drw", "gatpoly_drw", "gatpoly_filler", "psd_drw", "salblock_drw",
+               "nsd_drw", "nsd_block")
+EXCLUSION_LAYERS = ("activ_drw", "activ_filler", "pwell_block", "nsd_block", "nbulay_drw", "thickgateox_drw",
+                    "trans_drw", "emwind_drw", "emwihv_drw", "activ_mask", "recog_diode", "recog_esd", "ind_drw",
+                    "ind_pin", "substrate_drw")
+RING_LAYERS = ("activ_drw", "psd_drw", "nwell_drw", "cont_drw", "metal1_drw")
+
+# The GDS keeps an rppd PCell as a cell named rppd, or rppd$N for its further variants.
+DEVICE = re.compile(r"rppd(\$\d+)?\Z")
+
+
+def is_device(name):
+    return DEVICE.match(name) is not None
+
+
+def layers():
+    names = dict.fromkeys(BODY_LAYERS + EXCLUSION_LAYERS + RING_LAYERS)
+    return layer_numbers(list(names))
+
+
+def rppd_bodies(regions):
+    gatpoly = regions["gatpoly_drw"] + regions["gatpoly_filler"]
+    exclusion = kdb.Region()
+    for name in EXCLUSION_LAYERS:
+        exclusion += regions[name]
+    poly_resistor = (regions["polyres_drw"] & regions["extblock_drw"]).interacting(gatpoly) - exclusion
+    rppd = poly_resistor & regions["psd_drw"] & regions["salblock_drw"]
+    return list((rppd - regions["nsd_drw"] - regions["nsd_block"]).merged().each())
+
+
+def hull(polygon):
+    return kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+
+
+def sides(ring, hole):
+    outer = ring.bbox()
+    inner = hole.bbox()
+    return {
+        "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
+        "bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+
+
+class Ring:
+    """One hole of a ptap polygon, with the Metal1 over that polygon and the contacts under it."""
+
+    def __init__(self, polygon, index, metal1, contacts):
+        self.polygon = kdb.Region(polygon)
+        self.hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
+        self.sides = sides(polygon, self.hole)
+        self.layers = (metal1, contacts)
+        self.over = None
+
+    def covering(self):
+        # Metal1 and contacts are cut to the ring only when a body passes the ring's shape, since a block holds
+        # many transistor rings that enclose no resistor.
+        if self.over is None:
+            metal1, contacts = self.layers
+            self.over = (list((metal1 & self.polygon).merged().each()), contacts & self.polygon)
+        return self.over
+
+    def judge(self, body):
+        """Returns how far the ring guards body, from 0 (not round it) to 4 (guarded), and the reason it stops."""
+        if not body.bbox().inside(self.hole.bbox()) or body.inside(self.hole).is_empty():
+            return 0, "no closed ptap ring round it"
+        if not body.interacting(self.polygon).is_empty():
+            return 1, "it touches the ptap ring"
+        metal1, contacts = self.covering()
+        closed = [metal for metal in metal1 if not body.inside(hull(metal)).is_empty()]
+        if not closed:
+            return 2, "the Metal1 over the ring does not close round it"
+        joined = contacts.inside(kdb.Region(closed[0]))
+        for side, strip in self.sides.items():
+            if joined.overlapping(kdb.Region(strip)).is_empty():
+                return 3, f"no contact joins the ring's {side} side to its Metal1"
+        return 4, None
+
+
+# An rppd body is guarded when it lies in the hole of a closed ptap ring (Activ and pSD outside NWell) without
+# touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts
+# on each of its four sides.
+def judge_cell(layout, cell, devices, numbers):
+    regions, counts = flatten(layout, cell, numbers)
+    bodies = rppd_bodies(regions)
+    ptap = ((regions["activ_drw"] & regions["psd_drw"]) - regions["nwell_drw"]).merged()
+    rings = [Ring(polygon, index, regions["metal1_drw"], regions["cont_drw"])
+             for polygon in ptap.each() for index in range(polygon.holes())]
+
+    used = set()
+    misses = []
+    for body in bodies:
+        region = kdb.Region(body)
+        best = (0, "no closed ptap ring round it")
+        for number, ring in enumerate(rings):
+            verdict = ring.judge(region)
+            if verdict[0] == 4:
+                used.add(number)
+                break
+            best = max(best, verdict, key=lambda item: item[0])
+        else:
+            box = body.bbox()
+            misses.append({"x_um": round((box.left + box.right) / 2 * layout.dbu, 4),
+                           "y_um": round((box.bottom + box.top) / 2 * layout.dbu, 4), "reason": best[1]})
+
+    # a device that yields no body is never judged, so it fails the cell (DR10)
+    problems = []
+    if devices and not bodies:
+        problems.append(f"{count(devices, 'rppd device yields', 'rppd devices yield')} no rppd body")
+    elif len(bodies) < devices:
+        problems.append(f"{devices} rppd devices yield only {count(len(bodies), 'rppd body', 'rppd bodies')}")
+    return {"cell": cell.name, "devices": devices, "bodies": len(bodies), "rings": len(used), "shapes": counts,
+            "misses": misses, "problems": problems, "pass": not misses and not problems}
+
+
+def judge_file(path):
+    layout = read_gds(path)
+    numbers = layers()
+    counts = device_counts(layout, is_device)
+    cells = [layout.cell(index) for index in layout.each_cell_top_down()
+             if counts[index] and not is_device(layout.cell(index).name)]
+    if not cells:
+        raise CartsError(f"{path}: no cell holds an rppd device, so the guard-ring check has nothing to judge")
+    judged = [judge_cell(layout, cell, counts[cell.cell_index()], numbers) for cell in cells]
+    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
+            "pass": all(cell["pass"] for cell in judged)}
+
+
+def count(number, word, plural):
+    return f"{number} {word if number == 1 else plural}"
+
+
+def report(result):
+    lines = []
+    for cell in result["cells"]:
+        name = cell["cell"]
+        bodies = count(cell["bodies"], "rppd body", "rppd bodies")
+        lines.append(f"guard ring: {name}, {bodies}, {count(cell['rings'], 'ring', 'rings')}")
+        lines.append(f"  {name} shapes judged: {shape_summary(cell['shapes'])}")
+        lines += [f"{name}: {problem}" for problem in cell["problems"]]
+        lines += [f"{name}: rppd body at ({miss['x_um']:g}, {miss['y_um']:g}) um {MISS} ({miss['reason']})"
+                  for miss in cell["misses"]]
+    return lines
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CartsError(message)
+
+
+def one_line(error):
+    lines = str(error).strip().splitlines()
+    if isinstance(error, CartsError):
+        return lines[0] if lines else "error"
+    return f"{type(error).__name__}: {lines[0]}" if lines else type(error).__name__
+
+
+def main(argv=None):
+    parser = _Parser(prog="python -m carts.checks.guard_ring")
+    parser.add_argument("layouts", nargs="+", metavar="GDS")
+    parser.add_argument("--out", required=True, metavar="JSON")
+    try:
+        arguments = parser.parse_args(argv)
+    except CartsError as error:
+        print(f"guard ring: {error}", file=sys.stderr)
+        return 2
+
+    results = []
+    try:
+        for path in arguments.layouts:
+            result = judge_file(Path(path))
+            print(f"guard ring: {path}, top cell {', '.join(result['top'])}")
+            print("\n".join(report(result)))
+            results.append(result)
+        passed = all(result["pass"] for result in results)
+        write_atomic(arguments.out, json.dumps({"files": results, "pass": passed}, indent=1) + "\n")
+    except Exception as error:
+        # a crash is reported like bad input, in one line, and the JSON is rewritten so that no earlier pass stays
+        message = one_line(error)
+        print(f"guard ring: {message}", file=sys.stderr)
+        try:
+            write_atomic(arguments.out, json.dumps({"files": results, "error": message, "pass": False}, indent=1) + "\n")
+        except OSError:
+            pass
+        return 2
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

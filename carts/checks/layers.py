@@ -1,0 +1,87 @@
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..kit import KIT, kit_file
+from ..model import CartsError
+
+# The kit's KLayout LVS deck defines every layer that its derivations use, one `name = get_polygons(layer, datatype)`
+# line each. The project's checks read the layer numbers from there under the deck's names.
+DEFINITIONS = "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
+
+_DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
+
+
+def kit_layers(kit=KIT):
+    path = kit_file(DEFINITIONS, kit)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CartsError(f"kit: cannot read the LVS layer definitions {path} ({error})") from None
+    layers = {}
+    for name, layer, datatype in _DEFINITION.findall(text):
+        number = (int(layer), int(datatype))
+        if layers.setdefault(name, number) != number:
+            raise CartsError(f"kit: {path} defines the layer {name} twice, as {layers[name]} and {number}")
+    if not layers:
+        raise CartsError(f"kit: {path} defines no layer")
+    return layers
+
+
+def layer_numbers(names, kit=KIT):
+    layers = kit_layers(kit)
+    missing = [name for name in names if name not in layers]
+    if missing:
+        raise CartsError(f"kit: the LVS deck defines no layer {missing[0]}")
+    return {name: layers[name] for name in names}
+
+
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CartsError(f"{path}: no such layout")
+    if path.stat().st_size == 0:
+        raise CartsError(f"{path}: empty layout file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        detail = str(error).strip().splitlines()
+        raise CartsError(f"{path}: unreadable layout ({detail[0] if detail else type(error).__name__})") from None
+    if not layout.top_cells():
+        raise CartsError(f"{path}: the layout has no top cell")
+    return layout
+
+
+def device_counts(layout, is_device):
+    """Placements of device cells in the hierarchy below each cell, by cell index, array members counted."""
+    counts = {}
+    for index in layout.each_cell_bottom_up():
+        cell = layout.cell(index)
+        total = 0
+        for instance in cell.each_inst():
+            child = instance.cell
+            total += instance.size() * (1 if is_device(child.name) else counts[child.cell_index()])
+        counts[index] = total
+    return counts
+
+
+def flatten(layout, cell, layers):
+    """Regions of the named layers below cell, flattened into its coordinates, and the count of shapes on each."""
+    regions = {}
+    counts = {}
+    for name, (layer, datatype) in layers.items():
+        index = layout.find_layer(layer, datatype)
+        region = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+        counts[name] = region.count()
+        regions[name] = region.merged()
+    return regions, counts
+
+
+def shape_summary(counts):
+    parts = [f"{name} {count}" for name, count in counts.items() if count]
+    empty = [name for name, count in counts.items() if not count]
+    if empty:
+        parts.append(f"no shapes on {', '.join(empty)}")
+    return ", ".join(parts) if parts else "no shapes"

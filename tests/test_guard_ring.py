@@ -1,0 +1,373 @@
+import importlib.util
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from carts import design, layout
+from carts.checks import guard_ring, layers
+from carts.model import CartsError, units
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATE = ROOT / "tests" / "cases" / "guard_ring" / "generate.py"
+REMOVE = ROOT / "tests" / "faults" / "remove_guard_ring.py"
+BUILT = ROOT / "build" / "gds" / "carts_rzt.gds"
+MISS = "not enclosed by a guard ring"
+MISS_LINE = re.compile(r"^(\w+): rppd body at \((-?[\d.]+), (-?[\d.]+)\) um not enclosed by a guard ring \((.+)\)$")
+
+
+@pytest.fixture(scope="session")
+def drawing():
+    spec = importlib.util.spec_from_file_location("guard_ring_cases", GENERATE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("guard_ring")
+    subprocess.run([sys.executable, str(GENERATE), str(folder)], check=True, cwd=ROOT)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def fresh_carts_rzt(tmp_path_factory):
+    """carts_rzt drawn from its design file into a folder of its own, as make views draws it."""
+    folder = tmp_path_factory.mktemp("carts_rzt")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(folder)
+        path = layout.build_gds(design.read(ROOT / "designs" / "carts_rzt.toml"))
+    return folder / path
+
+
+def check(capsys, tmp_path, *layouts):
+    out = tmp_path / "checks" / "guard_ring.json"
+    status = guard_ring.main([*map(str, layouts), "--out", str(out)])
+    printed = capsys.readouterr()
+    result = json.loads(out.read_text())
+    return status, printed, result
+
+
+def misses(output):
+    found = {}
+    for line in output.splitlines():
+        match = MISS_LINE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(
+                (float(match.group(2)), float(match.group(3)), match.group(4)))
+    return found
+
+
+def cells(result):
+    return {cell["cell"]: cell for cell in result["files"][0]["cells"]}
+
+
+# kit layers
+def test_deck_layers_are_the_kit_numbers():
+    numbers = layers.layer_numbers(["polyres_drw", "extblock_drw", "salblock_drw", "psd_drw", "nsd_drw",
+                                    "activ_drw", "nwell_drw", "cont_drw", "metal1_drw", "res_drw"])
+    assert numbers == {"polyres_drw": (128, 0), "extblock_drw": (111, 0), "salblock_drw": (28, 0),
+                       "psd_drw": (14, 0), "nsd_drw": (7, 0), "activ_drw": (1, 0), "nwell_drw": (31, 0),
+                       "cont_drw": (6, 0), "metal1_drw": (8, 0), "res_drw": (24, 0)}
+
+
+def fake_kit(folder, text):
+    deck = folder / "ihp-sg13g2" / layers.DEFINITIONS
+    deck.parent.mkdir(parents=True)
+    deck.write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("text, words", [
+    ("# no layers here\n", "defines no layer"),
+    ("polyres_drw = get_polygons(128, 0)\n", "defines no layer activ_drw"),
+    ("activ_drw = get_polygons(1, 0)\nactiv_drw = get_polygons(2, 0)\n", "defines the layer activ_drw twice"),
+])
+def test_garbled_layer_definitions_are_refused(tmp_path, monkeypatch, text, words):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, text)))
+    with pytest.raises(CartsError, match=words):
+        layers.layer_numbers(["polyres_drw", "activ_drw"])
+
+
+def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    status = guard_ring.main([str(cases / "closed.gds"), "--out", str(tmp_path / "guard_ring.json")])
+    assert status == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+# passing layouts
+@pytest.mark.parametrize("case, summary", [
+    ("closed", ["array, 3 rppd bodies, 1 ring"]),
+    ("body_clear", ["array, 3 rppd bodies, 1 ring"]),
+    ("resistor_kinds", ["array, 3 rppd bodies, 1 ring"]),
+    ("subcell_ringed", ["block, 3 rppd bodies, 1 ring", "array, 3 rppd bodies, 1 ring"]),
+    ("block", ["cgm_bias, 9 rppd bodies, 2 rings", "rb, 4 rppd bodies, 1 ring", "carts_rzt, 5 rppd bodies, 1 ring"]),
+])
+def test_guarded_arrays_pass(cases, tmp_path, capsys, case, summary):
+    status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert status == 0
+    assert [line[len("guard ring: "):] for line in printed.out.splitlines()
+            if line.startswith("guard ring: ") and "rppd bodies" in line] == summary
+    assert MISS not in printed.out + printed.err
+    assert result["pass"] and all(cell["pass"] and not cell["misses"] for cell in cells(result).values())
+
+
+# failing layouts, the reason of each miss in brackets
+@pytest.mark.parametrize("case, expected, reason", [
+    ("gap", {"array": 3}, "no closed ptap ring round it"),
+    ("no_psd", {"array": 3}, "no closed ptap ring round it"),
+    ("nwell_across", {"array": 3}, "no closed ptap ring round it"),
+    ("metal1_gap", {"array": 3}, "the Metal1 over the ring does not close round it"),
+    ("metal1_off_right", {"array": 3}, "no contact joins the ring's right side to its Metal1"),
+    ("no_contacts_left", {"array": 3}, "no contact joins the ring's left side to its Metal1"),
+    ("no_contacts_right", {"array": 3}, "no contact joins the ring's right side to its Metal1"),
+    ("no_contacts_bottom", {"array": 3}, "no contact joins the ring's bottom side to its Metal1"),
+    ("no_contacts_top", {"array": 3}, "no contact joins the ring's top side to its Metal1"),
+    ("body_touching", {"array": 1}, "it touches the ptap ring"),
+    ("body_crossing", {"array": 1}, "it touches the ptap ring"),
+    ("pair_flat_bare_first", {"pair": 3}, "no closed ptap ring round it"),
+    ("pair_flat_bare_second", {"pair": 3}, "no closed ptap ring round it"),
+    ("pair_cells_bare_first", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("pair_cells_bare_second", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("subcell_stray", {"block": 1, "array": 1}, "no closed ptap ring round it"),
+])
+def test_unguarded_bodies_fail_one_line_each(cases, tmp_path, capsys, case, expected, reason):
+    status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert status == 1
+    found = misses(printed.out)
+    assert {cell: len(lines) for cell, lines in found.items()} == expected
+    assert {line[2] for lines in found.values() for line in lines} == {reason}
+    assert printed.out.count(MISS) == sum(expected.values())
+    judged = cells(result)
+    assert {name for name, cell in judged.items() if not cell["pass"]} == set(expected)
+    assert {name: len(judged[name]["misses"]) for name in expected} == expected
+    assert not result["pass"]
+
+
+def test_body_one_grid_step_across_the_ring_is_the_first_unit(cases, drawing, tmp_path, capsys):
+    grid = drawing.RULES["grid"]
+    for case, left in (("body_touching", 0), ("body_crossing", grid)):
+        status, printed, _ = check(capsys, tmp_path, cases / f"{case}.gds")
+        assert status == 1
+        x, _, _ = misses(printed.out)["array"][0]
+        assert x == pytest.approx((left + drawing.WIDTH) / 2 / 1000)
+
+
+# the bare array is found whether it comes first or second in the file
+@pytest.mark.parametrize("case, start", [
+    ("pair_flat_bare_first", 0.0),
+    ("pair_flat_bare_second", 10.0),
+    ("pair_cells_bare_first", 0.0),
+    ("pair_cells_bare_second", 10.0),
+])
+def test_only_the_bare_array_misses(cases, drawing, tmp_path, capsys, case, start):
+    status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert status == 1
+    centres = [start + (slot * drawing.UNIT_PITCH + drawing.WIDTH / 2) / 1000 for slot in range(3)]
+    assert sorted(x for x, _, _ in misses(printed.out)["pair"]) == pytest.approx(centres)
+    assert cells(result)["pair"]["rings"] == 1
+
+
+def test_subcell_miss_follows_the_placement(cases, drawing, tmp_path, capsys):
+    status, printed, _ = check(capsys, tmp_path, cases / "subcell_stray.gds")
+    assert status == 1
+    found = misses(printed.out)
+    x, y, _ = found["array"][0]
+    placed = drawing.PLACEMENT * kdb.Point(round(x * 1000), round(y * 1000))
+    assert found["block"][0][:2] == pytest.approx((placed.x / 1000, placed.y / 1000))
+
+
+# the reason is that of the ring that gets furthest, the inner ring being read first
+@pytest.mark.parametrize("case, reasons", [
+    ("nested_outer_furthest", ["no contact joins the ring's left side to its Metal1"]),
+    ("nested_inner_furthest", ["no contact joins the ring's right side to its Metal1"] * 3),
+])
+def test_miss_names_the_furthest_ring(cases, tmp_path, capsys, case, reasons):
+    status, printed, _ = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert status == 1
+    assert [line[2] for line in misses(printed.out)["array"]] == reasons
+
+
+# devices that yield no body (DR10)
+@pytest.mark.parametrize("case, problem", [
+    ("no_body", "array: 3 rppd devices yield no rppd body"),
+    ("rsil_named_rppd", "array: 3 rppd devices yield no rppd body"),
+    ("filled_square", "array: 3 rppd devices yield no rppd body"),
+    ("one_unit_without_body", "array: 3 rppd devices yield only 2 rppd bodies"),
+])
+def test_devices_without_bodies_fail(cases, tmp_path, capsys, case, problem):
+    status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert status == 1
+    assert problem in printed.out.splitlines()
+    assert MISS not in printed.out
+    assert not result["pass"] and cells(result)["array"]["problems"]
+
+
+def test_absent_layers_are_reported_as_no_shapes(cases, tmp_path, capsys):
+    status, printed, result = check(capsys, tmp_path, cases / "no_body.gds")
+    assert status == 1
+    line = next(line for line in printed.out.splitlines() if line.startswith("  array shapes judged: "))
+    assert "no shapes on polyres_drw," in line
+    assert cells(result)["array"]["shapes"]["polyres_drw"] == 0
+
+
+# input that the check cannot judge
+@pytest.mark.parametrize("case, words", [
+    ("missing", "no such layout"),
+    ("empty", "empty layout file"),
+    ("garbled", "unreadable layout"),
+    ("no_top_cell", "the layout has no top cell"),
+    ("no_rppd", "no cell holds an rppd device"),
+])
+def test_unjudgeable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
+    out = tmp_path / "guard_ring.json"
+    status = guard_ring.main([str(cases / "closed.gds"), str(cases / f"{case}.gds"), "--out", str(out)])
+    printed = capsys.readouterr()
+    assert status == 2
+    errors = printed.err.strip().splitlines()
+    assert len(errors) == 1 and words in errors[0]
+    result = json.loads(out.read_text())
+    assert not result["pass"] and words in result["error"]
+
+
+@pytest.mark.parametrize("arguments", [[], ["--out", "guard_ring.json"], ["closed.gds"]])
+def test_bad_command_line_exits_2_with_one_line(capsys, arguments):
+    assert guard_ring.main(arguments) == 2
+    printed = capsys.readouterr()
+    assert printed.out == "" and len(printed.err.strip().splitlines()) == 1
+
+
+def test_unwritable_result_exits_2(cases, tmp_path, capsys):
+    blocked = tmp_path / "file"
+    blocked.write_text("")
+    assert guard_ring.main([str(cases / "closed.gds"), "--out", str(blocked / "guard_ring.json")]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_crash_exits_2_with_one_line(cases, tmp_path, capsys, monkeypatch):
+    def crash(regions):
+        raise ZeroDivisionError("division by zero\nsecond line")
+
+    monkeypatch.setattr(guard_ring, "rppd_bodies", crash)
+    out = tmp_path / "guard_ring.json"
+    out.write_text('{"pass": true}\n')
+    assert guard_ring.main([str(cases / "closed.gds"), "--out", str(out)]) == 2
+    assert capsys.readouterr().err == "guard ring: ZeroDivisionError: division by zero\n"
+    assert not json.loads(out.read_text())["pass"]
+
+
+# the built array
+@pytest.mark.skipif(not BUILT.is_file(), reason="build/gds/carts_rzt.gds is not built, make views builds it")
+def test_built_carts_rzt_is_guarded(tmp_path, capsys):
+    count = len(units(design.read(ROOT / "designs" / "carts_rzt.toml").tree))
+    assert count == 13
+    status, printed, result = check(capsys, tmp_path, BUILT)
+    assert status == 0
+    assert f"guard ring: carts_rzt, {count + 2} rppd bodies, 1 ring" in printed.out.splitlines()
+    assert MISS not in printed.out + printed.err
+    judged = cells(result)["carts_rzt"]
+    assert (judged["devices"], judged["bodies"], judged["rings"]) == (count + 2, count + 2, 1)
+
+
+# the fault's build step
+def remove(path, *cell):
+    return subprocess.run([sys.executable, str(REMOVE), str(path), *cell], capture_output=True, text=True, cwd=ROOT)
+
+
+def test_removed_ring_fails_the_check_on_carts_rzt(fresh_carts_rzt, tmp_path):
+    damaged = tmp_path / "carts_rzt.gds"
+    shutil.copy(fresh_carts_rzt, damaged)
+    removal = remove(damaged)
+    assert removal.returncode == 0, removal.stderr
+    assert "of 1 ring in carts_rzt" in removal.stdout
+    result = subprocess.run([sys.executable, "-m", "carts.checks.guard_ring", str(damaged),
+                             "--out", str(tmp_path / "guard_ring.json")], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    bodies = len(units(design.read(ROOT / "designs" / "carts_rzt.toml").tree)) + 2
+    assert result.stdout.count(MISS) == bodies
+    assert f"guard ring: carts_rzt, {bodies} rppd bodies, 0 rings" in result.stdout
+
+
+def own_shapes(path, cell_name):
+    gds = kdb.Layout()
+    gds.read(str(path))
+    cell = gds.cell(cell_name)
+    numbers = layers.layer_numbers(["activ_drw", "psd_drw", "cont_drw", "metal1_drw"])
+    found = {}
+    for name, number in numbers.items():
+        index = gds.find_layer(*number)
+        found[name] = kdb.Region() if index is None else kdb.Region(cell.shapes(index))
+    return found
+
+
+def test_removal_deletes_every_ring_layer_and_keeps_the_straps(fresh_carts_rzt, tmp_path):
+    before = own_shapes(fresh_carts_rzt, "carts_rzt")
+    damaged = tmp_path / "carts_rzt.gds"
+    shutil.copy(fresh_carts_rzt, damaged)
+    assert remove(damaged).returncode == 0
+    after = own_shapes(damaged, "carts_rzt")
+    assert [after[name].count() for name in ("activ_drw", "psd_drw", "cont_drw")] == [0, 0, 0]
+    straps = before["metal1_drw"].not_interacting(before["activ_drw"])
+    assert straps.count() > 0
+    assert (after["metal1_drw"] ^ straps).is_empty()
+
+
+def test_removed_ring_in_a_block_fails_only_that_array(cases, tmp_path, capsys):
+    damaged = tmp_path / "cgm_bias.gds"
+    shutil.copy(cases / "block.gds", damaged)
+    assert remove(damaged).returncode == 0
+    status, printed, result = check(capsys, tmp_path, damaged)
+    assert status == 1
+    assert {cell: len(lines) for cell, lines in misses(printed.out).items()} == {"cgm_bias": 5, "carts_rzt": 5}
+    assert cells(result)["rb"]["pass"]
+
+
+@pytest.mark.parametrize("cell, words", [("array", "holds no guard ring to delete"), ("nocell", "has no cell nocell")])
+def test_removal_without_a_ring_fails_loudly(cases, tmp_path, cell, words):
+    damaged = tmp_path / "closed.gds"
+    shutil.copy(cases / "closed.gds", damaged)
+    if cell == "array":
+        assert remove(damaged, cell).returncode == 0
+    removal = remove(damaged, cell)
+    assert removal.returncode != 0
+    assert words in removal.stderr
+
+
+# make check-layout in a copy, with the project's environment and no rebuild
+def make_check_layout(folder):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    venv = ROOT / ".venv"
+    return subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "check-layout",
+                           f"VENV={venv}", "-o", f"{venv}/.installed"],
+                          cwd=folder, capture_output=True, text=True, env=environment)
+
+
+def test_make_check_layout_fails_after_the_fault(fresh_carts_rzt, tmp_path):
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    damaged = tmp_path / "build" / "gds" / "carts_rzt.gds"
+    shutil.copy(fresh_carts_rzt, damaged)
+    clean = make_check_layout(tmp_path)
+    assert clean.returncode == 0, clean.stderr
+    assert MISS not in clean.stdout
+
+    assert remove(damaged).returncode == 0
+    result = make_check_layout(tmp_path)
+    assert result.returncode != 0
+    assert "Error 1" in result.stderr
+    assert MISS in result.stdout
+    assert not json.loads((tmp_path / "build" / "checks" / "guard_ring.json").read_text())["pass"]
+
+
+def test_make_check_layout_fails_without_the_gds(tmp_path):
+    result = make_check_layout(tmp_path)
+    assert result.returncode != 0
+    assert "build/gds/carts_rzt.gds: no such layout" in result.stderr
