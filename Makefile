@@ -45,6 +45,12 @@ extract: venv
 typical: venv
 	$(VENV)/bin/python -m carts.bench typical build/typical.inc build/extracted/cgm_bias.spice
 
+# picture of the built block for its datasheet, drawn outside CI
+picture:
+	klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/cgm_bias.gds \
+		-rd layers=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
+		-rd png=doc/cgm_bias_layout.png -rd width=1400 -rd height=1100
+
 signoff: venv
 	$(RUN) signoff run $(CONFIG)
 

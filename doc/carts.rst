@@ -93,9 +93,16 @@ signoff runs ``benches/tc_post.py`` after each run of the TC bench and ``benches
 The block cgm_bias
 ------------------
 
-The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` with ``cells/cgm_bias.py`` and the typical gm of its Monte Carlo bench, ``build/typical.inc``, with ``python -m carts.bench typical``. ``make refresh-views`` copies both to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
+The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` with ``cells/cgm_bias.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``layout/cgm_bias.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``cells/cgm_bias.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m carts.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
 
 The block's study runs outside CI. ``python -m carts.crossings [--workers N] [--only crossings|slow_ramp]`` runs the op and startup benches at the 80 crossings of the specification's ranges and the start-up with a 100 us ramp at each corner at -40 C, with the project's own ngspice runner and N runs side by side (4 unless given). It writes ``doc/crossings.csv`` and ``doc/slow_ramp.csv``.
+
+Layout checks
+-------------
+
+``make check-layout`` runs the project's own checks of the built layouts, which signoff does not make, on every GDS that ``make views`` builds, and writes each result to ``build/checks/``. It reads the built files and never rebuilds one, so a damaged GDS is judged as it stands.
+
+The guard-ring check, ``python -m carts.checks.guard_ring GDS ... --out FILE``, reads the layers through the hierarchy, since every rppd body sits in a PCell subcell. It takes the body as the kit's KLayout LVS deck derives rppd, so rsil and rhigh bodies are left out. A body is guarded when it lies in the hole of a closed ptap ring, Activ and pSD outside NWell, without touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts on each of its four sides. For every cell whose hierarchy holds rppd devices the check prints the bodies and rings it judged and the shapes it read on each layer. A body outside every guarding ring gives a line that ends in ``not enclosed by a guard ring`` with the reason in brackets, and exit status 1. A cell whose rppd devices yield fewer bodies than devices also fails. A missing, empty or unreadable file and a file with no rppd device give a one-line error and exit status 2.
 
 Residual search
 ---------------

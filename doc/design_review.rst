@@ -13,16 +13,16 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - State
    * - DR1
      - Monte Carlo yield is set by the per-instance area mismatch of npn13G2
-     - k = 20 separate npn13G2 instances in Q1 and Q3 and 160 in Q2 (``cells/cgm_bias.py``), the 300-sample schematic Monte Carlo at 1.08 V and -40 C in the block's datasheet, and the row ``mc_startup_gm`` on the schematic, which gates CI
-     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:mc_startup_gm``)
+     - k = 20 separate npn13G2 instances in Q1 and Q3 and 160 in Q2 (``cells/cgm_bias.py``), drawn as separate PCells in a common-centroid array (``layout/cgm_bias.py``), the 300-sample Monte Carlo at 1.08 V and -40 C on the schematic and on the extracted netlist in the block's datasheet, and the row ``mc_startup_gm`` on the extracted netlist, which gates CI
+     - built
    * - DR2
      - the characterisation fit had no width offset
      - ``tests/test_characterise.py`` and ``tests/test_usecase_characterise.py``, which fit rppd, rsil and rhigh over widths 0.5 to 5 um at the corners typ, bcs and wcs within 0.5 % with each width offset within 2 nm of the model's, and the kit-form cases that a fit without the offset fails for each type
      - built
    * - DR3
      - the start-up and Monte Carlo benches could not see a reference that never started
-     - the fault ``startup_removed`` (``spec:startup/schematic``), the post-script tests of ``tests/test_bias_post.py`` with a waveform that never starts, and the mc bench, which judges start-up and gm from its transient and prints ``mc_ok = 0`` for a dead sample
-     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:startup``)
+     - the fault ``startup_removed`` (``spec:startup``), the post-script tests of ``tests/test_bias_post.py`` with a waveform that never starts, and the mc bench, which judges start-up and gm from its transient and prints ``mc_ok = 0`` for a dead sample
+     - built
    * - DR4
      - the rebuilt check compared each file with itself
      - ``tests/test_rebuilt_views.py``, which edits the SPICE template in a copy, rebuilds, and finds the committed netlist unchanged and its ``build/`` twin changed, so the generator writes only under ``build/``, and the ``[[rebuilt]]`` pairs in ``signoff/cgm_bias.toml``, which signoff compares on every run
@@ -45,12 +45,12 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - built
    * - DR9
      - the start-up bench passed a reference that never started
-     - the fault ``startup_removed``, caught by ``spec:startup/schematic`` through its -40 C cases, and the post-script test with an operating point 21 % from the hand value, which prints the transient's length and exits 0
-     - built at schematic level, open for the extracted netlist (pending row ``cgm_bias:spec:startup``)
+     - the fault ``startup_removed``, caught by ``spec:startup`` on the extracted netlist through its -40 C cases, and the post-script test with an operating point 21 % from the hand value, which prints the transient's length and exits 0
+     - built
    * - DR10
      - own layout checks could pass without seeing a device
-     - a test case of each own layout check with its violation inside a subcell
-     - open, with the block's layout and the layout checks (pending rows ``carts:check:guard_ring``, ``carts:check:lu_b`` and ``carts:check:wide_metal_spacing``)
+     - a test case of each own layout check with its violation inside a subcell, and a failure when a cell with devices yields none. For the guard-ring check these are the subcell cases and the cells with rppd devices but no body in ``tests/test_guard_ring.py``
+     - built for the guard-ring check, open for LU.b and the wide-metal spacing (pending rows ``carts:check:lu_b`` and ``carts:check:wide_metal_spacing``)
    * - DR11
      - the LU.b comparison with the kit's deck could not catch the error it was for
      - the three planted cases at 19.5 um, 20.5 um and a stripe from 5 to 25 um in the LU.b script's tests and in its recorded comparison
@@ -61,8 +61,8 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - built
    * - DR13
      - the guard-ring fault would be refused by signoff
-     - the fault ``guard_ring_missing`` with ``says = "not enclosed by a guard ring"``, and a test that the clean output lacks that text
-     - open, with the guard-ring check (pending row ``carts:fault:guard_ring_missing``)
+     - the fault ``guard_ring_missing`` with ``says = "not enclosed by a guard ring"``, and the passing cases of ``tests/test_guard_ring.py``, which assert that the clean output lacks that text
+     - built
 
 Listed misses
 -------------

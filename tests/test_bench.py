@@ -169,11 +169,14 @@ def test_configuration_without_spice_options_gives_none(root):
 
 # typical gm
 
-def test_typical_of_the_committed_schematic_is_the_committed_file(root, tmp_path):
+def test_typical_of_the_schematic_lies_near_the_committed_extracted_value(root, tmp_path):
+    # The committed value comes from the extracted netlist, whose wiring adds about 1.4 % to carts_rzt.
     output = tmp_path / "typical.inc"
     gm = bench.typical(output, root)
-    assert output.read_text() == (ROOT / "benches" / "typical.inc").read_text()
-    assert 150e-6 < gm < 250e-6
+    extracted = bias.read_typical(ROOT / "benches" / "typical.inc")
+    assert "build/extracted/cgm_bias.spice" in (ROOT / "benches" / "typical.inc").read_text()
+    assert gm * 1e6 == pytest.approx(extracted, rel=0.03)
+    assert gm * 1e6 > extracted
 
 
 def test_typical_of_a_reference_that_never_starts_holds_zero(root, tmp_path):

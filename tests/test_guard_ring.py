@@ -346,8 +346,9 @@ def make_check_layout(folder):
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     venv = ROOT / ".venv"
+    # The copy holds carts_rzt alone, so the block is left out of the list of layouts.
     return subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "check-layout",
-                           f"VENV={venv}", "-o", f"{venv}/.installed"],
+                           f"VENV={venv}", "LAYOUTS=carts_rzt", "-o", f"{venv}/.installed"],
                           cwd=folder, capture_output=True, text=True, env=environment)
 
 

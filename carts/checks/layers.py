@@ -74,7 +74,10 @@ def flatten(layout, cell, layers):
     for name, (layer, datatype) in layers.items():
         index = layout.find_layer(layer, datatype)
         region = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
-        counts[name] = region.count()
+
+        # Count by walking the shapes, since count() on a region read from a shared subcell gives the
+        # count of the whole layout.
+        counts[name] = sum(1 for _ in region.each())
         regions[name] = region.merged()
     return regions, counts
 
