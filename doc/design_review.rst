@@ -94,7 +94,7 @@ The restricted residual search does not reproduce one interval of Table 2 of "An
 Rows under the fault emitter_ratio_one
 --------------------------------------
 
-With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot reach VT ln 8 / R. The only current left is the start-up's injection into ``base``, which falls as the temperature rises. The figures below come from ``signoff sim signoff/cgm_bias.toml op gm startup mc line --schematic`` on a clone of commit 927d225 with the fault's patch applied and ``make views`` run. The fault's entry names ``spec:gm_temp/schematic``, the row of the figure that the block exists for, and the three other binding rows that the fault fails would catch it as well.
+With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot reach VT ln 8 / R. The only current left is the start-up's injection into ``base``, which falls as the temperature rises. The figures below come from ``signoff sim signoff/cgm_bias.toml op gm startup mc line`` on the extracted netlist, in a copy of commit 7aff8eb with the fault's patch applied and ``make views`` run, so that the layout is drawn with 20 Q2 instances too. The fault's entry names ``spec:gm_temp``, the row of the figure that the block exists for, and the three other binding rows that the fault fails would catch it as well.
 
 .. list-table::
    :header-rows: 1
@@ -105,15 +105,15 @@ With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot r
      - State
    * - ``gm_temp``
      - at most 5 %
-     - 95.3 to 135.6 %, gm at 27 C from 50.6 uS (ss_cold_rlow) to 140.2 uS (ff_hot_rhigh)
+     - 96.8 to 136.8 %, gm at 27 C from 52.7 uS (ss_cold_rlow) to 149.3 uS (ff_hot_rhigh)
      - missed at all six corners
    * - ``idd``
      - at most 30 uA
-     - 2.61 to 15.99 uA
+     - 2.68 to 16.94 uA
      - met at all 18 cases
    * - ``startup``
      - at most 20 us
-     - 40 us, the transient's length, in 17 of 18 cases, and 1.69 us at tt and -40 C, where the injected current lies within 20 % of the hand value
+     - 40 us, the transient's length, in 16 of 18 cases, and 1.73 us at tt and 1.75 us at ff_hot_low, both at -40 C, where the injected current lies within 20 % of the hand value
      - missed
    * - ``mc_startup_gm``
      - at least 0.95
@@ -121,7 +121,7 @@ With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot r
      - missed
    * - ``line_reg_stretch``
      - at most 2 %
-     - 56.0 to 109.2 %
+     - 56.7 to 110.7 %
      - missed (stretch)
 
 Under this fault ``make views`` reports that the reference does not start at tt, 1.08 V and -40 C, and writes a typical gm of 0 into ``build/typical.inc``.
