@@ -8,7 +8,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from carts.klayout import resistor_array  # noqa: E402
+from carts.klayout import resistor_array
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -51,6 +51,11 @@ PAD_ENCLOSURE = 50
 
 # shortest Metal2 stub that meets the Metal2 area rule at its height of 0.22 um
 STUB = 700
+
+# Metal1 over the npn13G2 rings, and the Metal2 stubs' distance from the emitter pad, which the
+# wide-metal space of 0.24 um sets
+MESH = 320
+PAD_SPACE = 20
 
 # M3 tracks over each array column, by net, as x offsets from the column's centre
 TRACKS = {"IN": -2000, "base": -1000, "emitter": 0, "gate": 1000, "OUT": 2000}
@@ -136,6 +141,9 @@ class Sheet:
         for index in range(bottom, top + 1):
             self.rect(METALS[index], x - pad_x // 2, y - pad_y // 2, x + pad_x // 2, y + pad_y // 2)
 
+    def cut(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
     def label(self, metal, text, x, y):
         half = LABEL_SIZE // 2
         self.rect(PIN[metal], x - half, y - half, x + half, y + half)
@@ -192,8 +200,8 @@ def centroid_plan(units, ratio):
 
 
 def draw_array(sheet, layout, npn, geometry, plan, rules, origin_x, origin_y):
-    """npn array with a ring of dummies, ring mesh on Metal1, stubs on Metal2 and tracks on Metal3.
-    Return the lower ends of the tracks by net, and the outline of the array."""
+    """npn array with a ring of dummies, ring mesh on Metal1 and stubs on Metal2. Return the heights of the
+    track vias by column and net, the outline of the array and the kind of each place."""
     pitch_x, pitch_y = geometry["pitch_x"], geometry["pitch_y"]
     outer, ring = geometry["outer"], geometry["ring"]
     rows, columns = len(plan) + 2, len(plan[0]) + 2
@@ -210,11 +218,12 @@ def draw_array(sheet, layout, npn, geometry, plan, rules, origin_x, origin_y):
             sheet.cell.insert(pya.CellInstArray(npn.cell_index(), pya.Trans(x, y)))
 
     # ring mesh, contacted all along
-    margin = (ring - 320) // 2
+    margin = (ring - MESH) // 2
     left = origin_x + outer.left
     bottom = origin_y + outer.bottom
     right = left + (columns - 1) * pitch_x + outer.width()
     top = bottom + (rows - 1) * pitch_y + outer.height()
+    # contacts clear of the crossings, at four times the contact space
     contact, space = rules["Cnt_a"], 4 * rules["Cnt_b"]
     for index in range(columns + 1):
         x = left + index * pitch_x
@@ -256,13 +265,13 @@ def draw_array(sheet, layout, npn, geometry, plan, rules, origin_x, origin_y):
             cx = origin_x + column * pitch_x
             cy = origin_y + row * pitch_y
             for bar, net, stub_low, stub_high in (
-                    (collector, nets[kind][0], collector.bottom + 20, collector.top),
-                    (base_bar, nets[kind][1], base_bar.bottom, base_bar.top - 20)):
+                    (collector, nets[kind][0], collector.bottom + PAD_SPACE, collector.top),
+                    (base_bar, nets[kind][1], base_bar.bottom, base_bar.top - PAD_SPACE)):
                 target = ring_left if net == "VSS" else TRACKS[net]
                 limit = bar.width() // 2 - via1 // 2 - 80
                 at = max(-limit, min(limit, target))
                 middle = (bar.bottom + bar.top) // 2
-                sheet.rect(VIA1, cx + at - via1 // 2, cy + middle - via1 // 2, cx + at + via1 // 2, cy + middle + via1 // 2)
+                sheet.cut(VIA1, cx + at, cy + middle, via1)
                 low = min(at, target) - endcap
                 high = max(at, target) + endcap
                 if high - low < STUB:
@@ -272,21 +281,22 @@ def draw_array(sheet, layout, npn, geometry, plan, rules, origin_x, origin_y):
                         high = low + STUB
                 sheet.rect(METAL2, cx + low, cy + stub_low, cx + high, cy + stub_high)
                 if net == "VSS":
-                    sheet.rect(VIA1, cx + target - via1 // 2, cy + middle - via1 // 2, cx + target + via1 // 2, cy + middle + via1 // 2)
+                    sheet.cut(VIA1, cx + target, cy + middle, via1)
                 else:
-                    sheet.rect(VIA2, cx + target - via2 // 2, cy + middle - via2 // 2, cx + target + via2 // 2, cy + middle + via2 // 2)
+                    sheet.cut(VIA2, cx + target, cy + middle, via2)
                     tracks.setdefault((column, net), []).append(cy + middle)
+
+            # emitter to the mesh or to its track
             net = nets[kind][2]
             if net == "VSS":
                 sheet.rect(METAL2, cx + emitter.right - 100, cy - 300, cx + ring_right + ring // 2 - margin, cy + 300)
-                sheet.rect(VIA1, cx + ring_right - via1 // 2, cy - via1 // 2, cx + ring_right + via1 // 2, cy + via1 // 2)
+                sheet.cut(VIA1, cx + ring_right, cy, via1)
             else:
-                sheet.rect(VIA2, cx + TRACKS[net] - via2 // 2, cy - via2 // 2, cx + TRACKS[net] + via2 // 2, cy + via2 // 2)
+                sheet.cut(VIA2, cx + TRACKS[net], cy, via2)
                 tracks.setdefault((column, net), []).append(cy)
 
     outline = box(left, bottom, right, top)
     return tracks, outline, kinds
-
 
 
 def resistor_design(name, unit, count, rules):
@@ -456,7 +466,10 @@ def main():
     sheet.rect(METAL1, drain.center().x - PAD // 2, drain.center().y - PAD // 2, drain.center().x + PAD // 2, drain.center().y + PAD // 2)
     sense_x, sense_top = snap(drain.center().x, rules["grid"]), snap(drain.center().y, rules["grid"])
     sheet.via(sense_x, sense_top, 0, 2, via)
+
+    # source to the array's ring and the ptap stripe
     sheet.rect(METAL1, outline.right - geometry["ring"] + 90, source.bottom, nmos_x + 3000, source.top)
+
     # gate pad and contact near the drain end
     pad_y = nmos_y + 1300
     sheet.rect(GATPOLY, gate.right - 100, pad_y - 300, gate.right + 600, pad_y + 300)
@@ -464,6 +477,7 @@ def main():
     sheet.rect(METAL1, gate.right + 250, pad_y - 130, nmos_x + 1500, pad_y + 130)
     gate_vdd_x = nmos_x + 1300
     sheet.via(gate_vdd_x, pad_y, 0, 2, via)
+
     # ptap stripe
     stripe_left = nmos_x + 2500
     stripe = box(stripe_left, nmos_y, stripe_left + 500, source.top)
@@ -488,9 +502,8 @@ def main():
     injector_width = injector_shape["activ"].width()
     total = row_length + 2000 + sense_width + 1500 + injector_width
     row_x = nmos_x - 2500 - total
-    line_y = {"VDD": -1500, "base": -2800, "gate": -4000}
     row_y = arrays_bottom - 2500 - width - 1700
-    line_y = {net: row_y + offset for net, offset in line_y.items()}
+    line_y = {net: row_y + offset for net, offset in (("VDD", -1500), ("base", -2800), ("gate", -4000))}
     sense_x0 = row_x + row_length + 2000
     injector_x0 = sense_x0 + sense_width + 1500
 
