@@ -9,6 +9,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from carts.klayout import resistor_array
+from carts.klayout.resistor_array import snap
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -94,10 +95,6 @@ def read_rules(path):
     if missing:
         raise ValueError(f"{path}: the kit rule {missing[0]} is missing")
     return {key: round(float(params[key]) * 1000) for key in RULES}
-
-
-def snap(value, grid):
-    return value - value % grid
 
 
 def box(left, bottom, right, top):

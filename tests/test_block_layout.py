@@ -122,3 +122,24 @@ def test_block_build_refuses_a_missing_script(tmp_path):
 def test_block_command_needs_three_arguments(capsys):
     assert layout.main(["layout/cgm_bias.py"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_a_script_that_fails_leaves_no_gds(tmp_path):
+    script = tmp_path / "broken.py"
+    script.write_text("raise RuntimeError('no room for the drop')\n")
+    resistor = tmp_path / "resistor.json"
+    resistor.write_text("{}\n")
+    gds = tmp_path / "out.gds"
+    with pytest.raises(CartsError, match="no room for the drop"):
+        layout.build_block(script, gds, resistor)
+    assert not gds.exists()
+    assert list(tmp_path.glob(".out.*")) == []
+
+
+def test_a_script_that_writes_nothing_fails(tmp_path):
+    script = tmp_path / "silent.py"
+    script.write_text("pass\n")
+    resistor = tmp_path / "resistor.json"
+    resistor.write_text("{}\n")
+    with pytest.raises(CartsError, match="wrote no GDS"):
+        layout.build_block(script, tmp_path / "out.gds", resistor)
