@@ -597,10 +597,7 @@ def main():
     # The supply enters at the middle of the common-centroid row, so that both devices see the same line.
     sheet.label(METAL2, "VDD", snap(row_x + row_length // 2, rules["grid"]), line_y["VDD"])
 
-    options = pya.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.write_context_info = False
-    layout.write(out, options)
+    resistor_array.write_gds(layout, out)
 
 
 # The tests import this file, so draw only when KLayout runs it.

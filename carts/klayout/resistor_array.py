@@ -206,12 +206,15 @@ def build(design):
     return layout
 
 
-def main():
-    layout = build(read_design(design))
+def write_gds(layout, path):
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
-    layout.write(out, options)
+    layout.write(path, options)
+
+
+def main():
+    write_gds(build(read_design(design)), out)
 
 
 # The block's layout script imports this file, so draw only when KLayout runs it.
