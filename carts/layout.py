@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from .files import write_atomic
-from .kit import KIT, TECH_FILE, kit_root, layout_rules, resistor_limits
+from .kit import KIT, kit_root, layout_rules, resistor_limits
 from .model import CartsError, series_groups, units
 
 SCRIPT = Path(__file__).resolve().parent / "klayout" / "resistor_array.py"
@@ -102,8 +102,7 @@ def build_block(script, gds, resistor):
     for path in (script, resistor):
         if not Path(path).is_file():
             raise CartsError(f"layout: {path} not found")
-    technology = kit_root() / TECH_FILE
-    return run_script(script, gds, {"tech": technology, "rzt": resistor})
+    return run_script(script, gds, {"rzt": resistor})
 
 
 def main(argv=None):

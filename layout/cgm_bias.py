@@ -8,6 +8,7 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from carts.kit import layout_rules
 from carts.klayout import resistor_array
 from carts.klayout.resistor_array import snap
 
@@ -30,7 +31,7 @@ TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), M
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
-# rule values read from the kit's technology file, in nm
+# rule values read from the kit's PCell technology file, sg13g2_tech.json, in nm
 RULES = ("grid", "Cnt_a", "Cnt_b", "V1_a", "Vn_a", "Sal_b", "Sal_c", "EXTB_c")
 
 # The layout's own pitches and widths, chosen wider than the kit's minimum so that the wide-metal rules
@@ -86,15 +87,6 @@ def nanometres(text):
     if match is None:
         raise ValueError(f"size {text!r} is not in um")
     return round(float(match.group(1)) * 1000)
-
-
-def read_rules(path):
-    with open(path) as stream:
-        params = json.load(stream)["techParams"]
-    missing = [key for key in RULES if key not in params]
-    if missing:
-        raise ValueError(f"{path}: the kit rule {missing[0]} is missing")
-    return {key: round(float(params[key]) * 1000) for key in RULES}
 
 
 def box(left, bottom, right, top):
@@ -356,7 +348,7 @@ def mirror_pattern(fingers):
 
 def main():
     schematic = load_schematic()
-    rules = read_rules(tech)
+    rules = layout_rules(RULES)
     via = rules["V1_a"]
     layout = pya.Layout()
     layout.dbu = 0.001

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from carts import layout
+from carts import kit, layout
 from carts.model import CartsError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -102,16 +102,18 @@ def test_the_mirror_holds_the_schematic_sizes():
     assert (width, block.nanometres(values["l"])) == (20000, 10000)
 
 
-def test_rules_come_from_the_technology_file(tmp_path):
+def test_rules_come_from_the_technology_file(tmp_path, monkeypatch):
     rules = {key: 0.1 for key in block.RULES}
     rules["grid"] = 0.005
-    path = tmp_path / "tech.json"
+    path = tmp_path / "ihp-sg13g2" / kit.TECH_FILE
+    path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"techParams": rules}))
-    assert block.read_rules(str(path))["grid"] == 5
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.layout_rules(block.RULES)["grid"] == 5
     del rules["Cnt_a"]
     path.write_text(json.dumps({"techParams": rules}))
-    with pytest.raises(ValueError, match="Cnt_a"):
-        block.read_rules(str(path))
+    with pytest.raises(CartsError, match="Cnt_a"):
+        kit.layout_rules(block.RULES)
 
 
 def test_block_build_refuses_a_missing_script(tmp_path):
