@@ -9,6 +9,7 @@ from .model import CartsError
 
 KIT = "ihp-sg13g2"
 TECH_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+DRC_RULES_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 MODELS = "libs.tech/ngspice/models"
 
@@ -74,15 +75,19 @@ def si_value(text):
     return value
 
 
-def tech_params(kit=KIT):
-    path = kit_file(TECH_FILE, kit)
+def _json_table(relative, key, kit):
+    path = kit_file(relative, kit)
     try:
-        params = json.loads(path.read_text())["techParams"]
+        table = json.loads(path.read_text())[key]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise CartsError(f"kit: cannot read techParams from {path}: {error}") from None
-    if not isinstance(params, dict):
-        raise CartsError(f"kit: techParams in {path} is not a table")
-    return params
+        raise CartsError(f"kit: cannot read {key} from {path}: {error}") from None
+    if not isinstance(table, dict):
+        raise CartsError(f"kit: {key} in {path} is not a table")
+    return table
+
+
+def tech_params(kit=KIT):
+    return _json_table(TECH_FILE, "techParams", kit)
 
 
 def _tech_value(params, key, scale):
@@ -106,16 +111,26 @@ def resistor_limits(pcell, kit=KIT):
     return {key: round(value, 9) if key != "b" else value for key, value in limits.items()}
 
 
-def layout_rules(keys, kit=KIT):
-    """Rule values in nm from the PCell tech parameters, which give rule lengths as plain numbers in um."""
-    params = tech_params(kit)
+def _lengths(params, keys, source):
     rules = {}
     for key in keys:
-        value = _tech_value(params, key, 1e3)
+        if key not in params:
+            raise CartsError(f"kit: {key} is missing from the {source}")
+        value = si_value(params[key]) * 1e3
         if isinstance(params[key], str) or value < 0 or abs(value - round(value)) > 1e-6:
             raise CartsError(f"kit: {key} = {params[key]!r} is not a length in um on the nm grid")
         rules[key] = int(round(value))
     return rules
+
+
+def layout_rules(keys, kit=KIT):
+    """Rule values in nm from the PCell tech parameters, which give rule lengths as plain numbers in um."""
+    return _lengths(tech_params(kit), keys, "PCell tech parameters")
+
+
+def drc_rules(keys, kit=KIT):
+    """Rule values in nm from the table that the kit's KLayout DRC deck reads its limits from."""
+    return _lengths(_json_table(DRC_RULES_FILE, "drc_rules", kit), keys, "DRC deck's rule table")
 
 
 def micron(value):

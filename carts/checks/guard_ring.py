@@ -1,13 +1,11 @@
-import argparse
-import json
 import re
 import sys
-from pathlib import Path
 
 import klayout.db as kdb
 
-from ..files import write_atomic
 from ..model import CartsError
+from . import command
+from .command import count
 from .layers import device_counts, flatten, layer_numbers, read_gds, shape_summary
 
 MISS = "not enclosed by a guard ring"
@@ -145,10 +143,6 @@ def judge_file(path):
             "pass": all(cell["pass"] for cell in judged)}
 
 
-def count(number, word, plural):
-    return f"{number} {word if number == 1 else plural}"
-
-
 def report(result):
     lines = []
     for cell in result["cells"]:
@@ -162,47 +156,8 @@ def report(result):
     return lines
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise CartsError(message)
-
-
-def one_line(error):
-    lines = str(error).strip().splitlines()
-    if isinstance(error, CartsError):
-        return lines[0] if lines else "error"
-    return f"{type(error).__name__}: {lines[0]}" if lines else type(error).__name__
-
-
 def main(argv=None):
-    parser = _Parser(prog="python -m carts.checks.guard_ring")
-    parser.add_argument("layouts", nargs="+", metavar="GDS")
-    parser.add_argument("--out", required=True, metavar="JSON")
-    try:
-        arguments = parser.parse_args(argv)
-    except CartsError as error:
-        print(f"guard ring: {error}", file=sys.stderr)
-        return 2
-
-    results = []
-    try:
-        for path in arguments.layouts:
-            result = judge_file(Path(path))
-            print(f"guard ring: {path}, top cell {', '.join(result['top'])}")
-            print("\n".join(report(result)))
-            results.append(result)
-        passed = all(result["pass"] for result in results)
-        write_atomic(arguments.out, json.dumps({"files": results, "pass": passed}, indent=1) + "\n")
-    except Exception as error:
-        # a crash is reported like bad input, in one line, and the JSON is rewritten so that no earlier pass stays
-        message = one_line(error)
-        print(f"guard ring: {message}", file=sys.stderr)
-        try:
-            write_atomic(arguments.out, json.dumps({"files": results, "error": message, "pass": False}, indent=1) + "\n")
-        except OSError:
-            pass
-        return 2
-    return 0 if passed else 1
+    return command.main("guard ring", "carts.checks.guard_ring", judge_file, report, argv)
 
 
 if __name__ == "__main__":

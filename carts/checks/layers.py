@@ -6,6 +6,10 @@ import klayout.db as kdb
 from ..kit import KIT, kit_file
 from ..model import CartsError
 
+# Cell names that the kit's SG13_dev PCells take in a GDS, with $N for further variants.
+DEVICES = re.compile(r"(?:(?:rf)?[np]mos(?:HV)?|npn13G2[LV]?|rppd|rsil|rhigh|(?:rf)?cmim|[np]tap1)(?:\$\d+)?\Z")
+N_PLUS_DEVICES = re.compile(r"(?:(?:rf)?nmos(?:HV)?|npn13G2[LV]?)(?:\$\d+)?\Z")
+
 # The kit's KLayout LVS deck defines every layer that its derivations use, one `name = get_polygons(layer, datatype)`
 # line each. The project's checks read the layer numbers from there under the deck's names.
 DEFINITIONS = "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
@@ -88,3 +92,45 @@ def shape_summary(counts):
     if empty:
         parts.append(f"no shapes on {', '.join(empty)}")
     return ", ".join(parts) if parts else "no shapes"
+
+
+def regions_by_cell(layout, cell, layers):
+    """Merged regions of the named layers below cell, in its coordinates, and their shapes counted by source cell."""
+    regions = {}
+    counts = {}
+    for name, (layer, datatype) in layers.items():
+        index = layout.find_layer(layer, datatype)
+        region = kdb.Region()
+        tally = {}
+        if index is not None:
+            shapes = cell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                polygon = shapes.shape().polygon
+                if polygon is not None:
+                    region.insert(polygon.transformed(shapes.trans()))
+                    source = shapes.cell().name
+                    tally[source] = tally.get(source, 0) + 1
+                shapes.next()
+        counts[name] = tally
+        regions[name] = region.merged()
+    return regions, counts
+
+
+def cell_summary(counts):
+    """One line of shapes judged, each layer with its count and the cells that the shapes came from."""
+    parts = []
+    empty = []
+    for name, tally in counts.items():
+        if not tally:
+            empty.append(name)
+            continue
+        cells = ", ".join(f"{cell} {number}" for cell, number in sorted(tally.items()))
+        parts.append(f"{name} {sum(tally.values())} ({cells})")
+    if empty:
+        parts.append(f"no shapes on {', '.join(empty)}")
+    return "; ".join(parts)
+
+
+def devices_below(layout, cell, pattern):
+    """Placements of device cells whose names match pattern in the hierarchy below cell."""
+    return device_counts(layout, lambda name: pattern.match(name) is not None)[cell.cell_index()]
