@@ -1,0 +1,215 @@
+import importlib.util
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import numpy as np
+import pytest
+
+from carts import design, layout
+from carts.checks import lu_b
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATE = ROOT / "tests" / "cases" / "lu_b" / "generate.py"
+MISS_LINE = re.compile(r"^(\w+): N\+ Activ at \((-?[\d.]+), (-?[\d.]+)\) um in (\S+) lies ([\d.]+) um from the "
+                       r"nearest substrate tie, beyond 20 um$")
+
+
+@pytest.fixture(scope="session")
+def drawing():
+    spec = importlib.util.spec_from_file_location("lu_b_cases", GENERATE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lu_b")
+    subprocess.run([sys.executable, str(GENERATE), str(folder)], check=True, cwd=ROOT)
+    return folder
+
+
+def check(capsys, tmp_path, *layouts):
+    out = tmp_path / "checks" / "lu_b.json"
+    status = lu_b.main([*map(str, layouts), "--out", str(out)])
+    printed = capsys.readouterr()
+    return status, printed, json.loads(out.read_text())
+
+
+def judged(result):
+    return result["files"][0]["cells"][0]
+
+
+def misses(output):
+    return [(float(match.group(2)), float(match.group(3)), match.group(4), float(match.group(5)))
+            for match in map(MISS_LINE.match, output.splitlines()) if match]
+
+
+# the kit's limit
+def test_limit_is_the_kits_20_um():
+    assert lu_b.limit() == 20000
+
+
+# Greatest distance, place and margin, each against the hand value of its drawing. The squares at 19.5 and
+# 20.5 um and the stripe from 5 to 25 um are the three cases compared with the kit's DRC deck (DR11).
+@pytest.mark.parametrize("case, status, greatest, x, y", [
+    ("square_19500", 0, 19.5, 19.5, -0.15),
+    ("square_19900", 0, 19.9, 19.9, -0.15),
+    ("square_20000", 0, 20.0, 20.0, -0.15),
+    ("square_20100", 1, 20.1, 20.1, -0.15),
+    ("square_20500", 1, 20.5, 20.5, -0.15),
+    ("stripe_5000_25000", 1, 25.0, 25.0, -0.15),
+    ("near_tie_first", 0, 5.0, 5.0, -0.15),
+    ("near_tie_second", 0, 5.0, 5.0, -0.15),
+    ("in_nwell", 0, 10.0, 10.0, -0.15),
+    ("under_block", 0, 10.0, 10.0, -0.15),
+    ("subcell_19900", 0, 19.9, 19.9, -0.15),
+    ("subcell_20100", 1, 20.1, 20.1, -0.15),
+])
+def test_greatest_distance_and_place(cases, tmp_path, capsys, case, status, greatest, x, y):
+    found, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert found == status
+    cell = judged(result)
+    assert (cell["greatest_um"], cell["x_um"], cell["y_um"]) == pytest.approx((greatest, x, y), abs=1e-3)
+    assert cell["margin_um"] == pytest.approx(20.0 - greatest, abs=1e-3)
+    assert (cell["tie_x_um"], cell["tie_y_um"]) == pytest.approx((0.0, y), abs=1e-3)
+    assert result["pass"] == (status == 0)
+    assert len(misses(printed.out)) == (status == 1)
+
+
+# two N+ areas at unequal distances, the worse one first or second in the file
+@pytest.mark.parametrize("case, status, distances", [
+    ("worse_first_pass", 0, []),
+    ("worse_second_pass", 0, []),
+    ("worse_first_fail", 1, [20.3, 20.1]),
+    ("worse_second_fail", 1, [20.3, 20.1]),
+])
+def test_worse_area_is_reported_in_either_order(cases, tmp_path, capsys, case, status, distances):
+    found, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert found == status
+    cell = judged(result)
+    assert cell["greatest_um"] == pytest.approx(20.3 if distances else 19.9, abs=1e-3)
+    assert [miss[3] for miss in misses(printed.out)] == pytest.approx(distances, abs=1e-3)
+    assert [miss["distance_um"] for miss in cell["violations"]] == pytest.approx(distances, abs=1e-3)
+
+
+# The greatest distance lies in the middle of a stripe between two ties, at no corner, and on the diagonal
+# beyond a tie's corner, where a Manhattan or square measure would give another figure.
+@pytest.mark.parametrize("case, status, greatest", [
+    ("between_39800", 0, 19.9),
+    ("between_40400", 1, 20.2),
+    ("diagonal_14000", 0, 14.0 * math.sqrt(2)),
+    ("diagonal_15000", 1, 15.0 * math.sqrt(2)),
+])
+def test_greatest_distance_off_the_corners_and_on_the_diagonal(cases, tmp_path, capsys, case, status, greatest):
+    found, _, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert found == status
+    assert judged(result)["greatest_um"] == pytest.approx(greatest, abs=1e-3)
+
+
+def test_violation_in_a_subcell_names_the_subcell(cases, tmp_path, capsys):
+    _, printed, _ = check(capsys, tmp_path, cases / "subcell_20100.gds")
+    assert misses(printed.out) == [(20.1, -0.15, "nmos", 20.1)]
+
+
+def test_report_line_of_a_passing_layout(cases, tmp_path, capsys):
+    _, printed, _ = check(capsys, tmp_path, cases / "square_19900.gds")
+    assert ("LU.b: top, 1 N+ region, 1 tie, greatest distance 19.900 um at (19.900, -0.150) um in top, "
+            "nearest tie at (0.000, -0.150) um, margin 0.100 um to 20 um") in printed.out.splitlines()
+
+
+# a layout that the check cannot measure fails with the reason
+@pytest.mark.parametrize("case, problem", [
+    ("no_tie", "no contacted substrate tie, so no N+ Activ is within reach of one"),
+    ("uncontacted_tie", "no contacted substrate tie, so no N+ Activ is within reach of one"),
+    ("tie_without_metal1", "no contacted substrate tie, so no N+ Activ is within reach of one"),
+    ("device_without_activ", "1 nMOS or npn device yields no N+ Activ outside NWell"),
+    ("slanted", "N+ Activ at (2, -0.15) um is not Manhattan and is not measured"),
+])
+def test_unmeasurable_layouts_fail(cases, tmp_path, capsys, case, problem):
+    found, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert found == 1
+    assert f"top: {problem}" in printed.out.splitlines()
+    assert not result["pass"] and judged(result)["problems"] == [problem]
+
+
+def test_layout_without_n_plus_passes_with_nothing_measured(cases, tmp_path, capsys):
+    found, printed, result = check(capsys, tmp_path, cases / "no_n_plus.gds")
+    assert found == 0
+    assert "LU.b: top, 0 N+ regions, 1 tie, nothing measured" in printed.out.splitlines()
+    assert "no shapes on nsd_block, nwell_drw, pwell_block" in printed.out
+
+
+@pytest.mark.parametrize("case, words", [("missing", "no such layout"), ("garbled", "unreadable layout")])
+def test_unreadable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
+    out = tmp_path / "lu_b.json"
+    status = lu_b.main([str(cases / "square_19900.gds"), str(cases / f"{case}.gds"), "--out", str(out)])
+    printed = capsys.readouterr()
+    assert status == 2
+    errors = printed.err.strip().splitlines()
+    assert len(errors) == 1 and words in errors[0]
+    assert not json.loads(out.read_text())["pass"]
+
+
+def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert lu_b.main([str(cases / "square_19900.gds"), "--out", str(tmp_path / "lu_b.json")]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+# A second calculation of the greatest distance: every point of a fine grid over fixed layouts, which can
+# only fall short of the true greatest distance, and by no more than half a grid diagonal.
+@pytest.mark.parametrize("seed", range(4))
+def test_greatest_distance_against_a_grid(seed):
+    generator = np.random.default_rng(seed)
+    ties = kdb.Region()
+    for _ in range(3):
+        x, y = generator.integers(0, 30000, 2)
+        ties.insert(kdb.Box(int(x), int(y), int(x) + int(generator.integers(500, 4000)),
+                            int(y) + int(generator.integers(500, 4000))))
+    n_plus = kdb.Region()
+    for _ in range(3):
+        x, y = generator.integers(0, 30000, 2)
+        n_plus.insert(kdb.Box(int(x), int(y), int(x) + int(generator.integers(200, 8000)),
+                              int(y) + int(generator.integers(200, 8000))))
+    n_plus = (n_plus - ties).merged()
+    polygons = list(n_plus.each())
+    best, _ = lu_b.farthest(polygons, lu_b.edge_table(ties.merged()))
+
+    pitch = 50
+    box = n_plus.bbox()
+    xs, ys = np.meshgrid(np.arange(box.left, box.right + 1, pitch), np.arange(box.bottom, box.top + 1, pitch))
+    points = np.column_stack((xs.ravel(), ys.ravel())).astype(float)
+    inside = np.array([any(polygon.inside(kdb.Point(int(x), int(y))) for polygon in polygons) for x, y in points])
+    sampled = lu_b.nearest(points[inside], lu_b.edge_table(ties.merged()))[0].max()
+    assert sampled - lu_b.TOLERANCE <= best.max() <= sampled + pitch * math.sqrt(2) / 2
+
+
+@pytest.mark.parametrize("limit", ["ROUNDS", "BOXES"])
+def test_search_that_does_not_settle_exits_2(cases, tmp_path, monkeypatch, capsys, limit):
+    monkeypatch.setattr(lu_b, limit, 1)
+    assert lu_b.main([str(cases / "between_40400.gds"), "--out", str(tmp_path / "lu_b.json")]) == 2
+    assert capsys.readouterr().err.startswith("LU.b: the LU.b search did not settle")
+
+
+def test_nearest_edge_is_the_least_in_either_order():
+    edges = np.array([[0.0, -100.0, 0.0, 100.0], [700.0, -100.0, 700.0, 100.0]])
+    point = np.array([[200.0, 0.0]])
+    assert lu_b.nearest(point, edges)[0][0] == 200.0
+    assert lu_b.nearest(point, edges[::-1])[0][0] == 200.0
+
+
+# the resistor array, drawn as make views draws it
+def test_carts_rzt_has_no_n_plus_and_is_read_through_its_pcells(tmp_path, capsys):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(tmp_path)
+        path = tmp_path / layout.build_gds(design.read(ROOT / "designs" / "carts_rzt.toml"))
+    found, printed, result = check(capsys, tmp_path, path)
+    assert found == 0
+    assert "LU.b: carts_rzt, 0 N+ regions, 1 tie, nothing measured" in printed.out.splitlines()
+    assert judged(result)["shapes"]["psd_drw"]["rppd"] > 0
