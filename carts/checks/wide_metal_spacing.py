@@ -1,0 +1,155 @@
+import sys
+
+import klayout.db as kdb
+
+from ..kit import drc_rules
+from ..model import CartsError
+from . import command
+from .command import count
+from .layers import DEVICES, cell_summary, devices_below, layer_numbers, read_gds, regions_by_cell
+
+# The rules of the kit's layout rules, sections 5.16, 5.17 and 5.25 (M1.e, M1.f, Mn.e, Mn.f and the recommended
+# TM2.bR), with their space, width and run read from the table that the kit's KLayout DRC deck reads. A line
+# is wider than the width where it survives an opening by that width, as in the deck, and the parallel run
+# must pass the run by at least one database unit, as the deck's projection limit asks.
+RULES = (
+    ("M1.e", ("metal1_drw",), "M1_e"),
+    ("M1.f", ("metal1_drw",), "M1_f"),
+    ("Mn.e", ("metal2_drw", "metal3_drw", "metal4_drw", "metal5_drw"), "Mn_e"),
+    ("Mn.f", ("metal2_drw", "metal3_drw", "metal4_drw", "metal5_drw"), "Mn_f"),
+    ("TM2.bR", ("topmetal2_drw",), "TM2_bR"),
+)
+LAYERS = ("metal1_drw", "metal2_drw", "metal3_drw", "metal4_drw", "metal5_drw", "topmetal2_drw")
+
+# The least space is searched up to five times the rule's space, so that a margin is printed where one exists.
+SEARCH = 5
+
+
+def layers():
+    return layer_numbers(LAYERS)
+
+
+def rule_values():
+    keys = [f"{key}{suffix}" for _, _, key in RULES for suffix in ("", "_w", "_cr")]
+    values = drc_rules(keys)
+
+    # an opening by an odd width would keep lines of exactly that width
+    odd = [key for key in keys if key.endswith("_w") and values[key] % 2]
+    if odd:
+        raise CartsError(f"kit: {odd[0]} = {values[odd[0]]} nm is odd, so lines wider than it cannot be found by an opening")
+    return [{"rule": name, "layers": names, "space": values[key], "width": values[f"{key}_w"],
+             "run": values[f"{key}_cr"]} for name, names, key in RULES]
+
+
+def units(length, dbu):
+    return round(length * 1e-3 / dbu)
+
+
+def wide_edges(metal, width):
+    """Edges of the metal that bound its parts wider than width, oriented as the metal's own edges."""
+    half = width // 2
+    wide = metal.sized(-half).sized(half) & metal
+    return metal.edges() & wide.edges()
+
+
+def pairs(metal, rule, dbu):
+    """Every facing pair between a wide edge and any metal edge over a run above the rule's, with its space."""
+    reach = units(SEARCH * rule["space"], dbu)
+    found = wide_edges(metal, units(rule["width"], dbu)).separation_check(
+        metal.edges(), reach, False, kdb.Metrics.Euclidian, None, units(rule["run"], dbu) + 1, None)
+    return [(pair.distance(), pair) for pair in found.each()]
+
+
+def micron(value, dbu):
+    return round(value * dbu, 4)
+
+
+def judge_layer(metal, rule, dbu):
+    found = pairs(metal, rule, dbu)
+    entry = {"rule": rule["rule"], "space_um": rule["space"] * 1e-3, "width_um": rule["width"] * 1e-3,
+             "run_um": rule["run"] * 1e-3, "least_um": None, "margin_um": None, "violations": []}
+    if not found:
+        return entry
+
+    # the least space, and on a tie the pair that comes first in place, so the report does not follow file order
+    def key(item):
+        distance, pair = item
+        box = pair.bbox()
+        return distance, box.left, box.bottom, box.right, box.top
+
+    found.sort(key=key)
+    limit = units(rule["space"], dbu)
+    for distance, pair in found:
+        box = pair.bbox()
+        place = {"space_um": micron(distance, dbu), "x_um": micron((box.left + box.right) / 2, dbu),
+                 "y_um": micron((box.bottom + box.top) / 2, dbu)}
+        if entry["least_um"] is None:
+            entry.update({"least_um": place["space_um"], "x_um": place["x_um"], "y_um": place["y_um"],
+                          "margin_um": micron(distance - limit, dbu)})
+        if distance < limit and place not in entry["violations"]:
+            entry["violations"].append(place)
+    return entry
+
+
+def judge_cell(layout, cell, numbers, rules):
+    regions, counts = regions_by_cell(layout, cell, numbers)
+    result = {"cell": cell.name, "layers": {}, "shapes": counts, "problems": []}
+
+    # a device that yields no Metal1 is never judged, so it fails the cell (DR10)
+    devices = devices_below(layout, cell, DEVICES)
+    if devices and regions["metal1_drw"].is_empty():
+        result["problems"].append(f"{count(devices, 'device yields', 'devices yield')} no Metal1")
+
+    for rule in rules:
+        for name in rule["layers"]:
+            entry = judge_layer(regions[name], rule, layout.dbu) if not regions[name].is_empty() else None
+            result["layers"].setdefault(name, []).append(entry or {"rule": rule["rule"], "shapes": 0})
+    result["pass"] = not result["problems"] and not any(
+        entry.get("violations") for entries in result["layers"].values() for entry in entries)
+    return result
+
+
+def judge_file(path):
+    layout = read_gds(path)
+    numbers = layers()
+    rules = rule_values()
+    judged = [judge_cell(layout, cell, numbers, rules) for cell in layout.top_cells()]
+    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
+            "pass": all(cell["pass"] for cell in judged)}
+
+
+def describe(name, entry):
+    rule = entry["rule"]
+    if "shapes" in entry:
+        return f"{name} {rule}: no shapes"
+    limit = f"{entry['space_um']:g} um beside lines wider than {entry['width_um']:g} um over runs above " \
+            f"{entry['run_um']:g} um"
+    if entry["least_um"] is None:
+        return f"{name} {rule}: no pair closer than {SEARCH * entry['space_um']:g} um, limit {limit}"
+    return (f"{name} {rule}: least space {entry['least_um']:.3f} um at ({entry['x_um']:.3f}, {entry['y_um']:.3f}) um, "
+            f"margin {entry['margin_um']:.3f} um to {limit}")
+
+
+def report(result):
+    lines = []
+    for cell in result["cells"]:
+        name = cell["cell"]
+        lines.append(f"wide-metal spacing: {name}")
+        for layer, entries in cell["layers"].items():
+            lines += [f"  {describe(layer, entry)}" for entry in entries]
+        lines.append(f"  {name} shapes judged: {cell_summary(cell['shapes'])}")
+        lines += [f"{name}: {problem}" for problem in cell["problems"]]
+        for layer, entries in cell["layers"].items():
+            for entry in entries:
+                lines += [f"{name}: {layer} space {miss['space_um']:.3f} um at ({miss['x_um']:.3f}, "
+                          f"{miss['y_um']:.3f}) um is below {entry['rule']}'s {entry['space_um']:g} um"
+                          for miss in entry.get("violations", [])]
+    return lines
+
+
+def main(argv=None):
+    return command.main("wide-metal spacing", "carts.checks.wide_metal_spacing", judge_file, report, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
