@@ -3,7 +3,9 @@ VENV := .venv
 CARTS := $(VENV)/bin/python -m carts.cli
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 DESIGNS := carts_rzt
+LVS_CELLS := $(DESIGNS) cgm_bias
 LAYOUTS := carts_rzt cgm_bias
+CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
 
 .PHONY: views venv characterise size build schematic layout extract typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
@@ -32,7 +34,7 @@ build: venv
 	done
 
 schematic: venv
-	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice
+	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice build/spice/cgm_bias.cdl build/spice/carts_rzt.cdl
 
 layout: venv
 	$(VENV)/bin/python -m carts.layout layout/cgm_bias.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
@@ -57,15 +59,25 @@ signoff: venv
 test-unit: venv
 	$(VENV)/bin/python -m pytest -q
 
+# A run that gives no result fails here. A mismatch is left in the cell's result to make pending, which fails
+# once the cell's row is gone, so that a cell still pending does not stop make test. The old result is removed
+# first, because a crash also exits with status 1 and must not leave an earlier match standing.
 lvs-klayout: venv
-	@for design in $(DESIGNS); do \
-		$(VENV)/bin/python -m carts.lvs_klayout build/gds/$$design.gds build/spice/$$design.cdl $$design || exit 1; \
+	@for cell in $(LVS_CELLS); do \
+		rm -f build/checks/lvs_klayout_$$cell.json; \
+		$(VENV)/bin/python -m carts.lvs_klayout build/gds/$$cell.gds build/spice/$$cell.cdl $$cell \
+			|| [ $$? -eq 1 -a -f build/checks/lvs_klayout_$$cell.json ] || exit 2; \
 	done
 
-# The check reads the built layouts only and never rebuilds one, because a fault's build step damages a built
-# GDS and then runs this target. Each layout is named, so that a missing GDS fails.
+# The checks read the built layouts only and never rebuild one, because a fault's build step damages a built
+# GDS and then runs this target. Each layout is named, so that a missing GDS fails. Every check runs before
+# the target fails, so that one violation does not hide another.
 check-layout: venv
-	$(VENV)/bin/python -m carts.checks.guard_ring $(LAYOUTS:%=build/gds/%.gds) --out build/checks/guard_ring.json
+	@status=0; \
+	for check in $(CHECKS); do \
+		$(VENV)/bin/python -m carts.checks.$$check $(LAYOUTS:%=build/gds/%.gds) --out build/checks/$$check.json || status=1; \
+	done; \
+	exit $$status
 
 pending: venv
 	@echo "pending rows (signoff/pending)"

@@ -64,10 +64,10 @@ def _circuit_errors(text, cell):
 
 
 def read_lvsdb(path, cell):
-    """Returns (match, detail) for the top circuit of a kit LVS database."""
+    """Returns (match, detail) for the top circuit of a kit LVS database, and raises when it cannot be read."""
     path = Path(path)
     if not path.is_file():
-        return False, f"no lvsdb at {path}"
+        raise CartsError(f"no lvsdb at {path}")
     try:
         text = path.read_text(errors="replace")
         if not _has_header(text):
@@ -77,9 +77,9 @@ def read_lvsdb(path, cell):
         xref = database.xref()
         errors = _circuit_errors(text, cell)
     except Exception as error:
-        return False, f"unreadable lvsdb {path}: {str(error).splitlines()[0] if str(error) else type(error).__name__}"
+        raise CartsError(f"unreadable lvsdb {path}: {str(error).splitlines()[0] if str(error) else type(error).__name__}") from None
     if xref is None:
-        return False, f"lvsdb {path} holds no cross-reference section"
+        raise CartsError(f"lvsdb {path} holds no cross-reference section")
 
     pair = None
     for candidate in xref.each_circuit_pair():
@@ -113,18 +113,15 @@ def read_lvsdb(path, cell):
 def _run_deck(gds, cdl, cell, run_dir):
     python = os.environ.get("PYTHON_EXE")
     if not python:
-        return False, "PYTHON_EXE is not set"
+        raise CartsError("PYTHON_EXE is not set")
     if shutil.which(python) is None:
-        return False, f"{python} not found"
+        raise CartsError(f"{python} not found")
     for what, path in (("layout", gds), ("netlist", cdl)):
         if not path.is_file():
-            return False, f"{what} {path} not found"
-    try:
-        script = deck_script()
-    except CartsError as error:
-        return False, str(error)
+            raise CartsError(f"{what} {path} not found")
+    script = deck_script()
     if not script.is_file():
-        return False, f"kit LVS deck {script} not found"
+        raise CartsError(f"kit LVS deck {script} not found")
 
     # the deck starts klayout through a shell, so it gets absolute paths
     command = [python, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
@@ -132,11 +129,11 @@ def _run_deck(gds, cdl, cell, run_dir):
     result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     (run_dir / "deck.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        return False, f"kit LVS deck failed with status {result.returncode}, see {run_dir / 'deck.out'}"
+        raise CartsError(f"kit LVS deck failed with status {result.returncode}, see {run_dir / 'deck.out'}")
 
     databases = sorted(run_dir.glob("*.lvsdb"))
     if len(databases) != 1:
-        return False, f"kit LVS deck wrote {len(databases)} lvsdb files in {run_dir}"
+        raise CartsError(f"kit LVS deck wrote {len(databases)} lvsdb files in {run_dir}")
     return read_lvsdb(databases[0], cell)
 
 
@@ -148,9 +145,16 @@ def run(gds, cdl, cell, root="build/checks/lvs_klayout"):
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
 
-    match, detail = _run_deck(Path(gds), Path(cdl), cell, run_dir)
+    # A run without a result is written as a mismatch before it is raised, so that no earlier result stands for it.
+    failure = None
+    try:
+        match, detail = _run_deck(Path(gds), Path(cdl), cell, run_dir)
+    except CartsError as error:
+        failure, match, detail = error, False, str(error)
     result = {"cell": cell, "match": match, "detail": detail}
     write_atomic(str(root.parent / f"{root.name}_{cell}.json"), json.dumps(result, indent=1) + "\n")
+    if failure:
+        raise failure
     return result
 
 
@@ -163,7 +167,7 @@ def main(argv=None):
     try:
         result = run(gds, cdl, cell)
     except CartsError as error:
-        print(f"lvs_klayout: {error}", file=sys.stderr)
+        print(f"lvs_klayout {cell}: {error}", file=sys.stderr)
         return 2
     print(f"lvs_klayout {cell}: {'match' if result['match'] else 'MISMATCH'}, {result['detail']}")
     return 0 if result["match"] else 1

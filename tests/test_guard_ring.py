@@ -367,6 +367,10 @@ def test_make_check_layout_fails_after_the_fault(fresh_carts_rzt, tmp_path):
     assert MISS in result.stdout
     assert not json.loads((tmp_path / "build" / "checks" / "guard_ring.json").read_text())["pass"]
 
+    # the other checks still run after the guard ring fails
+    for check in ("lu_b", "wide_metal_spacing"):
+        assert json.loads((tmp_path / "build" / "checks" / f"{check}.json").read_text())["pass"]
+
 
 def test_make_check_layout_fails_without_the_gds(tmp_path):
     result = make_check_layout(tmp_path)

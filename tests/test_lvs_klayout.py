@@ -1,16 +1,22 @@
+import importlib.util
 import json
+import os
+import shutil
+import subprocess
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from carts import layout, lvs_klayout, netlist
-from carts.model import Design, Parallel, ResistorType, Series, Unit
+from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
 
 RPPD = ResistorType("rppd", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
 UNIT = Unit(RPPD, 0.51, 1.435)
 SMALL = Design("small", Series((UNIT, UNIT, UNIT, Parallel((UNIT, UNIT)))), 4300.0, 0.0)
-CASES = Path(__file__).resolve().parent / "cases" / "lvsdb"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "lvsdb"
 
 # each edited database and the detail that names its cause
 EDITED = {
@@ -19,7 +25,6 @@ EDITED = {
     "device_mismatch": "circuit small Match; 1 unmatched (device ?/4)",
     "deck_error": "circuit small Match; deck errors: Net $6 is not matching any net from reference netlist",
     "circuit_mismatch": "circuit small Mismatch",
-    "no_xref": "lvsdb {path} holds no cross-reference section",
     "renamed": "lvsdb {path} holds no comparison of circuit small",
     "layout_renamed": "lvsdb {path} holds no comparison of circuit small",
 }
@@ -84,30 +89,46 @@ def test_deck_without_result_fails(small_views, tmp_path, monkeypatch, mode, wor
     deck = tmp_path / "run_lvs.py"
     deck.write_text(FAKE_DECKS[mode])
     monkeypatch.setattr(lvs_klayout, "deck_script", lambda: deck)
-    result = lvs_klayout.run(gds, cdl, "small", root=tmp_path / "checks" / "lvs_klayout")
+    with pytest.raises(CartsError, match=words):
+        lvs_klayout.run(gds, cdl, "small", root=tmp_path / "checks" / "lvs_klayout")
+    result = json.loads((tmp_path / "checks" / "lvs_klayout_small.json").read_text())
     assert not result["match"]
     assert words in result["detail"]
 
 
-def test_stale_lvsdb_is_not_read(small_views, tmp_path, monkeypatch):
+def test_stale_result_is_overwritten(small_views, tmp_path, monkeypatch):
     gds, cdl = small_views
     root = tmp_path / "checks" / "lvs_klayout"
     (root / "small").mkdir(parents=True)
     (root / "small" / "small.lvsdb").write_text("#%lvsdb-klayout\n")
+    (tmp_path / "checks" / "lvs_klayout_small.json").write_text('{"cell": "small", "match": true, "detail": "old"}')
     deck = tmp_path / "run_lvs.py"
     deck.write_text("")
     monkeypatch.setattr(lvs_klayout, "deck_script", lambda: deck)
-    assert not lvs_klayout.run(gds, cdl, "small", root=root)["match"]
+    with pytest.raises(CartsError, match="0 lvsdb"):
+        lvs_klayout.run(gds, cdl, "small", root=root)
+    assert not json.loads((tmp_path / "checks" / "lvs_klayout_small.json").read_text())["match"]
 
 
-def test_main_exits_non_zero_with_one_line(small_views, tmp_path, monkeypatch, capsys):
+def test_main_exits_with_status_2_and_one_line_without_a_run(small_views, tmp_path, monkeypatch, capsys):
     gds, cdl = small_views
     monkeypatch.chdir(tmp_path)
     missing = tmp_path / "missing.cdl"
-    assert lvs_klayout.main([str(gds), str(missing), "small"]) == 1
-    output = capsys.readouterr().out
-    assert output.count("\n") == 1 and "not found" in output
+    assert lvs_klayout.main([str(gds), str(missing), "small"]) == 2
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.count("\n") == 1 and "not found" in output.err
     assert lvs_klayout.main([str(gds)]) == 2
+
+
+def test_main_exits_with_status_1_on_a_mismatch(small_views, tmp_path, monkeypatch, capsys):
+    gds, cdl = small_views
+    opened = tmp_path / "small.gds"
+    open_strap(gds, opened)
+    monkeypatch.chdir(tmp_path)
+    assert lvs_klayout.main([str(opened), str(cdl), "small"]) == 1
+    output = capsys.readouterr().out
+    assert output.count("\n") == 1 and "MISMATCH" in output
 
 
 def test_deck_database_of_small_array_matches():
@@ -121,11 +142,219 @@ def test_each_edited_database_fails_for_its_own_cause(case):
     assert lvs_klayout.read_lvsdb(path, "small") == (False, EDITED[case].format(path=path))
 
 
+def test_database_without_cross_reference_is_refused():
+    path = CASES / "no_xref.lvsdb"
+    with pytest.raises(CartsError, match="holds no cross-reference section"):
+        lvs_klayout.read_lvsdb(path, "small")
+
+
+def test_missing_database_is_refused(tmp_path):
+    with pytest.raises(CartsError, match="no lvsdb at"):
+        lvs_klayout.read_lvsdb(tmp_path / "small.lvsdb", "small")
+
+
 def test_database_without_header_is_refused(tmp_path):
     lines = (CASES / "small.lvsdb").read_text().splitlines(keepends=True)
     assert lines[1].startswith("#%lvsdb-klayout")
     headless = tmp_path / "small.lvsdb"
     headless.write_text(lines[0] + "".join(lines[2:]))
-    match, detail = lvs_klayout.read_lvsdb(headless, "small")
-    assert not match
-    assert "not a KLayout lvsdb" in detail
+    with pytest.raises(CartsError, match="not a KLayout lvsdb"):
+        lvs_klayout.read_lvsdb(headless, "small")
+
+
+# block CDL
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem + "_under_test", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+schematic = load(ROOT / "cells" / "cgm_bias.py")
+CARTS_RZT = Design("carts_rzt", Series((UNIT, UNIT, UNIT)), 3000.0, 0.0)
+
+
+@pytest.fixture
+def carts_rzt_cdl(tmp_path):
+    path = tmp_path / "carts_rzt.cdl"
+    path.write_text(netlist.cdl(CARTS_RZT, generator="generated by tests/test_lvs_klayout.py"))
+    return path
+
+
+def subcircuit_lines(text, cell):
+    lines = text.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()])
+    end = next(number for number in range(start, len(lines)) if lines[number].lower().startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def devices(text, cell):
+    """Model, nodes and parameters of each device of one subcircuit by name, with the X of an instance dropped."""
+    found = {}
+    for line in subcircuit_lines(text, cell)[1:-1]:
+        words = line.split()
+        position = max(index for index, word in enumerate(words) if "=" not in word)
+        name = words[0][1:] if words[0].startswith("X") else words[0]
+        parameters = dict(word.split("=", 1) for word in words[position + 1:])
+        found[name] = (words[position], tuple(words[1:position]), parameters)
+    return found
+
+
+def test_netlist_is_the_committed_schematic():
+    assert schematic.netlist() == (ROOT / "cells" / "cgm_bias.spice").read_text()
+
+
+def test_cdl_devices_and_nets_match_the_netlist(carts_rzt_cdl):
+    spice = devices(schematic.netlist(), "cgm_bias")
+    cdl = devices(schematic.cdl(carts_rzt_cdl), "cgm_bias")
+    assert {name: entry[:2] for name, entry in cdl.items()} == {name: entry[:2] for name, entry in spice.items()}
+
+    kinds = Counter(model for model, _, _ in cdl.values())
+    assert kinds == {
+        "npn13G2": (schematic.RATIO + 2) * schematic.UNITS,
+        "sg13_lv_pmos": 2 * schematic.MIRROR_FINGERS + 2,
+        "sg13_lv_nmos": 1,
+        "rppd": schematic.RB_UNITS,
+        "carts_rzt": 1,
+    }
+    assert kinds == Counter(model for model, _, _ in spice.values())
+
+    nets = {net for _, nodes, _ in cdl.values() for net in nodes}
+    assert nets == {net for _, nodes, _ in spice.values() for net in nodes}
+    assert nets == {"VDD", "VSS", "IN", "OUT", "base", "gate", "emitter", "sense"} | {
+        f"feed{index}" for index in range(1, schematic.RB_UNITS)}
+
+
+def test_cdl_parameters_follow_the_netlist(carts_rzt_cdl):
+    spice = devices(schematic.netlist(), "cgm_bias")
+    for name, (model, _, parameters) in devices(schematic.cdl(carts_rzt_cdl), "cgm_bias").items():
+        expected = dict(spice[name][2])
+        if model == "npn13G2":
+            expected.update(le="0.9u", we="0.07u")
+        if model == "rppd":
+            del expected["ps"]
+        assert parameters == expected, name
+        if model in schematic.ELEMENTS:
+            assert name.startswith(schematic.ELEMENTS[model]), name
+
+
+def test_cdl_holds_carts_rzt_as_written(carts_rzt_cdl):
+    text = schematic.cdl(carts_rzt_cdl)
+    assert subcircuit_lines(text, "carts_rzt") == subcircuit_lines(carts_rzt_cdl.read_text(), "carts_rzt")
+    assert text.lower().count(".subckt") == 2
+
+
+def test_generator_writes_both_views(carts_rzt_cdl, tmp_path):
+    spice, cdl = tmp_path / "out" / "cgm_bias.spice", tmp_path / "out" / "cgm_bias.cdl"
+    assert schematic.main([str(spice), str(cdl), str(carts_rzt_cdl)]) == 0
+    assert spice.read_text() == (ROOT / "cells" / "cgm_bias.spice").read_text()
+    assert cdl.read_text() == schematic.cdl(carts_rzt_cdl)
+    assert sorted(path.name for path in spice.parent.iterdir()) == ["cgm_bias.cdl", "cgm_bias.spice"]
+
+
+GARBLED = {
+    "missing": (None, "cannot read"),
+    "binary": (b"\xff\xfe\x00.SUBCKT", "not a text file"),
+    "no subcircuit": (".SUBCKT other A B SUB\nR1 A B SUB rppd w=1u l=1u\n.ENDS other\n", "holds 0 subcircuits carts_rzt"),
+    "two subcircuits": (".SUBCKT carts_rzt A B SUB\nR1 A B SUB rppd w=1u l=1u\n.ENDS carts_rzt\n" * 2,
+                        "holds 2 subcircuits carts_rzt"),
+    "two ports": (".SUBCKT carts_rzt A B\nR1 A B rppd w=1u l=1u\n.ENDS carts_rzt\n", "carts_rzt has 2 ports, the block connects 3"),
+    "cut short": (".SUBCKT carts_rzt A B SUB\nR1 A B SUB rppd w=1u l=1u\n", "no .ENDS line"),
+    "empty": (".SUBCKT carts_rzt A B SUB\n* nothing\n.ENDS carts_rzt\n", "holds no device"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_generator_refuses_bad_carts_rzt_cdl(case, tmp_path, capsys):
+    content, words = GARBLED[case]
+    source = tmp_path / "carts_rzt.cdl"
+    if isinstance(content, bytes):
+        source.write_bytes(content)
+    elif content is not None:
+        source.write_text(content)
+    spice, cdl = tmp_path / "out" / "cgm_bias.spice", tmp_path / "out" / "cgm_bias.cdl"
+    assert schematic.main([str(spice), str(cdl), str(source)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and words in error and str(source) in error
+    assert not spice.exists() and not cdl.exists()
+
+
+def test_generator_refuses_a_wrong_argument_count(tmp_path, capsys):
+    assert schematic.main([str(tmp_path / "cgm_bias.spice"), str(tmp_path / "cgm_bias.cdl")]) == 2
+    assert capsys.readouterr().err.startswith("usage:")
+    assert not any(tmp_path.iterdir())
+
+
+# make schematic and lvs-klayout
+
+def make(folder, target, *settings, venv=ROOT / ".venv"):
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), target,
+                           f"VENV={venv}", *settings, "-o", f"{venv}/.installed"],
+                          cwd=folder, capture_output=True, text=True, env=environment)
+
+
+def make_lvs_klayout(folder, venv=ROOT / ".venv"):
+    return make(folder, "lvs-klayout", "LVS_CELLS=small", venv=venv)
+
+
+def test_make_schematic_writes_the_cdl(carts_rzt_cdl, tmp_path):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "cgm_bias.py", tmp_path / "cells")
+    (tmp_path / "build" / "spice").mkdir(parents=True)
+    shutil.copy(carts_rzt_cdl, tmp_path / "build" / "spice" / "carts_rzt.cdl")
+    result = make(tmp_path, "schematic")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "spice" / "cgm_bias.spice").read_text() == (ROOT / "cells" / "cgm_bias.spice").read_text()
+    assert devices((tmp_path / "build" / "spice" / "cgm_bias.cdl").read_text(), "carts_rzt")
+
+    (tmp_path / "build" / "spice" / "carts_rzt.cdl").unlink()
+    result = make(tmp_path, "schematic")
+    assert result.returncode != 0
+    assert "build/spice/carts_rzt.cdl: cannot read" in result.stderr
+
+
+def plant_views(folder, gds, cdl=None):
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "build" / "spice").mkdir(parents=True)
+    shutil.copy(gds, folder / "build" / "gds" / "small.gds")
+    if cdl:
+        shutil.copy(cdl, folder / "build" / "spice" / "small.cdl")
+    return folder / "build" / "checks" / "lvs_klayout_small.json"
+
+
+def test_make_lvs_klayout_leaves_a_mismatch_to_pending(small_views, tmp_path):
+    gds, cdl = small_views
+    opened = tmp_path / "opened.gds"
+    open_strap(gds, opened)
+    result_path = plant_views(tmp_path / "project", opened, cdl)
+    result = make_lvs_klayout(tmp_path / "project")
+    assert result.returncode == 0, result.stderr
+    assert "lvs_klayout small: MISMATCH" in result.stdout
+    assert not json.loads(result_path.read_text())["match"]
+
+
+def test_make_lvs_klayout_fails_without_a_run(small_views, tmp_path):
+    gds, _ = small_views
+    result_path = plant_views(tmp_path, gds)
+    result = make_lvs_klayout(tmp_path)
+    assert result.returncode != 0
+    assert "build/spice/small.cdl not found" in result.stderr and "Error 2" in result.stderr
+    assert not json.loads(result_path.read_text())["match"]
+
+
+def test_make_lvs_klayout_fails_on_a_crash(small_views, tmp_path):
+    gds, cdl = small_views
+    result_path = plant_views(tmp_path, gds, cdl)
+    result_path.parent.mkdir(parents=True)
+    result_path.write_text('{"cell": "small", "match": true, "detail": "an earlier run"}')
+    venv = tmp_path / "venv"
+    (venv / "bin").mkdir(parents=True)
+    (venv / "bin" / "python").write_text("#!/bin/sh\nexit 1\n")
+    (venv / "bin" / "python").chmod(0o755)
+    result = make_lvs_klayout(tmp_path, venv)
+    assert result.returncode != 0
+    assert "Error 2" in result.stderr
+    assert not result_path.exists()
