@@ -18,17 +18,17 @@ def _all(*parts):
     return lambda root: all(part(root) for part in parts)
 
 
-def _fault(name):
+def _fault(name, config="cgm_bias"):
     def delivered(root):
-        faults = _config(root).get("fault", [])
+        faults = _config(root, config).get("fault", [])
         return any(fault.get("name") == name for fault in faults)
     return delivered
 
 
-def _cell(name, *paths):
+def _cell(name, *paths, config="cgm_bias"):
     # Count a cell only when it names a layout, because signoff merely notes a cell whose layout is empty.
     def delivered(root):
-        cells = [cell.get("name") for cell in _config(root).get("cell", []) if cell.get("layout")]
+        cells = [cell.get("name") for cell in _config(root, config).get("cell", []) if cell.get("layout")]
         return name in cells and _files(*paths)(root)
     return delivered
 
@@ -108,8 +108,10 @@ def _review_complete(root):
     return len(findings) >= REVIEW_FINDINGS and all(not row[-1].startswith("open") for row in findings)
 
 
-def _config(root):
-    return read_toml(os.path.join(root, "signoff", "cgm_bias.toml"))
+def _config(root, name="cgm_bias"):
+    # a configuration not written yet delivers nothing, while a garbled one raises
+    path = os.path.join(root, "signoff", f"{name}.toml")
+    return read_toml(path) if os.path.exists(path) else {}
 
 
 # part for each project row
@@ -142,6 +144,12 @@ PARTS = {
         _cell("carts_rntc", "designs/carts_rntc.toml"), _bench("carts_rntc")),
     "carts:next:trimmed_reference": _cell("cgm_bias_trim", "cells/cgm_bias_trim.spice"),
     "carts:next:mc_yield": _make_rule("mc-yield"),
+    "carts:next:every_tree": _all(*(_cell(name, config="carts_var")
+                                    for name in ("carts_nested", "carts_rsil", "carts_rhigh", "carts_composite"))),
+    "carts:view:xschem_symbol": _files("carts/templates/resistor.sym.j2", "cells/carts_rzt.sym"),
+    "carts:fault:tc_sign_dropped": _fault("tc_sign_dropped", config="carts_var"),
+    "carts:fault:trim_bit_stuck": _fault("trim_bit_stuck", config="cgm_bias_trim"),
+    "carts:study:corner_robust": _files("doc/corner_robust.rst"),
 }
 
 

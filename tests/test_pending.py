@@ -13,11 +13,12 @@ PROJECT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture
 def project(tmp_path):
-    # Copy the project without its build folder and plant the one kit LVS result the list needs, so no test depends on build order.
+    # Copy the project without its build folder and plant the kit LVS results the list needs, so no test depends on build order.
     root = tmp_path / "project"
     shutil.copytree(PROJECT, root, ignore=shutil.ignore_patterns(
         "build", ".venv", ".git", "__pycache__", ".pytest_cache", "*.egg-info"))
-    write_result(root, "carts_rzt", {"cell": "carts_rzt", "match": True, "detail": "planted by a test"})
+    for cell in ("carts_rzt", "cgm_bias"):
+        write_result(root, cell, {"cell": cell, "match": True, "detail": "planted by a test"})
     return root
 
 
@@ -37,9 +38,9 @@ def copy_list(root, change=None):
     return path
 
 
-def test_copy_holds_no_build_but_the_planted_result(project):
+def test_copy_holds_no_build_but_the_planted_results(project):
     assert sorted(str(path.relative_to(project)) for path in (project / "build").rglob("*")) == [
-        "build/checks", "build/checks/lvs_klayout_carts_rzt.json"]
+        "build/checks", "build/checks/lvs_klayout_carts_rzt.json", "build/checks/lvs_klayout_cgm_bias.json"]
 
 
 def test_project_list_matches_parts(project):
@@ -66,10 +67,17 @@ def test_tool_row_may_stand(project):
     assert problems(path, root=project) == []
 
 
-def test_failed_lvs_with_its_row_gone_is_found(project):
-    write_result(project, "carts_rzt", {"cell": "carts_rzt", "match": False, "detail": "planted by a test"})
+@pytest.mark.parametrize("cell", ["carts_rzt", "cgm_bias"])
+def test_failed_lvs_with_its_row_gone_is_found(project, cell):
+    write_result(project, cell, {"cell": cell, "match": False, "detail": "planted by a test"})
     assert problems(copy_list(project), root=project) == [
-        "carts:lvs-klayout:carts_rzt: the row is gone but its part is not delivered"]
+        f"carts:lvs-klayout:{cell}: the row is gone but its part is not delivered"]
+
+
+def test_failed_lvs_with_its_row_standing_is_left_to_the_row(project):
+    write_result(project, "cgm_bias", {"cell": "cgm_bias", "match": False, "detail": "planted by a test"})
+    path = copy_list(project, lambda lines: lines + ["carts:lvs-klayout:cgm_bias  seen in a test copy"])
+    assert problems(path, root=project) == []
 
 
 def test_row_without_reason_fails(project):
@@ -364,3 +372,37 @@ def test_crossings_garbled_record_fails(project, verdicts, keep, message):
         PARTS[CROSSINGS](project)
     with pytest.raises(CartsError, match=message):
         problems(copy_list(project, crossings_standing), root=project)
+
+
+# rows of the next release, read from their own configurations
+
+def config_copy(root, name, text):
+    (root / "signoff").mkdir(exist_ok=True)
+    (root / "signoff" / f"{name}.toml").write_text(text)
+    return root
+
+
+@pytest.mark.parametrize("key, config, fault", [
+    ("carts:fault:tc_sign_dropped", "carts_var", "tc_sign_dropped"),
+    ("carts:fault:trim_bit_stuck", "cgm_bias_trim", "trim_bit_stuck"),
+])
+def test_next_release_fault_counts_in_its_own_configuration(tmp_path, key, config, fault):
+    assert not PARTS[key](tmp_path)
+    config_copy(tmp_path, "cgm_bias", f'[[fault]]\nname = "{fault}"\n')
+    assert not PARTS[key](tmp_path)
+    config_copy(tmp_path, config, f'[[fault]]\nname = "{fault}"\n')
+    assert PARTS[key](tmp_path)
+
+
+def test_garbled_next_release_configuration_fails(tmp_path):
+    config_copy(tmp_path, "carts_var", "[[fault]\n")
+    with pytest.raises(CartsError, match="cannot read"):
+        PARTS["carts:fault:tc_sign_dropped"](tmp_path)
+
+
+@pytest.mark.parametrize("leave_out", [None, "carts_nested", "carts_rsil", "carts_rhigh", "carts_composite"])
+def test_every_tree_needs_each_kind_drawn(tmp_path, leave_out):
+    names = [name for name in ("carts_nested", "carts_rsil", "carts_rhigh", "carts_composite") if name != leave_out]
+    config_copy(tmp_path, "carts_var", "".join(
+        f'[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n\n' for name in names))
+    assert PARTS["carts:next:every_tree"](tmp_path) == (leave_out is None)
