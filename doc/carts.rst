@@ -93,9 +93,18 @@ signoff runs ``benches/tc_post.py`` after each run of the TC bench and ``benches
 The block cgm_bias
 ------------------
 
-The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` with ``cells/cgm_bias.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``layout/cgm_bias.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``cells/cgm_bias.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m carts.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
+The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` and its CDL ``build/spice/cgm_bias.cdl`` with ``cells/cgm_bias.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``layout/cgm_bias.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``cells/cgm_bias.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m carts.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
+
+``cells/cgm_bias.py SPICE [CDL CARTS_RZT_CDL]`` writes the schematic, and with the last two arguments also the CDL, which takes the subcircuit carts_rzt from the CDL that ``carts build`` wrote. The CDL holds the schematic's instances and nets in the form that the kit's KLayout LVS deck reads. Its npn13G2 lines name the PCell's drawn emitter of 0.07 by 0.9 um, which the deck measures, and its rppd lines leave out ps, which the deck measures only on a bent resistor. The layout's dummy devices have no line, because the deck drops a device whose terminals share one net. A missing or garbled carts_rzt CDL gives a one-line error and exit status 2, and then neither file is written.
 
 The block's study runs outside CI. ``python -m carts.crossings [--workers N] [--only crossings|slow_ramp]`` runs the op and startup benches at the 80 crossings of the specification's ranges and the start-up with a 100 us ramp at each corner at -40 C, with the project's own ngspice runner and N runs side by side (4 unless given). It writes ``doc/crossings.csv`` and ``doc/slow_ramp.csv``.
+
+The kit's KLayout LVS
+---------------------
+
+``make lvs-klayout`` runs the kit's KLayout LVS deck with ``python -m carts.lvs_klayout GDS CDL CELL`` on carts_rzt and on cgm_bias, each against its CDL in ``build/spice/``, and writes each result to ``build/checks/lvs_klayout_CELL.json``. A match gives exit status 0 and a mismatch exit status 1, each with one line that names the unmatched pins, nets and devices. A run that gives no result, because a tool, a file or a readable lvsdb is missing, gives exit status 2 and is written as a mismatch, and it fails the target.
+
+A mismatch does not stop the target. ``make pending`` judges it, and fails when the cell's row ``carts:lvs-klayout:CELL`` is gone from ``signoff/pending``, so a cell whose row still stands does not stop ``make test`` before the sign-off run.
 
 Layout checks
 -------------
@@ -103,6 +112,50 @@ Layout checks
 ``make check-layout`` runs the project's own checks of the built layouts, which signoff does not make, on every GDS that ``make views`` builds, and writes each result to ``build/checks/``. It reads the built files and never rebuilds one, so a damaged GDS is judged as it stands.
 
 The guard-ring check, ``python -m carts.checks.guard_ring GDS ... --out FILE``, reads the layers through the hierarchy, since every rppd body sits in a PCell subcell. It takes the body as the kit's KLayout LVS deck derives rppd, so rsil and rhigh bodies are left out. A body is guarded when it lies in the hole of a closed ptap ring, Activ and pSD outside NWell, without touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts on each of its four sides. For every cell whose hierarchy holds rppd devices the check prints the bodies and rings it judged and the shapes it read on each layer. A body outside every guarding ring gives a line that ends in ``not enclosed by a guard ring`` with the reason in brackets, and exit status 1. A cell whose rppd devices yield fewer bodies than devices also fails. A missing, empty or unreadable file and a file with no rppd device give a one-line error and exit status 2.
+
+The LU.b check, ``python -m carts.checks.lu_b GDS ... --out FILE``, measures the kit's rule that every part of N+ Activ outside NWell lies within 20 um of a substrate tie. N+ Activ is Activ without pSD and outside the nSD block, NWell and the PWell block, as the kit's DRC deck derives it, and a tie is a region of P+ Activ outside NWell that holds a contact under Metal1. The check reads each top cell through the hierarchy and finds, for every N+ region, the point farthest from its nearest tie, with the Euclidean distance and to within 1 nm. It prints the greatest distance of the layout, its place and the cell whose Activ holds it, the nearest tie, and the margin to the limit, which it reads from the kit's DRC rule table. Each region beyond the limit gives a line that ends in ``beyond 20 um``, and exit status 1.
+
+This is stricter than the kit's DRC deck, which flags an N+ region only when no part of it comes within 20 um of a ptap, and takes a ptap without a contact. A stripe from 5 to 25 um beside a tie passes the deck and fails this check at 25 um. A top cell whose hierarchy holds nMOS or npn devices but yields no N+ Activ fails, and so does a cell with N+ Activ but no tie, or with N+ Activ that is not Manhattan, which the check does not measure. A layer that a cell lacks is printed as having no shapes.
+
+The wide-metal spacing check, ``python -m carts.checks.wide_metal_spacing GDS ... --out FILE``, measures the space beside wide lines on each metal, with the rules' space, width and run read from the kit's DRC rule table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Space
+     - Beside lines wider than
+     - Over a parallel run above
+   * - M1.e
+     - Metal1
+     - 0.22 um
+     - 0.3 um
+     - 1 um
+   * - M1.f
+     - Metal1
+     - 0.6 um
+     - 10 um
+     - 10 um
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.24 um
+     - 0.39 um
+     - 1 um
+   * - Mn.f
+     - Metal2 to Metal5
+     - 0.6 um
+     - 10 um
+     - 10 um
+   * - TM2.bR
+     - TopMetal2
+     - 5 um
+     - 5 um
+     - 50 um
+
+A line is wide where it survives an opening by the rule's width, as in the kit's deck. The check takes every edge that bounds a wide part and measures its space to every facing edge of the same layer, whether the other line is wide or narrow, over a parallel run measured on the wide part alone. For each layer and rule it prints the least space up to five times the rule's space, with its place and margin, and each space below the rule gives a line that ends in the rule's space, and exit status 1. The kit's deck writes these rules as a separation between a layer and its own wide part, which leaves out a pair of two wide lines, so this check is the one that measures that case. A top cell whose hierarchy holds devices but yields no Metal1 fails. Both checks give a one-line error and exit status 2 for a missing or unreadable file or a kit whose rule table cannot be read.
+
+``scripts/compare_drc_deck.py`` compares both checks with the kit's DRC deck on a copy of the built carts_rzt with five planted cases, and writes what each printed to ``doc/drc_deck_comparison.txt``. It is run by hand, outside CI.
 
 Residual search
 ---------------

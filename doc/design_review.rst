@@ -49,12 +49,12 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - built
    * - DR10
      - own layout checks could pass without seeing a device
-     - a test case of each own layout check with its violation inside a subcell, and a failure when a cell with devices yields none. For the guard-ring check these are the subcell cases and the cells with rppd devices but no body in ``tests/test_guard_ring.py``
-     - built for the guard-ring check, open for LU.b and the wide-metal spacing (pending rows ``carts:check:lu_b`` and ``carts:check:wide_metal_spacing``)
+     - a test case of each own layout check with its violation inside a subcell, and a failure when a cell with devices yields none. For the guard-ring check these are the subcell cases and the cells with rppd devices but no body in ``tests/test_guard_ring.py``, for LU.b the subcell cases and an nMOS cell without Activ in ``tests/test_lu_b.py``, and for the wide-metal spacing the subcell cases and an rppd cell without Metal1 in ``tests/test_wide_metal_spacing.py``
+     - built
    * - DR11
      - the LU.b comparison with the kit's deck could not catch the error it was for
-     - the three planted cases at 19.5 um, 20.5 um and a stripe from 5 to 25 um in the LU.b script's tests and in its recorded comparison
-     - open, with the LU.b script (pending row ``carts:check:lu_b``)
+     - the three planted cases at 19.5 um, 20.5 um and a stripe from 5 to 25 um in ``tests/test_lu_b.py``, and the comparison with the kit's DRC deck in ``doc/drc_deck_comparison.txt``, written by ``scripts/compare_drc_deck.py``, in which the deck passes the stripe and the script flags it at 25 um
+     - built
    * - DR12
      - the crossings row could neither stand with a listed miss nor be dropped when met
      - the pending map of ``carts:corners:crossings`` reads the study's record ``doc/crossings.csv`` and counts the row delivered only when all 80 cases of each bench are there and none misses, tested in both states in a copy in ``tests/test_pending.py``

@@ -7,8 +7,8 @@ CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a 
 | command | what it does |
 |---|---|
 | `make` | sets up `.venv`, characterises rppd from the kit's models, sizes each design from its target, builds the netlist, CDL and GDS of each design, draws and extracts the block, writes its typical gm under `build/`, and prints the sizing summary |
-| `make check-layout` | runs the project's own layout checks on every built GDS and writes their results to `build/checks/` |
-| `make test` | runs `make views`, the kit's KLayout LVS, the own layout checks, the unit tests and one whole sign-off run, prints the time of each stage, and prints and checks the pending list |
+| `make check-layout` | runs the project's own layout checks, the guard ring, LU.b and the spacing beside wide metal, on every built GDS, prints each rule's margin and writes the results to `build/checks/` |
+| `make test` | runs `make views`, the kit's KLayout LVS on carts_rzt and cgm_bias, the own layout checks, the unit tests and one whole sign-off run, prints the time of each stage, and prints and checks the pending list |
 
 `make signoff` runs the sign-off alone, and `make refresh-views` copies the generated netlists, design files and typical gm to their committed places after a change that is meant. `make picture` draws the block's layout into `doc/cgm_bias_layout.png`. CI runs `.ci/run`, which calls `make test` and never `make refresh-views`.
 
