@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import re
@@ -10,12 +9,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import layout_cases
 from carts import design, layout
 from carts.checks import guard_ring, layers
 from carts.model import CartsError, units
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATE = ROOT / "tests" / "cases" / "guard_ring" / "generate.py"
 REMOVE = ROOT / "tests" / "faults" / "remove_guard_ring.py"
 BUILT = ROOT / "build" / "gds" / "carts_rzt.gds"
 MISS = "not enclosed by a guard ring"
@@ -24,17 +23,12 @@ MISS_LINE = re.compile(r"^(\w+): rppd body at \((-?[\d.]+), (-?[\d.]+)\) um not 
 
 @pytest.fixture(scope="session")
 def drawing():
-    spec = importlib.util.spec_from_file_location("guard_ring_cases", GENERATE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return layout_cases.drawing("guard_ring")
 
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("guard_ring")
-    subprocess.run([sys.executable, str(GENERATE), str(folder)], check=True, cwd=ROOT)
-    return folder
+    return layout_cases.generate("guard_ring", tmp_path_factory.mktemp("guard_ring"))
 
 
 @pytest.fixture(scope="session")

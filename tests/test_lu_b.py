@@ -1,37 +1,29 @@
-import importlib.util
 import json
 import math
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
 import pytest
 
+import layout_cases
 from carts import design, layout
 from carts.checks import lu_b
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATE = ROOT / "tests" / "cases" / "lu_b" / "generate.py"
 MISS_LINE = re.compile(r"^(\w+): N\+ Activ at \((-?[\d.]+), (-?[\d.]+)\) um in (\S+) lies ([\d.]+) um from the "
                        r"nearest substrate tie, beyond 20 um$")
 
 
 @pytest.fixture(scope="session")
 def drawing():
-    spec = importlib.util.spec_from_file_location("lu_b_cases", GENERATE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return layout_cases.drawing("lu_b")
 
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lu_b")
-    subprocess.run([sys.executable, str(GENERATE), str(folder)], check=True, cwd=ROOT)
-    return folder
+    return layout_cases.generate("lu_b", tmp_path_factory.mktemp("lu_b"))
 
 
 def check(capsys, tmp_path, *layouts):

@@ -1,17 +1,14 @@
-import importlib.util
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+import layout_cases
 from carts import design, layout
 from carts.checks import wide_metal_spacing
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATE = ROOT / "tests" / "cases" / "wide_metal_spacing" / "generate.py"
 
 # each metal with its layer, its wide-line rule and that rule's space in um
 METALS = {
@@ -23,17 +20,12 @@ METALS = {
 
 @pytest.fixture(scope="session")
 def drawing():
-    spec = importlib.util.spec_from_file_location("wide_metal_spacing_cases", GENERATE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return layout_cases.drawing("wide_metal_spacing")
 
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wide_metal_spacing")
-    subprocess.run([sys.executable, str(GENERATE), str(folder)], check=True, cwd=ROOT)
-    return folder
+    return layout_cases.generate("wide_metal_spacing", tmp_path_factory.mktemp("wide_metal_spacing"))
 
 
 def check(capsys, tmp_path, *layouts):

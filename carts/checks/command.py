@@ -51,5 +51,11 @@ def main(label, module, judge_file, report, argv=None):
     return 0 if passed else 1
 
 
+def file_result(path, layout, judged):
+    """The result of one GDS from the results of the cells judged in it."""
+    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
+            "pass": all(cell["pass"] for cell in judged)}
+
+
 def count(number, word, plural):
     return f"{number} {word if number == 1 else plural}"

@@ -139,8 +139,7 @@ def judge_file(path):
     if not cells:
         raise CartsError(f"{path}: no cell holds an rppd device, so the guard-ring check has nothing to judge")
     judged = [judge_cell(layout, cell, counts[cell.cell_index()], numbers) for cell in cells]
-    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
-            "pass": all(cell["pass"] for cell in judged)}
+    return command.file_result(path, layout, judged)
 
 
 def report(result):

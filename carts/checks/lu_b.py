@@ -213,8 +213,7 @@ def judge_file(path):
     numbers = layers()
     rule = limit()
     judged = [judge_cell(layout, cell, numbers, rule) for cell in layout.top_cells()]
-    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
-            "pass": all(cell["pass"] for cell in judged)}
+    return command.file_result(path, layout, judged)
 
 
 def report(result):

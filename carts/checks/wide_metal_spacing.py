@@ -114,8 +114,7 @@ def judge_file(path):
     numbers = layers()
     rules = rule_values()
     judged = [judge_cell(layout, cell, numbers, rules) for cell in layout.top_cells()]
-    return {"path": str(path), "top": [cell.name for cell in layout.top_cells()], "cells": judged,
-            "pass": all(cell["pass"] for cell in judged)}
+    return command.file_result(path, layout, judged)
 
 
 def describe(name, entry):
