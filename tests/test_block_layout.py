@@ -1,24 +1,16 @@
-import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
+import layout_cases
 from carts import kit, layout
 from carts.model import CartsError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(path.stem + "_under_test", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-block = load(ROOT / "layout" / "cgm_bias.py")
-schematic = load(ROOT / "cells" / "cgm_bias.py")
+block = layout_cases.load(ROOT / "layout" / "cgm_bias.py")
+schematic = layout_cases.load(ROOT / "cells" / "cgm_bias.py")
 
 
 def places(plan, kind):

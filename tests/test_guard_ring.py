@@ -42,11 +42,7 @@ def fresh_carts_rzt(tmp_path_factory):
 
 
 def check(capsys, tmp_path, *layouts):
-    out = tmp_path / "checks" / "guard_ring.json"
-    status = guard_ring.main([*map(str, layouts), "--out", str(out)])
-    printed = capsys.readouterr()
-    result = json.loads(out.read_text())
-    return status, printed, result
+    return layout_cases.check(guard_ring, capsys, tmp_path, *layouts)
 
 
 def misses(output):

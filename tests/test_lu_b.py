@@ -27,10 +27,7 @@ def cases(tmp_path_factory):
 
 
 def check(capsys, tmp_path, *layouts):
-    out = tmp_path / "checks" / "lu_b.json"
-    status = lu_b.main([*map(str, layouts), "--out", str(out)])
-    printed = capsys.readouterr()
-    return status, printed, json.loads(out.read_text())
+    return layout_cases.check(lu_b, capsys, tmp_path, *layouts)
 
 
 def judged(result):

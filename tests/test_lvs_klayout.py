@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import shutil
@@ -9,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import layout_cases
 from carts import layout, lvs_klayout, netlist
 from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
 
@@ -164,14 +164,7 @@ def test_database_without_header_is_refused(tmp_path):
 
 # block CDL
 
-def load(path):
-    spec = importlib.util.spec_from_file_location(path.stem + "_under_test", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-schematic = load(ROOT / "cells" / "cgm_bias.py")
+schematic = layout_cases.load(ROOT / "cells" / "cgm_bias.py")
 CARTS_RZT = Design("carts_rzt", Series((UNIT, UNIT, UNIT)), 3000.0, 0.0)
 
 

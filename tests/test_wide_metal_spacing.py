@@ -29,10 +29,7 @@ def cases(tmp_path_factory):
 
 
 def check(capsys, tmp_path, *layouts):
-    out = tmp_path / "checks" / "wide_metal_spacing.json"
-    status = wide_metal_spacing.main([*map(str, layouts), "--out", str(out)])
-    printed = capsys.readouterr()
-    return status, printed, json.loads(out.read_text())
+    return layout_cases.check(wide_metal_spacing, capsys, tmp_path, *layouts)
 
 
 def entry(result, layer, rule):
