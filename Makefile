@@ -8,9 +8,9 @@ LAYOUTS := carts_rzt cgm_bias
 CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
 
-.PHONY: views venv characterise size build schematic layout extract typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
+.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
 
-views: venv characterise size build schematic layout extract typical
+views: venv characterise size build schematic layout lef extract model typical
 
 venv: $(VENV)/.installed
 
@@ -39,9 +39,19 @@ schematic: venv
 layout: venv
 	$(VENV)/bin/python -m carts.layout layout/cgm_bias.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
 
+# the LEF abstracts of the built layouts
+lef: venv
+	$(VENV)/bin/python -m carts.lef build/gds/carts_rzt.gds carts_rzt build/lef/carts_rzt.lef
+	$(VENV)/bin/python -m carts.lef build/gds/cgm_bias.gds cgm_bias build/lef/cgm_bias.lef --input IN --output OUT
+
 # the netlist that sign-off simulates, with the wiring's resistance and capacitance
 extract: venv
-	$(RUN) signoff extract $(CONFIG) cgm_bias
+	$(RUN) signoff extract $(CONFIG) carts_rzt cgm_bias
+
+# the resistor's Verilog-A model, fitted to its extracted netlist, and OpenVAF's build of it
+model: venv
+	$(VENV)/bin/python -m carts.vamodel build/extracted/carts_rzt.spice carts_rzt build/va/carts_rzt.va
+	openvaf build/va/carts_rzt.va -o build/va/carts_rzt.osdi
 
 # typical gm of the mc bench on that netlist, since the mc row compares each sample with it
 typical: venv
@@ -104,6 +114,9 @@ refresh-views:
 	done
 	cp build/spice/cgm_bias.spice cells/cgm_bias.spice
 	cp build/typical.inc benches/typical.inc
+	mkdir -p model lef
+	cp build/va/carts_rzt.va model/carts_rzt.va
+	cp build/lef/carts_rzt.lef build/lef/cgm_bias.lef lef/
 
 # copy of the locked specification, never edited here
 lock:

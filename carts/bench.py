@@ -79,22 +79,30 @@ def deck(bench_text, corner, option_text, kit=KIT):
     return "\n".join(header(corner, option_text, kit) + body) + "\n"
 
 
-def run(bench, corner, folder, root=".", kit=KIT, cells=CELLS):
+def run(bench, corner, folder, root=".", kit=KIT, cells=CELLS, osdi=()):
     """Runs benches/BENCH.sp on the given netlists at one corner and returns the run folder."""
-    root = Path(root)
-    path = root / "benches" / f"{bench}.sp"
+    path = Path(root) / "benches" / f"{bench}.sp"
     try:
         bench_text = path.read_text()
-        netlists = "\n".join((root / cell).read_text() for cell in cells)
     except OSError as error:
         raise CartsError(f"bench {bench}: cannot read {error.filename}") from None
+    return run_text(bench_text, cells, corner, folder, root, kit, osdi, f"bench {bench}")
+
+
+def run_text(bench_text, cells, corner, folder, root=".", kit=KIT, osdi=(), label="bench"):
+    """Runs a bench's text on the given netlists at one corner and returns the run folder."""
+    root = Path(root)
+    try:
+        netlists = "\n".join((root / cell).read_text() for cell in cells)
+    except OSError as error:
+        raise CartsError(f"{label}: cannot read {error.filename}") from None
     text = deck(bench_text, corner, options(root), kit)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlists)
     with spice.kit_environment(kit):
-        spice.run_control(text, folder, "run", kit, f"bench {bench} at {corner.label()}")
+        spice.run_control(text, folder, "run", kit, f"{label} at {corner.label()}", osdi)
     return folder
 
 

@@ -44,13 +44,15 @@ def composite_lines(offer, kit=KIT):
     return _string(groups)
 
 
-def _render(template, name, units, generator):
+def render(template, **values):
     try:
-        return _environment.get_template(template).render(
-            name=name, ports=PORTS, units=units, dummies=DUMMIES, generator=generator
-        )
+        return _environment.get_template(template).render(**values)
     except jinja2.TemplateError as error:
         raise CartsError(f"template {template}: {error}") from None
+
+
+def _render(template, name, units, generator):
+    return render(template, name=name, ports=PORTS, units=units, dummies=DUMMIES, generator=generator)
 
 
 def spice(design, generator="carts build"):

@@ -55,7 +55,7 @@ def kit_environment(kit):
                 os.environ[key] = value
 
 
-def _execute(text, folder, name, kit, label):
+def _execute(text, folder, name, kit, label, osdi=()):
     # Workers in threads run decks side by side, so os.environ is only read here.
 
     # deck and kit set-up
@@ -70,6 +70,14 @@ def _execute(text, folder, name, kit, label):
         stale.unlink(missing_ok=True)
     deck.write_text(text)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+    # compiled Verilog-A, loaded as signoff's [spice] osdi loads it
+    if osdi:
+        missing = [str(path) for path in osdi if not Path(path).is_file()]
+        if missing:
+            raise CartsError(f"{label}: missing compiled model {missing[0]}")
+        with open(folder / ".spiceinit", "a") as stream:
+            stream.write("".join(f"\nosdi {Path(path).resolve()}\n" for path in osdi))
 
     # run
     if not _Ngspice.is_available():
@@ -92,9 +100,9 @@ def _execute(text, folder, name, kit, label):
     return deck, raw
 
 
-def run_control(text, folder, name, kit, label):
+def run_control(text, folder, name, kit, label, osdi=()):
     """Runs a deck whose control block writes its own data files into folder, and returns the deck's path."""
-    deck, _ = _execute(text, folder, name, kit, label)
+    deck, _ = _execute(text, folder, name, kit, label, osdi)
     return deck
 
 

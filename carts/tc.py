@@ -46,5 +46,16 @@ def end_point_tc(temperatures, values, t_ref=T_REF):
     return 1e6 * (hottest[1] - coldest[1]) / (reference * (hottest[0] - coldest[0]))
 
 
+def end_point_line(temperatures, values, t_ref=T_REF):
+    """The straight line through the coldest and hottest points, as its value at t_ref and its TC in 1/C."""
+    points = _curve(temperatures, values)
+    (t_cold, cold), (t_hot, hot) = points[0], points[-1]
+    slope = (hot - cold) / (t_hot - t_cold)
+    value = cold + slope * (t_ref - t_cold)
+    if value <= 0:
+        raise CartsError(f"tc: the end-point line is {value:g} at {t_ref:g} C, not positive")
+    return value, slope / value
+
+
 def end_point_tc_abs(temperatures, values, t_ref=T_REF):
     return abs(end_point_tc(temperatures, values, t_ref))

@@ -37,8 +37,8 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - built
    * - DR7
      - the model's capacitance and TC were taken from the wrong netlist
-     - a hand calculation of the pi network's -3 dB frequency against the model, and the rows ``model_r``, ``model_tc`` and ``model_f3db``
-     - open, with the Verilog-A view (pending row ``carts:view:verilog_a``)
+     - ``carts/vamodel.py`` takes R(T0), TC1 and C from the netlist that ``signoff extract`` writes, and C from an AC run with both ends tied, never from the -3 dB point. ``tests/test_vamodel.py`` compares the model's -3 dB frequency and TC with hand values, and its C with the units' and wiring capacitance summed by hand. The rows ``model_r``, ``model_tc`` and ``model_f3db`` judge the model against the extracted netlist
+     - built
    * - DR8
      - CI ran sign-off twice, or inside its own faults
      - ``make test`` runs one sign-off and prints the time of each stage, the fault builds call ``make views``, and the README records the time of a whole CI run

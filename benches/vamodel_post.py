@@ -1,0 +1,33 @@
+import os
+import sys
+
+from carts import bias, vamodel
+from carts.model import CartsError
+
+
+def main(arguments):
+    try:
+        if arguments:
+            raise CartsError("expected no argument")
+        folder, _ = bias.signoff_run()
+        temperatures, cell, model = bias.read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
+        r_error, r_temperature = vamodel.worst_value_error(temperatures, cell, model)
+        tc_error, tc_cell, tc_model = vamodel.tc_error(temperatures, cell, model)
+        cell_hz, model_hz = bias.read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
+        f3db_error = vamodel.f3db_error(float(cell_hz), float(model_hz))
+    except (OSError, ValueError, CartsError) as error:
+        print(f"vamodel_post: {error}", file=sys.stderr)
+        return 1
+    print(f"r_err_pct = {r_error:.4f}")
+    print(f"r_err_temp_c = {r_temperature:g}")
+    print(f"tc_cell_ppm = {tc_cell:.4f}")
+    print(f"tc_model_ppm = {tc_model:.4f}")
+    print(f"tc_err_pct = {tc_error:.3f}")
+    print(f"f3db_cell_ghz = {cell_hz / 1e9:.4f}")
+    print(f"f3db_model_ghz = {model_hz / 1e9:.4f}")
+    print(f"f3db_err_pct = {f3db_error:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
