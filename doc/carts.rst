@@ -85,10 +85,71 @@ The types are rppd, rsil and rhigh. Characterisation sweeps each type over six l
 
 ``--w`` fixes the unit width and leaves only the residual to reach the value. ``--tc`` takes a positive or negative end-point TC, which changes only the unit length. It must lie between the body's and the ends' own TCs.
 
+Views of a resistor
+-------------------
+
+Besides the netlist, CDL and GDS that ``carts build`` writes, ``make views`` writes two views of carts_rzt from its layout, a LEF abstract for placing it and a Verilog-A model for simulating it without its units. The block cgm_bias gets a LEF abstract too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Built file
+     - Committed copy
+     - Written by
+   * - LEF abstract of carts_rzt
+     - ``build/lef/carts_rzt.lef``
+     - ``lef/carts_rzt.lef``
+     - ``python -m carts.lef GDS CELL OUTPUT [--input PORT] [--output PORT]``
+   * - LEF abstract of cgm_bias
+     - ``build/lef/cgm_bias.lef``
+     - ``lef/cgm_bias.lef``
+     - the same, with ``--input IN --output OUT``
+   * - Verilog-A model of carts_rzt
+     - ``build/va/carts_rzt.va``
+     - ``model/carts_rzt.va``
+     - ``python -m carts.vamodel EXTRACTED_NETLIST CELL OUTPUT``
+   * - compiled model
+     - ``build/va/carts_rzt.osdi``
+     - none
+     - ``openvaf build/va/carts_rzt.va -o build/va/carts_rzt.osdi``
+
+``make refresh-views`` copies the LEF files and the model to their committed places, and sign-off holds each committed copy equal to the one just built.
+
+LEF abstract
+~~~~~~~~~~~~
+
+The LEF writer reads the GDS with the klayout module. The macro is of class BLOCK, and its SIZE is the bounding box of every drawn layer. The shapes keep the GDS cell's coordinates and ORIGIN moves the lower-left corner to 0 0, so the macro is placed at the same origin as the GDS cell. Each port label in the top cell gives a pin with the merged shapes of its own metal that the label touches. VDD is a power pin, VSS and SUB are ground pins, and every other pin is a signal. A pin is INOUT unless ``--input`` or ``--output`` names it.
+
+All other metal and every via layer go under OBS. Each layer's remaining metal is rounded out to a 2 um grid and closed over gaps up to 4 um, so that the block's dense wiring takes a few rectangles, and the added area stays 0.6 um from the pins on the same and the adjacent metal layers. The drawn metal itself is always covered. carts_rzt has its three pins on Metal1. cgm_bias has IN, OUT and VSS on Metal4 and VDD on Metal2.
+
+Verilog-A model
+~~~~~~~~~~~~~~~
+
+The model is a pi network after "The influence of geometry and temperature on the parameters of integrated resistors" (section 2). Two halves of R(T) = R(T0) [1 + TC1 (T - T0)] with T0 = 27 C run from A through an inner node to B, and C/4, C/2 and C/4 go from A, the inner node and B to SUB. Each half carries its thermal noise.
+
+``python -m carts.vamodel`` takes its three values from the netlist that ``signoff extract`` wrote for the cell, simulated at the typical corner with the project's runner and the sign-off configuration's options. R(T0) and TC1 are the straight line through the netlist's resistance at -40 and 125 C. C is the netlist's whole capacitance to SUB, measured at 100 MHz with A and B tied together, which holds the units' own capacitance from the kit's model and Magic's wiring capacitance. It is never fitted to the -3 dB frequency. Magic also gives each unit's body a node of its own, which floats in the netlist and couples to the string through about 16 aF, so those capacitors count only through that coupling. The model's first lines name the netlist and the part of C that is wiring.
+
+To use the model in ngspice, load the compiled file and give the module a model name.
+
+.. code-block:: spice
+
+   .control
+   pre_osdi build/va/carts_rzt.osdi
+   .endc
+   .model carts_rzt_va carts_rzt
+   NR1 a b 0 carts_rzt_va
+
+The line ``osdi build/va/carts_rzt.osdi`` in ``.spiceinit`` does the same, and sign-off loads it from ``[spice] osdi`` in ``signoff/cgm_bias.toml``. A writer run on a missing or garbled netlist gives a one-line error and exit status 2, and leaves an earlier model in place. A model that OpenVAF cannot compile stops ``make views``.
+
+The pi network puts the -3 dB point with the far end open at 2.28 / (2 pi R C), where a distributed line has it at 2.43 / (2 pi R C), so the model lies about 6 % below a netlist whose capacitance is spread along its length. The bench ``vamodel`` compares the model with the extracted cell, and its figures are in the datasheet of cgm_bias.
+
 The bench post scripts
 ----------------------
 
-signoff runs ``benches/tc_post.py`` after each run of the TC bench and ``benches/value_post.py`` after each run of the value bench, in the project's root, with ``SIGNOFF_DIR`` naming the run folder. The value script takes the design file as its one argument, so each design's bench names its own target. Both print a line ``name = number`` for each figure and exit with status 1 and one line on standard error when a file is missing, garbled, cut short or not finite.
+signoff runs ``benches/tc_post.py`` after each run of the TC bench, ``benches/value_post.py`` after each run of the value bench and ``benches/vamodel_post.py`` after each run of the model bench, in the project's root, with ``SIGNOFF_DIR`` naming the run folder. The value script takes the design file as its one argument, so each design's bench names its own target. Each prints a line ``name = number`` for each figure and exits with status 1 and one line on standard error when a file is missing, garbled, cut short or not finite.
+
+The model script reads the cell's and the model's resistance from -40 to 125 C and their -3 dB frequencies. ``r_err_pct`` is the greatest difference of the model from the cell over the sweep, with ``r_err_temp_c`` its temperature, the first one where two are equal. ``tc_err_pct`` is the difference of the two end-point TCs over the cell's, each taken against its own value at 27 C, and ``f3db_err_pct`` the difference of the two frequencies over the cell's.
 
 The block cgm_bias
 ------------------

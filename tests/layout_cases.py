@@ -1,8 +1,8 @@
 import importlib.util
 import json
-import subprocess
-import sys
 from pathlib import Path
+
+import klayout.db as kdb
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,7 +25,16 @@ def drawing(name):
 
 
 def generate(name, folder):
-    subprocess.run([sys.executable, str(generator(name)), str(folder)], check=True, cwd=ROOT)
+    """Writes each drawing in CASES of tests/cases/NAME/generate.py to FOLDER/CASE.gds, with an empty and a
+    garbled file beside them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    for case, build in drawing(name).CASES.items():
+        build().write(str(folder / f"{case}.gds"), options)
+    (folder / "empty.gds").write_bytes(b"")
+    (folder / "garbled.gds").write_bytes(b"written by tests/layout_cases.py, not a GDS stream\n")
     return folder
 
 

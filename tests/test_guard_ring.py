@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 import layout_cases
-from carts import design, layout
+from carts import design
 from carts.checks import guard_ring, layers
 from carts.model import CartsError, units
 
@@ -29,16 +29,6 @@ def drawing():
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
     return layout_cases.generate("guard_ring", tmp_path_factory.mktemp("guard_ring"))
-
-
-@pytest.fixture(scope="session")
-def fresh_carts_rzt(tmp_path_factory):
-    """carts_rzt drawn from its design file into a folder of its own, as make views draws it."""
-    folder = tmp_path_factory.mktemp("carts_rzt")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(folder)
-        path = layout.build_gds(design.read(ROOT / "designs" / "carts_rzt.toml"))
-    return folder / path
 
 
 def check(capsys, tmp_path, *layouts):

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 import layout_cases
-from carts import design, layout, lef
+from carts import lef
 from carts.checks.layers import layer_numbers
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,16 +22,6 @@ def drawing():
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
     return layout_cases.generate("lef", tmp_path_factory.mktemp("lef"))
-
-
-@pytest.fixture(scope="session")
-def fresh_carts_rzt(tmp_path_factory):
-    """carts_rzt drawn from its design file into a folder of its own, as make views draws it."""
-    folder = tmp_path_factory.mktemp("carts_rzt")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.chdir(folder)
-        path = layout.build_gds(design.read(ROOT / "designs" / "carts_rzt.toml"))
-    return folder / path
 
 
 def nm(word):

@@ -1,6 +1,3 @@
-import sys
-from pathlib import Path
-
 import klayout.db as kdb
 
 from carts.checks.layers import layer_numbers
@@ -92,20 +89,3 @@ CASES = {
     "split_port": split_port,
     "floating_label": floating_label,
 }
-
-
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    options = kdb.SaveLayoutOptions()
-    options.format = "GDS2"
-    for name, build in CASES.items():
-        build().write(str(folder / f"{name}.gds"), options)
-    (folder / "empty.gds").write_bytes(b"")
-    (folder / "garbled.gds").write_bytes(b"written by generate.py, not a GDS stream\n")
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: generate.py FOLDER")
-    main(sys.argv[1])

@@ -1,6 +1,3 @@
-import sys
-from pathlib import Path
-
 import klayout.db as kdb
 
 from carts.checks.layers import layer_numbers
@@ -186,19 +183,3 @@ CASES = {
     "device_without_activ": device_without_activ,
     "slanted": slanted,
 }
-
-
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    options = kdb.SaveLayoutOptions()
-    options.format = "GDS2"
-    for name, build in CASES.items():
-        build().write(str(folder / f"{name}.gds"), options)
-    (folder / "garbled.gds").write_bytes(b"written by generate.py, not a GDS stream\n")
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: generate.py FOLDER")
-    main(sys.argv[1])
