@@ -15,20 +15,11 @@ from carts.checks import guard_ring, layers
 from carts.model import CartsError, units
 
 ROOT = Path(__file__).resolve().parents[1]
+LAYOUT_CASES = "guard_ring"
 REMOVE = ROOT / "tests" / "faults" / "remove_guard_ring.py"
 BUILT = ROOT / "build" / "gds" / "carts_rzt.gds"
 MISS = "not enclosed by a guard ring"
 MISS_LINE = re.compile(r"^(\w+): rppd body at \((-?[\d.]+), (-?[\d.]+)\) um not enclosed by a guard ring \((.+)\)$")
-
-
-@pytest.fixture(scope="session")
-def drawing():
-    return layout_cases.drawing("guard_ring")
-
-
-@pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    return layout_cases.generate("guard_ring", tmp_path_factory.mktemp("guard_ring"))
 
 
 def check(capsys, tmp_path, *layouts):

@@ -5,23 +5,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-import layout_cases
 from carts import lef
 from carts.checks.layers import layer_numbers
 
 ROOT = Path(__file__).resolve().parents[1]
+LAYOUT_CASES = "lef"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DRAWN = layer_numbers([f"{name.lower()}_drw" for name in METALS])
-
-
-@pytest.fixture(scope="session")
-def drawing():
-    return layout_cases.drawing("lef")
-
-
-@pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    return layout_cases.generate("lef", tmp_path_factory.mktemp("lef"))
 
 
 def nm(word):

@@ -12,18 +12,9 @@ from carts import design, layout
 from carts.checks import lu_b
 
 ROOT = Path(__file__).resolve().parents[1]
+LAYOUT_CASES = "lu_b"
 MISS_LINE = re.compile(r"^(\w+): N\+ Activ at \((-?[\d.]+), (-?[\d.]+)\) um in (\S+) lies ([\d.]+) um from the "
                        r"nearest substrate tie, beyond 20 um$")
-
-
-@pytest.fixture(scope="session")
-def drawing():
-    return layout_cases.drawing("lu_b")
-
-
-@pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    return layout_cases.generate("lu_b", tmp_path_factory.mktemp("lu_b"))
 
 
 def check(capsys, tmp_path, *layouts):

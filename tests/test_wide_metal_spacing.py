@@ -9,6 +9,7 @@ from carts import design, layout
 from carts.checks import wide_metal_spacing
 
 ROOT = Path(__file__).resolve().parents[1]
+LAYOUT_CASES = "wide_metal_spacing"
 
 # each metal with its layer, its wide-line rule and that rule's space in um
 METALS = {
@@ -16,16 +17,6 @@ METALS = {
     "metal2": ("metal2_drw", "Mn.e", 0.24),
     "topmetal2": ("topmetal2_drw", "TM2.bR", 5.0),
 }
-
-
-@pytest.fixture(scope="session")
-def drawing():
-    return layout_cases.drawing("wide_metal_spacing")
-
-
-@pytest.fixture(scope="session")
-def cases(tmp_path_factory):
-    return layout_cases.generate("wide_metal_spacing", tmp_path_factory.mktemp("wide_metal_spacing"))
 
 
 def check(capsys, tmp_path, *layouts):
