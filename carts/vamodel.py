@@ -14,9 +14,9 @@ GENERATOR = "python -m carts.vamodel"
 TEMPLATE = "resistor.va.j2"
 FIT_FOLDER = "build/va/fit"
 
-# At 100 MHz the capacitance of a resistor under 1 MOhm draws a current whose phase the resistance moves by
-# under a milliradian, so the tied ends measure the capacitance alone.
-CAPACITANCE_FREQUENCY = 1e8
+# The tied ends are driven at 1 kHz, where the resistance lowers the measured capacitance by about
+# (2 pi f R C)^2 / 120, which stays under 1e-4 for any R C below 17 us.
+CAPACITANCE_FREQUENCY = 1e3
 
 _MODELS = {entry.model for entry in RESISTORS.values()}
 

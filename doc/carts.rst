@@ -128,7 +128,7 @@ Verilog-A model
 
 The model is a pi network after "The influence of geometry and temperature on the parameters of integrated resistors" (section 2). Two halves of R(T) = R(T0) [1 + TC1 (T - T0)] with T0 = 27 C run from A through an inner node to B, and C/4, C/2 and C/4 go from A, the inner node and B to SUB. Each half carries its thermal noise.
 
-``python -m carts.vamodel`` takes its three values from the netlist that ``signoff extract`` wrote for the cell, simulated at the typical corner with the project's runner and the sign-off configuration's options. R(T0) and TC1 are the straight line through the netlist's resistance at -40 and 125 C. C is the netlist's whole capacitance to SUB, measured at 100 MHz with A and B tied together, which holds the units' own capacitance from the kit's model and Magic's wiring capacitance. It is never fitted to the -3 dB frequency. Magic also gives each unit's body a node of its own, which floats in the netlist and couples to the string through about 16 aF, so those capacitors count only through that coupling. The model's first lines name the netlist and the part of C that is wiring.
+``python -m carts.vamodel`` takes its three values from the netlist that ``signoff extract`` wrote for the cell, simulated at the typical corner with the project's runner and the sign-off configuration's options. R(T0) and TC1 are the straight line through the netlist's resistance at -40 and 125 C. C is the netlist's whole capacitance to SUB, measured at 1 kHz with A and B tied together, which holds the units' own capacitance from the kit's model and Magic's wiring capacitance. It is never fitted to the -3 dB frequency. Magic also gives each unit's body a node of its own, which floats in the netlist and couples to the string through about 16 aF, so those capacitors count only through that coupling. The model's first lines name the netlist and the part of C that is wiring.
 
 To use the model in ngspice, load the compiled file and give the module a model name.
 
