@@ -282,3 +282,8 @@ def test_a_tc1_of_the_wrong_sign_fails_the_tc_row(tmp_path):
     assert float(errors["kept"]["tc_err_pct"]) < 10
     assert float(errors["flipped"]["tc_err_pct"]) > 10
     assert float(errors["flipped"]["tc_err_pct"]) == pytest.approx(200, abs=5)
+
+
+def test_a_missing_compiled_model_stops_the_run(tmp_path):
+    with pytest.raises(CartsError, match="missing compiled model .*absent.osdi"):
+        bench.run_text("title\n.end\n", [], bench.Corner(), tmp_path / "run", ROOT, osdi=[tmp_path / "absent.osdi"])
