@@ -44,16 +44,16 @@ The design review table and its listed misses are in `doc/design_review.rst`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit ca99957 with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 12 min 41 s on 2026-12-25. `make test` printed these stage times.
+A whole `.ci/run` on a clean clone of commit 381c191 with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 13 min 14 s on 2026-12-25. `make test` printed these stage times.
 
 | stage | time |
 |---|---|
-| `make views`, with the set-up of `.venv`, the block's layout and its extraction | 97 s |
+| `make views`, with the set-up of `.venv`, the block's layout, the LEF abstracts, the extraction of both cells and the resistor's model | 105 s |
 | the kit's KLayout LVS on carts_rzt and cgm_bias | 8 s |
-| the own layout checks, guard ring, LU.b and wide-metal spacing | 1 s |
-| the unit tests | 73 s |
-| the sign-off run, of which extraction took 49 s, the specification's rows 192 s and the seven faults 389 s | 582 s |
-| `make test` in all | 761 s |
+| the own layout checks, guard ring, LU.b and wide-metal spacing | 2 s |
+| the unit tests | 87 s |
+| the sign-off run, of which extraction took 51 s, the specification's rows 201 s and the eight faults 390 s | 592 s |
+| `make test` in all | 794 s |
 
 On the netlist extracted from the block's layout, one start-up run at ss_cold and -40 C took 5.9 s and two Monte Carlo samples 4.8 and 6.3 s, each run alone on one thread with ngspice's default solver. The start-up run at ff_hot_rhigh and 125 C took 132 s that way. With the KLU solver, which the configuration now sets, ngspice gave 8 s of analysis time for that transient.
 
