@@ -44,3 +44,12 @@ def check(module, capsys, tmp_path, *layouts):
     status = module.main([*map(str, layouts), "--out", str(out)])
     printed = capsys.readouterr()
     return status, printed, json.loads(out.read_text())
+
+
+def refused(module, capsys, *arguments):
+    """Runs a layout check's command line that must stop with exit status 2 and one error line, and returns
+    that line."""
+    status = module.main([str(argument) for argument in arguments])
+    errors = capsys.readouterr().err.strip().splitlines()
+    assert status == 2 and len(errors) == 1, (status, errors)
+    return errors[0]

@@ -69,9 +69,7 @@ def test_garbled_layer_definitions_are_refused(tmp_path, monkeypatch, text, word
 
 def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    status = guard_ring.main([str(cases / "closed.gds"), "--out", str(tmp_path / "guard_ring.json")])
-    assert status == 2
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    layout_cases.refused(guard_ring, capsys, cases / "closed.gds", "--out", tmp_path / "guard_ring.json")
 
 
 # passing layouts
@@ -200,11 +198,7 @@ def test_absent_layers_are_reported_as_no_shapes(cases, tmp_path, capsys):
 ])
 def test_unjudgeable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
     out = tmp_path / "guard_ring.json"
-    status = guard_ring.main([str(cases / "closed.gds"), str(cases / f"{case}.gds"), "--out", str(out)])
-    printed = capsys.readouterr()
-    assert status == 2
-    errors = printed.err.strip().splitlines()
-    assert len(errors) == 1 and words in errors[0]
+    assert words in layout_cases.refused(guard_ring, capsys, cases / "closed.gds", cases / f"{case}.gds", "--out", out)
     result = json.loads(out.read_text())
     assert not result["pass"] and words in result["error"]
 
@@ -219,8 +213,7 @@ def test_bad_command_line_exits_2_with_one_line(capsys, arguments):
 def test_unwritable_result_exits_2(cases, tmp_path, capsys):
     blocked = tmp_path / "file"
     blocked.write_text("")
-    assert guard_ring.main([str(cases / "closed.gds"), "--out", str(blocked / "guard_ring.json")]) == 2
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    layout_cases.refused(guard_ring, capsys, cases / "closed.gds", "--out", blocked / "guard_ring.json")
 
 
 def test_crash_exits_2_with_one_line(cases, tmp_path, capsys, monkeypatch):

@@ -128,18 +128,13 @@ def test_layout_without_n_plus_passes_with_nothing_measured(cases, tmp_path, cap
 @pytest.mark.parametrize("case, words", [("missing", "no such layout"), ("garbled", "unreadable layout")])
 def test_unreadable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
     out = tmp_path / "lu_b.json"
-    status = lu_b.main([str(cases / "square_19900.gds"), str(cases / f"{case}.gds"), "--out", str(out)])
-    printed = capsys.readouterr()
-    assert status == 2
-    errors = printed.err.strip().splitlines()
-    assert len(errors) == 1 and words in errors[0]
+    assert words in layout_cases.refused(lu_b, capsys, cases / "square_19900.gds", cases / f"{case}.gds", "--out", out)
     assert not json.loads(out.read_text())["pass"]
 
 
 def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    assert lu_b.main([str(cases / "square_19900.gds"), "--out", str(tmp_path / "lu_b.json")]) == 2
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    layout_cases.refused(lu_b, capsys, cases / "square_19900.gds", "--out", tmp_path / "lu_b.json")
 
 
 # A second calculation of the greatest distance: every point of a fine grid over fixed layouts, which can

@@ -126,19 +126,15 @@ def test_absent_layers_are_no_shapes(cases, tmp_path, capsys):
 @pytest.mark.parametrize("case, words", [("missing", "no such layout"), ("garbled", "unreadable layout")])
 def test_unreadable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
     out = tmp_path / "wide_metal_spacing.json"
-    status = wide_metal_spacing.main([str(cases / "metal1_space_on_limit.gds"), str(cases / f"{case}.gds"),
-                                      "--out", str(out)])
-    printed = capsys.readouterr()
-    assert status == 2
-    errors = printed.err.strip().splitlines()
-    assert len(errors) == 1 and words in errors[0]
+    error = layout_cases.refused(wide_metal_spacing, capsys, cases / "metal1_space_on_limit.gds",
+                                 cases / f"{case}.gds", "--out", out)
+    assert words in error
     assert not json.loads(out.read_text())["pass"]
 
 
 def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    assert wide_metal_spacing.main([str(cases / "metal1_space_on_limit.gds"), "--out", str(tmp_path / "w.json")]) == 2
-    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    layout_cases.refused(wide_metal_spacing, capsys, cases / "metal1_space_on_limit.gds", "--out", tmp_path / "w.json")
 
 
 def test_odd_rule_width_is_refused(monkeypatch):
