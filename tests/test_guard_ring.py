@@ -17,7 +17,6 @@ from carts.model import CartsError, units
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT_CASES = "guard_ring"
 REMOVE = ROOT / "tests" / "faults" / "remove_guard_ring.py"
-BUILT = ROOT / "build" / "gds" / "carts_rzt.gds"
 MISS = "not enclosed by a guard ring"
 MISS_LINE = re.compile(r"^(\w+): rppd body at \((-?[\d.]+), (-?[\d.]+)\) um not enclosed by a guard ring \((.+)\)$")
 
@@ -72,21 +71,40 @@ def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     layout_cases.refused(guard_ring, capsys, cases / "closed.gds", "--out", tmp_path / "guard_ring.json")
 
 
-# passing layouts
-@pytest.mark.parametrize("case, summary", [
-    ("closed", ["array, 3 rppd bodies, 1 ring"]),
-    ("body_clear", ["array, 3 rppd bodies, 1 ring"]),
-    ("resistor_kinds", ["array, 3 rppd bodies, 1 ring"]),
-    ("subcell_ringed", ["block, 3 rppd bodies, 1 ring", "array, 3 rppd bodies, 1 ring"]),
-    ("block", ["cgm_bias, 9 rppd bodies, 2 rings", "rb, 4 rppd bodies, 1 ring", "carts_rzt, 5 rppd bodies, 1 ring"]),
+# passing layouts, with the rppd devices placed below each cell judged
+@pytest.mark.parametrize("case, summary, devices", [
+    ("closed", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
+    ("body_clear", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
+    ("resistor_kinds", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
+    ("subcell_ringed", ["block, 3 rppd bodies, 1 ring", "array, 3 rppd bodies, 1 ring"], {"block": 3, "array": 3}),
+    ("block", ["cgm_bias, 9 rppd bodies, 2 rings", "rb, 4 rppd bodies, 1 ring", "carts_rzt, 5 rppd bodies, 1 ring"],
+     {"cgm_bias": 9, "rb": 4, "carts_rzt": 5}),
+    ("arrayed", ["array, 6 rppd bodies, 1 ring"], {"array": 6}),
+    ("block_arrayed", ["block, 12 rppd bodies, 2 rings", "array, 6 rppd bodies, 1 ring"], {"block": 12, "array": 6}),
+    ("twin_holes", ["twin, 6 rppd bodies, 2 rings"], {"twin": 6}),
+    ("named_like_rppd", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
 ])
-def test_guarded_arrays_pass(cases, tmp_path, capsys, case, summary):
+def test_guarded_arrays_pass(cases, tmp_path, capsys, case, summary, devices):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
     assert status == 0
     assert [line[len("guard ring: "):] for line in printed.out.splitlines()
             if line.startswith("guard ring: ") and "rppd bodies" in line] == summary
     assert MISS not in printed.out + printed.err
     assert result["pass"] and all(cell["pass"] and not cell["misses"] for cell in cells(result).values())
+    assert {name: cell["devices"] for name, cell in cells(result).items()} == devices
+
+
+# The two arrays of twin_holes share one ptap polygon, so a check that reads only its first hole misses an array.
+def test_twin_rings_are_one_ptap_polygon_with_two_holes(cases, drawing):
+    gds = kdb.Layout()
+    gds.read(str(cases / "twin_holes.gds"))
+    cell = gds.cell("twin")
+    found = {}
+    for name in ("activ_drw", "psd_drw", "nwell_drw"):
+        index = gds.find_layer(*drawing.LAYERS[name])
+        found[name] = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+    ptap = ((found["activ_drw"] & found["psd_drw"]) - found["nwell_drw"]).merged()
+    assert [polygon.holes() for polygon in ptap.each()] == [2]
 
 
 # failing layouts, the reason of each miss in brackets
@@ -107,6 +125,7 @@ def test_guarded_arrays_pass(cases, tmp_path, capsys, case, summary):
     ("pair_cells_bare_first", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
     ("pair_cells_bare_second", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
     ("subcell_stray", {"block": 1, "array": 1}, "no closed ptap ring round it"),
+    ("twin_holes_stray", {"twin": 1}, "no closed ptap ring round it"),
 ])
 def test_unguarded_bodies_fail_one_line_each(cases, tmp_path, capsys, case, expected, reason):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
@@ -171,6 +190,7 @@ def test_miss_names_the_furthest_ring(cases, tmp_path, capsys, case, reasons):
     ("rsil_named_rppd", "array: 3 rppd devices yield no rppd body"),
     ("filled_square", "array: 3 rppd devices yield no rppd body"),
     ("one_unit_without_body", "array: 3 rppd devices yield only 2 rppd bodies"),
+    ("arrayed_short", "array: 7 rppd devices yield only 6 rppd bodies"),
 ])
 def test_devices_without_bodies_fail(cases, tmp_path, capsys, case, problem):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
@@ -195,6 +215,7 @@ def test_absent_layers_are_reported_as_no_shapes(cases, tmp_path, capsys):
     ("garbled", "unreadable layout"),
     ("no_top_cell", "the layout has no top cell"),
     ("no_rppd", "no cell holds an rppd device"),
+    ("only_named_like_rppd", "no cell holds an rppd device"),
 ])
 def test_unjudgeable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
     out = tmp_path / "guard_ring.json"
@@ -228,12 +249,11 @@ def test_crash_exits_2_with_one_line(cases, tmp_path, capsys, monkeypatch):
     assert not json.loads(out.read_text())["pass"]
 
 
-# the built array
-@pytest.mark.skipif(not BUILT.is_file(), reason="build/gds/carts_rzt.gds is not built, make views builds it")
-def test_built_carts_rzt_is_guarded(tmp_path, capsys):
+# the array drawn from its design file
+def test_built_carts_rzt_is_guarded(fresh_carts_rzt, tmp_path, capsys):
     count = len(units(design.read(ROOT / "designs" / "carts_rzt.toml").tree))
     assert count == 13
-    status, printed, result = check(capsys, tmp_path, BUILT)
+    status, printed, result = check(capsys, tmp_path, fresh_carts_rzt)
     assert status == 0
     assert f"guard ring: carts_rzt, {count + 2} rppd bodies, 1 ring" in printed.out.splitlines()
     assert MISS not in printed.out + printed.err

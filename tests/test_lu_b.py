@@ -109,6 +109,7 @@ def test_report_line_of_a_passing_layout(cases, tmp_path, capsys):
     ("uncontacted_tie", "no contacted substrate tie, so no N+ Activ is within reach of one"),
     ("tie_without_metal1", "no contacted substrate tie, so no N+ Activ is within reach of one"),
     ("device_without_activ", "1 nMOS or npn device yields no N+ Activ outside NWell"),
+    ("bank_without_activ", "6 nMOS or npn devices yield no N+ Activ outside NWell"),
     ("slanted", "N+ Activ at (2, -0.15) um is not Manhattan and is not measured"),
 ])
 def test_unmeasurable_layouts_fail(cases, tmp_path, capsys, case, problem):

@@ -109,10 +109,14 @@ def test_subcell_pair_follows_the_placement(cases, drawing, tmp_path, capsys, ca
     assert judged["least_um"] == pytest.approx(space / 1000, abs=1e-4)
 
 
-def test_device_without_metal1_fails(cases, tmp_path, capsys):
-    found, printed, result = check(capsys, tmp_path, cases / "device_without_metal1.gds")
+@pytest.mark.parametrize("case, problem", [
+    ("device_without_metal1", "1 device yields no Metal1"),
+    ("bank_without_metal1", "6 devices yield no Metal1"),
+])
+def test_device_without_metal1_fails(cases, tmp_path, capsys, case, problem):
+    found, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
     assert found == 1
-    assert "top: 1 device yields no Metal1" in printed.out.splitlines()
+    assert f"top: {problem}" in printed.out.splitlines()
     assert not result["pass"]
 
 

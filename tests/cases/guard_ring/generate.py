@@ -214,6 +214,69 @@ def nested(outer_furthest):
     return layout
 
 
+# The units are placed as one array instance of 3 by 2, with a bodiless unit beside them when short. Its rows
+# lie a unit's length with both ends and a SalBlock space apart.
+ROW_PITCH = LENGTH + 2 * 610 + RULES["Sal_b"]
+
+
+def arrayed_cell(layout, short):
+    unit = resistor(layout)
+    cell = layout.create_cell("array")
+    cell.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(), kdb.Vector(UNIT_PITCH, 0),
+                                  kdb.Vector(0, ROW_PITCH), 3, 2))
+    if short:
+        cell.insert(kdb.CellInstArray(resistor(layout, "rppd$1", "no_body").cell_index(),
+                                      kdb.Trans(3 * UNIT_PITCH, 0)))
+    ring(cell, cell.bbox())
+    return cell
+
+
+def arrayed(short):
+    layout = new_layout()
+    arrayed_cell(layout, short)
+    return layout
+
+
+# two of the arrays placed as one array instance in a block
+def block_arrayed():
+    layout = new_layout()
+    cell = arrayed_cell(layout, short=False)
+    top = layout.create_cell("block")
+    top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(), kdb.Vector(20000, 0), kdb.Vector(0, 20000), 2, 1))
+    return layout
+
+
+def twin_holes(stray=False):
+    """One ptap polygon with two holes, an array in each, the right ring's left side being the left ring's right
+    side."""
+    layout = new_layout()
+    unit = resistor(layout)
+    cell = layout.create_cell("twin")
+    left = kdb.Box()
+    for slot in range(3):
+        cell.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(slot * UNIT_PITCH, 0)))
+        left += unit.bbox().moved(slot * UNIT_PITCH, 0)
+    shift = left.width() + 2 * (RULES["EXTB_c"] + MARGIN) + RING_WIDTH
+    for slot in range(3):
+        cell.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(shift + slot * UNIT_PITCH, 0)))
+    ring(cell, left)
+    outer = ring(cell, left.moved(shift, 0))
+    if stray:
+        cell.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(outer.right + 1000, 0)))
+    return layout
+
+
+def named_like_rppd(ringed=True):
+    """A cell named rppd_x holding a bodiless resistor's shapes, which is no rppd device."""
+    layout = new_layout()
+    other = resistor(layout, "rppd_x", "no_body")
+    if ringed:
+        array(layout, "array", [resistor(layout)] * 3 + [other])
+    else:
+        array(layout, "array", [other] * 3, ringed=False)
+    return layout
+
+
 def no_rppd():
     layout = new_layout()
     array(layout, "array", [resistor(layout, "rsil", "rsil")] * 3)
@@ -244,7 +307,14 @@ CASES = {
     "nested_outer_furthest": lambda: nested(True),
     "nested_inner_furthest": lambda: nested(False),
     "block": block,
+    "arrayed": lambda: arrayed(short=False),
+    "arrayed_short": lambda: arrayed(short=True),
+    "block_arrayed": block_arrayed,
+    "twin_holes": twin_holes,
+    "twin_holes_stray": lambda: twin_holes(stray=True),
+    "named_like_rppd": named_like_rppd,
     "no_rppd": no_rppd,
+    "only_named_like_rppd": lambda: named_like_rppd(ringed=False),
     "no_top_cell": new_layout,
 }
 for side in SIDES:

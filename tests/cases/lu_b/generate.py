@@ -139,12 +139,19 @@ def in_subcell(far):
     return layout
 
 
-def device_without_activ():
+def device_without_activ(arrayed=False):
     layout, top = new_layout()
     tie(top)
     device = layout.create_cell("nmos")
     draw(device, "gatpoly_drw", kdb.Box(0, 0, 130, 1000))
-    top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(5000, 0)))
+    if not arrayed:
+        top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(5000, 0)))
+        return layout
+
+    # a bank of 3 by 2 devices as one array instance, in a subcell of its own
+    bank = layout.create_cell("bank")
+    bank.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(), kdb.Vector(1000, 0), kdb.Vector(0, 2000), 3, 2))
+    top.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(5000, 0)))
     return layout
 
 
@@ -181,5 +188,6 @@ CASES = {
     "subcell_19900": lambda: in_subcell(19900),
     "subcell_20100": lambda: in_subcell(20100),
     "device_without_activ": device_without_activ,
+    "bank_without_activ": lambda: device_without_activ(arrayed=True),
     "slanted": slanted,
 }

@@ -79,11 +79,18 @@ def in_subcell(space):
     return layout
 
 
-def device_without_metal1():
+def device_without_metal1(arrayed=False):
     layout, top = new_layout()
     device = layout.create_cell("rppd")
     draw(device, "activ_drw", kdb.Box(0, 0, 500, 1000))
-    top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(0, 0)))
+    if not arrayed:
+        top.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(0, 0)))
+        return layout
+
+    # a bank of 3 by 2 devices as one array instance, in a subcell of its own
+    bank = layout.create_cell("bank")
+    bank.insert(kdb.CellInstArray(device.cell_index(), kdb.Trans(), kdb.Vector(1000, 0), kdb.Vector(0, 2000), 3, 2))
+    top.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(0, 0)))
     return layout
 
 
@@ -118,4 +125,5 @@ CASES.update({
     "subcell_on_limit": lambda: in_subcell(RULES["M1_e"]),
     "subcell_below": lambda: in_subcell(RULES["M1_e"] - STEP),
     "device_without_metal1": device_without_metal1,
+    "bank_without_metal1": lambda: device_without_metal1(arrayed=True),
 })
