@@ -3,7 +3,7 @@ from fractions import Fraction
 
 from . import residual
 from .kit import on_grid
-from .model import CartsError, Design, NoBalancedUnit, Series, Unit, count, number
+from .model import CartsError, Design, NoBalancedUnit, Series, Unit, number, value_in_units
 from .tc import T_MAX, T_MIN
 
 VALUE_GOAL = 0.0025
@@ -95,7 +95,7 @@ def _candidates(ratio, mode, max_units):
     yield series + 1, None
     rest = Fraction(ratio) - series
     if rest > 0:
-        for row in residual.front(rest, max_units, mode):
+        for row in residual.pareto_front(rest, max_units, mode):
             yield series, row
 
 
@@ -145,7 +145,7 @@ def size(rtype, target_r, target_tc_ppm=0.0, name="design", w=None, mode="restri
     # tree and value gate
     _, series, row, unit, units = best
     tree = _tree(unit, series, row, mode, max_units)
-    value = float(count(tree)) * rtype.unit_resistance(unit.w, unit.l)
+    value = float(value_in_units(tree)) * rtype.unit_resistance(unit.w, unit.l)
     error = (value - target_r) / target_r
     if abs(error) > VALUE_LIMIT:
         raise CartsError(

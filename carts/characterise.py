@@ -9,7 +9,7 @@ from scipy.optimize import least_squares
 from . import spice
 from .balance import balance_factor, br_length
 from .files import write_atomic
-from .kit import KIT, resistor, resistor_corner, resistor_limits, snap
+from .kit import KIT, resistor, resistor_corner, resistor_limits, round_to_grid
 from .model import CartsError, ResistorType, number
 from .tc import T_REF
 
@@ -21,8 +21,8 @@ FITTED = ("rsh", "rend", "tc_body", "tc2_body", "tc_end", "tc2_end", "dw")
 
 
 def geometry_grid(limits):
-    lengths = [snap(limits["l_min"] * step, limits["w_grid"]) for step in LENGTH_STEPS]
-    widths = [snap(limits["w_min"] * step, limits["w_grid"]) for step in WIDTH_STEPS]
+    lengths = [round_to_grid(limits["l_min"] * step, limits["w_grid"]) for step in LENGTH_STEPS]
+    widths = [round_to_grid(limits["w_min"] * step, limits["w_grid"]) for step in WIDTH_STEPS]
     return lengths, widths
 
 

@@ -169,7 +169,7 @@ def run_residual(arguments):
     target = residual.fraction(arguments.fraction)
     if not 0 < target < 1:
         raise CartsError(f"residual {arguments.fraction} must lie between 0 and 1 BR")
-    rows = residual.front(target, arguments.units, arguments.mode, arguments.tolerance)
+    rows = residual.pareto_front(target, arguments.units, arguments.mode, arguments.tolerance)
     limit = residual.check_units(arguments.units, arguments.mode)
     print(f"target {float(target):.6f} BR, {arguments.mode} mode, at most {limit} units")
     print(f"{'value':>10}  {'exact':>12}  {'error':>10}  {'units':>5}  tree")

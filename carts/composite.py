@@ -39,7 +39,7 @@ class Corner:
 
 
 @dataclass(frozen=True, slots=True)
-class Offer:
+class CompositeDesign:
     """An rsil/rhigh series composite. R in ohm at 27 C, TCs end-point over the sweep in ppm/C, sizes in um."""
 
     name: str
@@ -175,7 +175,7 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
             f"composite: the nearest value is {value:.1f} ohm, {100 * error:+.2f} % from {target_r:g} ohm,"
             f" more than {100 * VALUE_LIMIT:g} %"
         )
-    return Offer(name, target_r, tuple(parts), value, tc)
+    return CompositeDesign(name, target_r, tuple(parts), value, tc)
 
 
 def _deck(result, path, corner):
@@ -226,8 +226,8 @@ def offer(target_r, kit=KIT, root="build/composite", corners=CORNERS, w=None, na
 
 
 def report(result):
-    if not isinstance(result, Offer):
-        raise CartsError(f"composite: cannot report {type(result).__name__}, only a composite offer")
+    if not isinstance(result, CompositeDesign):
+        raise CartsError(f"composite: cannot report {type(result).__name__}, only a composite design")
     if len(result.parts) != 2 or not result.corners:
         raise CartsError(f"composite: {result.name} has no two parts or no simulated corner to report")
 

@@ -142,5 +142,5 @@ def on_grid(value, grid):
     return abs(steps - round(steps)) <= 1e-6
 
 
-def snap(value, grid):
+def round_to_grid(value, grid):
     return round(round(value / grid) * grid, 9)

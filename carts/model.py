@@ -82,11 +82,11 @@ def units(tree):
     return [unit for part in tree.parts for unit in units(part)]
 
 
-def count(tree):
+def value_in_units(tree):
     """Resistance of a tree in units of one unit's resistance, exact."""
     if isinstance(tree, Unit):
         return Fraction(1)
-    values = [count(part) for part in tree.parts]
+    values = [value_in_units(part) for part in tree.parts]
     if isinstance(tree, Series):
         return sum(values, Fraction(0))
     return 1 / sum((1 / value for value in values), Fraction(0))

@@ -37,9 +37,9 @@ def unit_lines(design, kit=KIT):
     return _string([(fields, count) for count in series_groups(design.tree)])
 
 
-def composite_lines(offer, kit=KIT):
+def composite_lines(composite, kit=KIT):
     groups = []
-    for part in offer.parts:
+    for part in composite.parts:
         groups += [(_unit(part.type, part.w, part.l, kit), 1)] * part.n
     return _string(groups)
 
@@ -63,5 +63,5 @@ def cdl(design, generator="carts build"):
     return _render("resistor.cdl.j2", design.name, unit_lines(design), generator)
 
 
-def composite_spice(offer, kit=KIT, generator="carts composite"):
-    return _render("resistor.spice.j2", offer.name, composite_lines(offer, kit), generator)
+def composite_spice(composite, kit=KIT, generator="carts composite"):
+    return _render("resistor.spice.j2", composite.name, composite_lines(composite, kit), generator)

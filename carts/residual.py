@@ -54,7 +54,7 @@ class Table(Mapping):
     def __len__(self):
         return len(self._entries)
 
-    def count(self, value):
+    def units_for(self, value):
         return self._lookup(value)[0]
 
     def values_with(self, count):
@@ -212,7 +212,7 @@ def search(max_units=None, mode="restricted"):
     return _TABLES[key]
 
 
-def front(target, max_units=None, mode="restricted", tolerance=None):
+def pareto_front(target, max_units=None, mode="restricted", tolerance=None):
     """A row for each unit count that brings a value nearer the target.
 
     The last row is the nearest value, with the fewest units among equally near ones. With a tolerance
@@ -244,7 +244,7 @@ def front(target, max_units=None, mode="restricted", tolerance=None):
 
 
 def least(target, max_units=None, mode="restricted", tolerance=None):
-    return front(target, max_units, mode, tolerance)[-1]
+    return pareto_front(target, max_units, mode, tolerance)[-1]
 
 
 def intervals(precision=Fraction(1, 20), max_units=None, mode="restricted"):

@@ -5,7 +5,7 @@ import pytest
 from carts import balance
 from carts.balance import balance_factor, br_length, size, tc_body_end_point
 from carts.characterise import characterise, simulate_unit
-from carts.model import CartsError, Parallel, ResistorType, Series, Unit, count, format_tree, units
+from carts.model import CartsError, Parallel, ResistorType, Series, Unit, format_tree, units, value_in_units
 from carts.tc import end_point_tc, value_at
 
 FIRST_CELL = math.log(8) / 200e-6
@@ -56,7 +56,7 @@ def test_size_first_cell(rppd, root):
     design = size(rppd, FIRST_CELL, name="carts_rzt")
     every = units(design.tree)
     unit = every[0]
-    predicted = float(count(design.tree)) * rppd.unit_resistance(unit.w, unit.l)
+    predicted = float(value_in_units(design.tree)) * rppd.unit_resistance(unit.w, unit.l)
     assert predicted == pytest.approx(FIRST_CELL, rel=0.01)
     assert rppd.w_min <= unit.w <= 2 * rppd.w_min
     assert abs(unit.l - 1.435) < 0.02
@@ -64,7 +64,7 @@ def test_size_first_cell(rppd, root):
     assert any("error" in line for line in design.notes)
 
     temperatures, values = simulate_unit("rppd", unit.w, unit.l, root=root)
-    simulated = float(count(design.tree)) * value_at(temperatures, values, 27.0)
+    simulated = float(value_in_units(design.tree)) * value_at(temperatures, values, 27.0)
     assert simulated == pytest.approx(FIRST_CELL, rel=0.01)
     assert abs(end_point_tc(temperatures, values)) < 5.0
 

@@ -5,7 +5,7 @@ import pytest
 
 from carts import balance, composite, kit, spice
 from carts.characterise import characterise
-from carts.composite import Corner, Offer, Part
+from carts.composite import CompositeDesign, Corner, Part
 from carts.model import CartsError, ResistorType
 
 TARGET = 10000.0
@@ -124,13 +124,13 @@ def test_report_drift_in_both_orders():
     parts = (Part("rsil", 0.5, 76.375, 4, 4183.6, 3111.1), Part("rhigh", 0.5, 1.7, 1, 5825.3, -2234.3))
     low, high = Corner("wcs", 12000.0, -100.0), Corner("bcs", 8000.0, 150.0)
     for corners in ((low, high), (high, low)):
-        result = Offer("pair", TARGET, parts, 10008.9, 0.0, corners)
+        result = CompositeDesign("pair", TARGET, parts, 10008.9, 0.0, corners)
         assert "from -100.0 ppm/C at wcs to +150.0 ppm/C at bcs" in composite.report(result)[-1]
 
 
 @pytest.mark.parametrize(
     "result",
-    [None, {"parts": ()}, Offer("pair", TARGET, (), TARGET, 0.0, (Corner("typ", TARGET, 0.0),))],
+    [None, {"parts": ()}, CompositeDesign("pair", TARGET, (), TARGET, 0.0, (Corner("typ", TARGET, 0.0),))],
 )
 def test_report_refuses_garbled(result):
     with pytest.raises(CartsError):

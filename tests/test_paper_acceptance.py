@@ -4,7 +4,7 @@ from fractions import Fraction
 import pytest
 
 from carts.balance import balance_factor, br_length
-from carts.model import ResistorType, Series, Parallel, Unit, count
+from carts.model import ResistorType, Series, Parallel, Unit, value_in_units
 
 with open("tests/fixtures/paper_table1.toml", "rb") as stream:
     TABLE = tomllib.load(stream)
@@ -70,8 +70,8 @@ def test_residual_from_the_rounded_br():
 def test_residual_from_unrounded_inputs():
     unit = Unit(PAPER, W_MIN, br_length(PAPER, W_MIN, on_grid=False))
     tree = Series((unit,) * FIGURES["series_units"] + (Parallel((unit,) * FIGURES["parallel_units"]),))
-    assert count(tree) == Fraction(45, 11)
-    assert round(float(count(tree)) * br() / 1e3, 2) == 14.88
+    assert value_in_units(tree) == Fraction(45, 11)
+    assert round(float(value_in_units(tree)) * br() / 1e3, 2) == 14.88
 
 
 # section 3.1 of the paper picks the residual for 15 kOhm from its Table 2 at a precision of 5 % of a BR

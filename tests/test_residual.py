@@ -8,7 +8,7 @@ import pytest
 
 from carts import bruteforce, residual
 from carts.cli import main
-from carts.model import CartsError, Unit, count, parse_tree, units
+from carts.model import CartsError, Unit, parse_tree, units, value_in_units
 
 # Table 2 of "Analysis and design of monolithic resistors with a desired temperature coefficient using contacts"
 with open(Path(__file__).parent / "fixtures" / "paper_table2.toml", "rb") as stream:
@@ -42,7 +42,7 @@ def in_interval(step):
 
 def rebuilt(text):
     tree = parse_tree(text, UNIT)
-    return count(tree), len(units(tree))
+    return value_in_units(tree), len(units(tree))
 
 
 @pytest.fixture(scope="module", params=["restricted", "free"])
@@ -84,12 +84,12 @@ def test_042_first_reached_with_seven_units():
 
 
 def test_free_mode_reaches_040_with_four_units():
-    assert count(parse_tree("p(s(u, u), u, u)", UNIT)) == Fraction(2, 5)
+    assert value_in_units(parse_tree("p(s(u, u), u, u)", UNIT)) == Fraction(2, 5)
     assert Fraction(2, 5) not in residual.search(3, "free")
     table = residual.search(4, "free")
-    assert table.count(Fraction(2, 5)) == 4
+    assert table.units_for(Fraction(2, 5)) == 4
     assert rebuilt(table.text(Fraction(2, 5))) == (Fraction(2, 5), 4)
-    assert residual.search(7).count(Fraction(2, 5)) == 7
+    assert residual.search(7).units_for(Fraction(2, 5)) == 7
 
 
 CATALAN = [1, 1, 2, 5, 14, 42, 132, 429]
@@ -153,7 +153,7 @@ def test_every_tree_rebuilds(mode, max_units):
     for value, (used, _) in table.items():
         assert rebuilt(table.text(value)) == (value, used)
     tree = residual.tree(Fraction(3, 7), UNIT)
-    assert count(tree) == Fraction(3, 7) and set(units(tree)) == {UNIT}
+    assert value_in_units(tree) == Fraction(3, 7) and set(units(tree)) == {UNIT}
 
 
 def test_bounds():
