@@ -1,5 +1,7 @@
 import json
 import math
+import shutil
+import tempfile
 from dataclasses import fields
 from pathlib import Path
 
@@ -40,12 +42,23 @@ def _deck(entry, corner, geometries, limits, title):
     return "\n".join(lines + spice.temperature_sweep())
 
 
-def _run(entry, corner, geometries, limits, title, folder, name, kit):
+def _run(entry, corner, geometries, limits, title, root, name, kit):
+    """Runs the deck in a folder of its own under root, keeps the deck as root/NAME.cir and removes the folder.
+
+    Runs of the same type and corner may go side by side, so none of them shares a run folder. A failed run leaves
+    its folder, which the error names.
+    """
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}.run-", dir=root))
     nodes = [f"n{index}" for index in range(len(geometries))]
     with spice.kit_environment(kit):
-        return spice.resistance_sweep(
+        result = spice.resistance_sweep(
             _deck(entry, corner, geometries, limits, title), folder, name, kit, nodes, "characterise"
         )
+    (folder / f"{name}.cir").replace(root / f"{name}.cir")
+    shutil.rmtree(folder)
+    return result
 
 
 def _check_points(points):
@@ -144,7 +157,7 @@ def simulate_unit(type_name, w, l, corner="typ", root="build/characterise", kit=
             raise CartsError(f"simulate: {label} {value:g} um is below the kit minimum {least:g} um")
     name = f"{type_name}_{corner}_w{w:g}_l{l:g}"
     title = f"{type_name} unit W {w:g} um L {l:g} um at {corner}"
-    sweep, resistances = _run(entry, corner, [(w, l)], limits, title, Path(root) / "unit" / name, name, kit)
+    sweep, resistances = _run(entry, corner, [(w, l)], limits, title, Path(root) / "unit", name, kit)
     return sweep, [float(value) for value in resistances[0]]
 
 
@@ -158,7 +171,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
     # one deck over the grid
     name = f"{type_name}_{corner}"
     title = f"{type_name} characterisation at {corner}"
-    sweep, resistances = _run(entry, corner, geometries, limits, title, Path(root) / name, name, kit)
+    sweep, resistances = _run(entry, corner, geometries, limits, title, root, name, kit)
 
     points = [
         (l, w, temp, float(value))
@@ -190,20 +203,56 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
         "limit_pct": 100 * FIT_LIMIT,
         **balance,
         "grid": {"lengths": lengths, "widths": widths, "temperatures": sweep},
-        "deck": str(Path(root) / name / f"{name}.cir"),
+        "deck": str(Path(root) / f"{name}.cir"),
     }
     write_atomic(str(Path(root) / f"{name}.json"), json.dumps(report, indent=2) + "\n")
     return rtype, report
 
 
-def load(path):
-    path = Path(path)
+def stored(type_name, corner="typ", root="build/characterise", kit=KIT):
+    """The fit of a type at a corner stored in root by an earlier run on the same kit, or a new one if none is stored.
+
+    A stored fit that names another kit, type or corner, was fitted without the width offset, or cannot be read
+    stops the run, so that no such fit is used or replaced unseen.
+    """
+    resistor(type_name)
+    resistor_corner(corner)
+    path = Path(root) / f"{type_name}_{corner}.json"
+    if not path.exists():
+        return characterise(type_name, corner, root=root, kit=kit)[0]
+
+    # Fits are written whole under a temporary name and renamed, so a fit that is there is complete.
     try:
-        data = json.loads(path.read_text())
+        data = _read(path)
+        rtype = _fields(path, data)
+    except CartsError as error:
+        raise CartsError(f"{error}, remove the stored fit to characterise again") from None
+    expected = {"kit": kit, "type": type_name, "corner": corner, "width_offset": True}
+    for key, value in expected.items():
+        if data.get(key) != value:
+            raise CartsError(f"stored fit {path} has {key} {data.get(key)!r}, not {value!r},"
+                             " remove it to characterise again")
+    if rtype.name != type_name:
+        raise CartsError(f"stored fit {path} holds the fields of {rtype.name}, not {type_name},"
+                         " remove it to characterise again")
+    return rtype
+
+
+def _read(path):
+    try:
+        return json.loads(path.read_text())
     except FileNotFoundError:
         raise CartsError(f"load: {path} does not exist") from None
     except (OSError, ValueError) as error:
         raise CartsError(f"load: cannot read {path}: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    return _fields(path, _read(path))
+
+
+def _fields(path, data):
     values = data.get("fields") if isinstance(data, dict) else None
     if not isinstance(values, dict):
         raise CartsError(f"load: {path} has no 'fields' table")

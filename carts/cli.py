@@ -48,6 +48,8 @@ def parser():
     size.add_argument("--name", default="resistor")
     size.add_argument("--like", help="take name, type and target from this design file")
     size.add_argument("--fit", help="a characterisation JSON to use instead of a new fit")
+    size.add_argument("--root", default="build/characterise",
+                      help="folder of the stored fits, where a missing fit is characterised")
     size.add_argument("--out", help="design file to write (default build/designs/NAME.toml)")
     size.add_argument("--kit", default="ihp-sg13g2")
     size.add_argument("--w", type=_positive, help="unit width in um, which turns the width trim off")
@@ -115,7 +117,7 @@ def run_size(arguments):
         if rtype.name != arguments.type:
             raise CartsError(f"{arguments.fit} holds a fit of {rtype.name}, not {arguments.type}")
     else:
-        rtype, _ = characterise.characterise(arguments.type, "typ", kit=arguments.kit)
+        rtype = characterise.stored(arguments.type, "typ", root=arguments.root, kit=arguments.kit)
 
     # size, or offer a composite
     try:

@@ -1,6 +1,6 @@
 import os
+import re
 import shutil
-import subprocess
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -14,7 +14,10 @@ from .tc import T_MAX, T_MIN
 
 T_STEP = 5.0
 TEST_CURRENT = 1e-6
-RUN_LIMIT = 600
+# ngspice's own defaults, written into every deck so that each states its bound. ngspice 45 raises any of them below
+# 100 to 100 in each Newton solve, and itl2 also paces gmin and source stepping, so other values change converging runs.
+ITERATION_LIMITS = "itl1=100 itl2=50 itl4=10"
+POINT_LIMIT = 100_000
 
 
 class _Ngspice(NGspiceSimulator):
@@ -55,6 +58,24 @@ def kit_environment(kit):
                 os.environ[key] = value
 
 
+def limited(text):
+    """The deck with the iteration limits after its title and a stop after POINT_LIMIT points of any one analysis."""
+    title, *body = text.splitlines() or [""]
+
+    # The guard sits one point past the limit, because ngspice halts at the Nth point even when it is the last.
+    guard = f"stop after {POINT_LIMIT + 1}"
+    controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if controls:
+        body.insert(controls[0] + 1, guard)
+    else:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+        end = ends[0] if ends else len(body)
+        body[end:end] = [".control", guard, ".endc"]
+
+    # A later .option line of the deck overrides these, so a configuration keeps its own values.
+    return "\n".join([title, f".option {ITERATION_LIMITS}", *body]) + "\n"
+
+
 def _execute(text, folder, name, kit, label, osdi=()):
     # Workers in threads run decks side by side, so os.environ is only read here.
 
@@ -68,7 +89,7 @@ def _execute(text, folder, name, kit, label, osdi=()):
     console = folder / f"{name}.exe.log"
     for stale in (raw, log, console):
         stale.unlink(missing_ok=True)
-    deck.write_text(text)
+    deck.write_text(limited(text))
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
     # compiled Verilog-A, loaded as signoff's [spice] osdi loads it
@@ -85,13 +106,21 @@ def _execute(text, folder, name, kit, label, osdi=()):
     if os.environ.get("PDK") != kit:
         raise CartsError(f"{label}: PDK is not set to {kit} for the run of {deck}")
 
-    try:
-        status = _Ngspice.run(deck.resolve(), cwd=folder, timeout=RUN_LIMIT, exe_log=True)
-    except subprocess.TimeoutExpired:
-        raise CartsError(f"{label}: ngspice ran longer than {RUN_LIMIT} s on {deck}") from None
+    status = _Ngspice.run(deck.resolve(), cwd=folder, exe_log=True)
+
+    # limits reached
+    messages = "\n".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
+    if re.search(rf"condition met: stop\s+after\s+{POINT_LIMIT + 1}\b", messages):
+        raise CartsError(f"{label}: ngspice stopped {deck} at the limit of {POINT_LIMIT} points in one analysis")
+    stalled = [" ".join(line.split()) for line in messages.splitlines()
+               if "timestep too small" in line.lower() or "iteration limit reached" in line.lower()]
+    if stalled:
+        detail = next((line for line in stalled if line.startswith("doAnalyses")), stalled[0])
+        raise CartsError(
+            f"{label}: ngspice found no solution on {deck} within the iteration limits {ITERATION_LIMITS}: {detail}"
+        )
 
     # errors in the logs
-    messages = "\n".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
     errors = [line.strip() for line in messages.splitlines() if line.lower().lstrip().startswith("error")]
     if errors:
         raise CartsError(f"{label}: ngspice failed on {deck}: {errors[0]}")

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from dataclasses import replace
 
 import pytest
@@ -103,6 +104,74 @@ def test_json_round_trip(rppd, root):
     assert len(data["grid"]["lengths"]) >= 4 and len(data["grid"]["temperatures"]) == 34
     assert ch.load(root / "rppd_typ.json") == rtype
     assert not list(root.glob(".*.tmp"))
+    assert data["deck"] == str(root / "rppd_typ.cir") and (root / "rppd_typ.cir").is_file()
+    assert not list(root.glob("rppd_*.run-*"))
+
+
+def test_stored_fit_is_used_without_a_run(rppd, root, monkeypatch):
+    def no_run(*arguments, **options):
+        raise AssertionError("the stored fit was simulated again")
+
+    monkeypatch.setattr(spice, "resistance_sweep", no_run)
+    assert ch.stored("rppd", "typ", root=root) == rppd[0]
+
+
+def test_missing_stored_fit_is_characterised_once(rppd, tmp_path, monkeypatch):
+    runs = []
+    resistance_sweep = spice.resistance_sweep
+
+    def counted(*arguments, **options):
+        runs.append(arguments[2])
+        return resistance_sweep(*arguments, **options)
+
+    monkeypatch.setattr(spice, "resistance_sweep", counted)
+    assert ch.stored("rppd", "typ", root=tmp_path) == rppd[0]
+    assert ch.stored("rppd", "typ", root=tmp_path) == rppd[0]
+    assert runs == ["rppd_typ"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["rppd_typ.cir", "rppd_typ.json"]
+
+
+def stored_copy(tmp_path, text):
+    path = tmp_path / "rppd_typ.json"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize(
+    "key, value, message",
+    [
+        ("kit", "nokit", "has kit 'nokit', not 'ihp-sg13g2'"),
+        ("type", "rsil", "has type 'rsil', not 'rppd'"),
+        ("corner", "wcs", "has corner 'wcs', not 'typ'"),
+        ("width_offset", False, "has width_offset False, not True"),
+        ("fields", "rsil", "holds the fields of rsil, not rppd"),
+    ],
+)
+def test_stored_fit_of_another_kit_type_or_corner_is_refused(rppd, root, tmp_path, key, value, message):
+    data = json.loads((root / "rppd_typ.json").read_text())
+    if key == "fields":
+        data["fields"]["name"] = value
+    else:
+        data[key] = value
+    path = stored_copy(tmp_path, json.dumps(data))
+    with pytest.raises(CartsError, match=re.escape(f"stored fit {path} {message}, remove it to characterise again")):
+        ch.stored("rppd", "typ", root=tmp_path)
+    assert path.read_text() == json.dumps(data)
+
+
+def test_stored_fit_asked_for_another_kit_is_refused(rppd, root):
+    with pytest.raises(CartsError, match="has kit 'ihp-sg13g2', not 'nokit'"):
+        ch.stored("rppd", "typ", root=root, kit="nokit")
+
+
+@pytest.mark.parametrize("cut", ["{not json", "[]", '{"fields": {"name": "rppd"}}', "half"])
+def test_garbled_stored_fit_is_refused(rppd, root, tmp_path, cut):
+    text = (root / "rppd_typ.json").read_text()
+    text = text[: len(text) // 2] if cut == "half" else cut
+    path = stored_copy(tmp_path, text)
+    with pytest.raises(CartsError, match=re.escape(str(path)) + ".*, remove the stored fit to characterise again$"):
+        ch.stored("rppd", "typ", root=tmp_path)
+    assert path.read_text() == text
 
 
 def test_synthetic_fit_recovers_fields():
@@ -173,9 +242,11 @@ def test_garbled_run(root, monkeypatch, cut, message):
 
 def test_failed_run(root, monkeypatch):
     monkeypatch.setitem(kit.RESISTORS, "rbroken", kit.KitResistor(model="rbroken", pcell="rppd"))
-    with pytest.raises(CartsError, match="ngspice failed.*unknown subckt"):
+    with pytest.raises(CartsError, match="ngspice failed.*unknown subckt") as error:
         ch.characterise("rbroken", root=root)
     assert not (root / "rbroken_typ.json").exists()
+    (folder,) = root.glob("rbroken_typ.run-*")
+    assert f"on {folder / 'rbroken_typ.cir'}:" in str(error.value)
 
 
 def test_missing_ngspice(root, monkeypatch):

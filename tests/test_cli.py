@@ -4,11 +4,17 @@ import sys
 
 import pytest
 
+from carts import characterise
 from carts.cli import main
 from carts.design import read
 from carts.model import format_tree, units
 
 DESIGN = "designs/carts_rzt.toml"
+
+
+@pytest.fixture(scope="module")
+def fits(tmp_path_factory):
+    return tmp_path_factory.mktemp("fits")
 
 
 def run(tmp_path, *arguments):
@@ -79,17 +85,18 @@ def test_unknown_command_is_one_line(capsys):
     (["--type", "rppd", "--r", "10000", "--mode", "nokit"], "mode"),
     (["--type", "rppd", "--r", "10000", "--mode", "free", "--units", "13"], "limited to 12 units"),
 ])
-def test_size_bad_input_is_one_line(tmp_path, capsys, arguments, message):
+def test_size_bad_input_is_one_line(tmp_path, fits, capsys, arguments, message):
     out = tmp_path / "design.toml"
-    assert main(["size", *arguments, "--out", str(out)]) == 2
+    assert main(["size", *arguments, "--root", str(fits), "--out", str(out)]) == 2
     error = capsys.readouterr().err
     assert len(error.strip().splitlines()) == 1 and message in error
     assert not out.exists()
 
 
-def test_size_at_a_given_width_keeps_it(tmp_path, capsys):
+def test_size_at_a_given_width_keeps_it(tmp_path, fits, capsys):
     out = tmp_path / "design.toml"
-    assert main(["size", "--type", "rppd", "--r", "15000", "--w", "0.5", "--name", "r15k", "--out", str(out)]) == 0
+    arguments = ["--type", "rppd", "--r", "15000", "--w", "0.5", "--name", "r15k", "--root", str(fits)]
+    assert main(["size", *arguments, "--out", str(out)]) == 0
     pinned = read(str(out))
     assert {unit.w for unit in units(pinned.tree)} == {0.5}
     assert format_tree(pinned.tree) == "s(17*u, p(4*u))"
@@ -102,3 +109,18 @@ def test_size_of_a_type_without_balanced_unit_offers_the_composite(tmp_path, cap
     assert "no balanced unit for rhigh" in printed
     assert all(f"\n{corner} " in printed for corner in ("typ", "bcs", "wcs"))
     assert not (tmp_path / "build" / "designs").exists()
+
+
+def test_eight_sizings_at_once_share_one_fit(tmp_path):
+    root = tmp_path / "fits"
+    arguments = ["size", "--type", "rppd", "--w", "0.5", "--r", "10000", "--root", str(root)]
+    runs = [
+        subprocess.Popen([sys.executable, "-m", "carts.cli", *arguments, "--out", str(tmp_path / f"r{index}.toml")],
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        for index in range(8)
+    ]
+    errors = [run.communicate()[1] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, errors
+    assert len({(tmp_path / f"r{index}.toml").read_text() for index in range(8)}) == 1
+    assert sorted(path.name for path in root.iterdir()) == ["rppd_typ.cir", "rppd_typ.json"]
+    assert characterise.load(root / "rppd_typ.json") == characterise.characterise("rppd", root=tmp_path / "alone")[0]
