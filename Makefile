@@ -34,10 +34,10 @@ build: venv
 	done
 
 schematic: venv
-	$(VENV)/bin/python cells/cgm_bias.py build/spice/cgm_bias.spice build/spice/cgm_bias.cdl build/spice/carts_rzt.cdl
+	$(VENV)/bin/python -m blocks.cgm_bias.schematic build/spice/cgm_bias.spice build/spice/cgm_bias.cdl build/spice/carts_rzt.cdl
 
 layout: venv
-	$(VENV)/bin/python -m carts.layout layout/cgm_bias.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
+	$(VENV)/bin/python -m carts.layout blocks/cgm_bias/layout.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
 
 # the LEF abstracts of the built layouts
 lef: venv
@@ -50,12 +50,12 @@ extract: venv
 
 # the resistor's Verilog-A model, fitted to its extracted netlist, and OpenVAF's build of it
 model: venv
-	$(VENV)/bin/python -m carts.vamodel build/extracted/carts_rzt.spice carts_rzt build/va/carts_rzt.va
+	$(VENV)/bin/python -m carts.vamodel $(CONFIG) build/extracted/carts_rzt.spice carts_rzt build/va/carts_rzt.va
 	openvaf build/va/carts_rzt.va -o build/va/carts_rzt.osdi
 
 # typical gm of the mc bench on that netlist, since the mc row compares each sample with it
 typical: venv
-	$(VENV)/bin/python -m carts.bench typical build/typical.inc build/extracted/cgm_bias.spice
+	$(VENV)/bin/python -m blocks.cgm_bias.bench typical build/typical.inc build/extracted/cgm_bias.spice
 
 # picture of the built block for its datasheet, drawn outside CI
 picture:
@@ -113,7 +113,7 @@ refresh-views:
 		cp build/designs/$$design.toml designs/$$design.toml; \
 	done
 	cp build/spice/cgm_bias.spice cells/cgm_bias.spice
-	cp build/typical.inc benches/typical.inc
+	cp build/typical.inc blocks/cgm_bias/cgm_bias.typical.inc
 	mkdir -p model lef
 	cp build/va/carts_rzt.va model/carts_rzt.va
 	cp build/lef/carts_rzt.lef build/lef/cgm_bias.lef lef/

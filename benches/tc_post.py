@@ -1,42 +1,20 @@
-import math
 import os
 import sys
 
 from carts.model import CartsError
-from carts.tc import end_point_tc
-
-
-def read_sweep(path):
-    temperatures, values = [], []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise CartsError(f"{path}:{number}: expected temperature and resistance, got {line.strip()!r}")
-            temperature, value = float(words[0]), float(words[1])
-            if not math.isfinite(temperature) or not math.isfinite(value):
-                raise CartsError(f"{path}:{number}: {line.strip()!r} is not two finite numbers")
-            temperatures.append(temperature)
-            values.append(value)
-    if not temperatures:
-        raise CartsError(f"{path}: no sweep")
-    return temperatures, values
+from carts.results import read_waveform, signoff_folder
+from carts.tc import T_MAX, T_MIN, end_point_tc
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tc_post: SIGNOFF_DIR is not set, so there is no run folder to read", file=sys.stderr)
-        return 1
-    path = os.path.join(folder, "tc.dat")
     try:
-        temperatures, values = read_sweep(path)
+        path = os.path.join(signoff_folder(), "tc.dat")
+        temperatures, values = read_waveform(path, 2)
 
         # refuse a wider sweep as well as a narrower one, because the end-point TC is defined from -40 to 125 C
-        if min(temperatures) != -40 or max(temperatures) != 125:
-            raise CartsError(f"{path}: the sweep runs from {min(temperatures)} to {max(temperatures)} C, not -40 to 125 C")
+        if temperatures[0] != T_MIN or temperatures[-1] != T_MAX:
+            raise CartsError(f"{path}: the sweep runs from {temperatures[0]:g} to {temperatures[-1]:g} C, "
+                             f"not {T_MIN:g} to {T_MAX:g} C")
         tc = end_point_tc(temperatures, values)
     except (OSError, ValueError, CartsError) as error:
         print(f"tc_post: {error}", file=sys.stderr)

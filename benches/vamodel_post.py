@@ -1,19 +1,20 @@
 import os
 import sys
 
-from carts import bias, vamodel
+from carts import vamodel
 from carts.model import CartsError
+from carts.results import read_table, read_waveform, signoff_folder
 
 
 def main(arguments):
     try:
         if arguments:
             raise CartsError("expected no argument")
-        folder, _ = bias.signoff_run()
-        temperatures, cell, model = bias.read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
+        folder = signoff_folder()
+        temperatures, cell, model = read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
         r_error, r_temperature = vamodel.worst_value_error(temperatures, cell, model)
         tc_error, tc_cell, tc_model = vamodel.tc_error(temperatures, cell, model)
-        cell_hz, model_hz = bias.read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
+        cell_hz, model_hz = read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
         f3db_error = vamodel.f3db_error(float(cell_hz), float(model_hz))
     except (OSError, ValueError, CartsError) as error:
         print(f"vamodel_post: {error}", file=sys.stderr)

@@ -1,7 +1,7 @@
 import tomllib
 
 from .files import write_atomic
-from .kit import KIT, kit_root, on_grid, resistor_limits
+from .kit import KIT, kit_root, micron, on_grid, resistor, resistor_limits
 from .model import CartsError, Design, ResistorType, Unit, format_tree, number, parse_tree, units
 
 FIELDS = ("name", "kit", "type", "target_r_ohm", "target_tc_ppm", "w_um", "l_um", "tree")
@@ -95,3 +95,10 @@ def design_unit(design):
     if any(unit != every[0] for unit in every):
         raise CartsError(f"{design.name}: a design holds units of one type and one size")
     return every[0]
+
+
+def unit_fields(type_name, w, l, kit=KIT):
+    """The model and instance parameters of one resistor unit, as its netlist lines give them."""
+    entry = resistor(type_name)
+    limits = resistor_limits(entry.pcell, kit)
+    return {"device": entry.model, "w": micron(w), "l": micron(l), "bends": limits["b"], "ps": micron(limits["ps"])}

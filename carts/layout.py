@@ -102,7 +102,7 @@ def build_block(script, gds, resistor):
     for path in (script, resistor):
         if not Path(path).is_file():
             raise CartsError(f"layout: {path} not found")
-    return run_script(script, gds, {"rzt": resistor})
+    return run_script(script, gds, {"resistor_design": resistor})
 
 
 def main(argv=None):

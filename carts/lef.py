@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .checks.layers import DEFINITIONS, layer_numbers, read_gds
+from .checks.layers import layer_numbers, read_gds, text_layers
 from .files import write_atomic
 from .kit import kit_file
 from .model import CartsError
@@ -26,7 +26,6 @@ USES = {"VDD": "POWER", "VSS": "GROUND", "SUB": "GROUND"}
 GRID = 2000
 CLEARANCE = 600
 
-_LABELS = re.compile(r"^\s*(\w+)\s*=\s*labels\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
 _LEF_LAYER = re.compile(r"^\s*LAYER\s+(\S+)", re.MULTILINE)
 _PIN_NAME = re.compile(r"[^\s;#\"]+\Z")
 
@@ -50,20 +49,6 @@ class Label:
 class _Parser(argparse.ArgumentParser):
     def error(self, message):
         raise CartsError(message)
-
-
-def text_layers(names):
-    """Layer numbers of the deck's label layers, which it reads with labels() rather than get_polygons()."""
-    path = kit_file(DEFINITIONS)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CartsError(f"kit: cannot read the LVS layer definitions {path} ({error})") from None
-    found = {name: (int(layer), int(datatype)) for name, layer, datatype in _LABELS.findall(text)}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CartsError(f"kit: the LVS deck defines no label layer {missing[0]}")
-    return {name: found[name] for name in names}
 
 
 def stack():

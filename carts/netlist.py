@@ -2,8 +2,8 @@ import os
 
 import jinja2
 
-from .design import design_unit
-from .kit import KIT, micron, resistor, resistor_limits
+from .design import design_unit, unit_fields
+from .kit import KIT
 from .model import CartsError, series_groups
 
 PORTS = ["A", "B", "SUB"]
@@ -14,12 +14,6 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-
-
-def _unit(type_name, w, l, kit):
-    entry = resistor(type_name)
-    limits = resistor_limits(entry.pcell, kit)
-    return {"device": entry.model, "w": micron(w), "l": micron(l), "bends": limits["b"], "ps": micron(limits["ps"])}
 
 
 def _string(groups):
@@ -33,14 +27,14 @@ def _string(groups):
 
 def unit_lines(design, kit=KIT):
     first = design_unit(design)
-    fields = _unit(first.type.name, first.w, first.l, kit)
+    fields = unit_fields(first.type.name, first.w, first.l, kit)
     return _string([(fields, count) for count in series_groups(design.tree)])
 
 
 def composite_lines(composite, kit=KIT):
     groups = []
     for part in composite.parts:
-        groups += [(_unit(part.type, part.w, part.l, kit), 1)] * part.n
+        groups += [(unit_fields(part.type, part.w, part.l, kit), 1)] * part.n
     return _string(groups)
 
 

@@ -2,7 +2,7 @@ import json
 import os
 import sys
 
-from . import crossings
+from blocks.cgm_bias import crossings
 from .files import read_toml
 from .model import CartsError
 
@@ -125,7 +125,7 @@ PARTS = {
     "carts:view:gds": _files("carts/layout.py", "carts/klayout/resistor_array.py"),
     "carts:view:lef": _files("carts/lef.py", "lef/carts_rzt.lef"),
     "carts:view:verilog_a": _files("carts/vamodel.py", "model/carts_rzt.va"),
-    "carts:cell:cgm_bias": _cell("cgm_bias", "cells/cgm_bias.spice", "layout/cgm_bias.py"),
+    "carts:cell:cgm_bias": _cell("cgm_bias", "cells/cgm_bias.spice", "blocks/cgm_bias/layout.py"),
     "carts:lvs-klayout:carts_rzt": _lvs_klayout("carts_rzt"),
     "carts:lvs-klayout:cgm_bias": _lvs_klayout("cgm_bias"),
     "carts:check:guard_ring": _files("carts/checks/guard_ring.py"),

@@ -1,14 +1,17 @@
+import math
 import os
 import re
 import shutil
 from contextlib import contextmanager
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from .kit import SPICEINIT, kit_file
+from .files import read_toml
+from .kit import KIT, MODELS, SPICEINIT, kit_file, kit_root
 from .model import CartsError
 from .tc import T_MAX, T_MIN
 
@@ -18,6 +21,90 @@ TEST_CURRENT = 1e-6
 # 100 to 100 in each Newton solve, and itl2 also paces gmin and source stepping, so other values change converging runs.
 ITERATION_LIMITS = "itl1=100 itl2=50 itl4=10"
 POINT_LIMIT = 100_000
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MODEL_CORNERS = ("typ", "bcs", "wcs")
+DIODE_PROCESSES = ("tt", "ss", "ff")
+
+
+@dataclass(frozen=True, slots=True)
+class Corner:
+    process: str = "tt"
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    vdd: float = 1.2
+    temp: float = 27.0
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise CartsError(f"corner: unknown process {self.process!r}, known are {', '.join(PROCESSES)}")
+        for field, value in (("res", self.res), ("cap", self.cap), ("hbt", self.hbt)):
+            if value not in MODEL_CORNERS:
+                raise CartsError(f"corner: unknown {field} corner {value!r}, known are {', '.join(MODEL_CORNERS)}")
+        for field, value in (("vdd", self.vdd), ("temp", self.temp)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CartsError(f"corner: {field} {value!r} is not a finite number")
+        if self.vdd <= 0:
+            raise CartsError(f"corner: vdd {self.vdd} V is not positive")
+
+    def label(self):
+        return (f"{self.process}, {self.vdd:g} V, {self.temp:g} C, "
+                f"res {self.res}, cap {self.cap}, hbt {self.hbt}")
+
+
+def options(config):
+    """The [spice] options of a sign-off configuration, so that the project's runs use the same ones."""
+    path = Path(config)
+    value = read_toml(path).get("spice", {}).get("options", "")
+    if not isinstance(value, str):
+        raise CartsError(f"{path}: [spice] options is not a string")
+    return value
+
+
+def header(corner, option_text, kit=KIT):
+    models = kit_root(kit) / MODELS
+    diode = corner.process if corner.process in DIODE_PROCESSES else "tt"
+    lines = [
+        f"* run at {corner.label()}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {models}/cornerDIO.lib dio_{diode}",
+        f".include {models}/sg13g2_bondpad.lib",
+    ]
+    if option_text.strip():
+        lines.append(f".option {option_text.strip()}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ".include cells.spice"]
+    return lines
+
+
+def deck(bench_text, corner, option_text, kit=KIT):
+    # The bench's title line gives way to the header, as in signoff's own runs.
+    body = bench_text.splitlines()[1:]
+    if not any(line.strip().lower() == ".end" for line in body):
+        raise CartsError("bench: the deck has no .end line")
+    return "\n".join(header(corner, option_text, kit) + body) + "\n"
+
+
+def run_bench(bench_text, cells, corner, folder, config, root=".", kit=KIT, osdi=(), label="bench"):
+    """Runs a bench's text on the given netlists at one corner, with the options of config, and returns the run folder."""
+    root = Path(root)
+    try:
+        netlists = "\n".join((root / cell).read_text() for cell in cells)
+    except OSError as error:
+        raise CartsError(f"{label}: cannot read {error.filename}") from None
+    text = deck(bench_text, corner, options(root / config), kit)
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlists)
+    with kit_environment(kit):
+        run_control(text, folder, "run", kit, f"{label} at {corner.label()}", osdi)
+    return folder
 
 
 class _Ngspice(NGspiceSimulator):

@@ -3,10 +3,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, bias, spice
+from . import spice
 from .files import write_atomic
 from .kit import KIT, RESISTORS, si_value
 from .model import CartsError
+from .results import read_number, read_waveform
 from .netlist import PORTS, render
 from .tc import T_MAX, T_MIN, T_REF, end_point_line, end_point_tc
 
@@ -172,7 +173,7 @@ def read_extracted(path, name):
 
 def read_sweep(path):
     """Temperatures and resistances of a -40 to 125 C sweep in the runner's steps."""
-    temperatures, values = bias.read_waveform(path, 2)
+    temperatures, values = read_waveform(path, 2)
     expected = spice.temperatures()
     if len(temperatures) != len(expected) or any(abs(t - e) > 1e-6 for t, e in zip(temperatures, expected)):
         raise CartsError(f"{path}: the sweep does not run from {T_MIN:g} to {T_MAX:g} C in steps of {spice.T_STEP:g} C")
@@ -181,16 +182,17 @@ def read_sweep(path):
     return [float(t) for t in temperatures], [float(value) for value in values]
 
 
-def measure(netlist, name, folder=FIT_FOLDER, root=".", kit=KIT):
-    """The end-point fit and the capacitance of an extracted resistor at the typical corner."""
+def measure(netlist, name, config, folder=FIT_FOLDER, root=".", kit=KIT):
+    """The end-point fit and the capacitance of an extracted resistor at the typical corner, with the simulator
+    options of the sign-off configuration config."""
     extracted = read_extracted(netlist, name)
     text = _FIT_DECK.format(name=name, current=spice.TEST_CURRENT, t_min=T_MIN, t_max=T_MAX,
                             t_step=spice.T_STEP, frequency=CAPACITANCE_FREQUENCY)
-    folder = bench.run_text(text, [netlist], bench.Corner(), folder, root, kit, label=f"model fit of {name}")
+    folder = spice.run_bench(text, [netlist], spice.Corner(), folder, config, root, kit, label=f"model fit of {name}")
 
     temperatures, values = read_sweep(folder / "resistance.dat")
     r0, tc1 = end_point_line(temperatures, values, T_REF)
-    capacitance = bias.read_number(folder / "capacitance.dat")
+    capacitance = read_number(folder / "capacitance.dat")
     if capacitance <= 0:
         raise CartsError(f"{folder / 'capacitance.dat'}: the capacitance {capacitance:g} F is not positive")
     return Fit(r0=r0, tc1=tc1, c=capacitance, wiring=extracted.wiring_to_substrate())
@@ -202,8 +204,8 @@ def model_text(name, fit, source):
                   wiring_ff=f"{fit.wiring * 1e15:.3f}")
 
 
-def write(netlist, name, output, folder=FIT_FOLDER, root=".", kit=KIT):
-    fit = measure(netlist, name, folder, root, kit)
+def write(netlist, name, output, config, folder=FIT_FOLDER, root=".", kit=KIT):
+    fit = measure(netlist, name, config, folder, root, kit)
     write_atomic(str(output), model_text(name, fit, netlist))
     return fit
 
@@ -243,12 +245,12 @@ def f3db_error(cell_hz, model_hz):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: python -m carts.vamodel EXTRACTED_NETLIST CELL OUTPUT.va", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: python -m carts.vamodel SIGNOFF_CONFIG EXTRACTED_NETLIST CELL OUTPUT.va", file=sys.stderr)
         return 2
-    netlist, name, output = arguments
+    config, netlist, name, output = arguments
     try:
-        fit = write(netlist, name, output)
+        fit = write(netlist, name, output, config)
     except CartsError as error:
         print(f"carts.vamodel: {error}", file=sys.stderr)
         return 2

@@ -72,7 +72,7 @@ Only the options in square brackets may be left out. ``carts size`` needs ``--ty
      - Result
    * - ``carts characterise TYPE [--corner typ|bcs|wcs]``
      - a table of the fitted sheet and end resistance, their TCs and TC2s, the width offset, the worst fit point, and the BR where one exists, written to ``build/characterise/TYPE_CORNER.json``
-   * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE] [--fit FILE]``
+   * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE] [--fit FILE] [--root FOLDER]``
      - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another, or for rsil and rhigh the offer of an rsil/rhigh composite
    * - ``carts size --like DESIGN.toml``
      - the same, with the name, type and target of a design file
@@ -81,7 +81,7 @@ Only the options in square brackets may be left out. ``carts size`` needs ``--ty
    * - ``carts build DESIGN.toml [--build FOLDER] [--no-gds]``
      - ``NAME.spice`` and ``NAME.cdl`` in ``build/spice/`` and ``NAME.gds`` in ``build/gds/``
 
-The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits seven parameters, the sheet resistance, the end resistance, the body's TC and TC2, the ends' TC and TC2 and the body width offset, and refuses a fit whose worst point is more than 0.5 % off. ``--fit`` takes such a characterisation file in place of a new run.
+The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits seven parameters, the sheet resistance, the end resistance, the body's TC and TC2, the ends' TC and TC2 and the body width offset, and refuses a fit whose worst point is more than 0.5 % off. ``--fit`` takes such a characterisation file in place of a new run. Without it, ``carts size`` reuses the fit in ``build/characterise/``, or in the folder that ``--root`` names, when that fit names the same kit, type and corner, and characterises once otherwise. A stored fit that names another kit, type or corner, or cannot be read, stops the run with a one-line error and is left in place. Each characterisation simulates in a run folder of its own and writes its fit under a temporary name, so several sizes started at once do not clash.
 
 ``--w`` fixes the unit width and leaves only the residual to reach the value. ``--tc`` takes a positive or negative end-point TC, which changes only the unit length. It must lie between the body's and the ends' own TCs.
 
@@ -154,11 +154,11 @@ The model script reads the cell's and the model's resistance from -40 to 125 C a
 The block cgm_bias
 ------------------
 
-The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` and its CDL ``build/spice/cgm_bias.cdl`` with ``cells/cgm_bias.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``layout/cgm_bias.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``cells/cgm_bias.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m carts.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``benches/typical.inc``.
+The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` and its CDL ``build/spice/cgm_bias.cdl`` with ``blocks/cgm_bias/schematic.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``blocks/cgm_bias/layout.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``blocks/cgm_bias/schematic.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m blocks.cgm_bias.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``blocks/cgm_bias/cgm_bias.typical.inc``.
 
-``cells/cgm_bias.py SPICE [CDL CARTS_RZT_CDL]`` writes the schematic, and with the last two arguments also the CDL, which takes the subcircuit carts_rzt from the CDL that ``carts build`` wrote. The CDL holds the schematic's instances and nets in the form that the kit's KLayout LVS deck reads. Its npn13G2 lines name the PCell's drawn emitter of 0.07 by 0.9 um, which the deck measures, and its rppd lines leave out ps, which the deck measures only on a bent resistor. The layout's dummy devices have no line, because the deck drops a device whose terminals share one net. A missing or garbled carts_rzt CDL gives a one-line error and exit status 2, and then neither file is written.
+``python -m blocks.cgm_bias.schematic SPICE [CDL CARTS_RZT_CDL]`` writes the schematic, and with the last two arguments also the CDL, which takes the subcircuit carts_rzt from the CDL that ``carts build`` wrote. The CDL holds the schematic's instances and nets in the form that the kit's KLayout LVS deck reads. Its npn13G2 lines name the PCell's drawn emitter of 0.07 by 0.9 um, which the deck measures, and its rppd lines leave out ps, which the deck measures only on a bent resistor. The layout's dummy devices have no line, because the deck drops a device whose terminals share one net. A missing or garbled carts_rzt CDL gives a one-line error and exit status 2, and then neither file is written.
 
-The block's study runs outside CI. ``python -m carts.crossings [--workers N] [--only crossings|slow_ramp]`` runs the op and startup benches at the 80 crossings of the specification's ranges and the start-up with a 100 us ramp at each corner at -40 C, with the project's own ngspice runner and N runs side by side (4 unless given). It writes ``doc/crossings.csv`` and ``doc/slow_ramp.csv``.
+The block's study runs outside CI. ``python -m blocks.cgm_bias.crossings [--workers N] [--only crossings|slow_ramp]`` runs the op and startup benches at the 80 crossings of the specification's ranges and the start-up with a 100 us ramp at each corner at -40 C, with the project's own ngspice runner and N runs side by side (4 unless given). It writes ``doc/crossings.csv`` and ``doc/slow_ramp.csv``.
 
 The kit's KLayout LVS
 ---------------------

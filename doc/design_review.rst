@@ -13,7 +13,7 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - State
    * - DR1
      - Monte Carlo yield is set by the per-instance area mismatch of npn13G2
-     - k = 20 separate npn13G2 instances in Q1 and Q3 and 160 in Q2 (``cells/cgm_bias.py``), drawn as separate PCells in a common-centroid array (``layout/cgm_bias.py``), the 300-sample Monte Carlo at 1.08 V and -40 C on the schematic and on the extracted netlist in the block's datasheet, and the row ``mc_startup_gm`` on the extracted netlist, which gates CI
+     - k = 20 separate npn13G2 instances in Q1 and Q3 and 160 in Q2 (``blocks/cgm_bias/schematic.py``), drawn as separate PCells in a common-centroid array (``blocks/cgm_bias/layout.py``), the 300-sample Monte Carlo at 1.08 V and -40 C on the schematic and on the extracted netlist in the block's datasheet, and the row ``mc_startup_gm`` on the extracted netlist, which gates CI
      - built
    * - DR2
      - the characterisation fit had no width offset
@@ -41,7 +41,7 @@ The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR
      - built
    * - DR8
      - CI ran sign-off twice, or inside its own faults
-     - ``make test`` runs one sign-off and prints the time of each stage, the fault builds call ``make views``, and the README records the time of a whole CI run
+     - ``make test`` runs one sign-off and prints the time of each stage, each fault's build remakes only what its patch touches with ``make build``, ``make layout`` or ``make model``, and the README records the time of a whole CI run
      - built
    * - DR9
      - the start-up bench passed a reference that never started

@@ -2,12 +2,15 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from carts import bench, bias
-from carts.bench import Corner
+from blocks.cgm_bias import bench, reductions
+from blocks.cgm_bias.block import PLAIN
+from carts import spice
+from carts.spice import Corner
 from carts.model import CartsError
 from project_copy import bench_project
 
@@ -68,7 +71,7 @@ def kit_sections(path):
 @pytest.mark.parametrize("process, diode", [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("sf", "tt"), ("fs", "tt")])
 def test_header_names_the_kit_corner_sections_in_signoff_form(process, diode):
     corner = Corner(process, "bcs", "wcs", "typ", 1.08, -40.0)
-    lines = bench.header(corner, "gmin=1e-15")
+    lines = spice.header(corner, "gmin=1e-15")
     assert lines[1:8] == [
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
@@ -87,18 +90,18 @@ def test_header_names_the_kit_corner_sections_in_signoff_form(process, diode):
 
 
 def test_header_without_options_has_no_option_line():
-    assert not any(line.startswith(".option") for line in bench.header(Corner(), "  "))
+    assert not any(line.startswith(".option") for line in spice.header(Corner(), "  "))
 
 
 def test_header_of_an_unknown_kit_fails():
     with pytest.raises(CartsError, match="unknown kit 'nokit'"):
-        bench.header(Corner(), "", kit="nokit")
+        spice.header(Corner(), "", kit="nokit")
 
 
 # deck
 
 def test_deck_replaces_the_title_line_with_the_header():
-    text = bench.deck("title of the bench\nR1 a 0 1k\n.end\n", Corner(), "")
+    text = spice.deck("title of the bench\nR1 a 0 1k\n.end\n", Corner(), "")
     lines = text.splitlines()
     assert lines[0].startswith("* run at tt, 1.2 V, 27 C")
     assert lines[-2:] == ["R1 a 0 1k", ".end"]
@@ -113,13 +116,13 @@ def test_deck_replaces_the_title_line_with_the_header():
 ], ids=["no end", "endc only", "ends only", "end as the title"])
 def test_deck_without_end_fails(text):
     with pytest.raises(CartsError, match="no .end line"):
-        bench.deck(text, Corner(), "")
+        spice.deck(text, Corner(), "")
 
 
 # run
 
 def test_run_of_a_missing_bench_fails(root, tmp_path):
-    with pytest.raises(CartsError, match=re.escape(f"bench nobench: cannot read {root / 'benches' / 'nobench.sp'}")):
+    with pytest.raises(CartsError, match=re.escape(f"bench nobench: cannot read {root / 'blocks' / 'cgm_bias' / 'nobench.sp'}")):
         bench.run("nobench", Corner(), tmp_path / "run", root)
 
 
@@ -135,7 +138,7 @@ def test_run_without_a_cell_fails(root, tmp_path):
     (None, "cannot read"),
 ], ids=["garbled", "options not text", "missing"])
 def test_run_with_a_bad_configuration_fails(root, tmp_path, text, message):
-    path = root / bench.CONFIG
+    path = root / PLAIN.config
     if text is None:
         path.unlink()
     else:
@@ -146,7 +149,7 @@ def test_run_with_a_bad_configuration_fails(root, tmp_path, text, message):
 
 
 def test_run_of_a_deck_without_end_fails(root, tmp_path):
-    path = root / "benches" / "op.sp"
+    path = root / "blocks" / "cgm_bias" / "op.sp"
     path.write_text(path.read_text().replace(".end\n", ""))
     with pytest.raises(CartsError, match="no .end line"):
         bench.run("op", Corner(), tmp_path / "run", root)
@@ -158,25 +161,51 @@ def test_run_with_an_unknown_kit_fails(root, tmp_path):
 
 
 def test_options_are_those_of_the_configuration(root):
-    (root / bench.CONFIG).write_text('[spice]\noptions = "gmin=1e-15 reltol=1e-4"\n')
-    assert bench.options(root) == "gmin=1e-15 reltol=1e-4"
+    (root / PLAIN.config).write_text('[spice]\noptions = "gmin=1e-15 reltol=1e-4"\n')
+    assert spice.options(root / PLAIN.config) == "gmin=1e-15 reltol=1e-4"
 
 
 def test_configuration_without_spice_options_gives_none(root):
-    (root / bench.CONFIG).write_text('include = "signoff/cgm_bias.limits.toml"\n')
-    assert bench.options(root) == ""
+    (root / PLAIN.config).write_text('include = "signoff/cgm_bias.limits.toml"\n')
+    assert spice.options(root / PLAIN.config) == ""
 
 
 # typical gm
+
+def monte_carlo_corner(limits):
+    """The corner of the specification's Monte Carlo row, the typical corner tt unless the row names its own,
+    with the row's own supply and temperature."""
+    text = tomllib.loads(limits.read_text())
+    rows = [row for row in text["spec"] if "samples" in row and row["figure"].startswith("mc.")]
+    assert len(rows) == 1
+    names = rows[0].get("corners", ["tt"])
+    assert len(names) == 1
+    fields = next(corner for corner in text["corner"] if corner["name"] == names[0])
+    at = rows[0].get("at", {})
+    assert set(at) <= {"vdd", "temp"}
+    return Corner(fields["process"], fields["res"], fields["cap"], fields["hbt"],
+                  at.get("vdd", fields["vdd"]), at.get("temp", fields["temp"]))
+
+
+def test_typical_corner_is_the_specifications_monte_carlo_corner():
+    assert monte_carlo_corner(ROOT / PLAIN.limits) == Corner(vdd=1.08, temp=-40)
+    assert bench.TYPICAL == monte_carlo_corner(ROOT / PLAIN.limits)
+
+
+def test_committed_typical_names_the_typical_corner():
+    assert reductions.typical_corner(ROOT / PLAIN.typical) == bench.TYPICAL
+    assert reductions.read_typical(ROOT / PLAIN.typical, bench.TYPICAL.temp) > 0
+
 
 def test_typical_of_the_schematic_lies_near_the_committed_extracted_value(root, tmp_path):
     # The committed value comes from the extracted netlist, whose wiring adds about 1.4 % to carts_rzt.
     output = tmp_path / "typical.inc"
     gm = bench.typical(output, root)
-    extracted = bias.read_typical(ROOT / "benches" / "typical.inc")
-    assert "build/extracted/cgm_bias.spice" in (ROOT / "benches" / "typical.inc").read_text()
+    extracted = reductions.read_typical(ROOT / PLAIN.typical)
+    assert "build/extracted/cgm_bias.spice" in (ROOT / PLAIN.typical).read_text()
     assert gm * 1e6 == pytest.approx(extracted, rel=0.03)
     assert gm * 1e6 > extracted
+    assert reductions.typical_corner(output) == reductions.typical_corner(ROOT / PLAIN.typical)
 
 
 def test_typical_of_a_reference_that_never_starts_holds_zero(root, tmp_path):
@@ -185,5 +214,6 @@ def test_typical_of_a_reference_that_never_starts_holds_zero(root, tmp_path):
     output = tmp_path / "typical.inc"
     assert bench.typical(output, root) == 0.0
     assert ".param gm_typical_us=0\n" in output.read_text()
+    assert reductions.typical_corner(output) == bench.TYPICAL
     with pytest.raises(CartsError, match="not positive"):
-        bias.read_typical(output)
+        reductions.read_typical(output)

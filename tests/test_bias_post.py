@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from carts import bias
+from blocks.cgm_bias import reductions
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bias_post"
@@ -15,6 +15,7 @@ GENERATOR = CASES / "generate.py"
 PYTHON = str(ROOT / ".venv" / "bin" / "python")
 DESIGN = str(CASES / "design.toml")
 TYPICAL = str(CASES / "typical.inc")
+TYPICAL_27 = str(CASES / "typical_27.inc")
 
 
 def run(script, arguments, files, tmp_path, temperature="27", folder=True):
@@ -26,7 +27,7 @@ def run(script, arguments, files, tmp_path, temperature="27", folder=True):
         environment["SIGNOFF_DIR"] = str(tmp_path)
     if temperature is not None:
         environment["SIGNOFF_TEMP"] = temperature
-    return subprocess.run([PYTHON, "-m", f"benches.{script}", *arguments],
+    return subprocess.run([PYTHON, "-m", f"blocks.cgm_bias.{script}", *arguments],
                           capture_output=True, text=True, cwd=ROOT, env=environment)
 
 
@@ -89,16 +90,16 @@ def test_cases_are_the_generators_output(tmp_path):
 
 
 def test_mc_deck_steps_and_stops_where_the_reduction_reads():
-    text = (ROOT / "benches" / "mc.sp").read_text()
+    text = (ROOT / "blocks" / "cgm_bias" / "mc.sp").read_text()
     source = re.search(r"^VSTEP\s.*\bpwl\(([^)]*)\)", text, re.MULTILINE | re.IGNORECASE)
     words = source.group(1).split()
     knots = [(spice_number(time), spice_number(value)) for time, value in zip(words[::2], words[1::2])]
     rise = next(index for index, (_, value) in enumerate(knots) if value != knots[0][1])
-    assert knots[rise - 1][0] == pytest.approx(bias.STEP_TIME, rel=1e-9)
-    assert knots[rise][0] < bias.STEP_END
+    assert knots[rise - 1][0] == pytest.approx(reductions.STEP_TIME, rel=1e-9)
+    assert knots[rise][0] < reductions.STEP_END
 
     tran = re.search(r"^\s*tran\s+(\S+)\s+(\S+)", text, re.MULTILINE)
-    assert spice_number(tran.group(2)) == pytest.approx(bias.STEP_END, rel=1e-9)
+    assert spice_number(tran.group(2)) == pytest.approx(reductions.STEP_END, rel=1e-9)
     assert re.search(r"^\s*wrdata\s+mc\.dat\s+v\(in\)\s+ibias\s*$", text, re.MULTILINE)
     assert re.search(r"^\s*set\s+wr_singlescale\s*$", text, re.MULTILINE)
 
@@ -110,7 +111,7 @@ def test_mc_deck_steps_and_stops_where_the_reduction_reads():
     ("gm.sp", r"^\s*foreach\s+temperature\s+-40\b.*\b27\b.*\b125\s*$"),
 ])
 def test_decks_write_what_the_scripts_read(deck, pattern):
-    assert re.search(pattern, (ROOT / "benches" / deck).read_text(), re.MULTILINE)
+    assert re.search(pattern, (ROOT / "blocks" / "cgm_bias" / deck).read_text(), re.MULTILINE)
 
 
 # start-up, with the hand current VT ln 8 / 10 kohm at SIGNOFF_TEMP
@@ -162,6 +163,7 @@ def test_startup_hand_value_follows_the_run_temperature(tmp_path, temperature, l
     ("startup_nan.dat", "startup_op_hand.dat", "startup.dat:4:"),
     ("startup_three_columns.dat", "startup_op_hand.dat", "expected 2 numbers"),
     ("startup_falling_time.dat", "startup_op_hand.dat", "does not rise"),
+    ("startup_repeated_time.dat", "startup_op_hand.dat", "does not rise"),
     ("startup_one_row.dat", "startup_op_hand.dat", "no waveform"),
     ("startup_empty.dat", "startup_op_hand.dat", "no data"),
     ("startup_vector_names.dat", "startup_op_hand.dat", "startup.dat:2:"),
@@ -256,13 +258,20 @@ def test_mc_current_inside_and_outside_the_window(tmp_path, waveform, ok):
     assert printed(mc(tmp_path, waveform)) == [ok, "gm_us = 200.000", "gm_dev_typ_pct = 0.000"]
 
 
+# IN droops from 0.5 to 0.45 mV after the step while the current still rises from 80 to 93.6 nA above its bias
+def test_mc_reads_the_last_sample_of_a_settling_tail(tmp_path):
+    gm_us = 93.6e-9 / 0.45e-3 * 1e6
+    assert gm_us == pytest.approx(208.0)
+    assert printed(mc(tmp_path, "mc_tail.dat")) == ["mc_ok = 1", f"gm_us = {gm_us:.3f}", "gm_dev_typ_pct = 4.000"]
+
+
 def test_mc_dead_sample_prints_a_failing_figure(tmp_path):
     assert printed(mc(tmp_path, "mc_dead.dat"))[0] == "mc_ok = 0"
 
 
 # the -40 C current lies 22 % below the hand value at 27 C
 def test_mc_hand_value_follows_the_run_temperature(tmp_path):
-    assert printed(mc(tmp_path, "mc_typical.dat", temperature="27"))[0] == "mc_ok = 0"
+    assert printed(mc(tmp_path, "mc_typical.dat", (DESIGN, TYPICAL_27), temperature="27"))[0] == "mc_ok = 0"
 
 
 @pytest.mark.parametrize("waveform, message", [
@@ -271,6 +280,7 @@ def test_mc_hand_value_follows_the_run_temperature(tmp_path):
     ("mc_nan.dat", "mc.dat:4:"),
     ("mc_before_step.dat", "does not span the step"),
     ("mc_short.dat", "not at 2.52e-05 s"),
+    ("mc_repeated_time.dat", "does not rise"),
     ("mc_empty.dat", "no data"),
     (None, "mc.dat"),
 ])
@@ -284,6 +294,10 @@ def test_mc_refuses_a_bad_waveform(tmp_path, waveform, message):
     ((DESIGN, str(CASES / "typical_two.inc")), "-40", True, "got 2 lines"),
     ((DESIGN, str(CASES / "typical_zero.inc")), "-40", True, "not positive"),
     ((DESIGN, str(CASES / "typical_other_name.inc")), "-40", True, "not a .param gm_typical_us line"),
+    ((DESIGN, TYPICAL_27), "-40", True, "at 27 C, not at the run's -40 C"),
+    ((DESIGN, str(CASES / "typical_minus39.inc")), "-40", True, "at -39 C, not at the run's -40 C"),
+    ((DESIGN, TYPICAL), "27", True, "at -40 C, not at the run's 27 C"),
+    ((DESIGN, str(CASES / "typical_no_corner.inc")), "-40", True, "without mismatch', got 0"),
     ((DESIGN,), "-40", True, "two arguments"),
     ((DESIGN, TYPICAL, TYPICAL), "-40", True, "two arguments"),
     ((str(CASES / "absent.toml"), TYPICAL), "-40", True, "no such design file"),

@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from carts import bias
-from carts import crossings as cr
-from carts.bench import Corner
+from blocks.cgm_bias import crossings as cr
+from blocks.cgm_bias import reductions
+from blocks.cgm_bias.block import PLAIN
+from carts.spice import Corner
 from carts.model import CartsError
 from project_copy import bench_project
 
@@ -14,7 +15,7 @@ TARGET = 10397.2
 COLD = Corner("ss", "wcs", "wcs", "wcs", 1.08, -40.0)
 
 # VT ln 8 / R at -40 C with R the design's target, 4.018 uA
-HAND = bias.hand_current(-40.0, TARGET)
+HAND = reductions.hand_current(-40.0, TARGET)
 
 
 @pytest.fixture
@@ -79,7 +80,7 @@ def test_slow_ramp_corners_are_the_specification_corners_at_minus_40():
     (lambda text: text.replace("[[spec]]", "[[spec]", 1), "cannot read"),
 ], ids=["no row", "two rows", "max as text", "no max", "garbled"])
 def test_limits_refuse_a_bad_specification(root, change, message):
-    path = root / cr.LIMITS
+    path = root / PLAIN.limits
     path.write_text(change(path.read_text()))
     with pytest.raises(CartsError, match=message):
         cr.limits(root)
@@ -92,7 +93,7 @@ def test_limits_refuse_a_bad_specification(root, change, message):
     lambda text: text.replace('res = "wcs"\n', "", 1),
 ], ids=["process", "hbt", "vdd as text", "no res"])
 def test_slow_ramp_corners_refuse_a_bad_corner(root, change):
-    path = root / cr.LIMITS
+    path = root / PLAIN.limits
     path.write_text(change(path.read_text()))
     with pytest.raises(CartsError, match="corner 'ss_cold' cannot be read"):
         cr.spec_corners(root)
@@ -231,7 +232,7 @@ def test_ramp_end_refuses_a_supply_that_ends_at_zero():
 # runs
 
 def test_run_case_records_a_stopped_run_with_its_message(root):
-    deck = root / "benches" / "op.sp"
+    deck = root / "blocks" / "cgm_bias" / "op.sp"
     deck.write_text(deck.read_text().replace("XDUT vdd 0 in out cgm_bias", "XDUT vdd 0 in out nokit"))
     name, corner, *arguments = cr.crossing_jobs(root, [cr.cases()[0]])[0]
     row = cr.run_case(name, corner, *arguments)
@@ -241,7 +242,7 @@ def test_run_case_records_a_stopped_run_with_its_message(root):
 
 
 def test_run_case_stops_on_a_figure_the_deck_no_longer_prints(root):
-    deck = root / "benches" / "op.sp"
+    deck = root / "blocks" / "cgm_bias" / "op.sp"
     deck.write_text(deck.read_text().replace("print idd_ua ibias_ua", "print idd_ua"))
     name, corner, *arguments = cr.crossing_jobs(root, [cr.cases()[0]])[0]
     row = cr.run_case(name, corner, *arguments)
@@ -252,7 +253,7 @@ def test_run_case_empties_a_folder_left_from_an_earlier_run(root):
     name, corner, *arguments = cr.crossing_jobs(root, [cr.cases()[80]])[0]
     folder = Path(arguments[1])
     write_startup(folder, HAND, SETTLING)
-    deck = root / "benches" / "startup.sp"
+    deck = root / "blocks" / "cgm_bias" / "startup.sp"
     deck.write_text(deck.read_text().replace("wrdata startup.dat ibias", "print ibias[0]"))
     row = cr.run_case(name, corner, *arguments)
     assert row["verdict"] == "stopped" and "startup.dat" in row["message"]

@@ -4,8 +4,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import layout_cases
 from carts import kit, layout
+from carts.checks import layers
 from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
+
+ROOT = Path(__file__).resolve().parent.parent
 
 RPPD = ResistorType("rppd", 260.0, 35.0, 170e-6, -950e-6, 0.4e-6, 0.012, 0.5, 0.5, 0.005)
 UNIT = Unit(RPPD, 0.51, 1.435)
@@ -145,3 +149,27 @@ def test_script_refuses_a_design_file_without_a_rule(tmp_path, monkeypatch):
     with pytest.raises(CartsError, match="EXTB_c is missing"):
         layout.build_gds(design(SMALL))
     assert not list(tmp_path.glob("build/gds/*"))
+
+
+def resistor_array_script(name):
+    return layout_cases.load(ROOT / "carts" / "klayout" / "resistor_array.py", name)
+
+
+def test_floor_to_grid_floors_where_the_kit_rounds():
+    script = resistor_array_script("resistor_array_grid")
+    assert [script.floor_to_grid(value, 5) for value in (10, 9, 8, -2)] == [10, 5, 5, -5]
+    assert kit.round_to_grid(8, 5) == 10
+
+
+def test_resistor_array_layers_come_from_the_kit_definitions(tmp_path, monkeypatch):
+    source = kit.kit_file(layers.DEFINITIONS)
+    target = tmp_path / kit.KIT / layers.DEFINITIONS
+    target.parent.mkdir(parents=True)
+    target.write_text(source.read_text().replace("(8, 25)", "(108, 25)").replace("(128, 0)", "(129, 0)"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    script = resistor_array_script("resistor_array_other_layers")
+    assert (script.METAL1_TEXT, script.POLYRES, script.METAL1) == ((108, 25), (129, 0), (8, 0))
+
+    target.write_text(source.read_text().replace("polyres_drw =", "polyres ="))
+    with pytest.raises(CartsError, match="polyres_drw"):
+        resistor_array_script("resistor_array_without_polyres")

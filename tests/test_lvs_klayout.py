@@ -9,6 +9,8 @@ import klayout.db as kdb
 import pytest
 
 import layout_cases
+from blocks.cgm_bias import schematic
+from blocks.cgm_bias.block import PLAIN
 from carts import layout, lvs_klayout, netlist
 from carts.model import CartsError, Design, Parallel, ResistorType, Series, Unit
 
@@ -164,7 +166,6 @@ def test_database_without_header_is_refused(tmp_path):
 
 # block CDL
 
-schematic = layout_cases.load(ROOT / "cells" / "cgm_bias.py")
 CARTS_RZT = Design("carts_rzt", Series((UNIT, UNIT, UNIT)), 3000.0, 0.0)
 
 
@@ -205,7 +206,7 @@ def test_cdl_devices_and_nets_match_the_netlist(carts_rzt_cdl):
 
     kinds = Counter(model for model, _, _ in cdl.values())
     assert kinds == {
-        "npn13G2": (schematic.RATIO + 2) * schematic.UNITS,
+        "npn13G2": schematic.reference_units(PLAIN) + 2 * schematic.UNITS,
         "sg13_lv_pmos": 2 * schematic.MIRROR_FINGERS + 2,
         "sg13_lv_nmos": 1,
         "rppd": schematic.RB_UNITS,
@@ -294,8 +295,8 @@ def make_lvs_klayout(folder, venv=ROOT / ".venv"):
 
 
 def test_make_schematic_writes_the_cdl(carts_rzt_cdl, tmp_path):
-    (tmp_path / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "cgm_bias.py", tmp_path / "cells")
+    for folder in ("blocks", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
     (tmp_path / "build" / "spice").mkdir(parents=True)
     shutil.copy(carts_rzt_cdl, tmp_path / "build" / "spice" / "carts_rzt.cdl")
     result = make(tmp_path, "schematic")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from carts import crossings
+from blocks.cgm_bias import crossings
 from carts.model import CartsError
 from carts.pending import PARTS, problems
 
@@ -150,12 +150,12 @@ def cell_copy(root, cells, files):
 
 
 def test_cell_with_empty_layout_is_not_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("cgm_bias", "")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    root = cell_copy(tmp_path, [("cgm_bias", "")], ["cells/cgm_bias.spice", "blocks/cgm_bias/layout.py"])
     assert not PARTS["carts:cell:cgm_bias"](root)
 
 
 def test_cell_with_layout_is_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("cgm_bias", "build/gds/cgm_bias.gds")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    root = cell_copy(tmp_path, [("cgm_bias", "build/gds/cgm_bias.gds")], ["cells/cgm_bias.spice", "blocks/cgm_bias/layout.py"])
     assert PARTS["carts:cell:cgm_bias"](root)
 
 
@@ -165,7 +165,7 @@ def test_cell_short_of_a_file_is_not_delivered(tmp_path):
 
 
 def test_cell_without_a_row_is_not_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("carts_rzt", "build/gds/carts_rzt.gds")], ["cells/cgm_bias.spice", "layout/cgm_bias.py"])
+    root = cell_copy(tmp_path, [("carts_rzt", "build/gds/carts_rzt.gds")], ["cells/cgm_bias.spice", "blocks/cgm_bias/layout.py"])
     assert not PARTS["carts:cell:cgm_bias"](root)
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from carts import bench, vamodel
+from carts import spice, vamodel
 from carts.model import CartsError
 from carts.tc import end_point_line
 
@@ -18,6 +18,8 @@ PYTHON = str(ROOT / ".venv" / "bin" / "python")
 MODEL = ROOT / "model" / "carts_rzt.va"
 EXTRACTED = ROOT / "build" / "extracted" / "carts_rzt.spice"
 THREE_UNITS = CASES / "three_units.spice"
+BENCH = ROOT / "benches" / "vamodel.sp"
+CONFIG = "signoff/cgm_bias.toml"
 
 # rppd's own capacitance from the kit's model, ca 90 aF/um2 and cp 25 aF/um at each end, with a head of 0.86 um
 UNIT_AREA_F = 90e-18
@@ -116,7 +118,7 @@ def test_the_writer_refuses_a_missing_or_garbled_netlist_and_keeps_the_old_model
     garbled.write_text(THREE_UNITS.read_text().replace("Cw3 net_2 SUB 4e-16", "Cw3 net_2 SUB four"))
 
     for netlist, name in ((tmp_path / "missing.spice", "carts_rzt"), (garbled, "three_units")):
-        result = subprocess.run([PYTHON, "-m", "carts.vamodel", str(netlist), name, str(output)],
+        result = subprocess.run([PYTHON, "-m", "carts.vamodel", CONFIG, str(netlist), name, str(output)],
                                 capture_output=True, text=True, cwd=tmp_path)
         assert result.returncode == 2
         assert result.stderr.startswith("carts.vamodel: ")
@@ -240,7 +242,7 @@ def test_model_f3db_and_tc_against_the_hand_values(tmp_path):
         ".endc",
         ".end",
     ])
-    folder = bench.run_text(deck, [], bench.Corner(), tmp_path / "run", ROOT, osdi=[osdi])
+    folder = spice.run_bench(deck, [], spice.Corner(), tmp_path / "run", CONFIG, ROOT, osdi=[osdi])
 
     # Driven at A with B open, the network gives 1 / (1 + x/2 + x^2/32) with x = j w R C, whose magnitude
     # is 1/sqrt(2) where (w R C)^2 = -96 + sqrt(96^2 + 1024).
@@ -276,7 +278,7 @@ def test_a_tc1_of_the_wrong_sign_fails_the_tc_row(tmp_path):
     errors = {}
     for name, model_text in (("kept", text), ("flipped", flipped)):
         osdi = compile_model(model_text, tmp_path)
-        folder = bench.run("vamodel", bench.Corner(), tmp_path / name, ROOT, cells=[EXTRACTED], osdi=[osdi])
+        folder = spice.run_bench(BENCH.read_text(), [EXTRACTED], spice.Corner(), tmp_path / name, CONFIG, ROOT, osdi=[osdi])
         errors[name] = figures(post(folder))
 
     assert float(errors["kept"]["tc_err_pct"]) < 10
@@ -286,4 +288,4 @@ def test_a_tc1_of_the_wrong_sign_fails_the_tc_row(tmp_path):
 
 def test_a_missing_compiled_model_stops_the_run(tmp_path):
     with pytest.raises(CartsError, match="missing compiled model .*absent.osdi"):
-        bench.run_text("title\n.end\n", [], bench.Corner(), tmp_path / "run", ROOT, osdi=[tmp_path / "absent.osdi"])
+        spice.run_bench("title\n.end\n", [], spice.Corner(), tmp_path / "run", CONFIG, ROOT, osdi=[tmp_path / "absent.osdi"])

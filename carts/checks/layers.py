@@ -15,6 +15,7 @@ N_PLUS_DEVICES = re.compile(r"(?:(?:rf)?nmos(?:HV)?|npn13G2[LV]?)(?:\$\d+)?\Z")
 DEFINITIONS = "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
 
 _DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
+_LABELS = re.compile(r"^\s*(\w+)\s*=\s*labels\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
 
 
 def kit_layers(kit=KIT):
@@ -39,6 +40,20 @@ def layer_numbers(names, kit=KIT):
     if missing:
         raise CartsError(f"kit: the LVS deck defines no layer {missing[0]}")
     return {name: layers[name] for name in names}
+
+
+def text_layers(names, kit=KIT):
+    """Layer numbers of the deck's label layers, which it reads with labels() rather than get_polygons()."""
+    path = kit_file(DEFINITIONS, kit)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CartsError(f"kit: cannot read the LVS layer definitions {path} ({error})") from None
+    found = {name: (int(layer), int(datatype)) for name, layer, datatype in _LABELS.findall(text)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CartsError(f"kit: the LVS deck defines no label layer {missing[0]}")
+    return {name: found[name] for name in names}
 
 
 def read_gds(path):

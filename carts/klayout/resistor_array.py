@@ -1,14 +1,23 @@
 import json
+import os
+import sys
 
 import pya
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-PSD = (14, 0)
-POLYRES = (128, 0)
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+from carts.checks.layers import layer_numbers
+from carts.lef import text_layers
+
+# layer numbers from the kit's LVS layer definitions
+LAYERS = layer_numbers(["activ_drw", "cont_drw", "metal1_drw", "metal1_pin", "psd_drw", "polyres_drw"])
+ACTIV = LAYERS["activ_drw"]
+CONT = LAYERS["cont_drw"]
+METAL1 = LAYERS["metal1_drw"]
+METAL1_PIN = LAYERS["metal1_pin"]
+METAL1_TEXT = text_layers(["metal1_text"])["metal1_text"]
+PSD = LAYERS["psd_drw"]
+POLYRES = LAYERS["polyres_drw"]
 
 # Rule values come from the kit's tech parameters in the design file, in nm. The two margins below are
 # this layout's own choice, larger than the kit's Cnt.c, M1.c1 and pSD.c1, so the ring stays clear of them.
@@ -22,7 +31,7 @@ def box(left, bottom, right, top):
     return pya.Box(int(left), int(bottom), int(right), int(top))
 
 
-def snap(value, grid):
+def floor_to_grid(value, grid):
     return value - value % grid
 
 
@@ -89,9 +98,9 @@ def runs(nets):
 
 
 def add_label(top, layout, text, head, grid):
-    x = snap((head.left + head.right) // 2, grid)
-    y = snap((head.bottom + head.top) // 2, grid)
-    half = snap(min(head.width(), head.height()) // 2, grid)
+    x = floor_to_grid((head.left + head.right) // 2, grid)
+    y = floor_to_grid((head.bottom + head.top) // 2, grid)
+    half = floor_to_grid(min(head.width(), head.height()) // 2, grid)
     top.shapes(layout.layer(*METAL1_PIN)).insert(box(x - half, y - half, x + half, y + half))
     for layer in (METAL1_PIN, METAL1_TEXT):
         label = pya.Text(text, pya.Trans(x, y))
@@ -109,7 +118,7 @@ def contact_row(top, layout, rules, start, stop, fixed, horizontal):
     count = (stop - start + space) // step
     if count < 1:
         return
-    offset = snap(start + (stop - start - (count * step - space)) // 2, rules["grid"])
+    offset = floor_to_grid(start + (stop - start - (count * step - space)) // 2, rules["grid"])
     shapes = top.shapes(layout.layer(*CONT))
     for index in range(count):
         low = offset + index * step
@@ -185,7 +194,7 @@ def draw(layout, design, labels=True):
     # ports
     grid = rules["grid"]
     last_side = "top" if len(groups) % 2 else "bottom"
-    center = snap((inner.left + inner.right) // 2, grid)
+    center = floor_to_grid((inner.left + inner.right) // 2, grid)
     half = ring_width(rules) // 2
     ports = {
         "A": head(bottom_nets.index("A"), "bottom"),

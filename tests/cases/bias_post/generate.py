@@ -88,6 +88,7 @@ def startup_cases():
     cases["startup_nan.dat"] = "".join(lines[:3]) + " 1.000000000e-06  nan \n" + "".join(lines[4:])
     cases["startup_three_columns.dat"] = waveform_text(times[:4], values[:4], values[:4])
     cases["startup_falling_time.dat"] = waveform_text(times[3::-1], values[3::-1])
+    cases["startup_repeated_time.dat"] = waveform_text(times[[0, 1, 1, 2]], values[:4])
     cases["startup_one_row.dat"] = waveform_text(times[-1:], values[-1:])
     cases["startup_empty.dat"] = comment()
     cases["startup_vector_names.dat"] = comment() + " time ibias \n" + "".join(lines[1:])
@@ -143,6 +144,13 @@ def mc_cases():
         cases[f"mc_{name}.dat"] = waveform_text(*mc_waveform(factor * current, gm_factor * typical))
     cases["mc_dead.dat"] = waveform_text(*mc_waveform(1e-12, 1e-9))
 
+    # IN droops from 0.5 to 0.45 mV after the step while the current still rises from 80 to 93.6 nA above its bias
+    times, _, _ = mc_waveform(current, typical)
+    knots = np.array([25, 25.01, 25.2]) * 1e-6
+    vin = 0.8 + np.interp(times, knots, [0, 0.5e-3, 0.45e-3])
+    ibias = np.interp(times, [0, 2e-6], [0, current]) + np.interp(times, knots, [0, 80e-9, 93.6e-9])
+    cases["mc_tail.dat"] = waveform_text(times, vin, ibias)
+
     # garbled
     times, vin, ibias = mc_waveform(current, typical)
     cases["mc_two_columns.dat"] = waveform_text(times, ibias)
@@ -153,19 +161,37 @@ def mc_cases():
     cases["mc_before_step.dat"] = waveform_text(*mc_waveform(current, typical, 24000))
     cases["mc_short.dat"] = waveform_text(*mc_waveform(current, typical, 25100))
     cases["mc_empty.dat"] = comment()
+
+    # the first sample after the step moved back onto it
+    times[np.flatnonzero(times > 25e-6)[0]] = 25e-6
+    cases["mc_repeated_time.dat"] = waveform_text(times, vin, ibias)
     return cases
 
 
+def corner(process="tt", temperature="-40"):
+    return f"* at {process}, 1.08 V, {temperature} C, res typ, cap typ, hbt typ, without mismatch\n"
+
+
 def other_cases():
+    value = f".param gm_typical_us={TYPICAL_US:.3f}\n"
+    head = comment("*") + corner()
     return {
         "design.toml": comment() + (
             'name = "carts_r10k"\nkit = "ihp-sg13g2"\ntype = "rppd"\ntarget_r_ohm = 10000\n'
             'target_tc_ppm = 0\nw_um = 0.545\nl_um = 1.435\ntree = "s(13*u)"\n'),
-        "typical.inc": comment("*") + f".param gm_typical_us={TYPICAL_US:.3f}\n",
-        "typical_word.inc": comment("*") + ".param gm_typical_us=typical\n",
-        "typical_two.inc": comment("*") + f".param gm_typical_us={TYPICAL_US:.3f}\n.param gm_typical_us={TYPICAL_US:.3f}\n",
-        "typical_zero.inc": comment("*") + ".param gm_typical_us=0\n",
-        "typical_other_name.inc": comment("*") + f".param gm_us={TYPICAL_US:.3f}\n",
+        "typical.inc": head + value,
+        "typical_word.inc": head + ".param gm_typical_us=typical\n",
+        "typical_two.inc": head + value + value,
+        "typical_zero.inc": head + ".param gm_typical_us=0\n",
+        "typical_other_name.inc": head + f".param gm_us={TYPICAL_US:.3f}\n",
+
+        # the corner of the typical run
+        "typical_27.inc": comment("*") + corner(temperature="27") + value,
+        "typical_minus39.inc": comment("*") + corner(temperature="-39") + value,
+        "typical_no_corner.inc": comment("*") + value,
+        "typical_two_corners.inc": head + corner() + value,
+        "typical_corner_word.inc": comment("*") + corner(temperature="cold") + value,
+        "typical_corner_nokit.inc": comment("*") + corner(process="nokit") + value,
     }
 
 

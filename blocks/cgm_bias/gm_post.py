@@ -1,17 +1,19 @@
 import os
 import sys
 
-from carts import bias
 from carts.model import CartsError
+from carts.results import read_table, signoff_run
+
+from . import reductions
 
 
 def main(arguments):
     try:
         if arguments:
             raise CartsError("expected no argument")
-        folder, _ = bias.signoff_run()
-        table = bias.read_table(os.path.join(folder, "gm.dat"), 2)
-        gm, deviation = bias.gm_deviation(table[:, 0], table[:, 1])
+        folder, _ = signoff_run()
+        table = read_table(os.path.join(folder, "gm.dat"), 2)
+        gm, deviation = reductions.gm_deviation(table[:, 0], table[:, 1])
     except (OSError, ValueError, CartsError) as error:
         print(f"gm_post: {error}", file=sys.stderr)
         return 1

@@ -1,19 +1,16 @@
 import math
-import os
 import re
 
 import numpy as np
 
-from .model import CartsError
+from carts.model import CartsError
+from carts.results import KELVIN, data_lines, finite
+from carts.spice import Corner
+from carts.tc import T_MAX, T_MIN, T_REF
+
+from .block import PLAIN
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-KELVIN = 273.15
-RATIO = 8
-T_REF = 27.0
-
-# the sweep of the gm row
-T_COLD = -40.0
-T_HOT = 125.0
 
 # the on-state window and the settling band of the start-up row
 WINDOW = 0.20
@@ -22,98 +19,28 @@ BAND = 0.05
 # the gm limit of the Monte Carlo row against the typical gm
 GM_LIMIT = 0.10
 
-# the step on IN in benches/mc.sp and the end of its transient
+# the step on IN in the mc bench and the end of its transient
 STEP_TIME = 25e-6
 STEP_END = 25.2e-6
 
-# The project's test cases carry a first line that names their generator, so the readers skip such lines.
-COMMENT = ("*", "#")
-
 _TYPICAL = re.compile(r"^\.param\s+gm_typical_us\s*=\s*(\S+)\s*$")
+_CORNER = re.compile(r"^\*\s*at\s+(\w+), (\S+) V, (\S+) C, res (\w+), cap (\w+), hbt (\w+), "
+                     r"without mismatch\s*$")
 
 
 def thermal_voltage(temperature):
     return BOLTZMANN_OVER_CHARGE * (temperature + KELVIN)
 
 
-def hand_current(temperature, resistance):
-    """The reference current VT ln 8 / R in A, for a temperature in C and a resistance in ohm."""
+def hand_current(temperature, resistance, ratio=PLAIN.ratio):
+    """The reference current VT ln(ratio) / R in A, for a temperature in C and a resistance in ohm."""
     if not math.isfinite(resistance) or resistance <= 0:
         raise CartsError(f"hand current: the resistance {resistance!r} ohm is not a positive number")
     if not math.isfinite(temperature) or temperature <= -KELVIN:
         raise CartsError(f"hand current: the temperature {temperature!r} C is not a temperature")
-    return thermal_voltage(temperature) * math.log(RATIO) / resistance
-
-
-def signoff_run(environment=None):
-    """The run folder and the temperature in C that signoff hands to a post script."""
-    environment = os.environ if environment is None else environment
-    folder = environment.get("SIGNOFF_DIR")
-    if not folder:
-        raise CartsError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    text = environment.get("SIGNOFF_TEMP")
-    if text is None or not text.strip():
-        raise CartsError("SIGNOFF_TEMP is not set, so the run's temperature is unknown")
-    try:
-        temperature = float(text)
-    except ValueError:
-        raise CartsError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
-    if not math.isfinite(temperature) or temperature <= -KELVIN:
-        raise CartsError(f"SIGNOFF_TEMP {text!r} is not a temperature")
-    return folder, temperature
-
-
-def data_lines(path):
-    with open(path) as stream:
-        lines = list(enumerate(stream, 1))
-    return [(number, line) for number, line in lines if line.strip() and not line.lstrip().startswith(COMMENT)]
-
-
-def finite(text, where):
-    """text as a finite number, or a CartsError that begins with where."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise CartsError(f"{where} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CartsError(f"{where} {text!r} is not finite")
-    return value
-
-
-def read_number(path):
-    words = [word for _, line in data_lines(path) for word in line.split()]
-    if len(words) != 1:
-        raise CartsError(f"{path}: expected one number, got {len(words)} words")
-    return finite(words[0], f"{path}:")
-
-
-def read_table(path, columns):
-    """Reads rows of columns finite numbers in any order, and returns them as an array of one row per line."""
-    rows = []
-    for number, line in data_lines(path):
-        words = line.split()
-        if len(words) != columns:
-            raise CartsError(f"{path}:{number}: expected {columns} numbers, got {line.strip()!r}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} numbers") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CartsError(f"{path}:{number}: {line.strip()!r} is not {columns} finite numbers")
-        rows.append(values)
-    if not rows:
-        raise CartsError(f"{path}: no data")
-    return np.array(rows)
-
-
-def read_waveform(path, columns):
-    """Reads a wrdata file of one scale and columns - 1 vectors, and returns each column as an array."""
-    table = read_table(path, columns)
-    if len(table) < 2:
-        raise CartsError(f"{path}: no waveform")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise CartsError(f"{path}: the scale does not rise from row to row")
-    return [table[:, index] for index in range(columns)]
+    if not ratio > 1:
+        raise CartsError(f"hand current: the emitter ratio {ratio!r} is not above 1")
+    return thermal_voltage(temperature) * math.log(ratio) / resistance
 
 
 def started(current, hand, window=WINDOW):
@@ -153,9 +80,9 @@ def gm_deviation(temperatures, gms):
     gms = np.asarray(gms, dtype=float)
     if temperatures.size != gms.size or temperatures.size < 2:
         raise CartsError("gm: the temperatures and the gm values do not pair up")
-    if temperatures.min() != T_COLD or temperatures.max() != T_HOT:
+    if temperatures.min() != T_MIN or temperatures.max() != T_MAX:
         raise CartsError(f"gm: the sweep runs from {temperatures.min():g} to {temperatures.max():g} C, "
-                         f"not {T_COLD:g} to {T_HOT:g} C")
+                         f"not {T_MIN:g} to {T_MAX:g} C")
     reference = np.flatnonzero(np.isclose(temperatures, T_REF))
     if reference.size != 1:
         raise CartsError(f"gm: the sweep holds {T_REF:g} C {reference.size} times, not once")
@@ -196,7 +123,24 @@ def mc_sample(times, vin, current, hand, typical, window=WINDOW, limit=GM_LIMIT)
     return running and deviation <= limit, gm, deviation * 100
 
 
-def read_typical(path):
+def corner_line(corner):
+    """The comment line of a typical gm file that names the corner of its run."""
+    return f"* at {corner.label()}, without mismatch\n"
+
+
+def typical_corner(path):
+    """The corner that a typical gm file names in its comment line."""
+    with open(path) as stream:
+        matches = [_CORNER.match(line.strip()) for line in stream if line.lstrip().startswith("*")]
+    matches = [match for match in matches if match]
+    if len(matches) != 1:
+        raise CartsError(f"{path}: expected one line '* at CORNER, without mismatch', got {len(matches)}")
+    process, vdd, temp, res, cap, hbt = matches[0].groups()
+    return Corner(process, res, cap, hbt, finite(vdd, f"{path}: the supply"), finite(temp, f"{path}: the temperature"))
+
+
+def read_typical(path, temperature=None):
+    """The typical gm in uS, from a file that names its corner, and at temperature in C when one is given."""
     lines = [line.strip() for _, line in data_lines(path)]
     if len(lines) != 1:
         raise CartsError(f"{path}: expected one .param gm_typical_us line, got {len(lines)} lines")
@@ -206,4 +150,10 @@ def read_typical(path):
     value = finite(match.group(1), f"{path}: the typical gm")
     if value <= 0:
         raise CartsError(f"{path}: the typical gm {match.group(1)} uS is not positive")
+
+    # The file must come from the run's temperature, because gm moves by only about 1 % over temperature and no
+    # sample's deviation would show a typical gm from another one.
+    corner = typical_corner(path)
+    if temperature is not None and not math.isclose(corner.temp, temperature, rel_tol=0, abs_tol=1e-9):
+        raise CartsError(f"{path}: the typical gm is at {corner.temp:g} C, not at the run's {temperature:g} C")
     return value

@@ -1,20 +1,22 @@
 import os
 import sys
 
-from carts import bias
 from carts.design import read
 from carts.model import CartsError
+from carts.results import read_waveform, signoff_run
+
+from . import reductions
 
 
 def main(arguments):
     try:
         if len(arguments) != 2:
             raise CartsError("expected two arguments, the design file and the typical gm file")
-        folder, temperature = bias.signoff_run()
-        hand = bias.hand_current(temperature, read(arguments[0]).target_r)
-        typical = bias.read_typical(arguments[1]) * 1e-6
-        times, vin, current = bias.read_waveform(os.path.join(folder, "mc.dat"), 3)
-        ok, gm, deviation = bias.mc_sample(times, vin, current, hand, typical)
+        folder, temperature = signoff_run()
+        hand = reductions.hand_current(temperature, read(arguments[0]).target_r)
+        typical = reductions.read_typical(arguments[1], temperature) * 1e-6
+        times, vin, current = read_waveform(os.path.join(folder, "mc.dat"), 3)
+        ok, gm, deviation = reductions.mc_sample(times, vin, current, hand, typical)
     except (OSError, ValueError, CartsError) as error:
         print(f"mc_post: {error}", file=sys.stderr)
         return 1
