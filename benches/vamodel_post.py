@@ -3,31 +3,32 @@ import sys
 
 from carts import vamodel
 from carts.model import CartsError
-from carts.results import read_table, read_waveform, signoff_folder
+from carts.results import read_table, read_waveform, report, signoff_folder
+
+
+def figures(arguments):
+    if arguments:
+        raise CartsError("expected no argument")
+    folder = signoff_folder()
+    temperatures, cell, model = read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
+    r_error, r_temperature = vamodel.worst_value_error(temperatures, cell, model)
+    tc_error, tc_cell, tc_model = vamodel.tc_error(temperatures, cell, model)
+    cell_hz, model_hz = read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
+    f3db_error = vamodel.f3db_error(float(cell_hz), float(model_hz))
+    return [
+        f"r_err_pct = {r_error:.4f}",
+        f"r_err_temp_c = {r_temperature:g}",
+        f"tc_cell_ppm = {tc_cell:.4f}",
+        f"tc_model_ppm = {tc_model:.4f}",
+        f"tc_err_pct = {tc_error:.3f}",
+        f"f3db_cell_ghz = {cell_hz / 1e9:.4f}",
+        f"f3db_model_ghz = {model_hz / 1e9:.4f}",
+        f"f3db_err_pct = {f3db_error:.3f}",
+    ]
 
 
 def main(arguments):
-    try:
-        if arguments:
-            raise CartsError("expected no argument")
-        folder = signoff_folder()
-        temperatures, cell, model = read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
-        r_error, r_temperature = vamodel.worst_value_error(temperatures, cell, model)
-        tc_error, tc_cell, tc_model = vamodel.tc_error(temperatures, cell, model)
-        cell_hz, model_hz = read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
-        f3db_error = vamodel.f3db_error(float(cell_hz), float(model_hz))
-    except (OSError, ValueError, CartsError) as error:
-        print(f"vamodel_post: {error}", file=sys.stderr)
-        return 1
-    print(f"r_err_pct = {r_error:.4f}")
-    print(f"r_err_temp_c = {r_temperature:g}")
-    print(f"tc_cell_ppm = {tc_cell:.4f}")
-    print(f"tc_model_ppm = {tc_model:.4f}")
-    print(f"tc_err_pct = {tc_error:.3f}")
-    print(f"f3db_cell_ghz = {cell_hz / 1e9:.4f}")
-    print(f"f3db_model_ghz = {model_hz / 1e9:.4f}")
-    print(f"f3db_err_pct = {f3db_error:.3f}")
-    return 0
+    return report("vamodel_post", lambda: figures(arguments))
 
 
 if __name__ == "__main__":

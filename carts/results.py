@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -9,6 +10,17 @@ KELVIN = 273.15
 
 # The project's test cases carry a first line that names their generator, so the readers skip such lines.
 COMMENT = ("*", "#")
+
+
+def report(script, figures):
+    """Prints the figure lines of a post script and returns 0, or one error line on standard error and returns 1."""
+    try:
+        lines = figures()
+    except (OSError, ValueError, CartsError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 def signoff_run(environment=None):
