@@ -26,9 +26,7 @@ def report(script, figures):
 def signoff_run(environment=None):
     """The run folder and the temperature in C that signoff hands to a post script."""
     environment = os.environ if environment is None else environment
-    folder = environment.get("SIGNOFF_DIR")
-    if not folder:
-        raise CartsError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = signoff_folder(environment)
     text = environment.get("SIGNOFF_TEMP")
     if text is None or not text.strip():
         raise CartsError("SIGNOFF_TEMP is not set, so the run's temperature is unknown")
