@@ -92,7 +92,7 @@ check-layout: venv
 pending: venv
 	@echo "pending rows (signoff/pending)"
 	@cat signoff/pending
-	$(VENV)/bin/python -m carts.pending signoff/pending
+	$(VENV)/bin/python -m blocks.pending signoff/pending
 
 # views, unit tests, own checks and one whole sign-off run, each timed
 test:

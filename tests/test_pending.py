@@ -1,3 +1,4 @@
+import ast
 import json
 import shutil
 from pathlib import Path
@@ -6,7 +7,8 @@ import pytest
 
 from blocks.cgm_bias import crossings
 from carts.model import CartsError
-from carts.pending import PARTS, problems
+from blocks.pending import PARTS
+from carts.pending import problems
 
 PROJECT = Path(__file__).resolve().parents[1]
 
@@ -44,57 +46,57 @@ def test_copy_holds_no_build_but_the_planted_results(project):
 
 
 def test_project_list_matches_parts(project):
-    assert problems(copy_list(project), root=project) == []
+    assert problems(copy_list(project), PARTS, root=project) == []
 
 
 def test_stale_row_is_found(project):
     path = copy_list(project, lambda lines: lines + ["carts:view:netlist  the netlist writer is not built yet"])
-    assert problems(path, root=project) == ["carts:view:netlist: the part that delivers it exists, so the row must go"]
+    assert problems(path, PARTS, root=project) == ["carts:view:netlist: the part that delivers it exists, so the row must go"]
 
 
 def test_dropped_row_without_its_part_is_found(project):
     path = copy_list(project, lambda lines: [line for line in lines if not line.startswith("carts:next:mc_yield")])
-    assert problems(path, root=project) == ["carts:next:mc_yield: the row is gone but its part is not delivered"]
+    assert problems(path, PARTS, root=project) == ["carts:next:mc_yield: the row is gone but its part is not delivered"]
 
 
 def test_unknown_row_is_found(project):
     path = copy_list(project, lambda lines: lines + ["carts:view:schematic  not built yet"])
-    assert problems(path, root=project) == ["carts:view:schematic: no part is known to deliver this row"]
+    assert problems(path, PARTS, root=project) == ["carts:view:schematic: no part is known to deliver this row"]
 
 
 def test_tool_row_may_stand(project):
     path = copy_list(project, lambda lines: lines + ["carts:view:netlist  tool: seen in a test copy"])
-    assert problems(path, root=project) == []
+    assert problems(path, PARTS, root=project) == []
 
 
 @pytest.mark.parametrize("cell", ["carts_rzt", "cgm_bias"])
 def test_failed_lvs_with_its_row_gone_is_found(project, cell):
     write_result(project, cell, {"cell": cell, "match": False, "detail": "planted by a test"})
-    assert problems(copy_list(project), root=project) == [
+    assert problems(copy_list(project), PARTS, root=project) == [
         f"carts:lvs-klayout:{cell}: the row is gone but its part is not delivered"]
 
 
 def test_failed_lvs_with_its_row_standing_is_left_to_the_row(project):
     write_result(project, "cgm_bias", {"cell": "cgm_bias", "match": False, "detail": "planted by a test"})
     path = copy_list(project, lambda lines: lines + ["carts:lvs-klayout:cgm_bias  seen in a test copy"])
-    assert problems(path, root=project) == []
+    assert problems(path, PARTS, root=project) == []
 
 
 def test_row_without_reason_fails(project):
     path = copy_list(project, lambda lines: lines + ["carts:view:lef"])
     with pytest.raises(CartsError, match="a key and a reason"):
-        problems(path, root=project)
+        problems(path, PARTS, root=project)
 
 
 def test_missing_list_fails(tmp_path):
     with pytest.raises(CartsError, match="cannot read"):
-        problems(tmp_path / "pending")
+        problems(tmp_path / "pending", PARTS)
 
 
 def test_garbled_configuration_fails(project):
     (project / "signoff" / "cgm_bias.toml").write_text("[[cell]\nname = 1\n")
     with pytest.raises(CartsError, match="cannot read"):
-        problems(copy_list(project), root=project)
+        problems(copy_list(project), PARTS, root=project)
 
 
 def test_every_project_row_has_a_part(project):
@@ -139,10 +141,10 @@ def test_lvs_garbled_result_fails(tmp_path, text):
 
 # cell rows
 
-def cell_copy(root, cells, files):
+def cell_copy(root, cells, files, config="cgm_bias"):
     rows = "".join(f'[[cell]]\nname = "{name}"\nlayout = "{layout}"\n\n' for name, layout in cells)
     (root / "signoff").mkdir(exist_ok=True)
-    (root / "signoff" / "cgm_bias.toml").write_text(rows)
+    (root / "signoff" / f"{config}.toml").write_text(rows)
     for name in files:
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text("* planted by a test\n")
@@ -190,7 +192,7 @@ def test_fault_absent_is_not_delivered(tmp_path):
 
 # next release
 
-def variants_copy(root, leave_out=None):
+def variants_copy(root, leave_out=None, config="carts_var"):
     rows = ""
     for name in ("carts_rptc", "carts_rntc"):
         if leave_out != ("[[cell]]", name):
@@ -201,12 +203,16 @@ def variants_copy(root, leave_out=None):
             (root / "designs").mkdir(exist_ok=True)
             (root / "designs" / f"{name}.toml").write_text("# planted by a test\n")
     (root / "signoff").mkdir()
-    (root / "signoff" / "cgm_bias.toml").write_text(rows)
+    (root / "signoff" / f"{config}.toml").write_text(rows)
     return root
 
 
 def test_variants_with_every_part_are_delivered(tmp_path):
     assert PARTS["carts:next:ptc_ntc_variants"](variants_copy(tmp_path))
+
+
+def test_variants_in_the_block_configuration_are_not_delivered(tmp_path):
+    assert not PARTS["carts:next:ptc_ntc_variants"](variants_copy(tmp_path, config="cgm_bias"))
 
 
 @pytest.mark.parametrize("leave_out", [
@@ -219,17 +225,22 @@ def test_variants_short_of_a_part_are_not_delivered(tmp_path, leave_out):
 
 
 def test_trimmed_reference_is_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], ["cells/cgm_bias_trim.spice"])
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], ["cells/cgm_bias_trim.spice"], config="cgm_bias_trim")
     assert PARTS["carts:next:trimmed_reference"](root)
 
 
 def test_trimmed_reference_without_layout_is_not_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("cgm_bias_trim", "")], ["cells/cgm_bias_trim.spice"])
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "")], ["cells/cgm_bias_trim.spice"], config="cgm_bias_trim")
+    assert not PARTS["carts:next:trimmed_reference"](root)
+
+
+def test_trimmed_reference_in_the_block_configuration_is_not_delivered(tmp_path):
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], ["cells/cgm_bias_trim.spice"])
     assert not PARTS["carts:next:trimmed_reference"](root)
 
 
 def test_trimmed_reference_without_schematic_is_not_delivered(tmp_path):
-    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], [])
+    root = cell_copy(tmp_path, [("cgm_bias_trim", "build/gds/cgm_bias_trim.gds")], [], config="cgm_bias_trim")
     assert not PARTS["carts:next:trimmed_reference"](root)
 
 
@@ -338,16 +349,16 @@ def crossings_gone(lines):
 def test_crossings_all_met_are_delivered_so_a_standing_row_is_found(project):
     crossing_record(project)
     assert PARTS[CROSSINGS](project)
-    assert problems(copy_list(project, crossings_standing), root=project) == [
+    assert problems(copy_list(project, crossings_standing), PARTS, root=project) == [
         f"{CROSSINGS}: the part that delivers it exists, so the row must go"]
-    assert problems(copy_list(project, crossings_gone), root=project) == []
+    assert problems(copy_list(project, crossings_gone), PARTS, root=project) == []
 
 
 def test_crossings_with_one_missed_are_not_delivered_so_the_row_may_stand(project):
     crossing_record(project, {150: {"verdict": "missed", "t95_us": 40.0}})
     assert not PARTS[CROSSINGS](project)
-    assert problems(copy_list(project, crossings_standing), root=project) == []
-    assert problems(copy_list(project, crossings_gone), root=project) == [
+    assert problems(copy_list(project, crossings_standing), PARTS, root=project) == []
+    assert problems(copy_list(project, crossings_gone), PARTS, root=project) == [
         f"{CROSSINGS}: the row is gone but its part is not delivered"]
 
 
@@ -359,7 +370,7 @@ def test_crossings_short_of_a_case_are_not_delivered(project):
 def test_crossings_without_a_record_are_not_delivered(project):
     (project / crossings.RECORD).unlink(missing_ok=True)
     assert not PARTS[CROSSINGS](project)
-    assert problems(copy_list(project, crossings_standing), root=project) == []
+    assert problems(copy_list(project, crossings_standing), PARTS, root=project) == []
 
 
 @pytest.mark.parametrize("verdicts, keep, message", [
@@ -371,7 +382,7 @@ def test_crossings_garbled_record_fails(project, verdicts, keep, message):
     with pytest.raises(CartsError, match=message):
         PARTS[CROSSINGS](project)
     with pytest.raises(CartsError, match=message):
-        problems(copy_list(project, crossings_standing), root=project)
+        problems(copy_list(project, crossings_standing), PARTS, root=project)
 
 
 # rows of the next release, read from their own configurations
@@ -406,3 +417,21 @@ def test_every_tree_needs_each_kind_drawn(tmp_path, leave_out):
     config_copy(tmp_path, "carts_var", "".join(
         f'[[cell]]\nname = "{name}"\nlayout = "build/gds/{name}.gds"\n\n' for name in names))
     assert PARTS["carts:next:every_tree"](tmp_path) == (leave_out is None)
+
+
+def test_generator_imports_nothing_from_the_blocks():
+    found = []
+    for path in sorted((PROJECT / "carts").rglob("*.py")):
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            names = [alias.name for alias in node.names] if isinstance(node, ast.Import) else []
+            if isinstance(node, ast.ImportFrom) and node.level == 0:
+                names = [node.module or ""]
+            found += [f"{path.relative_to(PROJECT)}: {name}" for name in names if name.split(".")[0] == "blocks"]
+    assert found == []
+
+
+def test_import_scan_sees_a_block_import(tmp_path):
+    source = "import os\nfrom blocks.cgm_bias import crossings\nimport blocks.pending as parts\n"
+    nodes = ast.walk(ast.parse(source))
+    modules = [node.module for node in nodes if isinstance(node, ast.ImportFrom)]
+    assert modules == ["blocks.cgm_bias"]
