@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture review of CARTS left thirteen findings in two rounds, DR1 to DR8 on the plan and DR9 to DR13 on the block's plan. Each finding has a test or a run in this project that shows that it stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
+The table lists thirteen faults in the design of CARTS, DR1 to DR8 in the resistor tool and DR9 to DR13 in the bias block, with the test or run in this project that shows that each stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
 
 .. list-table::
    :header-rows: 1
