@@ -177,7 +177,7 @@ def test_garbled_stored_fit_is_refused(rppd, root, tmp_path, cut):
 def test_synthetic_fit_recovers_fields():
     fitted, quality = ch.fit(synthetic_points(SYNTHETIC))
     for name in ch.FITTED:
-        assert fitted[name] == pytest.approx(getattr(SYNTHETIC, name), rel=1e-6)
+        assert fitted[name] == pytest.approx(getattr(SYNTHETIC, name), rel=1e-6, abs=0)
     assert abs(quality["worst"]["error_pct"]) < 1e-6
 
 

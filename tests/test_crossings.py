@@ -221,7 +221,7 @@ def test_slow_ramp_with_a_dead_point_has_not_started(tmp_path):
     (np.concatenate([np.full(70, 1.08), np.minimum(RAMP_TIMES[70:] / 100e-6, 1.0) * 1.08]), 0.0),
 ], ids=["100 us", "50 us", "high at the start"])
 def test_ramp_end_is_the_first_time_at_the_final_supply(supply, end_us):
-    assert cr.ramp_end(RAMP_TIMES, supply) == pytest.approx(end_us * 1e-6)
+    assert cr.ramp_end(RAMP_TIMES, supply) * 1e6 == pytest.approx(end_us, abs=1e-6)
 
 
 def test_ramp_end_refuses_a_supply_that_ends_at_zero():
