@@ -176,7 +176,7 @@ The guard-ring check, ``python -m carts.checks.guard_ring GDS ... --out FILE``, 
 
 The LU.b check, ``python -m carts.checks.lu_b GDS ... --out FILE``, measures the kit's rule that every part of N+ Activ outside NWell lies within 20 um of a substrate tie. N+ Activ is Activ without pSD and outside the nSD block, NWell and the PWell block, as the kit's DRC deck derives it, and a tie is a region of P+ Activ outside NWell that holds a contact under Metal1. The check reads each top cell through the hierarchy and finds, for every N+ region, the point farthest from its nearest tie, with the Euclidean distance and to within 1 nm. It prints the greatest distance of the layout, its place and the cell whose Activ holds it, the nearest tie, and the margin to the limit, which it reads from the kit's DRC rule table. Each region beyond the limit gives a line that ends in ``beyond 20 um``, and exit status 1.
 
-This is stricter than the kit's DRC deck, which flags an N+ region only when no part of it comes within 20 um of a ptap, and takes a ptap without a contact. A stripe from 5 to 25 um beside a tie passes the deck and fails this check at 25 um. A top cell whose hierarchy holds nMOS or npn devices but yields no N+ Activ fails, and so does a cell with N+ Activ but no tie, or with N+ Activ that is not Manhattan, which the check does not measure. A layer that a cell lacks is printed as having no shapes.
+This is stricter than the kit's DRC deck, which takes a ptap without a contact and flags an N+ region only when no part of it lies inside the ptap grown in 40 octagonal steps of 0.5 um. The grown ptap reaches 20 um along the axes and about 21.65 um off them at 22.5 degrees, so an N+ square that lies wholly 20.3 to 20.7 um from a tie's corner at that angle passes the deck and fails this check at 20.693 um. A stripe from 5 to 25 um beside a tie passes the deck and fails this check at 25 um. A top cell whose hierarchy holds nMOS or npn devices but yields no N+ Activ fails, and so does a cell with N+ Activ but no tie, or with N+ Activ that is not Manhattan, which the check does not measure. A layer that a cell lacks is printed as having no shapes.
 
 The wide-metal spacing check, ``python -m carts.checks.wide_metal_spacing GDS ... --out FILE``, measures the space beside wide lines on each metal, with the rules' space, width and run read from the kit's DRC rule table.
 
@@ -214,9 +214,9 @@ The wide-metal spacing check, ``python -m carts.checks.wide_metal_spacing GDS ..
      - 5 um
      - 50 um
 
-A line is wide where it survives an opening by the rule's width, as in the kit's deck. The check takes every edge that bounds a wide part and measures its space to every facing edge of the same layer, whether the other line is wide or narrow, over a parallel run measured on the wide part alone. For each layer and rule it prints the least space up to five times the rule's space, with its place and margin, and each space below the rule gives a line that ends in the rule's space, and exit status 1. The kit's deck writes these rules as a separation between a layer and its own wide part, which leaves out a pair of two wide lines, so this check is the one that measures that case. A top cell whose hierarchy holds devices but yields no Metal1 fails. Both checks give a one-line error and exit status 2 for a missing or unreadable file or a kit whose rule table cannot be read.
+A line is wide where it survives an opening by the rule's width, as in the kit's deck. The check takes every edge that bounds a wide part and measures its space to every facing edge of the same layer, whether the other line is wide or narrow, over a parallel run measured on the wide part alone. For each layer and rule it prints the least space up to five times the rule's space, with its margin and its place at the middle of the run over which the two edges face each other, and each space below the rule gives a line that ends in the rule's space, and exit status 1. The kit's deck writes these rules as a separation between a layer and its own wide part, which leaves out a pair of two wide lines, so this check is the one that measures that case. A top cell whose hierarchy holds devices but yields no Metal1 fails. Both checks give a one-line error and exit status 2 for a missing or unreadable file or a kit whose rule table cannot be read.
 
-``scripts/compare_drc_deck.py`` compares both checks with the kit's DRC deck on a copy of the built carts_rzt with five planted cases, and writes what each printed to ``doc/drc_deck_comparison.txt``. It is run by hand, outside CI.
+``scripts/compare_drc_deck.py`` compares both checks with the kit's DRC deck on a copy of the built carts_rzt with eight planted cases, and writes what each printed to ``doc/drc_deck_comparison.txt``. It is run by hand, outside CI.
 
 Residual search
 ---------------

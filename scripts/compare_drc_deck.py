@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -13,7 +14,7 @@ import klayout.db as kdb
 from carts.checks.command import one_line
 from carts.checks.layers import layer_numbers, read_gds
 from carts.files import write_atomic
-from carts.kit import DRC_RULES_FILE, kit_file
+from carts.kit import DRC_RULES_FILE, drc_rules, kit_file
 from carts.model import CartsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +38,12 @@ REACH = 50
 
 # JSON figures are rounded to 0.1 nm
 TOLERANCE = 0.001
+
+# The deck grows the ptap in octagonal steps of 0.5 um up to the LU.b limit, and the octagon reaches farthest
+# at 22.5 degrees off the axes, so squares of N+ are planted there off the ring's corners.
+ANGLE = 22.5
+STEP = 500
+SQUARE = 300
 
 
 @dataclass
@@ -72,6 +79,31 @@ def n_plus(case, box):
     return case
 
 
+def off_corner(corner, signs, near):
+    """An N+ square whose nearest corner lies near nm from the ring's corner at ANGLE degrees from the x axis,
+    away from the ring, and the distance of its far corner in um."""
+    across = round(near * math.cos(math.radians(ANGLE)))
+    up = round(near * math.sin(math.radians(ANGLE)))
+    x, y = corner.x + signs[0] * across, corner.y + signs[1] * up
+    box = kdb.Box(x, y, x + signs[0] * SQUARE, y + signs[1] * SQUARE)
+    return box, round(math.hypot(across + SQUARE, up + SQUARE) / 1000, 4)
+
+
+def octagon_reach(limit):
+    """Steps of the deck's growth up to limit nm, and how far in um the grown octagon reaches at ANGLE."""
+    steps = math.ceil(limit / STEP)
+    return steps, steps * STEP / math.cos(math.radians(ANGLE)) / 1000
+
+
+def diagonal(corner, signs, near, deck, limit):
+    box, far = off_corner(corner, signs, near)
+    steps, reach = octagon_reach(limit)
+    reason = "" if deck else (f"the deck grows the ptap in {steps} octagonal steps of {STEP / 1000:g} um, which "
+                              f"reach about {reach:.2f} um from the ring's corner at {ANGLE:g} degrees")
+    name = f"square {near / 1000:g} to {far:.1f} um at {ANGLE:g} degrees"
+    return n_plus(Case(name, "LU.b", far, True, deck, reason), box)
+
+
 def metal_pair(case, right, bottom, widths, space, run):
     first, second = widths
     left = right - second - space
@@ -80,9 +112,9 @@ def metal_pair(case, right, bottom, widths, space, run):
     return case
 
 
-# The N+ cases lie right of the ring and within its height, so each distance runs straight out from the
-# ring's outer edge. The Metal1 cases lie left of the layout.
-def planted(ring, extent):
+# Plant the first N+ cases right of the ring and within its height, so that each distance runs straight out from
+# the ring's outer edge.
+def planted(ring, extent, limit):
     rows = [ring.bottom + round(ring.height() * share / 10) * 10 - 150 for share in (0.25, 0.5, 0.75)]
 
     def beside(near, far, row):
@@ -92,8 +124,11 @@ def planted(ring, extent):
         n_plus(Case("square at 19.5 um", "LU.b", 19.5, False, False), beside(19200, 19500, rows[0])),
         n_plus(Case("square at 20.5 um", "LU.b", 20.5, True, True), beside(20200, 20500, rows[1])),
         n_plus(Case("stripe from 5 to 25 um", "LU.b", 25.0, True, False,
-                    "the deck passes an N+ region that comes within 20 um of a ptap anywhere (DR11)"),
+                    "the deck passes an N+ region that comes within 20 um of a ptap anywhere"),
                beside(5000, 25000, rows[2])),
+        diagonal(kdb.Point(ring.right, ring.top), (1, 1), 20300, False, limit),
+        diagonal(kdb.Point(ring.right, ring.bottom), (1, -1), 21500, False, limit),
+        diagonal(kdb.Point(ring.left, ring.top), (-1, 1), 21800, True, limit),
         metal_pair(Case("0.5 um line beside a 0.2 um line", "M1.e", 0.2, True, True),
               extent.left - 5000, ring.bottom, (500, 200), 200, 5000),
         metal_pair(Case("two 0.4 um lines", "M1.e", 0.2, True, False,
@@ -281,11 +316,14 @@ def record(cases, rows, faults, ring, commands, elapsed, version):
         "",
         "Design",
         "",
-        f"The script copies {SOURCE} to {WORK / 'carts_rzt.gds'} and plants five cases in its top cell {TOP}, each at "
-        f"least {CLEARANCE / 1000:g} um clear of the built layout and of the other cases. The three LU.b cases are "
-        "Activ under nSD, 0.3 um high, right of the contacted ptap guard ring and within its height, so that each "
-        f"distance runs straight out from the ring's outer edge at x = {ring.right / 1000:.3f} um. The two M1.e cases "
-        "are pairs of Metal1 lines 0.2 um apart over a parallel run of 5 um, left of the layout.",
+        f"The script copies {SOURCE} to {WORK / 'carts_rzt.gds'} and plants {len(cases)} cases in its top cell {TOP}, "
+        f"each at least {CLEARANCE / 1000:g} um clear of the built layout and of the other cases. The first three LU.b "
+        "cases are Activ under nSD, 0.3 um high, right of the contacted ptap guard ring and within its height, so that "
+        f"each distance runs straight out from the ring's outer edge at x = {ring.right / 1000:.3f} um. The other "
+        f"three are squares of {SQUARE / 1000:g} um off three corners of the ring. The nearest corner of each lies at "
+        f"{ANGLE:g} degrees from the x axis as seen from the ring's corner, so each square lies wholly between the two "
+        "distances in its name, and its hand value is the distance of its far corner. The two M1.e cases are pairs of "
+        "Metal1 lines 0.2 um apart over a parallel run of 5 um, left of the layout.",
         "",
         "Both of the project's scripts run on the copy. The LU.b script prints a figure only for the greatest "
         "distance and for the regions beyond 20 um, so the square at 19.5 um is also planted alone in a second "
@@ -341,7 +379,7 @@ def main():
     ring = guard_ring(source, top, numbers)
     extent = top.bbox()
     dbu = source.dbu
-    cases = planted(ring, extent)
+    cases = planted(ring, extent, drc_rules(["LU_b"])["LU_b"])
 
     # copies
     copy = WORK / "carts_rzt.gds"

@@ -184,7 +184,7 @@ def test_miss_names_the_furthest_ring(cases, tmp_path, capsys, case, reasons):
     assert [line[2] for line in misses(printed.out)["array"]] == reasons
 
 
-# devices that yield no body (DR10)
+# devices that yield no body
 @pytest.mark.parametrize("case, problem", [
     ("no_body", "array: 3 rppd devices yield no rppd body"),
     ("rsil_named_rppd", "array: 3 rppd devices yield no rppd body"),

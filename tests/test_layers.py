@@ -54,3 +54,34 @@ def test_device_cells_hold_no_devices():
 def test_device_names_are_whole_names(pattern, taken, refused):
     assert [name for name in taken if not pattern.match(name)] == []
     assert [name for name in refused if pattern.match(name)] == []
+
+
+def nested():
+    """A top cell holding a bank twice and a shape of its own. The bank holds a unit as an array instance of
+    3 by 1 and a shape of its own, and the unit holds two shapes."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    layer = layout.layer(1, 0)
+    unit = layout.create_cell("unit")
+    unit.shapes(layer).insert(kdb.Box(0, 0, 500, 1000))
+    unit.shapes(layer).insert(kdb.Box(600, 0, 700, 1000))
+    bank = layout.create_cell("bank")
+    bank.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(), kdb.Vector(1000, 0), kdb.Vector(0, 2000), 3, 1))
+    bank.shapes(layer).insert(kdb.Box(0, -3000, 5000, -2000))
+    top = layout.create_cell("top")
+    top.insert(kdb.CellInstArray(bank.cell_index(), kdb.Trans(), kdb.Vector(10000, 0), kdb.Vector(0, 10000), 2, 1))
+    top.shapes(layer).insert(kdb.Box(0, -9000, 500, -8000))
+    return layout
+
+
+# each judged cell counts the shapes below itself, also when it is placed inside another judged cell
+@pytest.mark.parametrize("cell, shapes, sources", [
+    ("top", 15, {"top": 1, "bank": 2, "unit": 12}),
+    ("bank", 7, {"bank": 1, "unit": 6}),
+    ("unit", 2, {"unit": 2}),
+])
+def test_shapes_judged_are_counted_for_each_cell(cell, shapes, sources):
+    layout = nested()
+    numbers = {"metal1_drw": (1, 0), "metal2_drw": (2, 0)}
+    assert layers.flatten(layout, layout.cell(cell), numbers)[1] == {"metal1_drw": shapes, "metal2_drw": 0}
+    assert layers.regions_by_cell(layout, layout.cell(cell), numbers)[1] == {"metal1_drw": sources, "metal2_drw": {}}

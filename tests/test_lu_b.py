@@ -35,8 +35,7 @@ def test_limit_is_the_kits_20_um():
     assert lu_b.limit() == 20000
 
 
-# Greatest distance, place and margin, each against the hand value of its drawing. The squares at 19.5 and
-# 20.5 um and the stripe from 5 to 25 um are the three cases compared with the kit's DRC deck (DR11).
+# greatest distance, place and margin by hand
 @pytest.mark.parametrize("case, status, greatest, x, y", [
     ("square_19500", 0, 19.5, 19.5, -0.15),
     ("square_19900", 0, 19.9, 19.9, -0.15),
@@ -78,11 +77,11 @@ def test_worse_area_is_reported_in_either_order(cases, tmp_path, capsys, case, s
     assert [miss["distance_um"] for miss in cell["violations"]] == pytest.approx(distances, abs=1e-3)
 
 
-# The greatest distance lies in the middle of a stripe between two ties, at no corner, and on the diagonal
-# beyond a tie's corner, where a Manhattan or square measure would give another figure.
+# greatest distance off the corners and on the diagonal
 @pytest.mark.parametrize("case, status, greatest", [
     ("between_39800", 0, 19.9),
     ("between_40400", 1, 20.2),
+    ("short_of_second_tie", 0, 19.9),
     ("diagonal_14000", 0, 14.0 * math.sqrt(2)),
     ("diagonal_15000", 1, 15.0 * math.sqrt(2)),
 ])
@@ -90,6 +89,24 @@ def test_greatest_distance_off_the_corners_and_on_the_diagonal(cases, tmp_path, 
     found, _, result = check(capsys, tmp_path, cases / f"{case}.gds")
     assert found == status
     assert judged(result)["greatest_um"] == pytest.approx(greatest, abs=1e-3)
+
+
+# farthest point on no split corner
+def test_greatest_distance_short_of_the_second_tie(cases, tmp_path, capsys):
+    _, _, result = check(capsys, tmp_path, cases / "short_of_second_tie.gds")
+    cell = judged(result)
+    assert (cell["greatest_um"], cell["x_um"]) == pytest.approx((19.9, 19.9), abs=1e-3)
+    assert -0.15 <= cell["y_um"] <= 0.15
+    assert min(abs(cell["tie_x_um"]), abs(cell["tie_x_um"] - 39.8)) == pytest.approx(0.0, abs=1e-3)
+    assert cell["tie_y_um"] == pytest.approx(cell["y_um"], abs=1e-3)
+
+
+@pytest.mark.parametrize("case, offset", [("diagonal_14000", 14.0), ("diagonal_15000", 15.0)])
+def test_diagonal_distance_runs_to_the_ties_corner(cases, tmp_path, capsys, case, offset):
+    _, _, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    cell = judged(result)
+    assert (cell["x_um"], cell["y_um"]) == pytest.approx((offset, offset), abs=1e-3)
+    assert (cell["tie_x_um"], cell["tie_y_um"]) == pytest.approx((0.0, 0.0), abs=1e-3)
 
 
 def test_violation_in_a_subcell_names_the_subcell(cases, tmp_path, capsys):
@@ -118,12 +135,27 @@ def test_unmeasurable_layouts_fail(cases, tmp_path, capsys, case, problem):
     assert f"top: {problem}" in printed.out.splitlines()
     assert not result["pass"] and judged(result)["problems"] == [problem]
 
+    # no figure
+    assert (judged(result)["greatest_um"], judged(result)["violations"]) == (None, [])
+    summary = [line for line in printed.out.splitlines() if line.startswith("LU.b: top,")]
+    assert len(summary) == 1 and summary[0].endswith(", nothing measured")
+    assert misses(printed.out) == []
+
 
 def test_layout_without_n_plus_passes_with_nothing_measured(cases, tmp_path, capsys):
     found, printed, result = check(capsys, tmp_path, cases / "no_n_plus.gds")
     assert found == 0
     assert "LU.b: top, 0 N+ regions, 1 tie, nothing measured" in printed.out.splitlines()
     assert "no shapes on nsd_block, nwell_drw, pwell_block" in printed.out
+
+
+# one failing layout among several fails the command, whether it is named first or second
+@pytest.mark.parametrize("layouts", [("square_19900", "square_20100"), ("square_20100", "square_19900")])
+def test_one_failing_layout_of_two_exits_1(cases, tmp_path, capsys, layouts):
+    found, _, result = check(capsys, tmp_path, *(cases / f"{case}.gds" for case in layouts))
+    assert found == 1
+    assert [entry["pass"] for entry in result["files"]] == [case == "square_19900" for case in layouts]
+    assert not result["pass"]
 
 
 @pytest.mark.parametrize("case, words", [("missing", "no such layout"), ("garbled", "unreadable layout")])
@@ -163,7 +195,7 @@ def test_greatest_distance_against_a_grid(seed):
     points = np.column_stack((xs.ravel(), ys.ravel())).astype(float)
     inside = np.array([any(polygon.inside(kdb.Point(int(x), int(y))) for polygon in polygons) for x, y in points])
     sampled = lu_b.nearest(points[inside], lu_b.edge_table(ties.merged()))[0].max()
-    assert sampled - lu_b.TOLERANCE <= best.max() <= sampled + pitch * math.sqrt(2) / 2
+    assert sampled - 1.0 <= best.max() <= sampled + pitch * math.sqrt(2) / 2
 
 
 @pytest.mark.parametrize("limit", ["ROUNDS", "BOXES"])

@@ -109,6 +109,28 @@ def test_subcell_pair_follows_the_placement(cases, drawing, tmp_path, capsys, ca
     assert judged["least_um"] == pytest.approx(space / 1000, abs=1e-4)
 
 
+# The lip is narrower than the rule's width, so the line's own edge faces the neighbour 0.21 um away on either
+# side of it, each stretch a run of its own, and no space is measured from inside the metal.
+def test_lip_splits_the_run_of_the_lines_own_edge(cases, tmp_path, capsys):
+    found, printed, result = check(capsys, tmp_path, cases / "metal1_lip.gds")
+    assert found == 1
+    misses = entry(result, "metal1_drw", "M1.e")["violations"]
+    places = [(miss["space_um"], miss["x_um"], miss["y_um"]) for miss in misses]
+    assert len(places) == 2
+    assert [*places[0], *places[1]] == pytest.approx([0.21, 0.105, 1.2, 0.21, 0.105, 3.8], abs=1e-4)
+    assert "top: metal1_drw space 0.210 um at (0.105, 1.200) um is below M1.e's 0.22 um" in printed.out.splitlines()
+
+
+# the place of a violation is the middle of the stretch where the lines face each other
+def test_place_is_the_middle_of_the_facing_run(cases, tmp_path, capsys):
+    found, printed, result = check(capsys, tmp_path, cases / "topmetal2_short_neighbour.gds")
+    assert found == 1
+    judged = entry(result, "topmetal2_drw", "TM2.bR")
+    assert (judged["least_um"], judged["x_um"], judged["y_um"]) == pytest.approx((4.9, 2.45, 54.5), abs=1e-3)
+    assert [(miss["x_um"], miss["y_um"]) for miss in judged["violations"]] == [(2.45, 54.5)]
+    assert "top: topmetal2_drw space 4.900 um at (2.450, 54.500) um is below TM2.bR's 5 um" in printed.out.splitlines()
+
+
 @pytest.mark.parametrize("case, problem", [
     ("device_without_metal1", "1 device yields no Metal1"),
     ("bank_without_metal1", "6 devices yield no Metal1"),

@@ -30,6 +30,7 @@ def main(label, module, judge_file, report, argv=None):
         print(f"{label}: {error}", file=sys.stderr)
         return 2
 
+    # each layout in turn
     results = []
     try:
         for path in arguments.layouts:
@@ -40,7 +41,7 @@ def main(label, module, judge_file, report, argv=None):
         passed = all(result["pass"] for result in results)
         write_atomic(arguments.out, json.dumps({"files": results, "pass": passed}, indent=1) + "\n")
     except Exception as error:
-        # a crash is reported like bad input, in one line, and the JSON is rewritten so that no earlier pass stays
+        # Report a crash like bad input, in one line, and rewrite the JSON so that no earlier pass stays.
         message = one_line(error)
         print(f"{label}: {message}", file=sys.stderr)
         try:

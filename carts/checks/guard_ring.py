@@ -10,10 +10,8 @@ from .layers import device_counts, flatten, layer_numbers, read_gds, shape_summa
 
 MISS = "not enclosed by a guard ring"
 
-# The rppd body is the kit's KLayout LVS deck's rppd_res (its resistor derivations). PolyRes within EXTBlock,
-# interacting with GatPoly and clear of the deck's polyres exclusion layers, is a poly resistor, and it is rppd
-# where it also lies in pSD and SalBlock and outside nSD and the nSD block. An rsil body has no pSD or SalBlock
-# and an rhigh body carries nSD, so neither is taken for rppd.
+# Take the rppd body as the kit's KLayout LVS deck derives rppd_res, so that an rsil body, without pSD and
+# SalBlock, and an rhigh body, under nSD, are left out.
 BODY_LAYERS = ("polyres_drw", "extblock_drw", "gatpoly_drw", "gatpoly_filler", "psd_drw", "salblock_drw",
                "nsd_drw", "nsd_block")
 EXCLUSION_LAYERS = ("activ_drw", "activ_filler", "pwell_block", "nsd_block", "nbulay_drw", "thickgateox_drw",
@@ -21,7 +19,7 @@ EXCLUSION_LAYERS = ("activ_drw", "activ_filler", "pwell_block", "nsd_block", "nb
                     "ind_pin", "substrate_drw")
 RING_LAYERS = ("activ_drw", "psd_drw", "nwell_drw", "cont_drw", "metal1_drw")
 
-# The GDS keeps an rppd PCell as a cell named rppd, or rppd$N for its further variants.
+# cell names of the rppd PCell
 DEVICE = re.compile(r"rppd(\$\d+)?\Z")
 
 
@@ -70,8 +68,8 @@ class Ring:
         self.over = None
 
     def covering(self):
-        # Metal1 and contacts are cut to the ring only when a body passes the ring's shape, since a block holds
-        # many transistor rings that enclose no resistor.
+        # Cut Metal1 and contacts to the ring only when a body passes the ring's shape, since a block holds many
+        # transistor rings that enclose no resistor.
         if self.over is None:
             metal1, contacts = self.layers
             self.over = (list((metal1 & self.polygon).merged().each()), contacts & self.polygon)
@@ -94,16 +92,15 @@ class Ring:
         return 4, None
 
 
-# An rppd body is guarded when it lies in the hole of a closed ptap ring (Activ and pSD outside NWell) without
-# touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts
-# on each of its four sides.
 def judge_cell(layout, cell, devices, numbers):
+    # bodies and rings
     regions, counts = flatten(layout, cell, numbers)
     bodies = rppd_bodies(regions)
     ptap = ((regions["activ_drw"] & regions["psd_drw"]) - regions["nwell_drw"]).merged()
     rings = [Ring(polygon, index, regions["metal1_drw"], regions["cont_drw"])
              for polygon in ptap.each() for index in range(polygon.holes())]
 
+    # each body against the rings
     used = set()
     misses = []
     for body in bodies:
@@ -120,7 +117,7 @@ def judge_cell(layout, cell, devices, numbers):
             misses.append({"x_um": round((box.left + box.right) / 2 * layout.dbu, 4),
                            "y_um": round((box.bottom + box.top) / 2 * layout.dbu, 4), "reason": best[1]})
 
-    # a device that yields no body is never judged, so it fails the cell (DR10)
+    # devices without a body
     problems = []
     if devices and not bodies:
         problems.append(f"{count(devices, 'rppd device yields', 'rppd devices yield')} no rppd body")

@@ -6,12 +6,11 @@ import klayout.db as kdb
 from ..kit import KIT, kit_file
 from ..model import CartsError
 
-# Cell names that the kit's SG13_dev PCells take in a GDS, with $N for further variants.
+# cell names of the kit's PCells
 DEVICES = re.compile(r"(?:(?:rf)?[np]mos(?:HV)?|npn13G2[LV]?|rppd|rsil|rhigh|(?:rf)?cmim|[np]tap1)(?:\$\d+)?\Z")
 N_PLUS_DEVICES = re.compile(r"(?:(?:rf)?nmos(?:HV)?|npn13G2[LV]?)(?:\$\d+)?\Z")
 
-# The kit's KLayout LVS deck defines every layer that its derivations use, one `name = get_polygons(layer, datatype)`
-# line each. The project's checks read the layer numbers from there under the deck's names.
+# layer numbers under the LVS deck's names
 DEFINITIONS = "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
 
 _DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
@@ -24,6 +23,8 @@ def kit_layers(kit=KIT):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise CartsError(f"kit: cannot read the LVS layer definitions {path} ({error})") from None
+
+    # one number a name
     layers = {}
     for name, layer, datatype in _DEFINITION.findall(text):
         number = (int(layer), int(datatype))
@@ -94,8 +95,8 @@ def flatten(layout, cell, layers):
         index = layout.find_layer(layer, datatype)
         region = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
 
-        # Count by walking the shapes, since count() on a region read from a shared subcell gives the
-        # count of the whole layout.
+        # Count the shapes by walking them, since count() on a region read from a subcell that is placed
+        # elsewhere too gives more shapes than the subcell holds.
         counts[name] = sum(1 for _ in region.each())
         regions[name] = region.merged()
     return regions, counts

@@ -11,15 +11,15 @@ from .layers import N_PLUS_DEVICES, cell_summary, devices_below, layer_numbers, 
 
 LAYERS = ("activ_drw", "psd_drw", "nsd_block", "nwell_drw", "pwell_block", "cont_drw", "metal1_drw")
 
-# The search stops once every part of the N+ Activ is known to within one database unit, so a distance
-# within 1 nm above the limit counts as on it.
+# Stop the search once every part of the N+ Activ is known to within one database unit, so a distance within
+# 1 nm above the limit counts as on it.
 TOLERANCE = 1.0
 
 # points and tie edges in one distance block
 BLOCK = 4_000_000
 
-# Each round halves a box on one side, so 80 rounds take a box of a metre down to a nanometre. A search that
-# needs more rounds or boxes has gone wrong and fails.
+# Each round halves a box on one side, so 80 rounds take a box of a metre down to a nanometre. Fail a search
+# that needs more rounds or boxes, since it has gone wrong.
 ROUNDS = 80
 BOXES = 1_000_000
 
@@ -32,9 +32,9 @@ def limit():
     return drc_rules(["LU_b"])["LU_b"]
 
 
-# N+ Activ and P+ Activ outside NWell, as the kit's DRC deck derives nactiv, pactiv and pwell. A tie is a
-# P+ region that holds a contact under Metal1.
 def substrate(regions):
+    """N+ Activ and the ties outside NWell, as the kit's DRC deck derives nactiv, pactiv and pwell. A tie is a
+    P+ region that holds a contact under Metal1."""
     outside = regions["nwell_drw"] + regions["pwell_block"]
     n_plus = (regions["activ_drw"] - (regions["psd_drw"] + regions["nsd_block"]) - outside).merged()
     p_plus = ((regions["activ_drw"] & regions["psd_drw"]) - outside).merged()
@@ -92,7 +92,7 @@ def foot(point, edge):
 
 
 def raise_best(best, places, points, owners, values):
-    # the greatest value of each owner among these points, kept where it beats the one known
+    # greatest value of each owner
     order = np.lexsort((values, owners))
     last = np.ones(len(order), dtype=bool)
     last[:-1] = owners[order][1:] != owners[order][:-1]
@@ -102,10 +102,12 @@ def raise_best(best, places, points, owners, values):
     places[owners[better]] = points[better]
 
 
-# Boxes of N+ Activ are split until none can hold a point further from the nearest tie than the greatest
-# distance found at a corner in its region.
 def farthest(polygons, edges):
-    """Greatest distance of each polygon from the edges, and the point where it lies."""
+    """Greatest distance of each polygon from the edges, and the point where it lies. Boxes of N+ Activ are
+    split until none can hold a point farther from the nearest tie than the greatest distance found at a
+    corner in its region."""
+
+    # boxes of each polygon
     boxes = []
     owners = []
     for number, polygon in enumerate(polygons):
@@ -118,6 +120,7 @@ def farthest(polygons, edges):
     best = np.full(len(polygons), -1.0)
     places = np.zeros((len(polygons), 2))
 
+    # split until settled
     for _ in range(ROUNDS):
         if not len(boxes):
             return best, places
@@ -169,22 +172,27 @@ def judge_cell(layout, cell, numbers, rule):
     result = {"cell": cell.name, "limit_um": rule * 1e-3, "regions": len(polygons), "ties": ties.count(),
               "greatest_um": None, "margin_um": None, "violations": [], "shapes": counts, "problems": []}
 
-    # a device that yields no N+ Activ is never judged, so it fails the cell (DR10)
+    # devices without N+ Activ
     devices = devices_below(layout, cell, N_PLUS_DEVICES)
     if devices and not polygons:
         result["problems"].append(f"{count(devices, 'nMOS or npn device yields', 'nMOS or npn devices yield')} "
                                   "no N+ Activ outside NWell")
+
+    # slanted N+ Activ
     crooked = [polygon for polygon in polygons if not polygon.is_rectilinear()]
     if crooked:
         box = crooked[0].bbox()
         result["problems"].append(f"N+ Activ at ({micron(box.left, dbu):g}, {micron(box.bottom, dbu):g}) um "
                                   "is not Manhattan and is not measured")
+
+    # no tie
     if polygons and ties.is_empty():
         result["problems"].append("no contacted substrate tie, so no N+ Activ is within reach of one")
     if not polygons or ties.is_empty() or crooked:
         result["pass"] = not result["problems"]
         return result
 
+    # farthest point and its tie
     edges = edge_table(ties)
     best, places = farthest(polygons, edges)
     worst = int(np.argmax(best))
@@ -197,6 +205,8 @@ def judge_cell(layout, cell, numbers, rule):
         "in": owner_cell(layout, cell, numbers["activ_drw"], point),
         "tie_x_um": micron(tie[0], dbu), "tie_y_um": micron(tie[1], dbu),
         "margin_um": micron(limit_dbu - best[worst], dbu)})
+
+    # regions beyond the limit
     for number in np.argsort(-best, kind="stable"):
         if best[number] <= limit_dbu:
             break

@@ -8,10 +8,7 @@ from . import command
 from .command import count
 from .layers import DEVICES, cell_summary, devices_below, layer_numbers, read_gds, regions_by_cell
 
-# The rules of the kit's layout rules, sections 5.16, 5.17 and 5.25 (M1.e, M1.f, Mn.e, Mn.f and the recommended
-# TM2.bR), with their space, width and run read from the table that the kit's KLayout DRC deck reads. A line
-# is wider than the width where it survives an opening by that width, as in the deck, and the parallel run
-# must pass the run by at least one database unit, as the deck's projection limit asks.
+# layout rules 5.16, 5.17 and 5.25
 RULES = (
     ("M1.e", ("metal1_drw",), "M1_e"),
     ("M1.f", ("metal1_drw",), "M1_f"),
@@ -33,7 +30,7 @@ def rule_values():
     keys = [f"{key}{suffix}" for _, _, key in RULES for suffix in ("", "_w", "_cr")]
     values = drc_rules(keys)
 
-    # an opening by an odd width would keep lines of exactly that width
+    # Refuse an odd width, since an opening by it would keep lines of exactly that width.
     odd = [key for key in keys if key.endswith("_w") and values[key] % 2]
     if odd:
         raise CartsError(f"kit: {odd[0]} = {values[odd[0]]} nm is odd, so lines wider than it cannot be found by an opening")
@@ -49,12 +46,17 @@ def wide_edges(metal, width):
     """Edges of the metal that bound its parts wider than width, oriented as the metal's own edges."""
     half = width // 2
     wide = metal.sized(-half).sized(half) & metal
+
+    # Keep only the wide part's edges that are metal edges, since where the opening cuts off a narrow lip the
+    # wide part's edge lies inside the metal.
     return metal.edges() & wide.edges()
 
 
 def pairs(metal, rule, dbu):
     """Every facing pair between a wide edge and any metal edge over a run above the rule's, with its space."""
     reach = units(SEARCH * rule["space"], dbu)
+
+    # The run must pass the rule's run by one database unit, as the deck's projection limit asks.
     found = wide_edges(metal, units(rule["width"], dbu)).separation_check(
         metal.edges(), reach, False, kdb.Metrics.Euclidian, None, units(rule["run"], dbu) + 1, None)
     return [(pair.distance(), pair) for pair in found.each()]
@@ -64,6 +66,27 @@ def micron(value, dbu):
     return round(value * dbu, 4)
 
 
+def facing_middle(pair):
+    """Middle of the stretch over which the pair's edges face each other, halfway across the gap."""
+    first, second = pair.first, pair.second
+    length = first.length()
+    along_x, along_y = first.dx() / length, first.dy() / length
+
+    # stretch facing the second edge
+    ends = sorted((point.x - first.p1.x) * along_x + (point.y - first.p1.y) * along_y
+                  for point in (second.p1, second.p2))
+    low, high = max(0.0, ends[0]), min(length, ends[1])
+    if high < low:
+        raise CartsError(f"the edges {first} and {second} are paired but do not face each other")
+    middle = (low + high) / 2
+    x, y = first.p1.x + middle * along_x, first.p1.y + middle * along_y
+
+    # foot on the second edge's line
+    share = ((x - second.p1.x) * second.dx() + (y - second.p1.y) * second.dy()) / second.sq_length()
+    foot_x, foot_y = second.p1.x + share * second.dx(), second.p1.y + share * second.dy()
+    return (x + foot_x) / 2, (y + foot_y) / 2
+
+
 def judge_layer(metal, rule, dbu):
     found = pairs(metal, rule, dbu)
     entry = {"rule": rule["rule"], "space_um": rule["space"] * 1e-3, "width_um": rule["width"] * 1e-3,
@@ -71,18 +94,19 @@ def judge_layer(metal, rule, dbu):
     if not found:
         return entry
 
-    # the least space, and on a tie the pair that comes first in place, so the report does not follow file order
+    # least space first, ties by place
     def key(item):
         distance, pair = item
         box = pair.bbox()
         return distance, box.left, box.bottom, box.right, box.top
 
     found.sort(key=key)
+
+    # least space and violations
     limit = units(rule["space"], dbu)
     for distance, pair in found:
-        box = pair.bbox()
-        place = {"space_um": micron(distance, dbu), "x_um": micron((box.left + box.right) / 2, dbu),
-                 "y_um": micron((box.bottom + box.top) / 2, dbu)}
+        x, y = facing_middle(pair)
+        place = {"space_um": micron(distance, dbu), "x_um": micron(x, dbu), "y_um": micron(y, dbu)}
         if entry["least_um"] is None:
             entry.update({"least_um": place["space_um"], "x_um": place["x_um"], "y_um": place["y_um"],
                           "margin_um": micron(distance - limit, dbu)})
@@ -95,11 +119,12 @@ def judge_cell(layout, cell, numbers, rules):
     regions, counts = regions_by_cell(layout, cell, numbers)
     result = {"cell": cell.name, "layers": {}, "shapes": counts, "problems": []}
 
-    # a device that yields no Metal1 is never judged, so it fails the cell (DR10)
+    # devices without Metal1
     devices = devices_below(layout, cell, DEVICES)
     if devices and regions["metal1_drw"].is_empty():
         result["problems"].append(f"{count(devices, 'device yields', 'devices yield')} no Metal1")
 
+    # each rule on its layers
     for rule in rules:
         for name in rule["layers"]:
             entry = judge_layer(regions[name], rule, layout.dbu) if not regions[name].is_empty() else None

@@ -70,7 +70,7 @@ def two_ties(near_first):
     return layout
 
 
-# An N+ stripe between two ties, whose greatest distance lies in its middle and at no corner.
+# N+ stripe between two ties
 def between(gap):
     layout, top = new_layout()
     tie(top)
@@ -79,7 +79,18 @@ def between(gap):
     return layout
 
 
-# An N+ square off the tie's upper right corner, so that the distance runs along the diagonal.
+# N+ from 0.2 to 30 um between ties 39.8 um apart
+def short_of_second_tie():
+    layout, top = new_layout()
+    tie(top)
+    tie(top, kdb.Box(39800, -500, 40800, 500))
+
+    # Start the N+ at 0.2 um, since the tie's pSD over N+ Activ that butts the tie would widen the tie.
+    n_plus(top, 30000, width=29800)
+    return layout
+
+
+# N+ square off the tie's corner
 def diagonal(offset):
     layout, top = new_layout()
     tie(top, kdb.Box(-1000, -1000, 0, 0))
@@ -96,7 +107,7 @@ def in_nwell():
     return layout
 
 
-# Activ under the nSD block is not N+ Activ, as the kit's DRC deck derives it.
+# Activ under the nSD block
 def under_block():
     layout, top = new_layout()
     tie(top)
@@ -177,6 +188,7 @@ CASES = {
     "near_tie_second": lambda: two_ties(False),
     "between_39800": lambda: between(39800),
     "between_40400": lambda: between(40400),
+    "short_of_second_tie": short_of_second_tie,
     "diagonal_14000": lambda: diagonal(14000),
     "diagonal_15000": lambda: diagonal(15000),
     "in_nwell": in_nwell,

@@ -43,7 +43,7 @@ def case(metal, first=None, second=None, space=None, run=None):
     return layout
 
 
-# Two pairs at unequal spaces, the smaller given first or second, far enough apart to be judged on their own.
+# two pairs at unequal spaces, the smaller first or second
 def two_pairs(metal, spaces):
     layer, key, narrow = METALS[metal]
     width = RULES[f"{key}_w"] + STEP
@@ -54,7 +54,7 @@ def two_pairs(metal, spaces):
     return layout
 
 
-# A U whose wide arms face each other across its own notch.
+# U with wide arms across its notch
 def notch(metal):
     layer, key, _ = METALS[metal]
     width = RULES[f"{key}_w"] + STEP
@@ -63,6 +63,27 @@ def notch(metal):
     layout, top = new_layout()
     draw(top, layer, kdb.Box(0, 0, width, run + width), kdb.Box(width + space, 0, 2 * width + space, run + width),
          kdb.Box(0, 0, 2 * width + space, width))
+    return layout
+
+
+# Make the lip 0.2 um along the side, shorter than the rule's width, so that the opening leaves it out and
+# the line's own edge stops at it.
+LIP = kdb.Box(0, 2400, 50, 2600)
+
+
+def lip():
+    layer, key, narrow = METALS["metal1"]
+    layout, top = new_layout()
+    draw(top, layer, kdb.Box(-RULES[f"{key}_w"] - STEP, 0, 0, 5000), LIP, kdb.Box(210, 0, 210 + narrow, 5000))
+    return layout
+
+
+# a TopMetal2 neighbour from 29 to 80 um beside a wide line from 0 to 100 um
+def short_neighbour():
+    layer, key, narrow = METALS["topmetal2"]
+    layout, top = new_layout()
+    space = RULES[key] - 100
+    draw(top, layer, kdb.Box(-RULES[f"{key}_w"] - STEP, 0, 0, 100000), kdb.Box(space, 29000, space + narrow, 80000))
     return layout
 
 
@@ -126,4 +147,6 @@ CASES.update({
     "subcell_below": lambda: in_subcell(RULES["M1_e"] - STEP),
     "device_without_metal1": device_without_metal1,
     "bank_without_metal1": lambda: device_without_metal1(arrayed=True),
+    "metal1_lip": lip,
+    "topmetal2_short_neighbour": short_neighbour,
 })
