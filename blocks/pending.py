@@ -9,7 +9,7 @@ REVIEW_FINDINGS = 13
 
 
 def crossings_met(root):
-    # A garbled record raises from the reader, so it never counts as delivered or as missing.
+    # A garbled record raises in the reader, so that it counts neither as delivered nor as missing.
     path = os.path.join(root, crossings.RECORD)
     return os.path.isfile(path) and crossings.complete(path, root)
 

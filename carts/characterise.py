@@ -221,7 +221,7 @@ def stored(type_name, corner="typ", root="build/characterise", kit=KIT):
     if not path.exists():
         return characterise(type_name, corner, root=root, kit=kit)[0]
 
-    # Fits are written whole under a temporary name and renamed, so a fit that is there is complete.
+    # stored fit against the run
     try:
         data = _read(path)
         rtype = _fields(path, data)

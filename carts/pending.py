@@ -42,7 +42,7 @@ def lvs_klayout(cell):
         if not os.path.isfile(path):
             return False
 
-        # Raise on an unreadable result, so that a broken run never hides behind a standing row.
+        # match of the last run
         try:
             with open(path) as stream:
                 match = json.load(stream)["match"]
@@ -104,7 +104,7 @@ def _review_complete(path, findings_at_least):
 
 
 def _config(root, name):
-    # a configuration not written yet delivers nothing, while a garbled one raises
+    # missing configuration delivers nothing
     path = os.path.join(root, "signoff", f"{name}.toml")
     return read_toml(path) if os.path.exists(path) else {}
 
@@ -115,6 +115,8 @@ def rows(path):
             lines = stream.read().splitlines()
     except OSError as error:
         raise CartsError(f"{path}: cannot read ({error.strerror})") from None
+
+    # key and reason of each row
     result = {}
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -130,7 +132,7 @@ def problems(path, parts, root="."):
     """Project rows that stand while their part is delivered, or are gone while it is not."""
     standing = {key: reason for key, reason in rows(path).items() if key.startswith("carts:")}
 
-    # A row whose reason starts with tool: waits on a tool outside the project, so it may stand with or without a part.
+    # A row whose reason starts with tool: waits on a tool outside the project, so it stands with or without its part.
     found = []
     for key in standing:
         if key not in parts and not standing[key].startswith("tool:"):

@@ -192,6 +192,7 @@ def _levels(mode, max_units):
                     if key not in first and key not in found:
                         found[key] = ("p", left, right)
 
+        # values first reached here
         for key in found:
             first[key] = size
         levels.append(found)

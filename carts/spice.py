@@ -92,6 +92,7 @@ def deck(bench_text, corner, option_text, kit=KIT):
 
 def run_bench(bench_text, cells, corner, folder, config, root=".", kit=KIT, osdi=(), label="bench"):
     """Runs a bench's text on the given netlists at one corner, with the options of config, and returns the run folder."""
+    # netlists and deck
     root = Path(root)
     try:
         netlists = "\n".join((root / cell).read_text() for cell in cells)
@@ -99,6 +100,7 @@ def run_bench(bench_text, cells, corner, folder, config, root=".", kit=KIT, osdi
         raise CartsError(f"{label}: cannot read {error.filename}") from None
     text = deck(bench_text, corner, options(root / config), kit)
 
+    # run in its own folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlists)
@@ -149,7 +151,7 @@ def limited(text):
     """The deck with the iteration limits after its title and a stop after POINT_LIMIT points of any one analysis."""
     title, *body = text.splitlines() or [""]
 
-    # The guard sits one point past the limit, because ngspice halts at the Nth point even when it is the last.
+    # Put the stop one point past the limit, because ngspice halts at the Nth point even when it is the last.
     guard = f"stop after {POINT_LIMIT + 1}"
     controls = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
     if controls:
@@ -159,12 +161,12 @@ def limited(text):
         end = ends[0] if ends else len(body)
         body[end:end] = [".control", guard, ".endc"]
 
-    # A later .option line of the deck overrides these, so a configuration keeps its own values.
+    # limits after the title
     return "\n".join([title, f".option {ITERATION_LIMITS}", *body]) + "\n"
 
 
 def _execute(text, folder, name, kit, label, osdi=()):
-    # Workers in threads run decks side by side, so os.environ is only read here.
+    # Workers in threads run decks side by side, so os.environ is only read here and never set.
 
     # deck and kit set-up
     spiceinit = kit_file(SPICEINIT, kit)
