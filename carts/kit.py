@@ -111,26 +111,31 @@ def resistor_limits(pcell, kit=KIT):
     return {key: round(value, 9) if key != "b" else value for key, value in limits.items()}
 
 
-def _lengths(params, keys, source):
+def _rule_values(params, keys, source, scale=1e3, what="a length in um on the nm grid"):
     rules = {}
     for key in keys:
         if key not in params:
             raise CartsError(f"kit: {key} is missing from the {source}")
-        value = si_value(params[key]) * 1e3
+        value = si_value(params[key]) * scale
         if isinstance(params[key], str) or value < 0 or abs(value - round(value)) > 1e-6:
-            raise CartsError(f"kit: {key} = {params[key]!r} is not a length in um on the nm grid")
+            raise CartsError(f"kit: {key} = {params[key]!r} is not {what}")
         rules[key] = int(round(value))
     return rules
 
 
 def layout_rules(keys, kit=KIT):
     """Rule values in nm from the PCell tech parameters, which give rule lengths as plain numbers in um."""
-    return _lengths(tech_params(kit), keys, "PCell tech parameters")
+    return _rule_values(tech_params(kit), keys, "PCell tech parameters")
+
+
+def layout_areas(keys, kit=KIT):
+    """Area rules in nm2 from the PCell tech parameters, which give them as plain numbers in um2."""
+    return _rule_values(tech_params(kit), keys, "PCell tech parameters", 1e6, "an area in um2 in whole nm2")
 
 
 def drc_rules(keys, kit=KIT):
     """Rule values in nm from the table that the kit's KLayout DRC deck reads its limits from."""
-    return _lengths(_json_table(DRC_RULES_FILE, "drc_rules", kit), keys, "DRC deck's rule table")
+    return _rule_values(_json_table(DRC_RULES_FILE, "drc_rules", kit), keys, "DRC deck's rule table")
 
 
 def micron(value):

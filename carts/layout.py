@@ -26,10 +26,15 @@ def _on_grid(value, what, grid):
 
 
 def layout_data(design, kit=KIT):
-    if not _CELL_NAME.match(design.name):
-        raise CartsError(f"layout: {design.name!r} is not a usable cell name")
-    groups = series_groups(design.tree)
-    every = units(design.tree)
+    return array_data(design.name, design.tree, kit)
+
+
+def array_data(name, tree, kit=KIT):
+    """The design file of the array of a tree's units, which the resistor-array script draws."""
+    if not _CELL_NAME.match(name):
+        raise CartsError(f"layout: {name!r} is not a usable cell name")
+    groups = series_groups(tree)
+    every = units(tree)
     first = every[0]
     if any(unit != first for unit in every):
         raise CartsError("layout: every unit of a design must share one type and one size")
@@ -38,7 +43,7 @@ def layout_data(design, kit=KIT):
     limits = resistor_limits(first.type.name, kit)
     rules = layout_rules(RULES, kit)
     return {
-        "name": design.name,
+        "name": name,
         "device": first.type.name,
         "w_um": _on_grid(first.w, "W", rules["grid"]),
         "l_um": _on_grid(first.l, "L", rules["grid"]),

@@ -154,7 +154,7 @@ The model script reads the cell's and the model's resistance from -40 to 125 C a
 The block cgm_bias
 ------------------
 
-The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` and its CDL ``build/spice/cgm_bias.cdl`` with ``blocks/cgm_bias/schematic.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``blocks/cgm_bias/layout.py``, run by ``python -m carts.layout``. The script reads its instance counts and device sizes from ``blocks/cgm_bias/schematic.py``, its rule values from the kit's ``sg13g2_tech.json``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m blocks.cgm_bias.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``blocks/cgm_bias/cgm_bias.typical.inc``.
+The constant-gm bias block cgm_bias instances carts_rzt as its emitter resistor. Its design, layout, benches, results and study are in its datasheet, ``doc/cgm_bias.rst``. ``make views`` writes its schematic ``build/spice/cgm_bias.spice`` and its CDL ``build/spice/cgm_bias.cdl`` with ``blocks/cgm_bias/schematic.py`` and draws its layout ``build/gds/cgm_bias.gds`` with the KLayout Python script ``blocks/cgm_bias/layout.py``, run by ``python -m carts.layout``. The script reads its instance counts, device sizes and npn13G2 terminal nets from ``blocks/cgm_bias/schematic.py``, and the carts_rzt array from the design file that ``carts build`` wrote, which it draws with the same code as the cell alone. It reads each kit rule that it keeps by name, from the kit's ``sg13g2_tech.json`` and, for the wide-metal rule, from the rule table of the kit's KLayout DRC deck. Its other spaces are its own choices, which the datasheet lists. ``signoff extract`` then writes the extracted netlist ``build/extracted/cgm_bias.spice``, and ``python -m blocks.cgm_bias.bench typical`` writes the typical gm of the Monte Carlo bench on that netlist into ``build/typical.inc``. ``make refresh-views`` copies the schematic and the typical gm to ``cells/cgm_bias.spice`` and ``blocks/cgm_bias/cgm_bias.typical.inc``.
 
 ``python -m blocks.cgm_bias.schematic SPICE [CDL CARTS_RZT_CDL]`` writes the schematic, and with the last two arguments also the CDL, which takes the subcircuit carts_rzt from the CDL that ``carts build`` wrote. The CDL holds the schematic's instances and nets in the form that the kit's KLayout LVS deck reads. Its npn13G2 lines name the PCell's drawn emitter of 0.07 by 0.9 um, which the deck measures, and its rppd lines leave out ps, which the deck measures only on a bent resistor. The layout's dummy devices have no line, because the deck drops a device whose terminals share one net. A missing or garbled carts_rzt CDL gives a one-line error and exit status 2, and then neither file is written.
 

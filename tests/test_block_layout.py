@@ -7,7 +7,7 @@ import pytest
 import layout_cases
 from blocks.cgm_bias import schematic
 from blocks.cgm_bias.block import PLAIN
-from carts import kit, layout
+from carts import design, kit, layout
 from carts.checks import layers
 from carts.model import CartsError
 
@@ -83,32 +83,49 @@ def test_strip_nets_refuse_a_row_ending_on_a_drain():
         block.strip_nets(["D", "A"], {"A": "base"})
 
 
-def test_sizes_are_read_in_nanometres():
-    values = block.parameters(schematic.MIRROR)
-    assert block.nanometres(values["w"]) == 5000
-    assert block.nanometres(values["l"]) == 10000
-    with pytest.raises(ValueError, match="um"):
-        block.nanometres("5")
+def test_transistor_sizes_are_the_schematic_text():
+    assert block.instance_parameters(schematic.MIRROR) == {"w": "5u", "l": "10u", "ng": "1"}
 
 
-def test_the_mirror_holds_the_schematic_sizes():
-    values = block.parameters(schematic.MIRROR)
-    width = block.nanometres(values["w"]) * schematic.MIRROR_FINGERS
-    assert (width, block.nanometres(values["l"])) == (20000, 10000)
-
-
-def test_rules_come_from_the_technology_file(tmp_path, monkeypatch):
-    rules = {key: 0.1 for key in block.RULES}
-    rules["grid"] = 0.005
-    path = tmp_path / "ihp-sg13g2" / kit.TECH_FILE
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({"techParams": rules}))
+def kit_tables(tmp_path, monkeypatch, params, deck):
+    for relative, key, table in ((kit.TECH_FILE, "techParams", params), (kit.DRC_RULES_FILE, "drc_rules", deck)):
+        path = tmp_path / kit.KIT / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({key: table}))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert kit.layout_rules(block.RULES)["grid"] == 5
-    del rules["Cnt_a"]
-    path.write_text(json.dumps({"techParams": rules}))
-    with pytest.raises(CartsError, match="Cnt_a"):
-        kit.layout_rules(block.RULES)
+
+
+def test_rules_are_read_by_name_from_the_kit_tables(tmp_path, monkeypatch):
+    params = {key: 0.1 for key in block.LENGTH_RULES + block.AREA_RULES}
+    params.update(grid=0.005, Mn_d=0.15, Mn_e=0.5, Mn_e_w=0.5)
+    deck = {"Mn_e": 0.3, "Mn_e_w": 0.4}
+    kit_tables(tmp_path, monkeypatch, params, deck)
+    rules = block.kit_rules()
+    assert (rules["grid"], rules["V1_b"], rules["Mn_d"], rules["Mn_e"], rules["Mn_e_w"]) == (5, 100, 150000, 300, 400)
+
+    del deck["Mn_e_w"]
+    kit_tables(tmp_path, monkeypatch, params, deck)
+    with pytest.raises(CartsError, match="Mn_e_w"):
+        block.kit_rules()
+    for key in ("Vn_c1", "Mn_d"):
+        kit_tables(tmp_path, monkeypatch, {name: value for name, value in params.items() if name != key},
+                   {"Mn_e": 0.3, "Mn_e_w": 0.4})
+        with pytest.raises(CartsError, match=key):
+            block.kit_rules()
+
+    # an area off the whole nm2 and one given with a unit
+    for area in (0.1440005, "0.144u"):
+        kit_tables(tmp_path, monkeypatch, {**params, "Mn_d": area}, {"Mn_e": 0.3, "Mn_e_w": 0.4})
+        with pytest.raises(CartsError, match="Mn_d .* is not an area"):
+            block.kit_rules()
+
+
+def test_the_kit_gives_the_rules_that_the_layout_was_drawn_with():
+    rules = block.kit_rules()
+    assert {key: rules[key] for key in ("V1_a", "V1_b", "V1_c1", "Vn_a", "Vn_b", "Vn_c1", "M1_b", "Mn_e", "Mn_e_w",
+                                        "Mn_d")} == {
+        "V1_a": 190, "V1_b": 220, "V1_c1": 50, "Vn_a": 190, "Vn_b": 220, "Vn_c1": 50, "M1_b": 180, "Mn_e": 240,
+        "Mn_e_w": 390, "Mn_d": 144000}
 
 
 def test_block_build_refuses_a_missing_script(tmp_path):
@@ -163,13 +180,13 @@ NPN_RING = 500
 
 @pytest.fixture(scope="module")
 def rules():
-    return kit.layout_rules(block.RULES)
+    return block.kit_rules()
 
 
-def blank():
+def blank(rules):
     layout = block.pya.Layout()
     layout.dbu = 0.001
-    return layout, block.CellDrawing(layout, layout.create_cell("top"))
+    return layout, block.CellDrawing(layout, layout.create_cell("top"), rules)
 
 
 def stand_in(layout, name, shapes):
@@ -189,7 +206,7 @@ def npn(layout):
                                     block.METAL2: [block.pya.Box(-925, -785, 925, 770)]})
 
 
-def mos(layout, name, width, length):
+def finger_stand_in(layout, name, width, length):
     """A finger drawn as the kit's PCell draws one, strips at both ends and the gate past the Activ."""
     Box = block.pya.Box
     return block.Device(layout, stand_in(layout, name, {
@@ -208,13 +225,13 @@ def boxes(drawing, layer):
 
 
 def test_npn_array_outline_and_tracks_follow_the_plan(rules):
-    layout, drawing = blank()
+    layout, drawing = blank(rules)
     cell = npn(layout)
     plan = block.centroid_plan(2, 1)
-    array = block.place_npn_array(drawing, cell, plan, rules)
+    array = block.place_npn_array(drawing, cell, plan)
     assert plan == [["Q1", "Q3", "Q2", "Q2", "Q3", "Q1"]]
     assert len(instances(drawing, cell)) == 3 * 8
-    assert (array.geometry["pitch_x"], array.geometry["pitch_y"], array.columns) == (5800, 6210, 8)
+    assert (array.geometry["pitch_x"], array.geometry["pitch_y"], array.rows, array.columns) == (5800, 6210, 3, 8)
     assert array.outline == block.pya.Box(-3150, -3130, -3150 + 7 * 5800 + 6300, -3130 + 2 * 6210 + 6710)
     assert array.mesh_inset == (NPN_RING - block.MESH_WIDTH) // 2
 
@@ -226,8 +243,107 @@ def test_npn_array_outline_and_tracks_follow_the_plan(rules):
     assert len(array.tracks[1, "base"]) == 2
 
 
+def track_nets(rules, monkeypatch, terminals):
+    """The track vias of the first Q1 column by net, as heights within the Q1's place."""
+    monkeypatch.setitem(schematic.NPN_TERMINALS, "Q1", terminals)
+    layout, drawing = blank(rules)
+    array = block.place_npn_array(drawing, npn(layout), block.centroid_plan(2, 1))
+    pitch_y = array.geometry["pitch_y"]
+    return {net: [height - pitch_y for height in heights] for (column, net), heights in array.tracks.items()
+            if column == 1}
+
+
+def test_npn_terminals_follow_the_schematic_map(rules, monkeypatch):
+    collector, base = (1010 + 1250) // 2, (-1260 - 1020) // 2
+    assert track_nets(rules, monkeypatch, ("gate", "base", "emitter", "VSS")) == {
+        "gate": [collector], "base": [base], "emitter": [0]}
+    assert track_nets(rules, monkeypatch, ("OUT", "VSS", "VSS", "VSS")) == {"OUT": [collector]}
+    assert track_nets(rules, monkeypatch, ("VSS", "IN", "VSS", "VSS")) == {"IN": [base]}
+    with pytest.raises(ValueError, match="substrate"):
+        track_nets(rules, monkeypatch, ("base", "base", "VSS", "IN"))
+
+
+def bars(collector_space, base_space):
+    """Stub geometry with the stubs the given spaces from an emitter pad between y 0 and 1000."""
+    Box = block.pya.Box
+    collector_bottom = 1000 + collector_space - block.PAD_SPACE
+    base_top = -base_space + block.PAD_SPACE
+    return {"collector": Box(-900, collector_bottom, 900, collector_bottom + 240),
+            "base": Box(-900, base_top - 240, 900, base_top), "emitter": Box(-900, 0, 900, 1000)}
+
+
+@pytest.mark.parametrize("collector_side", [True, False])
+def test_a_stub_closer_to_the_emitter_pad_than_mn_e_is_refused(rules, collector_side):
+    space = rules["Mn_e"]
+    spans = block.stub_spans(bars(space, space), rules)
+    assert spans == {"collector": (1000 + space, 1000 + space - block.PAD_SPACE + 240),
+                     "base": (-space - 240 + block.PAD_SPACE, -space)}
+    near = (space - rules["grid"], space + 500) if collector_side else (space + 500, space - rules["grid"])
+    with pytest.raises(RuntimeError, match="Mn_e"):
+        block.stub_spans(bars(*near), rules)
+
+
+def test_the_kit_pcell_keeps_its_stubs_clear_of_the_emitter_pad(rules):
+    layout, _ = blank(rules)
+    spans = block.stub_spans(block.npn_geometry(layout, npn(layout)), rules)
+    assert spans == {"collector": (1030, 1250), "base": (-1260, -1040)}
+
+
+def test_stubs_meet_the_area_rule_in_whole_steps(rules):
+    area = rules["Mn_d"]
+    assert block.stub_length(rules, 220) == 700
+    assert block.stub_length({"Mn_d": 240 * 6 * block.STUB_STEP}, 240) == 6 * block.STUB_STEP
+    assert block.stub_length({"Mn_d": 240 * 6 * block.STUB_STEP + 1}, 240) == 7 * block.STUB_STEP
+    assert all(block.stub_length(rules, height) * height >= area for height in (180, 220, 240, 300))
+
+
+def test_short_stubs_are_drawn_at_the_stub_length(rules):
+    layout, drawing = blank(rules)
+    block.place_npn_array(drawing, npn(layout), block.centroid_plan(2, 1))
+    lengths = {stub.width() for stub in boxes(drawing, block.METAL2) if stub.height() == 220}
+    assert min(lengths) == block.stub_length(rules, 220)
+
+
+def distinct_rules(rules):
+    return {**rules, "V1_a": 150, "V1_b": 250, "V1_c1": 60, "Vn_a": 200, "Vn_b": 300, "Vn_c1": 80, "Mn_e_w": 100}
+
+
+def test_a_via_stack_takes_the_rules_of_each_level(rules):
+    _, drawing = blank(distinct_rules(rules))
+    drawing.via_stack(0, 0, 0, 3, 2, 3)
+    for layer, size, space in ((block.VIA1, 150, 250), (block.VIA2, 200, 300), (block.VIA3, 200, 300)):
+        cuts = sorted(boxes(drawing, layer), key=lambda cut: (cut.bottom, cut.left))
+        assert len(cuts) == 6 and {(cut.width(), cut.height()) for cut in cuts} == {(size, size)}
+        assert cuts[1].left - cuts[0].right == space and cuts[3].bottom - cuts[0].top == space
+    assert [cut.width() for cut in boxes(drawing, block.VIA4)] == []
+
+    # Metal1 encloses Via1 only, the other metals the larger Vn arrays
+    pads = {metal: boxes(drawing, metal) for metal in block.METALS[:4]}
+    assert [(pad.width(), pad.height()) for pad in pads[block.METAL1]] == [
+        (3 * 150 + 2 * 250 + 120, 2 * 150 + 250 + 120)]
+    for metal in block.METALS[1:4]:
+        assert [(pad.width(), pad.height()) for pad in pads[metal]] == [(3 * 200 + 2 * 300 + 160, 2 * 200 + 300 + 160)]
+
+
+def test_a_via_pad_is_never_narrower_than_the_wide_metal_width(rules):
+    assert block.via_pad(rules, 0, 1) == rules["Mn_e_w"]
+    assert block.via_pad(rules, 1, 3) == 3 * rules["Vn_a"] + 2 * rules["Vn_b"] + 2 * rules["Vn_c1"]
+    _, drawing = blank(rules)
+    with pytest.raises(ValueError, match="runs up"):
+        drawing.via_stack(0, 0, 2, 2)
+
+
+def test_cuts_take_their_size_from_their_layer(rules):
+    _, drawing = blank(distinct_rules(rules))
+    for layer in (block.CONT, block.VIA1, block.VIA2, block.VIA4):
+        drawing.cut(layer, 1000, 1000)
+    sizes = {layer: [cut.width() for cut in boxes(drawing, layer)] for layer in (block.CONT, block.VIA1, block.VIA2,
+                                                                                 block.VIA4)}
+    assert sizes == {block.CONT: [rules["Cnt_a"]], block.VIA1: [150], block.VIA2: [200], block.VIA4: [200]}
+
+
 def test_buses_stack_from_their_top_at_the_bus_space():
-    buses = block.Buses(-1000, 190)
+    buses = block.Buses(-1000)
     edges = [(buses.y[net] + width // 2, buses.y[net] - width // 2) for net, width in block.BUSES.items()]
     assert edges[0][0] == -1000
     assert [low - top for (_, low), (top, _) in zip(edges, edges[1:])] == [block.BUS_SPACE] * (len(edges) - 1)
@@ -235,8 +351,8 @@ def test_buses_stack_from_their_top_at_the_bus_space():
 
 
 def test_a_drop_within_the_drop_space_is_refused(rules):
-    _, drawing = blank()
-    buses = block.Buses(0, rules["V1_a"])
+    _, drawing = blank(rules)
+    buses = block.Buses(0)
     buses.drop(drawing, "VSS", 0, -20000, 0)
     with pytest.raises(RuntimeError, match="too close"):
         buses.drop(drawing, "IN", block.DROP_SPACE - rules["grid"], -20000, 0)
@@ -247,18 +363,25 @@ def test_a_drop_within_the_drop_space_is_refused(rules):
     assert buses.taps == {**{net: [] for net in block.BUSES}, "VSS": [0], "IN": [block.DROP_SPACE]}
 
 
-def test_buses_take_every_track_and_a_ring_tie_every_third_column(rules):
-    layout, drawing = blank()
-    array = block.place_npn_array(drawing, npn(layout), block.centroid_plan(2, 2), rules)
-    buses = block.place_buses(drawing, array, rules)
+def test_buses_take_every_track(rules):
+    layout, drawing = blank(rules)
+    array = block.place_npn_array(drawing, npn(layout), block.centroid_plan(2, 2))
+    buses = block.place_buses(drawing, array)
     assert buses.y["VSS"] + block.BUSES["VSS"] // 2 == array.outline.bottom - block.ARRAY_TO_BUSES
-    for column, net in array.tracks:
-        assert array.column_x(column) + block.TRACKS[net] in buses.taps[net]
+    assert sorted((x, net) for net, taps in buses.taps.items() for x in taps) == sorted(
+        (array.column_x(column) + block.TRACKS[net], net) for column, net in array.tracks)
 
-    # ties between the columns, never on the array's outer ring
-    ring_middle = NPN_OUTER[2] - NPN_RING // 2
-    assert sorted(buses.taps["VSS"]) == [column * array.geometry["pitch_x"] + ring_middle for column in (0, 3, 6)]
-    assert array.columns == 10
+
+def test_buses_run_from_their_first_to_their_last_tap(rules):
+    _, drawing = blank(rules)
+    buses = block.Buses(-1000)
+    for index, net in enumerate(block.BUSES):
+        buses.taps[net] += [index * 1000 + 5000, index * 1000 - 7000, 0]
+    buses.draw(drawing)
+    drawn = sorted(boxes(drawing, block.METAL4), key=lambda bus: -bus.top)
+    assert [(bus.left, bus.right, bus.center().y) for bus in drawn] == [
+        (index * 1000 - 7000 - width // 2, index * 1000 + 5000 + width // 2, buses.y[net])
+        for index, (net, width) in enumerate(block.BUSES.items())]
 
 
 def resistor(layout, name, width):
@@ -272,12 +395,12 @@ def resistor(layout, name, width):
 
 @pytest.mark.parametrize("array_right, spaced", [(43000, False), (12000, True)])
 def test_resistors_hang_below_the_buses_with_rb_at_the_array_edge(rules, array_right, spaced):
-    layout, drawing = blank()
+    layout, drawing = blank(rules)
     reference = resistor(layout, "reference", 12000)
     base_feed = resistor(layout, "base_feed", 12000)
     outline = block.pya.Box(-3150, -3130, array_right, 10000)
-    buses = block.Buses(outline.bottom - block.ARRAY_TO_BUSES, rules["V1_a"])
-    placed = block.place_resistors(drawing, reference, base_feed, outline, buses, rules)
+    buses = block.Buses(outline.bottom - block.ARRAY_TO_BUSES)
+    placed = block.place_resistors(drawing, reference, base_feed, outline, buses)
 
     [rb] = instances(drawing, base_feed[0])
     [rzt] = instances(drawing, reference[0])
@@ -291,16 +414,28 @@ def test_resistors_hang_below_the_buses_with_rb_at_the_array_edge(rules, array_r
         assert abs(rzt.trans.disp.x + reference[1]["A"].center().x - outline.center().x) < rules["grid"]
     assert sorted(len(buses.taps[net]) for net in ("emitter", "VSS", "base", "IN")) == [1, 1, 1, 3]
 
+    # tabs of carts_rzt keep the Metal1 space from its ring
+    inner = reference[2].moved(rzt.trans.disp.x, rzt.trans.disp.y)
+    tabs = [shape for shape in boxes(drawing, block.METAL1) if shape.width() == 500]
+    assert sorted(min(tab.bottom - inner.bottom, inner.top - tab.top) for tab in tabs) == [rules["M1_b"]] * 2
+
+
+def test_rb_is_carts_rzt_unit_in_series():
+    data = block.base_feed_data("cgm_bias_rb", schematic.RB_UNITS)
+    unit = design.design_unit(design.read(str(ROOT / "designs" / "carts_rzt.toml")))
+    assert data == {**layout.array_data("cgm_bias_rb", unit), "groups": [1] * schematic.RB_UNITS}
+    assert (data["w_um"], data["l_um"]) == (unit.w, unit.l)
+
 
 def array_at(right, top):
-    return block.NpnArray(block.pya.Box(-3150, -3130, right, top), {"ring": NPN_RING}, 8, {})
+    return block.NpnArray(block.pya.Box(-3150, -3130, right, top), {"ring": NPN_RING}, 3, 8, {})
 
 
 def test_pull_down_lies_along_the_array_with_its_gate_tie(rules):
-    layout, drawing = blank()
-    nmos = mos(layout, "nmos", 300, 20000)
+    layout, drawing = blank(rules)
+    nmos = finger_stand_in(layout, "nmos", 300, 20000)
     array = array_at(40000, 30000)
-    pull_down = block.place_pull_down(drawing, nmos, array, rules)
+    pull_down = block.place_pull_down(drawing, nmos, array)
 
     [instance] = instances(drawing, nmos.cell)
     assert instance.trans.rot == 1
@@ -312,23 +447,62 @@ def test_pull_down_lies_along_the_array_with_its_gate_tie(rules):
     drain = instance.trans * nmos.left
     assert drain.contains(pull_down.sense)
     assert pull_down.sense.x % rules["grid"] == 0 and pull_down.sense.y % rules["grid"] == 0
+    assert pull_down.source == instance.trans * nmos.right
+    assert pull_down.tie_stripe.left - pull_down.activ.right == block.TIE_STRIPE_OFFSET
 
-    # source strap from the mesh over the array's ring
-    mesh_left = array.outline.right - NPN_RING + array.mesh_inset
-    assert any(shape.left == mesh_left for shape in boxes(drawing, block.METAL1))
+
+def test_substrate_ring_is_meshed_tied_to_vss_and_joined_to_the_nmos_source(rules):
+    layout, drawing = blank(rules)
+    array = block.place_npn_array(drawing, npn(layout), block.centroid_plan(2, 2))
+    buses = block.place_buses(drawing, array)
+    vss_tracks = list(buses.taps["VSS"])
+    pull_down = block.place_pull_down(drawing, finger_stand_in(layout, "nmos", 300, 20000), array)
+    block.draw_substrate_ring(drawing, array, buses, pull_down)
+
+    # ties between the columns, never on the array's outer ring
+    ring_middle = NPN_OUTER[2] - NPN_RING // 2
+    assert array.columns == 10
+    assert sorted(set(buses.taps["VSS"]) - set(vss_tracks)) == [
+        column * array.geometry["pitch_x"] + ring_middle for column in (0, 3, 6)]
+
+    # mesh lines over every ring, contacted between the crossings
+    metal1 = boxes(drawing, block.METAL1)
+    inset = array.mesh_inset
+    columns = [shape for shape in metal1 if shape.bottom == array.outline.bottom + inset
+               and shape.top == array.outline.top - inset]
+    assert sorted(shape.left for shape in columns) == [
+        array.outline.left + index * array.geometry["pitch_x"] + inset for index in range(array.columns + 1)]
+    contacts = boxes(drawing, block.CONT)
+    crossing = block.pya.Box(NPN_OUTER[0], NPN_OUTER[1], NPN_OUTER[0] + NPN_RING, NPN_OUTER[1] + NPN_RING)
+    assert contacts and not any(contact.overlaps(crossing.enlarged(block.CROSSING_CLEARANCE - 1))
+                                for contact in contacts)
+
+    # source strap from the mesh over the array's right ring to the ptap stripe
+    mesh_left = array.outline.right - NPN_RING + inset
+    assert block.pya.Box(mesh_left, pull_down.source.bottom, pull_down.tie_stripe.right, pull_down.source.top) in metal1
 
 
 def row_devices(layout):
-    return mos(layout, "finger", 5000, 10000), mos(layout, "sense", 4000, 10000), mos(layout, "injector", 500, 1000)
+    return (finger_stand_in(layout, "finger", 5000, 10000), finger_stand_in(layout, "sense", 4000, 10000),
+            finger_stand_in(layout, "injector", 500, 1000))
+
+
+def pull_down_at(left):
+    Box, Point = block.pya.Box, block.pya.Point
+    return block.PullDown(Box(left, -90000, left + 300, 0), Box(left, -400, left + 300, 0),
+                          Box(left + 2800, -90000, left + 3300, 0), Point(left + 150, -89850),
+                          Point(left + 1300, -88700))
 
 
 def test_mirror_row_ends_left_of_the_pull_down_and_under_the_resistors(rules):
-    layout, drawing = blank()
+    layout, drawing = blank(rules)
     finger, sense, injector = row_devices(layout)
-    pull_down = block.PullDown(block.pya.Box(60000, -90000, 60300, 0), block.pya.Point(60150, -89850),
-                               block.pya.Point(61300, -88700))
+    pull_down = pull_down_at(60000)
     resistors = block.pya.Box(0, -20000, 40000, 0)
-    row = block.place_mirror_row(drawing, finger, sense, injector, pull_down, resistors, rules)
+    row = block.plan_mirror_row(finger, sense, injector, pull_down.activ.left - block.PMOS_TO_PULL_DOWN,
+                                resistors.bottom - block.RESISTORS_TO_WELL)
+    start_up = block.StartUp(row.right - 3000, row.right - 200)
+    block.place_mirror_row(drawing, row, start_up, pull_down)
 
     assert row.right == pull_down.activ.left - block.PMOS_TO_PULL_DOWN
     [well] = boxes(drawing, block.NWELL)
@@ -340,30 +514,38 @@ def test_mirror_row_ends_left_of_the_pull_down_and_under_the_resistors(rules):
     assert row.top > row.y > row.line_y["VDD"] > row.line_y["base"] > row.line_y["gate"]
     assert instances(drawing, sense.cell) == [] and instances(drawing, injector.cell) == []
 
+    # bar line on to the sense gate, base line on to the injector's drain
+    metal1 = boxes(drawing, block.METAL1)
+    assert any(shape.right == start_up.sense_gate_x + block.BAR_LINE_OVERRUN and shape.center().y == row.bar_y
+               for shape in metal1)
+    metal2 = boxes(drawing, block.METAL2)
+    assert any(shape.right == start_up.injector_drain_x + block.WIRE_WIDTH // 2
+               and shape.center().y == row.line_y["base"] for shape in metal2)
+
 
 def test_start_up_pmos_stand_one_instance_each_beside_the_row(rules):
-    layout, drawing = blank()
+    layout, drawing = blank(rules)
     finger, sense, injector = row_devices(layout)
     row = block.plan_mirror_row(finger, sense, injector, 50000, -20000)
-    pull_down = block.PullDown(block.pya.Box(52200, -90000, 52500, 0), block.pya.Point(52350, -89850),
-                               block.pya.Point(53500, -88700))
-    block.place_start_up_pmos(drawing, row, pull_down, rules)
+    start_up = block.place_start_up_pmos(drawing, row, sense, injector, pull_down_at(52200))
 
-    placed = [(item.cell.name, item.trans.disp.x, item.trans.disp.y) for item in drawing.cell.each_inst()]
-    assert sorted(placed) == [("injector", row.injector_x, row.y), ("sense", row.sense_x, row.y)]
-    assert row.sense_x - (row.x + row.length) == block.ROW_TO_SENSE
-    assert row.injector_x - (row.sense_x + sense.activ.width()) == block.SENSE_TO_INJECTOR
-    assert row.right == 50000
+    placed = {item.cell.name: (item.trans.disp.x, item.trans.disp.y) for item in drawing.cell.each_inst()}
+    sense_x = row.x + row.length + block.ROW_TO_SENSE
+    injector_x = 50000 - injector.activ.width()
+    assert placed == {"sense": (sense_x, row.y), "injector": (injector_x, row.y)}
+    assert injector_x - (sense_x + sense.activ.width()) == block.SENSE_TO_INJECTOR
+    assert start_up == block.StartUp(sense_x + sense.gate.center().x, injector_x + injector.right.center().x)
+    assert row.gate_drop_x == (row.x + row.length + sense_x) // 2
 
 
 def test_ports_are_labelled_on_their_buses_and_the_supply_line(rules):
-    layout, drawing = blank()
+    layout, drawing = blank(rules)
     finger, sense, injector = row_devices(layout)
     row = block.plan_mirror_row(finger, sense, injector, 150000, -30000)
-    buses = block.Buses(-1000, rules["V1_a"])
+    buses = block.Buses(-1000)
     for index, net in enumerate(block.BUSES):
         buses.taps[net] += [index * 1000 - 200000, 200000]
-    block.place_ports(drawing, buses, row, rules)
+    block.place_ports(drawing, buses, row)
 
     texts = {}
     for metal in (block.METAL2, block.METAL4):
@@ -376,7 +558,7 @@ def test_ports_are_labelled_on_their_buses_and_the_supply_line(rules):
         "OUT": (block.METAL4, min(buses.taps["OUT"]), buses.y["OUT"]),
         "VDD": (block.METAL2, middle - middle % rules["grid"], row.line_y["VDD"]),
     }
-    assert len(buses.drops) == 2 and len(boxes(drawing, block.METAL4)) >= len(block.BUSES)
+    assert len(buses.drops) == 2
 
 
 def kit_with_layers(tmp_path, monkeypatch, edit):

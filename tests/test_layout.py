@@ -38,6 +38,13 @@ def test_layout_data_takes_one_unit():
     assert layout.layout_data(design(UNIT))["groups"] == [1]
 
 
+def test_array_data_takes_a_name_and_a_tree_without_a_design():
+    data = layout.array_data("cgm_bias_rb", Series((UNIT,) * 16))
+    assert data == {**layout.layout_data(design(UNIT, "cgm_bias_rb")), "groups": [1] * 16}
+    with pytest.raises(CartsError, match="cell name"):
+        layout.array_data("cgm bias rb", Series((UNIT,) * 16))
+
+
 @pytest.mark.parametrize("tree", [
     Parallel((Series((UNIT, UNIT)), UNIT)),
     Series((UNIT, Parallel((UNIT, Parallel((UNIT, UNIT)))))),

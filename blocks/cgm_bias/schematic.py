@@ -19,6 +19,14 @@ SENSE = "w=4u l=10u ng=1"
 PULL_DOWN = "w=0.15u l=80u ng=1"
 INJECTOR = "w=0.5u l=1u ng=1"
 
+# Nets of collector, base, emitter and substrate, which the layout reads as well. D is the layout's dummy.
+NPN_TERMINALS = {
+    "Q1": ("base", "base", "VSS", "VSS"),
+    "Q2": ("gate", "base", "emitter", "VSS"),
+    "Q3": ("OUT", "IN", "VSS", "VSS"),
+    "D": ("VSS", "VSS", "VSS", "VSS"),
+}
+
 
 def resistor_unit(path=RESISTOR_DESIGN):
     """The instance text of the resistor unit of carts_rzt, which the base feed RB repeats."""
@@ -48,9 +56,9 @@ def netlist(block=PLAIN, unit=None):
 
     # reference pair
     for index in range(1, UNITS + 1):
-        lines.append(f"XQ1_{index} base base VSS VSS npn13G2 Nx=1")
+        lines.append(f"XQ1_{index} {' '.join(NPN_TERMINALS['Q1'])} npn13G2 Nx=1")
     for index in range(1, reference_units(block) + 1):
-        lines.append(f"XQ2_{index} gate base emitter VSS npn13G2 Nx=1")
+        lines.append(f"XQ2_{index} {' '.join(NPN_TERMINALS['Q2'])} npn13G2 Nx=1")
     lines.append("XR emitter VSS VSS carts_rzt")
 
     # mirror with its diode on the Q2 side
@@ -66,7 +74,7 @@ def netlist(block=PLAIN, unit=None):
 
     # stage and its base feed
     for index in range(1, UNITS + 1):
-        lines.append(f"XQ3_{index} OUT IN VSS VSS npn13G2 Nx=1")
+        lines.append(f"XQ3_{index} {' '.join(NPN_TERMINALS['Q3'])} npn13G2 Nx=1")
     nodes = ["base"] + [f"feed{index}" for index in range(1, RB_UNITS)] + ["IN"]
     for index in range(RB_UNITS):
         lines.append(f"XRB{index + 1} {nodes[index]} {nodes[index + 1]} VSS {unit}")

@@ -6,10 +6,10 @@ import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
-from carts.checks.layers import layer_numbers
-from carts.lef import text_layers
+from carts.checks.layers import layer_numbers, text_layers
+from carts.layout import RULES
 
-# layer numbers from the kit's LVS layer definitions
+# layers from the LVS definitions
 LAYERS = layer_numbers(["activ_drw", "cont_drw", "metal1_drw", "metal1_pin", "psd_drw", "polyres_drw"])
 ACTIV = LAYERS["activ_drw"]
 CONT = LAYERS["cont_drw"]
@@ -19,16 +19,16 @@ METAL1_TEXT = text_layers(["metal1_text"])["metal1_text"]
 PSD = LAYERS["psd_drw"]
 POLYRES = LAYERS["polyres_drw"]
 
-# Rule values come from the kit's tech parameters in the design file, in nm. The two margins below are
-# this layout's own choice, larger than the kit's Cnt.c, M1.c1 and pSD.c1, so the ring stays clear of them.
-RULES = ("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c")
+# The ring's margins are this layout's own choice, wider than the kit's Cnt.c, M1.c1 and pSD.c1.
 CONT_ENCLOSURE = 100
 PSD_ENCLOSURE = 100
-LABEL_SIZE = 100
+
+# head label text size
+HEAD_LABEL_SIZE = 100
 
 
 def box(left, bottom, right, top):
-    return pya.Box(int(left), int(bottom), int(right), int(top))
+    return pya.Box(int(min(left, right)), int(min(bottom, top)), int(max(left, right)), int(max(bottom, top)))
 
 
 def floor_to_grid(value, grid):
@@ -104,7 +104,7 @@ def add_label(top, layout, text, head, grid):
     top.shapes(layout.layer(*METAL1_PIN)).insert(box(x - half, y - half, x + half, y + half))
     for layer in (METAL1_PIN, METAL1_TEXT):
         label = pya.Text(text, pya.Trans(x, y))
-        label.size = LABEL_SIZE
+        label.size = HEAD_LABEL_SIZE
         top.shapes(layout.layer(*layer)).insert(label)
 
 
@@ -139,7 +139,7 @@ def draw_ring(top, layout, rules, core):
            - pya.Region(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE)))
     top.shapes(layout.layer(*PSD)).insert(psd)
 
-    # contact rows clear of the corners
+    # contact rows clear of corners
     margin = CONT_ENCLOSURE
     contact_row(top, layout, rules, outer.left + margin, outer.right - margin, outer.bottom + margin, True)
     contact_row(top, layout, rules, outer.left + margin, outer.right - margin, inner.top + margin, True)
@@ -160,10 +160,10 @@ def draw(layout, design, labels=True):
     top = layout.create_cell(design["name"])
     cell, bottom_head, top_head = unit_cell(layout, width, length, int(design["bends"]), design["ps_um"])
 
-    # pitch at the SalBlock spacing Sal.b
+    # unit pitch at Sal.b
     unit_pitch = width + 2 * rules["Sal_c"] + rules["Sal_b"]
 
-    # row of units with one dummy at each end
+    # units with end dummies
     bottom_nets, top_nets = head_nets(groups)
     slots = len(bottom_nets)
     for slot in range(slots):
@@ -184,14 +184,14 @@ def draw(layout, design, labels=True):
         core += cell.bbox().moved(slot * unit_pitch, 0)
     inner, outer = draw_ring(top, layout, rules, core)
 
-    # dummy heads tied to the ring
+    # dummy heads to ring
     for slot in (0, slots - 1):
         low = head(slot, "bottom")
         metal1.insert(box(low.left, outer.bottom, low.right, low.top))
         high = head(slot, "top")
         metal1.insert(box(high.left, high.bottom, high.right, outer.top))
 
-    # ports
+    # port boxes
     grid = rules["grid"]
     last_side = "top" if len(groups) % 2 else "bottom"
     center = floor_to_grid((inner.left + inner.right) // 2, grid)
@@ -223,9 +223,9 @@ def write_gds(layout, path):
 
 
 def main():
+    # KLayout's -rd puts design and out into this script's globals.
     write_gds(build(read_design(design)), out)
 
 
-# The block's layout script imports this file, so draw only when KLayout runs it.
 if __name__ == "__main__":
     main()

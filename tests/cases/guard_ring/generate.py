@@ -2,10 +2,11 @@ import klayout.db as kdb
 
 from carts.checks.layers import layer_numbers
 from carts.kit import layout_rules
+from carts.layout import RULES as ARRAY_RULES
 
 LAYERS = layer_numbers(("activ_drw", "psd_drw", "nsd_drw", "nwell_drw", "cont_drw", "metal1_drw", "gatpoly_drw",
                         "salblock_drw", "extblock_drw", "polyres_drw", "res_drw"))
-RULES = layout_rules(("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c"))
+RULES = layout_rules(ARRAY_RULES)
 
 # The unit keeps the offsets of the kit's rppd PCell round its body, and the ring those of the project's
 # resistor array, whose contact and pSD margins are 100 nm.
