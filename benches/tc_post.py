@@ -10,7 +10,7 @@ def figures():
     path = os.path.join(signoff_folder(), "tc.dat")
     temperatures, values = read_waveform(path, 2)
 
-    # refuse a wider sweep as well as a narrower one, because the end-point TC is defined from -40 to 125 C
+    # Refuse a wider sweep as well as a narrower one, because the end-point TC is defined from -40 to 125 C.
     if temperatures[0] != T_MIN or temperatures[-1] != T_MAX:
         raise CartsError(f"{path}: the sweep runs from {temperatures[0]:g} to {temperatures[-1]:g} C, "
                          f"not {T_MIN:g} to {T_MAX:g} C")

@@ -14,9 +14,13 @@ TEMPERATURES = [-40, -20, 0, 27, 50, 75, 100, 125]
 TIMES = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]
 
 
+def microseconds(time):
+    return None if time is None else time * 1e6
+
+
 # 8.617333262e-5 V/K * 300.15 K * ln 8 / 10 kohm = 5.37846 uA
 def test_hand_current_at_27_c():
-    assert reductions.hand_current(27, 10000) == pytest.approx(5.378460e-6, rel=1e-6)
+    assert reductions.hand_current(27, 10000) * 1e6 == pytest.approx(5.378460, rel=1e-6)
     assert reductions.hand_current(-40, 10000) / reductions.hand_current(125, 10000) == pytest.approx(233.15 / 398.15)
 
 
@@ -32,6 +36,14 @@ def test_hand_current_refuses_a_bad_input(temperature, resistance, message):
     with pytest.raises(CartsError, match=message):
         reductions.hand_current(temperature, resistance)
 
+
+@pytest.mark.parametrize("ratio", [1, 0.5, math.nan])
+def test_hand_current_refuses_an_emitter_ratio_not_above_1(ratio):
+    with pytest.raises(CartsError, match="emitter ratio"):
+        reductions.hand_current(27, 10000, ratio)
+
+
+# run folder and temperature
 
 @pytest.mark.parametrize("environment, expected", [
     ({"SIGNOFF_DIR": "run", "SIGNOFF_TEMP": "-40"}, ("run", -40.0)),
@@ -55,13 +67,13 @@ def test_signoff_run_refuses_a_bad_environment(environment, message):
         results.signoff_run(environment)
 
 
-# readers, on the generated cases whose first line is a comment
+# readers of the generated cases
 
 def test_readers_skip_comment_lines():
     times, currents = results.read_waveform(CASES / "startup_dead.dat", 2)
-    assert times.size == 81 and times[0] == 0 and times[-1] == pytest.approx(40e-6)
+    assert times.size == 81 and times[0] == 0 and times[-1] * 1e6 == pytest.approx(40.0)
     assert np.all(currents == 1e-12)
-    assert results.read_number(CASES / "startup_op_up21.dat") == pytest.approx(1.21 * 5.378460e-6, rel=1e-6)
+    assert results.read_number(CASES / "startup_op_up21.dat") * 1e6 == pytest.approx(1.21 * 5.378460, rel=1e-6)
     assert reductions.read_typical(CASES / "typical.inc") == 200.0
 
 
@@ -158,40 +170,55 @@ def test_window_with_no_hand_value():
     assert not reductions.started(-5e-6, -5e-6)
 
 
-@pytest.mark.parametrize("values, entry", [
-    ([0, 0.5, 0.951, 1.0, 1.0, 1.0], 2e-6),
-    ([0, 0.5, 0.949, 1.0, 1.0, 1.0], 3e-6),
-    ([0, 1.3, 1.049, 1.0, 1.0, 1.0], 2e-6),
-    ([0, 1.3, 1.051, 1.0, 1.0, 1.0], 3e-6),
+# 5 / 4 and 3 / 4 exact in binary
+@pytest.mark.parametrize("current", [5.0, 3.0])
+def test_window_holds_its_edge(current):
+    assert abs(current / 4.0 - 1) == 0.25
+    assert reductions.started(current, 4.0, window=0.25) is True
+
+
+@pytest.mark.parametrize("values, entry_us", [
+    ([0, 0.5, 0.951, 1.0, 1.0, 1.0], 2.0),
+    ([0, 0.5, 0.949, 1.0, 1.0, 1.0], 3.0),
+    ([0, 1.3, 1.049, 1.0, 1.0, 1.0], 2.0),
+    ([0, 1.3, 1.051, 1.0, 1.0, 1.0], 3.0),
     ([1.0, 1.0, 1.0, 1.0, 1.0, 1.0], 0.0),
 ])
-def test_band_just_inside_and_outside(values, entry):
-    assert reductions.last_entry(TIMES, values, 1.0) == pytest.approx(entry)
+def test_band_just_inside_and_outside(values, entry_us):
+    assert microseconds(reductions.last_entry(TIMES, values, 1.0)) == pytest.approx(entry_us, abs=1e-6)
+
+
+# 0.75 and 1.25 exact in binary
+@pytest.mark.parametrize("edge", [0.75, 1.25])
+def test_band_holds_its_edge(edge):
+    assert abs(edge - 1.0) == 0.25
+    entered = reductions.last_entry(TIMES, [0, 0.5, edge, 1.0, 1.0, 1.0], 1.0, band=0.25)
+    assert microseconds(entered) == pytest.approx(2.0, abs=1e-6)
 
 
 # The band is 5 % of the final current, 0.25 uA at 5 uA, where a band of 0.05 A would take in every sample.
 @pytest.mark.parametrize("final", [5e-6, -5e-6])
-@pytest.mark.parametrize("ratios, entry", [
-    ([0, 0.5, 0.951, 1.0, 1.0, 1.0], 2e-6),
-    ([0, 0.5, 0.949, 1.0, 1.0, 1.0], 3e-6),
-    ([0, 1.3, 1.049, 1.0, 1.0, 1.0], 2e-6),
-    ([0, 1.3, 1.051, 1.0, 1.0, 1.0], 3e-6),
+@pytest.mark.parametrize("ratios, entry_us", [
+    ([0, 0.5, 0.951, 1.0, 1.0, 1.0], 2.0),
+    ([0, 0.5, 0.949, 1.0, 1.0, 1.0], 3.0),
+    ([0, 1.3, 1.049, 1.0, 1.0, 1.0], 2.0),
+    ([0, 1.3, 1.051, 1.0, 1.0, 1.0], 3.0),
     ([0, 1.0, 1.0, 1.0, 1.0, 0.949], None),
     ([0, 1.0, 1.0, 1.0, 1.0, 1.051], None),
 ])
-def test_band_is_relative_to_a_final_current_of_5_ua(final, ratios, entry):
+def test_band_is_relative_to_a_final_current_of_5_ua(final, ratios, entry_us):
     entered = reductions.last_entry(TIMES, [ratio * final for ratio in ratios], final)
-    assert entered == (None if entry is None else pytest.approx(entry))
+    assert microseconds(entered) == (None if entry_us is None else pytest.approx(entry_us, abs=1e-6))
 
 
-@pytest.mark.parametrize("values, entry", [
-    ([0, 1.0, 1.3, 1.3, 1.0, 1.0], 4e-6),
-    ([0, 1.0, 0.7, 0.7, 1.0, 1.0], 4e-6),
-    ([0, 1.0, 1.3, 0.7, 1.0, 1.0], 4e-6),
-    ([0, 1.0, 0.7, 1.3, 1.0, 1.0], 4e-6),
+@pytest.mark.parametrize("values", [
+    [0, 1.0, 1.3, 1.3, 1.0, 1.0],
+    [0, 1.0, 0.7, 0.7, 1.0, 1.0],
+    [0, 1.0, 1.3, 0.7, 1.0, 1.0],
+    [0, 1.0, 0.7, 1.3, 1.0, 1.0],
 ])
-def test_last_entry_counts_after_an_overshoot_or_a_dip(values, entry):
-    assert reductions.last_entry(TIMES, values, 1.0) == pytest.approx(entry)
+def test_last_entry_counts_after_an_overshoot_or_a_dip(values):
+    assert microseconds(reductions.last_entry(TIMES, values, 1.0)) == pytest.approx(4.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("values", [[0, 1, 1, 1, 1, 0.9], [0, 1, 1, 1, 1, 1.1], [0, 0, 0, 0, 0, 0]])
@@ -199,16 +226,22 @@ def test_last_entry_of_a_waveform_that_ends_outside(values):
     assert reductions.last_entry(TIMES, values, 1.0) is None
 
 
-@pytest.mark.parametrize("operating_point, t95", [
-    (1.19, 4e-6), (0.81, 4e-6), (1.21, 5e-6), (0.79, 5e-6), (1e-6, 5e-6),
+@pytest.mark.parametrize("operating_point, t95_us", [
+    (1.19, 4.0), (0.81, 4.0), (1.21, 5.0), (0.79, 5.0), (1e-6, 5.0),
 ])
-def test_t95_trusts_an_operating_point_inside_the_window(operating_point, t95):
+def test_t95_trusts_an_operating_point_inside_the_window(operating_point, t95_us):
     currents = [0, 0.5 * operating_point, 1.2 * operating_point, 0.9 * operating_point, operating_point, operating_point]
-    assert reductions.t95(TIMES, currents, operating_point, 1.0) == pytest.approx(t95)
+    assert reductions.t95(TIMES, currents, operating_point, 1.0) * 1e6 == pytest.approx(t95_us, abs=1e-6)
+
+
+@pytest.mark.parametrize("operating_point", [1.25, 0.75])
+def test_t95_trusts_an_operating_point_on_the_window_edge(operating_point):
+    currents = [0, 0.5 * operating_point, 1.2 * operating_point, 0.9 * operating_point, operating_point, operating_point]
+    assert reductions.t95(TIMES, currents, operating_point, 1.0, window=0.25) * 1e6 == pytest.approx(4.0, abs=1e-6)
 
 
 def test_t95_of_a_dead_transient_is_its_length():
-    assert reductions.t95(TIMES, [1e-12] * 6, 1.0, 1.0) == pytest.approx(5e-6)
+    assert reductions.t95(TIMES, [1e-12] * 6, 1.0, 1.0) * 1e6 == pytest.approx(5.0, abs=1e-6)
 
 
 # gm over temperature
@@ -256,7 +289,21 @@ def step(gm, current=5e-6, end=reductions.STEP_END, start=0.0):
 
 @pytest.mark.parametrize("gm", [2e-4, -2e-4, 0.0])
 def test_step_gm_keeps_its_sign(gm):
-    assert reductions.step_gm(*step(gm)) == pytest.approx(gm, abs=1e-12)
+    assert reductions.step_gm(*step(gm)) * 1e6 == pytest.approx(gm * 1e6, abs=1e-6)
+
+
+def test_step_gm_of_a_transient_that_starts_on_the_step():
+    times = np.array([reductions.STEP_TIME, 25.01e-6, 25.1e-6, reductions.STEP_END])
+    vin = np.array([0.8, 0.8005, 0.8005, 0.8005])
+    current = 5e-6 + 2e-4 * (vin - 0.8)
+    assert reductions.step_gm(times, vin, current) * 1e6 == pytest.approx(200.0, rel=1e-6)
+
+
+def test_step_gm_of_an_in_that_does_not_move():
+    times, _, current = step(2e-4)
+    vin = np.full(times.size, 0.8)
+    assert reductions.step_gm(times, vin, current) == 0.0
+    assert reductions.mc_sample(times, vin, current, 5e-6, 2e-4) == (False, 0.0, 100.0)
 
 
 # IN droops and the current still rises after the step, so only the last sample gives 93.6 nA / 0.45 mV = 208 uS.
@@ -274,11 +321,15 @@ def test_step_gm_reads_the_last_sample_of_a_settling_tail():
     (step(2e-4, end=reductions.STEP_END * 1.001), "not at 2.52e-05 s"),
     (step(2e-4, end=reductions.STEP_END * 0.999), "not at 2.52e-05 s"),
     ((np.array([0, 10e-6, 20e-6]), np.array([0.8, 0.8, 0.8]), np.array([5e-6, 5e-6, 5e-6])), "does not span the step"),
+    ((np.array([0, 10e-6, reductions.STEP_TIME]), np.array([0.8, 0.8, 0.8]), np.array([5e-6, 5e-6, 5e-6])),
+     "does not span the step"),
 ])
 def test_step_gm_refuses_a_transient_off_the_deck(waveform, message):
     with pytest.raises(CartsError, match=message):
         reductions.step_gm(*waveform)
 
+
+# Monte Carlo sample
 
 @pytest.mark.parametrize("ratio, ok", [
     (1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False), (-1.0, False),
@@ -296,6 +347,34 @@ def test_mc_window_just_inside_and_outside(ratio, ok):
     times, vin, current = step(2e-4, current=ratio * 5e-6)
     current[0] = 0.0
     assert reductions.mc_sample(times, vin, current, 5e-6, 2e-4)[0] is ok
+
+
+# The hand current of 3.81 uA, the typical gm of 244 uS and the step of 0.49 mV are powers of two, so that
+# every difference and ratio below is exact in binary.
+HAND = 2.0 ** -18
+TYPICAL = 2.0 ** -12
+
+
+def exact_step(gm, current=HAND):
+    times = np.array([0.0, 24e-6, reductions.STEP_TIME, 25.01e-6, 25.1e-6, reductions.STEP_END])
+    vin = np.where(times > reductions.STEP_TIME, 0.5 + 2.0 ** -11, 0.5)
+    return times, vin, current + gm * (vin - 0.5)
+
+
+# gm on the limit
+@pytest.mark.parametrize("ratio", [1.25, 0.75])
+def test_mc_gm_limit_holds_its_edge(ratio):
+    passed, gm, deviation = reductions.mc_sample(*exact_step(ratio * TYPICAL), HAND, TYPICAL, limit=0.25)
+    assert gm / TYPICAL == ratio
+    assert deviation == 25.0
+    assert passed is True
+
+
+@pytest.mark.parametrize("ratio", [1.25, 0.75])
+def test_mc_window_holds_its_edge(ratio):
+    times, vin, current = exact_step(TYPICAL, current=ratio * HAND)
+    assert np.interp(reductions.STEP_TIME, times, current) / HAND == ratio
+    assert reductions.mc_sample(times, vin, current, HAND, TYPICAL, window=0.25)[0] is True
 
 
 @pytest.mark.parametrize("typical", [0.0, -2e-4, math.nan])

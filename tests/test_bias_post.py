@@ -95,11 +95,11 @@ def test_mc_deck_steps_and_stops_where_the_reduction_reads():
     words = source.group(1).split()
     knots = [(spice_number(time), spice_number(value)) for time, value in zip(words[::2], words[1::2])]
     rise = next(index for index, (_, value) in enumerate(knots) if value != knots[0][1])
-    assert knots[rise - 1][0] == pytest.approx(reductions.STEP_TIME, rel=1e-9)
+    assert knots[rise - 1][0] * 1e6 == pytest.approx(reductions.STEP_TIME * 1e6, rel=1e-9)
     assert knots[rise][0] < reductions.STEP_END
 
     tran = re.search(r"^\s*tran\s+(\S+)\s+(\S+)", text, re.MULTILINE)
-    assert spice_number(tran.group(2)) == pytest.approx(reductions.STEP_END, rel=1e-9)
+    assert spice_number(tran.group(2)) * 1e6 == pytest.approx(reductions.STEP_END * 1e6, rel=1e-9)
     assert re.search(r"^\s*wrdata\s+mc\.dat\s+v\(in\)\s+ibias\s*$", text, re.MULTILINE)
     assert re.search(r"^\s*set\s+wr_singlescale\s*$", text, re.MULTILINE)
 

@@ -78,11 +78,15 @@ def gm_deviation(temperatures, gms):
     """The gm at 27 C and the largest magnitude of gm(T) / gm(27 C) - 1 in percent, over -40 to 125 C."""
     temperatures = np.asarray(temperatures, dtype=float)
     gms = np.asarray(gms, dtype=float)
+
+    # sweep from -40 to 125 C
     if temperatures.size != gms.size or temperatures.size < 2:
         raise CartsError("gm: the temperatures and the gm values do not pair up")
     if temperatures.min() != T_MIN or temperatures.max() != T_MAX:
         raise CartsError(f"gm: the sweep runs from {temperatures.min():g} to {temperatures.max():g} C, "
                          f"not {T_MIN:g} to {T_MAX:g} C")
+
+    # one positive gm at 27 C
     reference = np.flatnonzero(np.isclose(temperatures, T_REF))
     if reference.size != 1:
         raise CartsError(f"gm: the sweep holds {T_REF:g} C {reference.size} times, not once")
@@ -95,13 +99,19 @@ def gm_deviation(temperatures, gms):
 def step_gm(times, vin, current, step_time=STEP_TIME, end=STEP_END):
     """The stage gm in S from the step on IN, between the step's start and the end of the transient."""
     times = np.asarray(times, dtype=float)
+
+    # transient around the step
     if times[0] > step_time or times[-1] <= step_time:
         raise CartsError(f"gm: the transient from {times[0]:g} to {times[-1]:g} s does not span the step at {step_time:g} s")
     if not math.isclose(times[-1], end, rel_tol=1e-6):
         raise CartsError(f"gm: the transient ends at {times[-1]:g} s, not at {end:g} s")
+
+    # change from the step to the end
     before_v = float(np.interp(step_time, times, vin))
     before_i = float(np.interp(step_time, times, current))
     step = float(vin[-1]) - before_v
+
+    # Return a gm of 0 when IN does not move, so that the sample fails and its post script still prints figures.
     if step == 0:
         return 0.0
     return (float(current[-1]) - before_i) / step
@@ -141,6 +151,7 @@ def typical_corner(path):
 
 def read_typical(path, temperature=None):
     """The typical gm in uS, from a file that names its corner, and at temperature in C when one is given."""
+    # the one .param line
     lines = [line.strip() for _, line in data_lines(path)]
     if len(lines) != 1:
         raise CartsError(f"{path}: expected one .param gm_typical_us line, got {len(lines)} lines")
