@@ -10,10 +10,18 @@ def figures(arguments):
     if arguments:
         raise CartsError("expected no argument")
     folder = signoff_folder()
-    temperatures, cell, model = read_waveform(os.path.join(folder, "vamodel_r.dat"), 3)
+    sweep = os.path.join(folder, "vamodel_r.dat")
+    temperatures, cell, model = read_waveform(sweep, 3)
+    vamodel.check_sweep(sweep, temperatures)
     r_error, r_temperature = vamodel.worst_value_error(temperatures, cell, model)
     tc_error, tc_cell, tc_model = vamodel.tc_error(temperatures, cell, model)
-    cell_hz, model_hz = read_table(os.path.join(folder, "vamodel_f3db.dat"), 2)[0]
+
+    # one row of frequencies
+    frequencies = os.path.join(folder, "vamodel_f3db.dat")
+    rows = read_table(frequencies, 2)
+    if len(rows) != 1:
+        raise CartsError(f"{frequencies}: expected one row of two frequencies, got {len(rows)} rows")
+    cell_hz, model_hz = rows[0]
     f3db_error = vamodel.f3db_error(float(cell_hz), float(model_hz))
     return [
         f"r_err_pct = {r_error:.4f}",

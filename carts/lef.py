@@ -12,8 +12,7 @@ from .model import CartsError
 
 TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
-# The routing stack from Metal1 up, metals and cuts in turn, under the names of the kit's technology LEF. The LVS
-# deck gives the same names in lower case.
+# routing stack from Metal1 up
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
@@ -73,7 +72,7 @@ def stack():
             layers.append(Layer(name, (numbers[f"{deck}_drw"],)))
             continue
 
-        # the metal as the deck joins it, drawn and filler less slits
+        # drawn and filler less slits
         layers.append(Layer(name, (numbers[f"{deck}_drw"], numbers[f"{deck}_filler"]), (numbers[f"{deck}_slit"],),
                             (numbers[f"{deck}_pin"], texts[f"{deck}_text"])))
     return layers
@@ -150,17 +149,27 @@ def pin_shapes(labels, layers, metal, path):
     nets = connect(metal)
     ports = {}
     first = {}
+    owners = {}
     for label in labels:
         point = kdb.Point(label.x, label.y)
         touched = [polygon for polygon in metal[label.level].each() if polygon.inside(point)]
         if not touched:
             raise CartsError(f"{path}: the label {label.port} at {place(label, layers)} "
                              f"touches no {layers[label.level].name}")
+
+        # one net per port
         net = nets.probe_net(metal[label.level], point).cluster_id
         seen = first.setdefault(label.port, (net, label))
         if seen[0] != net:
             raise CartsError(f"{path}: the port {label.port} is labelled on two nets, at {place(seen[1], layers)} "
                              f"and at {place(label, layers)}")
+
+        # one port per net
+        owner = owners.setdefault(net, label)
+        if owner.port != label.port:
+            raise CartsError(f"{path}: the ports {owner.port} and {label.port} are labelled on one net, "
+                             f"at {place(owner, layers)} and at {place(label, layers)}")
+
         shapes = ports.setdefault(label.port, {}).setdefault(label.level, kdb.Region())
         for polygon in touched:
             shapes.insert(polygon)
@@ -194,7 +203,7 @@ def obstructions(metal, ports, box):
         if rest.is_empty():
             continue
 
-        # fill that covers no metal is dropped
+        # grid fill clear of pins
         fill = tiles(rest).sized(GRID).sized(-GRID) & kdb.Region(box)
         found[level] = ((fill - near.sized(CLEARANCE)).interacting(rest) + rest).merged()
     return found

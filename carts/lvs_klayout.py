@@ -34,7 +34,7 @@ def _name(item):
 
 
 def _has_header(text):
-    # KLayout reads a line that starts with '#' as a comment, so notes may stand before the header
+    # Skip lines that start with '#' before the header, since KLayout reads them as comments.
     for line in text.splitlines():
         if line.startswith("#%lvsdb-klayout"):
             return True
@@ -81,6 +81,7 @@ def read_lvsdb(path, cell):
     if xref is None:
         raise CartsError(f"lvsdb {path} holds no cross-reference section")
 
+    # top circuit pair
     pair = None
     for candidate in xref.each_circuit_pair():
         names = {_name(candidate.first()).lower(), _name(candidate.second()).lower()}
@@ -90,6 +91,7 @@ def read_lvsdb(path, cell):
     if pair is None or errors is None:
         return False, f"lvsdb {path} holds no comparison of circuit {cell}"
 
+    # unmatched pins, nets and devices
     misses = []
     for kind, items in (("pin", xref.each_pin_pair(pair)),
                         ("net", xref.each_net_pair(pair)),
@@ -123,7 +125,7 @@ def _run_deck(gds, cdl, cell, run_dir):
     if not script.is_file():
         raise CartsError(f"kit LVS deck {script} not found")
 
-    # the deck starts klayout through a shell, so it gets absolute paths
+    # Give the deck absolute paths, since it starts klayout through a shell in the run folder.
     command = [python, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
                f"--run_dir={run_dir.resolve()}", f"--topcell={cell}"]
     result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
@@ -131,6 +133,7 @@ def _run_deck(gds, cdl, cell, run_dir):
     if result.returncode != 0:
         raise CartsError(f"kit LVS deck failed with status {result.returncode}, see {run_dir / 'deck.out'}")
 
+    # one lvsdb from the run
     databases = sorted(run_dir.glob("*.lvsdb"))
     if len(databases) != 1:
         raise CartsError(f"kit LVS deck wrote {len(databases)} lvsdb files in {run_dir}")
@@ -141,7 +144,7 @@ def run(gds, cdl, cell, root="build/checks/lvs_klayout"):
     root = Path(root)
     run_dir = root / cell
 
-    # a stale lvsdb from an earlier run must not be read as this run's result
+    # fresh run folder
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
 

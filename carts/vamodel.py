@@ -135,7 +135,7 @@ def parse_extracted(text, name, path="netlist"):
         if not inside:
             raise CartsError(f"{where}: {line.strip()!r} stands outside the subcircuit")
 
-        # elements
+        # resistors and capacitors
         if head.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 4 or nodes[3] not in _MODELS:
@@ -152,6 +152,7 @@ def parse_extracted(text, name, path="netlist"):
         else:
             raise CartsError(f"{where}: cannot read {line.strip()!r}")
 
+    # ports and units
     if ports is None:
         raise CartsError(f"{path}: no subcircuit {name}")
     if not closed:
@@ -171,12 +172,17 @@ def read_extracted(path, name):
     return parse_extracted(text, name, str(path))
 
 
-def read_sweep(path):
-    """Temperatures and resistances of a -40 to 125 C sweep in the runner's steps."""
-    temperatures, values = read_waveform(path, 2)
+def check_sweep(path, temperatures):
+    """Refuses temperatures other than the -40 to 125 C sweep in the runner's steps."""
     expected = spice.temperatures()
     if len(temperatures) != len(expected) or any(abs(t - e) > 1e-6 for t, e in zip(temperatures, expected)):
         raise CartsError(f"{path}: the sweep does not run from {T_MIN:g} to {T_MAX:g} C in steps of {spice.T_STEP:g} C")
+
+
+def read_sweep(path):
+    """Temperatures and resistances of a -40 to 125 C sweep in the runner's steps."""
+    temperatures, values = read_waveform(path, 2)
+    check_sweep(path, temperatures)
     if any(value <= 0 for value in values):
         raise CartsError(f"{path}: a resistance is not positive")
     return [float(t) for t in temperatures], [float(value) for value in values]
@@ -190,6 +196,7 @@ def measure(netlist, name, config, folder=FIT_FOLDER, root=".", kit=KIT):
                             t_step=spice.T_STEP, frequency=CAPACITANCE_FREQUENCY)
     folder = spice.run_bench(text, [netlist], spice.Corner(), folder, config, root, kit, label=f"model fit of {name}")
 
+    # end-point line and capacitance
     temperatures, values = read_sweep(folder / "resistance.dat")
     r0, tc1 = end_point_line(temperatures, values, T_REF)
     capacitance = read_number(folder / "capacitance.dat")

@@ -119,7 +119,7 @@ Besides the netlist, CDL and GDS that ``carts build`` writes, ``make views`` wri
 LEF abstract
 ~~~~~~~~~~~~
 
-The LEF writer reads the GDS with the klayout module. The macro is of class BLOCK, and its SIZE is the bounding box of every drawn layer. The shapes keep the GDS cell's coordinates and ORIGIN moves the lower-left corner to 0 0, so the macro is placed at the same origin as the GDS cell. Each port label in the top cell gives a pin with the merged shapes of its own metal that the label touches. VDD is a power pin, VSS and SUB are ground pins, and every other pin is a signal. A pin is INOUT unless ``--input`` or ``--output`` names it.
+The LEF writer reads the GDS with the klayout module. The macro is of class BLOCK, and its SIZE is the bounding box of every drawn layer. The shapes keep the GDS cell's coordinates and ORIGIN moves the lower-left corner to 0 0, so the macro is placed at the same origin as the GDS cell. Each port label in the top cell gives a pin with the merged shapes of its own metal that the label touches. VDD is a power pin, VSS and SUB are ground pins, and every other pin is a signal. A pin is INOUT unless ``--input`` or ``--output`` names it. A port labelled on two nets, or two ports labelled on one net, stop the writer with a one-line error, and the earlier LEF file stays as it was.
 
 All other metal and every via layer go under OBS. Each layer's remaining metal is rounded out to a 2 um grid and closed over gaps up to 4 um, so that the block's dense wiring takes a few rectangles, and the added area stays 0.6 um from the pins on the same and the adjacent metal layers. The drawn metal itself is always covered. carts_rzt has its three pins on Metal1. cgm_bias has IN, OUT and VSS on Metal4 and VDD on Metal2.
 

@@ -13,6 +13,9 @@ LAYOUT_CASES = "lef"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DRAWN = layer_numbers([f"{name.lower()}_drw" for name in METALS])
 
+# the obstructions' clearance round a pin
+CLEARANCE_NM = 600
+
 
 def nm(word):
     return round(float(word) * 1000)
@@ -118,6 +121,34 @@ def test_block_metal_is_all_covered(cases, capsys, tmp_path):
             assert (on(pin["shapes"], name) - drawn[name]).is_empty()
 
 
+def test_block_obstructions_keep_clear_of_the_pins_on_their_own_and_the_adjacent_metals(cases, capsys, tmp_path):
+    write(capsys, cases / "block.gds", "block", tmp_path / "block.lef")
+    macro = read_lef((tmp_path / "block.lef").read_text())
+    drawn = metal(cases / "block.gds", "block")
+    pins = [shape for pin in macro["pins"].values() for shape in pin["shapes"]]
+
+    for level, name in enumerate(METALS):
+        added = on(macro["obs"], name) - drawn[name]
+        for neighbour in METALS[max(level - 1, 0):level + 2]:
+            near = on(pins, neighbour)
+            assert (added & near).is_empty(), (name, neighbour)
+            assert added.separation_check(near, CLEARANCE_NM).is_empty(), (name, neighbour)
+
+    # The Metal4 square from 1 to 3 um fills out to the grid from 0 to 4 um, which reaches the Metal3 pin OUT at
+    # 4 um, so it stops 0.6 um short of OUT.
+    assert same(on(macro["obs"], "Metal4"), kdb.Region(kdb.Box(0, 0, 4000 - CLEARANCE_NM, 2000)))
+
+
+def test_fill_that_covers_no_metal_is_dropped(cases, capsys, tmp_path):
+    status, printed = write(capsys, cases / "island.gds", "island", tmp_path / "island.lef")
+    assert status == 0, printed.err
+    macro = read_lef((tmp_path / "island.lef").read_text())
+
+    # the square's part left of the pin's clearance
+    assert set(layer for layer, _ in macro["obs"]) == {"Metal2"}
+    assert same(on(macro["obs"], "Metal2"), kdb.Region(kdb.Box(2000, 0, 2400, 2000)))
+
+
 def test_block_is_written_alike_twice(cases, capsys, tmp_path):
     for name in ("first", "second"):
         write(capsys, cases / "block.gds", "block", tmp_path / f"{name}.lef", "--output", "OUT")
@@ -162,6 +193,9 @@ def test_carts_rzt(fresh_carts_rzt, capsys, tmp_path):
     ("no_labels", "block", "has no port label"),
     ("split_port", "block", "the port IN is labelled on two nets"),
     ("floating_label", "block", "the label OUT at (5, 0.3) um on Metal2 touches no Metal2"),
+    ("fine_grid", "block", "the database unit is 0.0005 um, not the 0.001 um that the LEF counts in"),
+    ("shared_net", "block", "the ports GND and VSS are labelled on one net, at (7.25, 2.5) um on Metal2 and at "
+                            "(7.5, 3.25) um on Metal1"),
 ])
 def test_bad_input_fails_and_keeps_the_old_lef(cases, capsys, tmp_path, case, cell, words):
     out = tmp_path / "block.lef"

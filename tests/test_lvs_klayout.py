@@ -133,9 +133,25 @@ def test_main_exits_with_status_1_on_a_mismatch(small_views, tmp_path, monkeypat
     assert output.count("\n") == 1 and "MISMATCH" in output
 
 
-def test_deck_database_of_small_array_matches():
-    assert lvs_klayout.read_lvsdb(CASES / "small.lvsdb", "small") == (
+# the layout's name and the reference's, which the deck writes in capitals
+@pytest.mark.parametrize("cell", ["small", "SMALL"])
+def test_deck_database_of_small_array_matches(cell):
+    assert lvs_klayout.read_lvsdb(CASES / "small.lvsdb", cell) == (
+        True, f"circuit {cell} matches with 2 devices and 4 nets after the deck's merging")
+
+
+# databases edited by hand from small.lvsdb, each saying how in its first line
+def test_a_match_with_warning_reads_as_a_match():
+    assert lvs_klayout.read_lvsdb(CASES / "match_with_warning.lvsdb", "small") == (
         True, "circuit small matches with 2 devices and 4 nets after the deck's merging")
+
+
+def test_a_deck_error_in_a_circuit_after_the_top_cell_stays_with_that_circuit():
+    path = CASES / "error_after_top.lvsdb"
+    assert lvs_klayout.read_lvsdb(path, "small") == (
+        True, "circuit small matches with 2 devices and 4 nets after the deck's merging")
+    assert lvs_klayout.read_lvsdb(path, "other") == (
+        False, "circuit other Match; deck errors: Net X is not matching any net from reference netlist")
 
 
 @pytest.mark.parametrize("case", EDITED)

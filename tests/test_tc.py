@@ -26,6 +26,11 @@ def test_reference_is_interpolated():
     assert value_at([-40, 125], [100.0, 102.0], 27) == pytest.approx(100.0 + 2.0 * 67 / 165)
 
 
+def test_reference_at_either_end_of_the_sweep():
+    assert value_at([-40, 125], [100.0, 102.0], -40) == 100.0
+    assert value_at([-40, 125], [100.0, 102.0], 125) == 102.0
+
+
 def test_reference_outside_sweep_fails():
     with pytest.raises(CartsError, match="outside"):
         end_point_tc([30, 125], [100.0, 102.0])
@@ -40,6 +45,7 @@ def test_reference_outside_sweep_fails():
     ([-40, "hot"], [100.0, 101.0], "cannot read"),
     ([27], [100.0], "two points"),
     ([-40, -40, 125], [100.0, 100.0, 101.0], "twice"),
+    ([-40, 125], [-67.0, 98.0], "the value at the reference temperature is zero"),
 ])
 def test_garbled_curve_fails(temperatures, values, message):
     with pytest.raises(CartsError, match=message):

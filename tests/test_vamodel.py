@@ -10,7 +10,7 @@ import pytest
 
 from carts import spice, vamodel
 from carts.model import CartsError
-from carts.tc import end_point_line
+from carts.tc import T_MAX, T_MIN, T_REF, end_point_line
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vamodel"
@@ -25,6 +25,18 @@ CONFIG = "signoff/cgm_bias.toml"
 UNIT_AREA_F = 90e-18
 UNIT_PERIMETER_F = 25e-18
 HEAD_UM = 0.86
+
+# rppd's resistance in the kit's model is 260 ohm/sq with TC1 170 ppm/C and TC2 0.4 ppm/C2 over a body that the
+# subcircuit and the model card's xw each widen by 6 nm, and 35 ohm um at each end over the drawn width with TC1
+# -950 ppm/C
+SHEET_OHM = 260.0
+BODY_TC1 = 170e-6
+BODY_TC2 = 0.4e-6
+WIDENING_UM = 0.012
+END_OHM_UM = 35.0
+END_TC1 = -950e-6
+UNIT_WIDTH_UM = 0.545
+UNIT_LENGTH_UM = 1.435
 
 
 def parameter(text, name):
@@ -74,14 +86,25 @@ def test_three_units_give_their_units_and_the_wiring_on_their_own_nets():
     assert [unit.name for unit in extracted.units] == ["X0", "X1", "X2", "X3"]
     assert extracted.string_nets() == {"A", "B", "net_1", "net_2"}
 
-    # A, B, net_1 and net_2 to SUB, without the floating body and the coupling between nets
-    assert extracted.wiring_to_substrate() == pytest.approx(1e-16 + 2e-16 + 3e-16 + 4e-16, rel=1e-12)
+    # A, B, net_1 and net_2 to SUB, without the floating body's 0.5 fF to SUB and the couplings Cw5 and Cw6
+    assert extracted.wiring_to_substrate() * 1e15 == pytest.approx(0.1 + 0.2 + 0.3 + 0.4, rel=1e-9)
+
+
+def test_a_unit_from_a_net_to_sub_makes_that_net_a_string_net(tmp_path):
+    path = tmp_path / "three_units.spice"
+    path.write_text(THREE_UNITS.read_text().replace(
+        ".ends three_units", "X4 net_3 SUB SUB rppd l=1.435u w=0.545u b=0\nCw7 SUB net_3 6e-16\n.ends three_units"))
+    extracted = vamodel.read_extracted(path, "three_units")
+
+    assert extracted.string_nets() == {"A", "B", "net_1", "net_2", "net_3"}
+    assert extracted.wiring_to_substrate() * 1e15 == pytest.approx(1.6, rel=1e-9)
 
 
 @pytest.mark.parametrize("edit, message", [
     (("Cw6 net_1 net_2 2e-17", "Q1 net_1 net_2 SUB npn13G2"), "cannot read 'Q1"),
     (("Cw0 A SUB 1e-16", "Cw0 A SUB 1e-16x"), "cannot read the value '1e-16x'"),
     (("Cw0 A SUB 1e-16", "Cw0 A SUB -1e-16"), "is not positive"),
+    (("Cw0 A SUB 1e-16", "Cw0 A SUB 0"), "the value '0' is not positive"),
     (("Cw0 A SUB 1e-16", "Cw0 A SUB"), "expected a capacitor"),
     (("Rfloat0 net_body 0 1e15", "Rfloat0 net_body 0 nan"), "cannot read the value 'nan'"),
     (("X1 net_2 net_1 SUB rppd", "X1 net_2 net_1 SUB nokit"), "expected a kit resistor"),
@@ -91,7 +114,7 @@ def test_three_units_give_their_units_and_the_wiring_on_their_own_nets():
     ((".ends three_units", ""), "has no .ends"),
     ((".ends three_units", ".ends three_units\nCw9 A SUB 1e-16"), "stands outside the subcircuit"),
     ((".ends three_units", ".ends three_units\n.subckt three_units A B SUB\n.ends"), "a second .subckt"),
-], ids=["transistor", "suffix", "negative", "no value", "resistor value", "other model", "two nodes",
+], ids=["transistor", "suffix", "negative", "zero", "no value", "resistor value", "other model", "two nodes",
         "port order", "other cell", "no ends", "after ends", "second subckt"])
 def test_a_garbled_extracted_netlist_is_refused(tmp_path, edit, message):
     old, new = edit
@@ -125,6 +148,11 @@ def test_the_writer_refuses_a_missing_or_garbled_netlist_and_keeps_the_old_model
         assert output.read_text() == "earlier model\n"
 
 
+def test_a_sweep_that_stops_at_120_c_is_refused():
+    with pytest.raises(CartsError, match="the sweep does not run from -40 to 125 C in steps of 5 C"):
+        vamodel.read_sweep(CASES / "resistance_to_120.dat")
+
+
 # end-point fit
 
 def test_end_point_line_passes_through_both_ends():
@@ -132,16 +160,18 @@ def test_end_point_line_passes_through_both_ends():
     temperatures = [-40, 27, 125]
     value, tc = end_point_line(temperatures, [100.0, 110.0, 133.0])
     assert value == pytest.approx(113.4, rel=1e-12)
-    assert tc == pytest.approx(0.2 / 113.4, rel=1e-12)
+    assert tc * 1e6 == pytest.approx(0.2 / 113.4 * 1e6, rel=1e-12)
 
     value, tc = end_point_line(temperatures, [133.0, 110.0, 100.0])
     assert value == pytest.approx(119.6, rel=1e-12)
-    assert tc == pytest.approx(-0.2 / 119.6, rel=1e-12)
+    assert tc * 1e6 == pytest.approx(-0.2 / 119.6 * 1e6, rel=1e-12)
 
 
-def test_end_point_line_refuses_a_line_through_zero():
+# a line through zero before 27 C, and one through zero at exactly 27 C
+@pytest.mark.parametrize("values", [[1.0, -3.0], [67.0, -98.0]], ids=["below", "zero"])
+def test_end_point_line_refuses_a_line_through_zero(values):
     with pytest.raises(CartsError, match="not positive"):
-        end_point_line([-40, 125], [1.0, -3.0])
+        end_point_line([-40, 125], values)
 
 
 # reductions
@@ -151,6 +181,11 @@ def test_worst_value_error_takes_the_greater_of_two_unequal_ends_in_both_orders(
     cell = [100.0, 100.0, 100.0]
     assert vamodel.worst_value_error(temperatures, cell, [102.0, 100.0, 99.0]) == (pytest.approx(2.0), -40.0)
     assert vamodel.worst_value_error(temperatures, cell, [101.0, 100.0, 98.0]) == (pytest.approx(2.0), 125.0)
+
+
+def test_worst_value_error_on_equal_ends_reports_the_cold_end():
+    assert vamodel.worst_value_error([-40, 27, 125], [100.0, 100.0, 100.0], [102.0, 100.0, 102.0]) == (
+        pytest.approx(2.0), -40.0)
 
 
 @pytest.mark.parametrize("model", [[100.0, 100.0], [100.0, 0.0, 100.0], [100.0, math.nan, 100.0]],
@@ -201,11 +236,13 @@ def test_post_tc_error_against_the_hand_value(tmp_path, case, tc_error):
     ("vamodel_r_negative.dat", "vamodel_f3db_model_low.dat", "not positive"),
     ("vamodel_r_empty.dat", "vamodel_f3db_model_low.dat", "no data"),
     ("vamodel_r_flat_cell.dat", "vamodel_f3db_model_low.dat", "exactly zero"),
+    ("vamodel_r_to_120.dat", "vamodel_f3db_model_low.dat", "does not run from -40 to 125 C"),
     (None, "vamodel_f3db_model_low.dat", "vamodel_r.dat"),
     ("vamodel_r_equal.dat", "vamodel_f3db_one.dat", "expected 2 numbers"),
     ("vamodel_r_equal.dat", "vamodel_f3db_zero.dat", "not a positive number"),
     ("vamodel_r_equal.dat", "vamodel_f3db_word.dat", "is not 2 numbers"),
     ("vamodel_r_equal.dat", "vamodel_f3db_empty.dat", "no data"),
+    ("vamodel_r_equal.dat", "vamodel_f3db_two_rows.dat", "expected one row of two frequencies, got 2 rows"),
     ("vamodel_r_equal.dat", None, "vamodel_f3db.dat"),
 ])
 def test_post_refuses_a_missing_or_garbled_file(tmp_path, sweep, f3db, message):
@@ -216,6 +253,56 @@ def test_post_cases_are_those_of_their_generator(tmp_path):
     subprocess.run([PYTHON, str(CASES / "generate.py"), str(tmp_path)], check=True)
     for path in tmp_path.iterdir():
         assert path.read_text() == (CASES / path.name).read_text(), path.name
+
+
+# measurement
+
+def test_measured_three_units_against_the_kit_model_by_hand(tmp_path):
+    output = tmp_path / "three_units.va"
+    fit = vamodel.write(THREE_UNITS, "three_units", output, CONFIG, folder=tmp_path / "fit", root=ROOT)
+
+    # three units in series, each a quadratic body and two linear ends, and the line through -40 and 125 C
+    body = SHEET_OHM * UNIT_LENGTH_UM / (UNIT_WIDTH_UM + WIDENING_UM)
+    ends = 2 * END_OHM_UM / UNIT_WIDTH_UM
+    cold, hot = T_MIN - T_REF, T_MAX - T_REF
+    r0 = 3 * (body * (1 - BODY_TC2 * cold * hot) + ends)
+    slope = 3 * (body * (BODY_TC1 + BODY_TC2 * (cold + hot)) + ends * END_TC1)
+    assert fit.r0 == pytest.approx(r0, rel=1e-5)
+    assert fit.tc1 * 1e6 == pytest.approx(slope / r0 * 1e6, abs=0.002)
+
+    # the units' own capacitance at both ends, the 1 fF of wiring, and the floating body's 0.5 fF to SUB in series
+    # with its 0.01 fF from A
+    area = 0.5 * (UNIT_LENGTH_UM + HEAD_UM) * UNIT_WIDTH_UM
+    perimeter = UNIT_LENGTH_UM + HEAD_UM + UNIT_WIDTH_UM
+    units_ff = 3 * 2 * (UNIT_AREA_F * area + UNIT_PERIMETER_F * perimeter) * 1e15
+    body_ff = 1 / (1 / 0.01 + 1 / 0.5)
+    assert fit.wiring * 1e15 == pytest.approx(1.0, rel=1e-9)
+    assert fit.c * 1e15 == pytest.approx(units_ff + 1.0 + body_ff, rel=1e-4)
+
+    text = output.read_text()
+    assert parameter(text, "r0") == pytest.approx(fit.r0, rel=1e-6)
+    assert parameter(text, "tc1") * 1e6 == pytest.approx(fit.tc1 * 1e6, rel=1e-6)
+    assert parameter(text, "t0") == T_REF
+    assert parameter(text, "c") * 1e15 == pytest.approx(fit.c * 1e15, rel=1e-6)
+    assert f"fitted to {THREE_UNITS} at the typical corner" in text
+    assert "capacitance to SUB, 1.000 fF of which are wiring capacitors" in text
+    assert sorted(path.name for path in (tmp_path / "fit").iterdir() if path.suffix == ".dat") == [
+        "capacitance.dat", "resistance.dat"]
+
+
+@pytest.mark.parametrize("case, value", [("capacitance_zero.dat", "0"), ("capacitance_negative.dat", "-1e-15")])
+def test_measurement_refuses_a_capacitance_that_is_not_positive(tmp_path, monkeypatch, case, value):
+    # the case files stand in for the fit's run
+    def run_bench(text, cells, corner, folder, *arguments, **options):
+        folder = Path(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "resistance.dat", folder / "resistance.dat")
+        shutil.copy(CASES / case, folder / "capacitance.dat")
+        return folder
+
+    monkeypatch.setattr(spice, "run_bench", run_bench)
+    with pytest.raises(CartsError, match=f"the capacitance {value} F is not positive"):
+        vamodel.measure(THREE_UNITS, "three_units", CONFIG, folder=tmp_path / "fit", root=ROOT)
 
 
 # model against hand calculations
@@ -251,7 +338,7 @@ def test_model_f3db_and_tc_against_the_hand_values(tmp_path):
     assert f3db == pytest.approx(hand, rel=0.01)
 
     (_, cold), (_, hot) = (line.split() for line in (folder / "ends.dat").read_text().splitlines())
-    assert (float(hot) - float(cold)) / (r0 * 165) == pytest.approx(tc1, rel=0.01)
+    assert (float(hot) - float(cold)) / (r0 * 165) * 1e6 == pytest.approx(tc1 * 1e6, rel=0.01)
 
 
 def test_model_capacitance_against_the_units_and_wiring_by_hand():
@@ -259,14 +346,14 @@ def test_model_capacitance_against_the_units_and_wiring_by_hand():
     c = parameter(MODEL.read_text(), "c")
 
     # each unit of W 0.545 um and L 1.435 um carries its area and perimeter capacitance at both ends
-    area = 0.5 * (1.435 + HEAD_UM) * 0.545
-    perimeter = 1.435 + HEAD_UM + 0.545
+    area = 0.5 * (UNIT_LENGTH_UM + HEAD_UM) * UNIT_WIDTH_UM
+    perimeter = UNIT_LENGTH_UM + HEAD_UM + UNIT_WIDTH_UM
     units = sum(1 for unit in extracted.units if unit.a != "SUB" or unit.b != "SUB")
     hand = units * 2 * (UNIT_AREA_F * area + UNIT_PERIMETER_F * perimeter) + extracted.wiring_to_substrate()
 
     # Magic's floating body nodes add about 5 % through their coupling to the string, which the hand sum leaves out
     assert units == 13
-    assert c == pytest.approx(hand, rel=0.1)
+    assert c * 1e15 == pytest.approx(hand * 1e15, rel=0.1)
 
 
 def test_a_tc1_of_the_wrong_sign_fails_the_tc_row(tmp_path):

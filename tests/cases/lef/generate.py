@@ -83,9 +83,38 @@ def floating_label():
     return layout
 
 
+# a second port on the VSS strap, which Via1 joins to the VSS rail
+def shared_net():
+    layout, top = block()
+    label(top, "metal2_text", "GND", 7250, 2500)
+    return layout
+
+
+def fine_grid():
+    layout, _ = block()
+    layout.dbu = 0.0005
+    return layout
+
+
+# The Metal2 piece fills out to the grid square from 2 to 4 um, and the clearance round the Metal1 pin cuts that
+# square in two, so that the right part covers no metal.
+def island():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("island")
+    draw(top, "activ_drw", kdb.Box(0, 0, 6000, 2000))
+    draw(top, "metal2_drw", kdb.Box(2000, 0, 2400, 400))
+    draw(top, "metal1_drw", kdb.Box(3000, 0, 3200, 2000))
+    label(top, "metal1_pin", "A", 3100, 1000)
+    return layout
+
+
 CASES = {
     "block": lambda: block()[0],
     "no_labels": lambda: block(labels=False)[0],
     "split_port": split_port,
     "floating_label": floating_label,
+    "shared_net": shared_net,
+    "fine_grid": fine_grid,
+    "island": island,
 }
