@@ -257,6 +257,7 @@ def _fields(path, data):
     if not isinstance(values, dict):
         raise CartsError(f"load: {path} has no 'fields' table")
 
+    # each field present and a number
     arguments = {}
     for field in fields(ResistorType):
         if field.name not in values:
@@ -270,6 +271,8 @@ def _fields(path, data):
         else:
             number(value, f"load: {path} field {field.name!r}")
         arguments[field.name] = value
+
+    # sizes and sheet resistance
     rtype = ResistorType(**arguments)
     if min(rtype.rsh, rtype.w_min, rtype.l_min, rtype.w_grid) <= 0 or rtype.w_min + rtype.dw <= 0:
         raise CartsError(f"load: {path} holds a non-positive size or sheet resistance")

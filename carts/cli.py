@@ -73,6 +73,8 @@ def run_characterise(arguments):
     from . import characterise
 
     rtype, report = characterise.characterise(arguments.type, arguments.corner, root=arguments.root, kit=arguments.kit)
+
+    # fitted fields
     worst = report["worst"]
     rows = [
         ("sheet resistance", f"{rtype.rsh:.2f} ohm/sq"),
@@ -84,6 +86,8 @@ def run_characterise(arguments):
         ("end TC2", f"{rtype.tc2_end * 1e6:+.3f} ppm/C2"),
         ("worst fit point", f"{worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C"),
     ]
+
+    # balanced unit
     if report.get("br_length") is None:
         rows.append(("balanced unit", "none, body and ends drift the same way"))
     else:
@@ -149,6 +153,7 @@ def run_build(arguments):
     from . import design, netlist
     from .files import write_atomic
 
+    # netlist and CDL
     sized = design.read(arguments.design)
     spice = os.path.join(arguments.build, "spice", f"{sized.name}.spice")
     cdl = os.path.join(arguments.build, "spice", f"{sized.name}.cdl")
@@ -156,6 +161,8 @@ def run_build(arguments):
     for path, text in texts.items():
         write_atomic(path, text)
     written = list(texts)
+
+    # layout
     if not arguments.no_gds:
         from . import layout
 

@@ -33,6 +33,8 @@ def array_data(name, tree, kit=KIT):
     """The design file of the array of a tree's units, which the resistor-array script draws."""
     if not _CELL_NAME.match(name):
         raise CartsError(f"layout: {name!r} is not a usable cell name")
+
+    # one unit size throughout
     groups = series_groups(tree)
     every = units(tree)
     first = every[0]
@@ -40,6 +42,8 @@ def array_data(name, tree, kit=KIT):
         raise CartsError("layout: every unit of a design must share one type and one size")
     if first.type.name != "rppd":
         raise CartsError(f"layout: no array layout for device {first.type.name}, only rppd")
+
+    # unit on the kit's grid
     limits = resistor_limits(first.type.name, kit)
     rules = layout_rules(RULES, kit)
     return {

@@ -140,6 +140,8 @@ def parse_tree(text, unit):
             if match.group(3):
                 raise CartsError("tree: a unit 'u' takes no parts")
             return [unit] * repeat
+
+        # parts up to the closing bracket
         if not match.group(3):
             raise CartsError(f"tree: '{kind}' needs a list of parts in brackets")
         parts = []
@@ -157,6 +159,7 @@ def parse_tree(text, unit):
         group = (Series if kind == "s" else Parallel)(tuple(parts))
         return [group] * repeat
 
+    # whole text as one tree
     if not text.strip():
         raise CartsError("tree: empty")
     nodes = node()

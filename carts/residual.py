@@ -226,6 +226,7 @@ def pareto_front(target, max_units=None, mode="restricted", tolerance=None):
             raise CartsError(f"tolerance {float(tolerance):g} BR is negative")
     table = search(max_units, mode)
 
+    # nearer values by unit count
     rows = []
     best = None
     for count in range(1, table.max_units + 1):
@@ -238,6 +239,7 @@ def pareto_front(target, max_units=None, mode="restricted", tolerance=None):
             if tolerance is not None and abs(value - target) <= tolerance:
                 return rows
 
+    # tolerance never reached
     if tolerance is not None:
         raise CartsError(f"no value lies within {float(tolerance):g} BR of {float(target):g} BR with at most "
                          f"{table.max_units} units in {mode} mode")

@@ -283,12 +283,15 @@ def read_record(path, root="."):
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise CartsError(f"{path}: cannot read ({error})") from None
+
+    # generator line and header
     if not lines or lines[0] != GENERATOR:
         raise CartsError(f"{path}: the first line does not name blocks.cgm_bias.crossings as the generator")
     reader = csv.reader(lines[1:])
     if next(reader, None) != list(FIELDS):
         raise CartsError(f"{path}: the header is not {','.join(FIELDS)}")
 
+    # each case once
     limit = limits(root)
     rows, seen = [], set()
     for words in reader:
@@ -323,6 +326,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=_workers, default=4, help="ngspice runs side by side (default 4)")
     parser.add_argument("--only", choices=("crossings", "slow_ramp"), help="run one of the two studies")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+
+    # crossings, then the slow ramp
     try:
         if arguments.only != "slow_ramp":
             rows = study(crossing_jobs(), arguments.workers, print)

@@ -130,6 +130,7 @@ def subcircuit(path, name, ports):
     except UnicodeDecodeError:
         raise InputError(f"{path}: not a text file") from None
 
+    # one subcircuit of that name and port count
     starts = [number for number, line in enumerate(lines)
               if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
     if len(starts) != 1:
@@ -138,6 +139,8 @@ def subcircuit(path, name, ports):
     found = len(lines[start].split()) - 2
     if found != ports:
         raise InputError(f"{path}: {name} has {found} ports, the block connects {ports}")
+
+    # body up to its .ENDS
     ends = [number for number in range(start + 1, len(lines)) if lines[number].lower().split()[:1] == [".ends"]]
     if not ends:
         raise InputError(f"{path}: {name} has no .ENDS line")

@@ -114,6 +114,8 @@ def regions_by_cell(layout, cell, layers):
     """Merged regions of the named layers below cell, in its coordinates, and their shapes counted by source cell."""
     regions = {}
     counts = {}
+
+    # shapes of each layer with their source cell
     for name, (layer, datatype) in layers.items():
         index = layout.find_layer(layer, datatype)
         region = kdb.Region()

@@ -232,6 +232,8 @@ def report(result):
         name = cell["cell"]
         limit_um = f"{cell['limit_um']:g} um"
         found = f"{count(cell['regions'], 'N+ region', 'N+ regions')}, {count(cell['ties'], 'tie', 'ties')}"
+
+        # greatest distance
         if cell["greatest_um"] is None:
             lines.append(f"LU.b: {name}, {found}, nothing measured")
         else:
@@ -239,6 +241,8 @@ def report(result):
                          f"({cell['x_um']:.3f}, {cell['y_um']:.3f}) um in {cell['in']}, nearest tie at "
                          f"({cell['tie_x_um']:.3f}, {cell['tie_y_um']:.3f}) um, margin {cell['margin_um']:.3f} um "
                          f"to {limit_um}")
+
+        # shapes, problems and violations
         lines.append(f"  {name} shapes judged: {cell_summary(cell['shapes'])}")
         lines += [f"{name}: {problem}" for problem in cell["problems"]]
         lines += [f"{name}: N+ Activ at ({miss['x_um']:.3f}, {miss['y_um']:.3f}) um in {miss['in']} lies "
