@@ -4,7 +4,7 @@ import sys
 from blocks.cgm_bias import crossings
 from carts.pending import bench, cell, every, fault, files, lvs_klayout, main, make_rule, review_complete
 
-# findings of the two rounds of the architecture's design review
+# design review findings
 REVIEW_FINDINGS = 13
 
 

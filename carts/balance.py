@@ -62,7 +62,7 @@ def br_length(rtype, w, target_tc_ppm=0.0, on_grid=True):
             f" {1e6 * low:+.0f} to {1e6 * high:+.0f} ppm/C"
         )
 
-    # body resistance for the target TC
+    # body share for the target TC
     body_r = rtype.ends(w) * (target - end) / (body - target)
     exact = body_r * (w + rtype.dw) / rtype.rsh
     length = round(round(exact / rtype.w_grid) * rtype.w_grid, 9) if on_grid else exact

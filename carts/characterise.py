@@ -189,7 +189,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
     except CartsError as error:
         balance = {"balance_factor": None, "br_length": None, "balance_note": str(error)}
 
-    # report
+    # fit report
     report = {
         "type": type_name,
         "corner": corner,
@@ -257,7 +257,7 @@ def _fields(path, data):
     if not isinstance(values, dict):
         raise CartsError(f"load: {path} has no 'fields' table")
 
-    # each field present and a number
+    # fields present and numeric
     arguments = {}
     for field in fields(ResistorType):
         if field.name not in values:

@@ -102,7 +102,7 @@ def run_size(arguments):
     from . import balance, characterise, design
     from .design import check_kit
 
-    # target from the options or a design file
+    # target from options or design
     if arguments.like:
         pinned = design.read(arguments.like)
         arguments.type = design.design_unit(pinned).type.name
@@ -115,7 +115,7 @@ def run_size(arguments):
     if not arguments.name.isidentifier():
         raise CartsError(f"name {arguments.name!r} is not a cell name")
 
-    # fit
+    # fitted type
     if arguments.fit:
         rtype = characterise.load(arguments.fit)
         if rtype.name != arguments.type:
@@ -162,7 +162,7 @@ def run_build(arguments):
         write_atomic(path, text)
     written = list(texts)
 
-    # layout
+    # GDS unless skipped
     if not arguments.no_gds:
         from . import layout
 

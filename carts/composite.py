@@ -131,7 +131,7 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
     if not isinstance(name, str) or not name.isidentifier():
         raise CartsError(f"composite: name {name!r} is not a cell name")
 
-    # widths
+    # unit widths
     types = (positive, negative)
     widths = tuple(_width(rtype, w) for rtype in types)
 
@@ -231,7 +231,7 @@ def report(result):
     if len(result.parts) != 2 or not result.corners:
         raise CartsError(f"composite: {result.name} has no two parts or no simulated corner to report")
 
-    # parts
+    # parts table
     error = 100 * (result.predicted_r - result.target_r) / result.target_r
     lines = [
         f"{result.name}, rsil/rhigh composite for {result.target_r:g} ohm, balanced at typ",

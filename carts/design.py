@@ -23,7 +23,7 @@ def read(path, rtype=None):
     except OSError as error:
         raise CartsError(f"{path}: cannot read ({error.strerror})") from None
 
-    # keys
+    # keys and strings
     missing = [key for key in FIELDS if key not in data]
     if missing:
         raise CartsError(f"{path}: missing {', '.join(missing)}")
@@ -37,7 +37,7 @@ def read(path, rtype=None):
         raise CartsError(f"{path}: name {data['name']!r} is not a cell name")
     check_kit(data["kit"])
 
-    # numbers
+    # sizes and target
     w, l, target_r, target_tc = (number(data[key], f"{path}: {key}")
                                   for key in ("w_um", "l_um", "target_r_ohm", "target_tc_ppm"))
     if w <= 0 or l <= 0:
@@ -56,7 +56,7 @@ def read(path, rtype=None):
         if not on_grid(value, rtype.w_grid):
             raise CartsError(f"{path}: {key} {value} is off the {rtype.w_grid} um grid")
 
-    # tree
+    # tree of units
     try:
         tree = parse_tree(data["tree"], Unit(rtype, w, l))
     except CartsError as error:

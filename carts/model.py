@@ -141,7 +141,7 @@ def parse_tree(text, unit):
                 raise CartsError("tree: a unit 'u' takes no parts")
             return [unit] * repeat
 
-        # parts up to the closing bracket
+        # parts to the bracket
         if not match.group(3):
             raise CartsError(f"tree: '{kind}' needs a list of parts in brackets")
         parts = []

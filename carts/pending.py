@@ -95,7 +95,7 @@ def _review_complete(path, findings_at_least):
             elif item.startswith("- ") and rows:
                 rows[-1].append(item[2:])
 
-    # every finding from DR1 on, once each, none open
+    # findings numbered, none open
     findings = [row for row in rows if row[0].startswith("DR")]
     numbers = sorted(int(row[0][2:]) for row in findings if row[0][2:].isdigit())
     if len(numbers) != len(findings) or numbers != list(range(1, len(findings) + 1)):
@@ -116,7 +116,7 @@ def rows(path):
     except OSError as error:
         raise CartsError(f"{path}: cannot read ({error.strerror})") from None
 
-    # key and reason of each row
+    # key and reason
     result = {}
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):

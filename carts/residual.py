@@ -100,7 +100,7 @@ class Table(Mapping):
         operator, left, right = construction
         kind = Series if operator == "s" else Parallel
 
-        # flatten nested nodes of one kind
+        # flatten nested like nodes
         parts = []
         for part in (self._build(left, unit), self._build(right, unit)):
             if isinstance(part, kind):
@@ -176,7 +176,7 @@ def _levels(mode, max_units):
                 for right in larger:
                     c, d = right
 
-                    # series
+                    # series join
                     numerator = a * d + c * b
                     denominator = b * d
                     if not restricted or numerator < denominator:
@@ -185,7 +185,7 @@ def _levels(mode, max_units):
                         if key not in first and key not in found:
                             found[key] = ("s", left, right)
 
-                    # parallel
+                    # parallel join
                     product = a * c
                     divisor = math.gcd(product, numerator)
                     key = (product // divisor, numerator // divisor)

@@ -83,7 +83,7 @@ def header(corner, option_text, kit=KIT):
 
 
 def deck(bench_text, corner, option_text, kit=KIT):
-    # The bench's title line gives way to the header, as in signoff's own runs.
+    # header in place of title
     body = bench_text.splitlines()[1:]
     if not any(line.strip().lower() == ".end" for line in body):
         raise CartsError("bench: the deck has no .end line")
@@ -181,7 +181,7 @@ def _execute(text, folder, name, kit, label, osdi=()):
     deck.write_text(limited(text))
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
-    # compiled Verilog-A, loaded as signoff's [spice] osdi loads it
+    # compiled Verilog-A models
     if osdi:
         missing = [str(path) for path in osdi if not Path(path).is_file()]
         if missing:
@@ -189,7 +189,7 @@ def _execute(text, folder, name, kit, label, osdi=()):
         with open(folder / ".spiceinit", "a") as stream:
             stream.write("".join(f"\nosdi {Path(path).resolve()}\n" for path in osdi))
 
-    # run
+    # ngspice run
     if not _Ngspice.is_available():
         raise CartsError(f"{label}: ngspice is not installed")
     if os.environ.get("PDK") != kit:
@@ -229,7 +229,7 @@ def run_deck(text, folder, name, kit, traces, label):
     if not raw.exists():
         raise CartsError(f"{label}: ngspice wrote no raw file for {deck}")
 
-    # traces
+    # traces from the raw file
     try:
         data = RawRead(str(raw), verbose=False)
         return [
@@ -244,7 +244,7 @@ def resistance_sweep(text, folder, name, kit, nodes, label):
     sweep, *voltages = run_deck(text, folder, name, kit, ["temp-sweep"] + [f"v({node})" for node in nodes], label)
     raw = Path(folder) / f"{name}.raw"
 
-    # sweep and voltages from the raw file
+    # sweep and voltages
     expected = temperatures()
     if len(sweep) != len(expected) or not np.allclose(sweep, expected, atol=1e-6):
         raise CartsError(f"{label}: {raw} does not hold the sweep {T_MIN:g} to {T_MAX:g} C")

@@ -36,7 +36,7 @@ CLEARANCE = 500
 # a violation or a marker belongs to a case when it lies within this of the case's shapes
 REACH = 50
 
-# JSON figures are rounded to 0.1 nm
+# rounding of JSON figures
 TOLERANCE = 0.001
 
 # The deck grows the ptap in octagonal steps of 0.5 um up to the LU.b limit, and the octagon reaches farthest
@@ -381,7 +381,7 @@ def main():
     dbu = source.dbu
     cases = planted(ring, extent, drc_rules(["LU_b"])["LU_b"])
 
-    # copies
+    # planted copies
     copy = WORK / "carts_rzt.gds"
     alone = WORK / "carts_rzt_alone.gds"
     plant(SOURCE, copy, cases, numbers, extent)

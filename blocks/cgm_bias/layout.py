@@ -862,7 +862,7 @@ def place_ports(drawing, buses, row):
     for net in ("VSS", "IN", "OUT"):
         drawing.label(METAL4, net, min(buses.taps[net]), buses.y[net])
 
-    # The supply enters at the middle of the common-centroid row, so that both devices see the same line.
+    # supply at the row's middle
     drawing.label(METAL2, "VDD", floor_to_grid(row.x + row.length // 2, drawing.rules["grid"]), row.line_y["VDD"])
 
 

@@ -12,14 +12,14 @@ from .block import PLAIN
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
-# the on-state window and the settling band of the start-up row
+# start-up window and band
 WINDOW = 0.20
 BAND = 0.05
 
-# the gm limit of the Monte Carlo row against the typical gm
+# Monte Carlo gm limit
 GM_LIMIT = 0.10
 
-# the step on IN in the mc bench and the end of its transient
+# mc bench step and end
 STEP_TIME = 25e-6
 STEP_END = 25.2e-6
 
@@ -79,14 +79,14 @@ def gm_deviation(temperatures, gms):
     temperatures = np.asarray(temperatures, dtype=float)
     gms = np.asarray(gms, dtype=float)
 
-    # sweep from -40 to 125 C
+    # full temperature sweep
     if temperatures.size != gms.size or temperatures.size < 2:
         raise CartsError("gm: the temperatures and the gm values do not pair up")
     if temperatures.min() != T_MIN or temperatures.max() != T_MAX:
         raise CartsError(f"gm: the sweep runs from {temperatures.min():g} to {temperatures.max():g} C, "
                          f"not {T_MIN:g} to {T_MAX:g} C")
 
-    # one positive gm at 27 C
+    # positive gm at 27 C
     reference = np.flatnonzero(np.isclose(temperatures, T_REF))
     if reference.size != 1:
         raise CartsError(f"gm: the sweep holds {T_REF:g} C {reference.size} times, not once")
@@ -106,7 +106,7 @@ def step_gm(times, vin, current, step_time=STEP_TIME, end=STEP_END):
     if not math.isclose(times[-1], end, rel_tol=1e-6):
         raise CartsError(f"gm: the transient ends at {times[-1]:g} s, not at {end:g} s")
 
-    # change from the step to the end
+    # change over the step
     before_v = float(np.interp(step_time, times, vin))
     before_i = float(np.interp(step_time, times, current))
     step = float(vin[-1]) - before_v

@@ -12,7 +12,7 @@ from .block import PLAIN, RESISTOR_DESIGN
 UNITS = 20
 RB_UNITS = 16
 
-# The mirror devices are split into fingers of their own, so that the layout can interleave them.
+# mirror fingers for interleaving
 MIRROR = "w=5u l=10u ng=1"
 MIRROR_FINGERS = 4
 SENSE = "w=4u l=10u ng=1"
@@ -61,7 +61,7 @@ def netlist(block=PLAIN, unit=None):
         lines.append(f"XQ2_{index} {' '.join(NPN_TERMINALS['Q2'])} npn13G2 Nx=1")
     lines.append("XR emitter VSS VSS carts_rzt")
 
-    # mirror with its diode on the Q2 side
+    # mirror, diode on Q2 side
     for index in range(1, MIRROR_FINGERS + 1):
         lines.append(f"XM1_{index} base gate VDD VDD sg13_lv_pmos {MIRROR}")
     for index in range(1, MIRROR_FINGERS + 1):
@@ -83,7 +83,7 @@ def netlist(block=PLAIN, unit=None):
     return "\n".join(lines) + "\n"
 
 
-# element letter of each primitive in the CDL
+# CDL element letters
 ELEMENTS = {"npn13G2": "Q", "sg13_lv_pmos": "M", "sg13_lv_nmos": "M", "rppd": "R"}
 
 # The kit's deck compares the emitter that it measures on the npn13G2 PCell, 0.07 um by 0.9 um, while the
@@ -130,7 +130,7 @@ def subcircuit(path, name, ports):
     except UnicodeDecodeError:
         raise InputError(f"{path}: not a text file") from None
 
-    # one subcircuit of that name and port count
+    # the one named subcircuit
     starts = [number for number, line in enumerate(lines)
               if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
     if len(starts) != 1:
@@ -171,7 +171,7 @@ def main(arguments):
         print("usage: python -m blocks.cgm_bias.schematic SPICE [CDL CARTS_RZT_CDL]", file=sys.stderr)
         return 2
 
-    # read every input before the first file is written
+    # all inputs first
     try:
         unit = resistor_unit()
         views = [(arguments[0], netlist(PLAIN, unit))]

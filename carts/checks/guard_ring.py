@@ -19,7 +19,7 @@ EXCLUSION_LAYERS = ("activ_drw", "activ_filler", "pwell_block", "nsd_block", "nb
                     "ind_pin", "substrate_drw")
 RING_LAYERS = ("activ_drw", "psd_drw", "nwell_drw", "cont_drw", "metal1_drw")
 
-# cell names of the rppd PCell
+# rppd PCell names
 DEVICE = re.compile(r"rppd(\$\d+)?\Z")
 
 

@@ -6,11 +6,11 @@ import klayout.db as kdb
 from ..kit import KIT, kit_file
 from ..model import CartsError
 
-# cell names of the kit's PCells
+# kit PCell names
 DEVICES = re.compile(r"(?:(?:rf)?[np]mos(?:HV)?|npn13G2[LV]?|rppd|rsil|rhigh|(?:rf)?cmim|[np]tap1)(?:\$\d+)?\Z")
 N_PLUS_DEVICES = re.compile(r"(?:(?:rf)?nmos(?:HV)?|npn13G2[LV]?)(?:\$\d+)?\Z")
 
-# layer numbers under the LVS deck's names
+# LVS deck layer numbers
 DEFINITIONS = "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
 
 _DEFINITION = re.compile(r"^\s*(\w+)\s*=\s*get_polygons\(\s*(\d+)\s*,\s*(\d+)\s*\)", re.MULTILINE)
@@ -115,7 +115,7 @@ def regions_by_cell(layout, cell, layers):
     regions = {}
     counts = {}
 
-    # shapes of each layer with their source cell
+    # shapes by source cell
     for name, (layer, datatype) in layers.items():
         index = layout.find_layer(layer, datatype)
         region = kdb.Region()

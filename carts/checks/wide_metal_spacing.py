@@ -8,7 +8,7 @@ from . import command
 from .command import count
 from .layers import DEVICES, cell_summary, devices_below, layer_numbers, read_gds, regions_by_cell
 
-# layout rules 5.16, 5.17 and 5.25
+# layout rules 5.16 to 5.25
 RULES = (
     ("M1.e", ("metal1_drw",), "M1_e"),
     ("M1.f", ("metal1_drw",), "M1_f"),
@@ -81,7 +81,7 @@ def facing_middle(pair):
     middle = (low + high) / 2
     x, y = first.p1.x + middle * along_x, first.p1.y + middle * along_y
 
-    # foot on the second edge's line
+    # foot on second edge
     share = ((x - second.p1.x) * second.dx() + (y - second.p1.y) * second.dy()) / second.sq_length()
     foot_x, foot_y = second.p1.x + share * second.dx(), second.p1.y + share * second.dy()
     return (x + foot_x) / 2, (y + foot_y) / 2
@@ -94,7 +94,7 @@ def judge_layer(metal, rule, dbu):
     if not found:
         return entry
 
-    # least space first, ties by place
+    # least space first
     def key(item):
         distance, pair = item
         box = pair.bbox()
