@@ -181,11 +181,12 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
 
     # fit and balanced unit
     fitted, quality = fit(points, width_offset=width_offset)
-    rtype = ResistorType(
+    resistor_type = ResistorType(
         name=type_name, w_min=limits["w_min"], l_min=limits["l_min"], w_grid=limits["w_grid"], t_ref=T_REF, **fitted
     )
     try:
-        balance = {"balance_factor": balance_factor(rtype, rtype.w_min), "br_length": br_length(rtype, rtype.w_min)}
+        balance = {"balance_factor": balance_factor(resistor_type, resistor_type.w_min),
+                   "br_length": br_length(resistor_type, resistor_type.w_min)}
     except CartsError as error:
         balance = {"balance_factor": None, "br_length": None, "balance_note": str(error)}
 
@@ -197,7 +198,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
         "model": entry.model,
         "pcell": entry.pcell,
         "width_offset": width_offset,
-        "fields": {field.name: getattr(rtype, field.name) for field in fields(ResistorType)},
+        "fields": {field.name: getattr(resistor_type, field.name) for field in fields(ResistorType)},
         "worst": quality["worst"],
         "rms_pct": quality["rms_pct"],
         "limit_pct": 100 * FIT_LIMIT,
@@ -206,7 +207,7 @@ def characterise(type_name, corner="typ", root="build/characterise", kit=KIT, wi
         "deck": str(Path(root) / f"{name}.cir"),
     }
     write_atomic(str(Path(root) / f"{name}.json"), json.dumps(report, indent=2) + "\n")
-    return rtype, report
+    return resistor_type, report
 
 
 def stored(type_name, corner="typ", root="build/characterise", kit=KIT):
@@ -224,7 +225,7 @@ def stored(type_name, corner="typ", root="build/characterise", kit=KIT):
     # stored fit against the run
     try:
         data = _read(path)
-        rtype = _fields(path, data)
+        resistor_type = _fields(path, data)
     except CartsError as error:
         raise CartsError(f"{error}, remove the stored fit to characterise again") from None
     expected = {"kit": kit, "type": type_name, "corner": corner, "width_offset": True}
@@ -232,10 +233,10 @@ def stored(type_name, corner="typ", root="build/characterise", kit=KIT):
         if data.get(key) != value:
             raise CartsError(f"stored fit {path} has {key} {data.get(key)!r}, not {value!r},"
                              " remove it to characterise again")
-    if rtype.name != type_name:
-        raise CartsError(f"stored fit {path} holds the fields of {rtype.name}, not {type_name},"
+    if resistor_type.name != type_name:
+        raise CartsError(f"stored fit {path} holds the fields of {resistor_type.name}, not {type_name},"
                          " remove it to characterise again")
-    return rtype
+    return resistor_type
 
 
 def _read(path):
@@ -273,7 +274,8 @@ def _fields(path, data):
         arguments[field.name] = value
 
     # sizes and sheet resistance
-    rtype = ResistorType(**arguments)
-    if min(rtype.rsh, rtype.w_min, rtype.l_min, rtype.w_grid) <= 0 or rtype.w_min + rtype.dw <= 0:
+    resistor_type = ResistorType(**arguments)
+    sizes = (resistor_type.rsh, resistor_type.w_min, resistor_type.l_min, resistor_type.w_grid)
+    if min(sizes) <= 0 or resistor_type.w_min + resistor_type.dw <= 0:
         raise CartsError(f"load: {path} holds a non-positive size or sheet resistance")
-    return rtype
+    return resistor_type

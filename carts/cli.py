@@ -72,18 +72,19 @@ def parser():
 def run_characterise(arguments):
     from . import characterise
 
-    rtype, report = characterise.characterise(arguments.type, arguments.corner, root=arguments.root, kit=arguments.kit)
+    resistor_type, report = characterise.characterise(arguments.type, arguments.corner, root=arguments.root,
+                                                      kit=arguments.kit)
 
     # fitted fields
     worst = report["worst"]
     rows = [
-        ("sheet resistance", f"{rtype.rsh:.2f} ohm/sq"),
-        ("end resistance", f"{rtype.rend:.2f} ohm um"),
-        ("width offset", f"{rtype.dw * 1e3:+.1f} nm"),
-        ("body TC", f"{rtype.tc_body * 1e6:+.1f} ppm/C"),
-        ("body TC2", f"{rtype.tc2_body * 1e6:+.3f} ppm/C2"),
-        ("end TC", f"{rtype.tc_end * 1e6:+.1f} ppm/C"),
-        ("end TC2", f"{rtype.tc2_end * 1e6:+.3f} ppm/C2"),
+        ("sheet resistance", f"{resistor_type.rsh:.2f} ohm/sq"),
+        ("end resistance", f"{resistor_type.rend:.2f} ohm um"),
+        ("width offset", f"{resistor_type.dw * 1e3:+.1f} nm"),
+        ("body TC", f"{resistor_type.tc_body * 1e6:+.1f} ppm/C"),
+        ("body TC2", f"{resistor_type.tc2_body * 1e6:+.3f} ppm/C2"),
+        ("end TC", f"{resistor_type.tc_end * 1e6:+.1f} ppm/C"),
+        ("end TC2", f"{resistor_type.tc2_end * 1e6:+.3f} ppm/C2"),
         ("worst fit point", f"{worst['error_pct']:+.4f} % at L {worst['l']:g} um, W {worst['w']:g} um, {worst['temp']:g} C"),
     ]
 
@@ -91,9 +92,9 @@ def run_characterise(arguments):
     if report.get("br_length") is None:
         rows.append(("balanced unit", "none, body and ends drift the same way"))
     else:
-        rows.append(("balance factor", f"{report['balance_factor']:.3f} at W {rtype.w_min:g} um"))
-        rows.append(("balanced unit", f"L {report['br_length']:g} um at W {rtype.w_min:g} um"))
-    print(f"{rtype.name} at {arguments.corner}, fit limit {report['limit_pct']:g} %")
+        rows.append(("balance factor", f"{report['balance_factor']:.3f} at W {resistor_type.w_min:g} um"))
+        rows.append(("balanced unit", f"L {report['br_length']:g} um at W {resistor_type.w_min:g} um"))
+    print(f"{resistor_type.name} at {arguments.corner}, fit limit {report['limit_pct']:g} %")
     for name, value in rows:
         print(f"  {name:<18} {value}")
 
@@ -117,15 +118,15 @@ def run_size(arguments):
 
     # fitted type
     if arguments.fit:
-        rtype = characterise.load(arguments.fit)
-        if rtype.name != arguments.type:
-            raise CartsError(f"{arguments.fit} holds a fit of {rtype.name}, not {arguments.type}")
+        resistor_type = characterise.load(arguments.fit)
+        if resistor_type.name != arguments.type:
+            raise CartsError(f"{arguments.fit} holds a fit of {resistor_type.name}, not {arguments.type}")
     else:
-        rtype = characterise.stored(arguments.type, "typ", root=arguments.root, kit=arguments.kit)
+        resistor_type = characterise.stored(arguments.type, "typ", root=arguments.root, kit=arguments.kit)
 
     # size, or offer a composite
     try:
-        sized = balance.size(rtype, arguments.r, arguments.tc, arguments.name, w=arguments.w,
+        sized = balance.size(resistor_type, arguments.r, arguments.tc, arguments.name, w=arguments.w,
                              mode=arguments.mode, max_units=arguments.units)
     except NoBalancedUnit as error:
         offer_composite(error, arguments)

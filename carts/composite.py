@@ -55,8 +55,8 @@ def _target(value):
     return number(value, "composite: the target resistance", positive=True)
 
 
-def _width(rtype, w):
-    return rtype.w_min if w is None else round(unit_width(rtype, w, "composite", grid=True), 9)
+def _width(resistor_type, w):
+    return resistor_type.w_min if w is None else round(unit_width(resistor_type, w, "composite", grid=True), 9)
 
 
 def _corners(corners):
@@ -69,26 +69,27 @@ def _corners(corners):
     return tuple(corners)
 
 
-def unit_length(rtype, w, unit_r):
+def unit_length(resistor_type, w, unit_r):
     """Exact length in um of one unit of this resistance at W, off the drawing grid."""
-    return (unit_r - rtype.ends(w)) * (w + rtype.dw) / rtype.rsh
+    return (unit_r - resistor_type.ends(w)) * (w + resistor_type.dw) / resistor_type.rsh
 
 
-def unit_count(rtype, w, part_r):
+def unit_count(resistor_type, w, part_r):
     """The fewest units no longer than MAX_LENGTH that make part_r in series, and their exact length."""
     for count in range(1, MAX_UNITS + 1):
-        length = unit_length(rtype, w, part_r / count)
+        length = unit_length(resistor_type, w, part_r / count)
         if length <= MAX_LENGTH + 1e-9:
             break
     else:
         raise CartsError(
-            f"composite: the {rtype.name} part of {part_r:.1f} ohm needs more than {MAX_UNITS} units"
+            f"composite: the {resistor_type.name} part of {part_r:.1f} ohm needs more than {MAX_UNITS} units"
             f" of at most {MAX_LENGTH:g} um"
         )
-    if length < rtype.l_min - 1e-9:
+    if length < resistor_type.l_min - 1e-9:
         raise CartsError(
-            f"composite: the {rtype.name} part of {part_r:.1f} ohm needs a unit {length:.3f} um long at W {w:g} um,"
-            f" below the minimum {rtype.l_min:g} um, so give a larger target or a wider W"
+            f"composite: the {resistor_type.name} part of {part_r:.1f} ohm needs a unit {length:.3f} um long "
+            f"at W {w:g} um,"
+            f" below the minimum {resistor_type.l_min:g} um, so give a larger target or a wider W"
         )
     return count, length
 
@@ -102,14 +103,15 @@ def split(target_r, tc_positive, tc_negative):
     return target_r - negative, negative
 
 
-def _grid_lengths(rtype, exact):
-    steps = exact / rtype.w_grid
-    lengths = {round(math.floor(steps + 1e-9) * rtype.w_grid, 9), round(math.ceil(steps - 1e-9) * rtype.w_grid, 9)}
-    return sorted(length for length in lengths if length >= rtype.l_min - 1e-9)
+def _grid_lengths(resistor_type, exact):
+    grid = resistor_type.w_grid
+    steps = exact / grid
+    lengths = {round(math.floor(steps + 1e-9) * grid, 9), round(math.ceil(steps - 1e-9) * grid, 9)}
+    return sorted(length for length in lengths if length >= resistor_type.l_min - 1e-9)
 
 
-def _part(rtype, w, l, n):
-    return Part(rtype.name, w, l, n, n * rtype.unit_resistance(w, l), unit_tc(rtype, w, l))
+def _part(resistor_type, w, l, n):
+    return Part(resistor_type.name, w, l, n, n * resistor_type.unit_resistance(w, l), unit_tc(resistor_type, w, l))
 
 
 def _whole(parts):
@@ -133,14 +135,14 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
 
     # unit widths
     types = (positive, negative)
-    widths = tuple(_width(rtype, w) for rtype in types)
+    widths = tuple(_width(resistor_type, w) for resistor_type in types)
 
     # Repeat the exact split until the TCs settle, because a unit's TC moves a little with its length.
-    tcs = tuple(unit_tc(rtype, width, rtype.l_min) for rtype, width in zip(types, widths))
+    tcs = tuple(unit_tc(resistor_type, width, resistor_type.l_min) for resistor_type, width in zip(types, widths))
     for _ in range(SPLIT_ROUNDS):
         resistances = split(target_r, *tcs)
-        shapes = [unit_count(rtype, width, part_r) for rtype, width, part_r in zip(types, widths, resistances)]
-        settled = tuple(unit_tc(rtype, width, length) for rtype, width, (_, length) in zip(types, widths, shapes))
+        shapes = [unit_count(kind, width, part_r) for kind, width, part_r in zip(types, widths, resistances)]
+        settled = tuple(unit_tc(kind, width, length) for kind, width, (_, length) in zip(types, widths, shapes))
         if max(abs(new - old) for new, old in zip(settled, tcs)) < 1e-9:
             break
         tcs = settled

@@ -11,7 +11,7 @@ def check_kit(kit):
     kit_root(kit)
 
 
-def read(path, rtype=None):
+def read(path, resistor_type=None):
     """Without a fitted type the units carry a type that holds only the kit's drawing limits."""
     try:
         with open(path, "rb") as stream:
@@ -46,19 +46,20 @@ def read(path, rtype=None):
         raise CartsError(f"{path}: target_r_ohm must be positive, not {target_r}")
 
     # unit against the kit's limits
-    if rtype is None:
-        rtype = drawn_type(data["type"])
-    elif rtype.name != data["type"]:
-        raise CartsError(f"{path}: the design is of type {data['type']}, not {rtype.name}")
-    if w < rtype.w_min or l < rtype.l_min:
-        raise CartsError(f"{path}: unit {w} x {l} um is below the {rtype.name} minimum {rtype.w_min} x {rtype.l_min} um")
+    if resistor_type is None:
+        resistor_type = drawn_type(data["type"])
+    elif resistor_type.name != data["type"]:
+        raise CartsError(f"{path}: the design is of type {data['type']}, not {resistor_type.name}")
+    if w < resistor_type.w_min or l < resistor_type.l_min:
+        raise CartsError(f"{path}: unit {w} x {l} um is below the {resistor_type.name} minimum "
+                         f"{resistor_type.w_min} x {resistor_type.l_min} um")
     for key, value in (("w_um", w), ("l_um", l)):
-        if not on_grid(value, rtype.w_grid):
-            raise CartsError(f"{path}: {key} {value} is off the {rtype.w_grid} um grid")
+        if not on_grid(value, resistor_type.w_grid):
+            raise CartsError(f"{path}: {key} {value} is off the {resistor_type.w_grid} um grid")
 
     # tree of units
     try:
-        tree = parse_tree(data["tree"], Unit(rtype, w, l))
+        tree = parse_tree(data["tree"], Unit(resistor_type, w, l))
     except CartsError as error:
         raise CartsError(f"{path}: {error}") from None
     return Design(data["name"], tree, target_r, target_tc, notes=(f"kit {data['kit']}",))

@@ -34,11 +34,11 @@ def kit_model(kind="rppd", corner="typ"):
     return model
 
 
-def off_the_card(rtype, model, rel=0.01, dw_nm=2.0, zero=1e-9):
+def off_the_card(resistor_type, model, rel=0.01, dw_nm=2.0, zero=1e-9):
     """Fitted fields more than rel from the card, the width offset by more than dw_nm, and zeros by more than zero."""
     found = []
     for name, expected in model.items():
-        fitted = getattr(rtype, name)
+        fitted = getattr(resistor_type, name)
         if name == "dw":
             bad = abs(fitted - expected) * 1e3 > dw_nm
         elif expected == 0:

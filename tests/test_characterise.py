@@ -22,9 +22,9 @@ def rppd(root):
     return ch.characterise("rppd", "typ", root=root)
 
 
-def synthetic_points(rtype):
+def synthetic_points(resistor_type):
     return [
-        (l, w, float(temp), rtype.unit_resistance(w, l, temp))
+        (l, w, float(temp), resistor_type.unit_resistance(w, l, temp))
         for l in (0.5, 1, 2, 5, 10, 20)
         for w in (0.5, 1, 2, 5)
         for temp in range(-40, 130, 5)
@@ -40,34 +40,34 @@ def scaled(points, index, factor):
 
 
 def test_fit_matches_kit_model(rppd):
-    rtype, report = rppd
+    resistor_type, report = rppd
     model = kit_model()
     assert model["rsh"] == 260.0 and model["rend"] == pytest.approx(35.0) and model["dw"] == pytest.approx(0.012)
-    assert off_the_card(rtype, model) == []
-    assert (rtype.w_min, rtype.l_min, rtype.w_grid) == (0.5, 0.5, 0.005)
+    assert off_the_card(resistor_type, model) == []
+    assert (resistor_type.w_min, resistor_type.l_min, resistor_type.w_grid) == (0.5, 0.5, 0.005)
     assert abs(report["worst"]["error_pct"]) < 0.5
 
 
 @pytest.mark.parametrize("name, factor", [("rsh", 1.011), ("tc2_body", 0.989), ("tc_end", 1.011)])
 def test_card_comparison_flags_a_field_past_one_percent(rppd, name, factor):
-    rtype, _ = rppd
+    resistor_type, _ = rppd
     model = kit_model()
-    assert off_the_card(replace(rtype, **{name: model[name] * factor}), model) == [
+    assert off_the_card(replace(resistor_type, **{name: model[name] * factor}), model) == [
         f"{name} {model[name] * factor:.6g} against {model[name]:.6g}"
     ]
-    assert off_the_card(replace(rtype, tc2_end=2e-9), model) == ["tc2_end 2e-09 against 0"]
-    assert off_the_card(replace(rtype, dw=model["dw"] + 0.0021), model)[0].startswith("dw ")
+    assert off_the_card(replace(resistor_type, tc2_end=2e-9), model) == ["tc2_end 2e-09 against 0"]
+    assert off_the_card(replace(resistor_type, dw=model["dw"] + 0.0021), model)[0].startswith("dw ")
 
 
 def test_unit_against_hand_calculation(rppd, root):
-    rtype, _ = rppd
+    resistor_type, _ = rppd
     model = kit_model()
     hand = model["rsh"] * 1.44 / (0.5 + model["dw"]) + 2 * model["rend"] / 0.5
     temperatures, values = ch.simulate_unit("rppd", 0.5, 1.44, root=root)
     simulated = value_at(temperatures, values, 27.0)
     assert hand == pytest.approx(871.25, abs=0.01)
     assert simulated == pytest.approx(hand, rel=0.001)
-    assert rtype.unit_resistance(0.5, 1.44) == pytest.approx(hand, rel=0.001)
+    assert resistor_type.unit_resistance(0.5, 1.44) == pytest.approx(hand, rel=0.001)
 
 
 def test_fit_without_width_offset_fails_on_kit(root):
@@ -78,31 +78,31 @@ def test_fit_without_width_offset_fails_on_kit(root):
 
 @pytest.mark.parametrize("corner, sheet", [("bcs", 234.0), ("wcs", 286.0)])
 def test_corner_fits(root, corner, sheet):
-    rtype, report = ch.characterise("rppd", corner, root=root)
+    resistor_type, report = ch.characterise("rppd", corner, root=root)
     assert abs(report["worst"]["error_pct"]) < 0.5
-    assert rtype.rsh == pytest.approx(sheet, rel=0.01)
-    assert ch.load(root / f"rppd_{corner}.json") == rtype
+    assert resistor_type.rsh == pytest.approx(sheet, rel=0.01)
+    assert ch.load(root / f"rppd_{corner}.json") == resistor_type
 
 
 def test_br_length_against_simulated_crossing(rppd, root):
     from carts.balance import br_length
 
-    rtype, _ = rppd
+    resistor_type, _ = rppd
     short, long = 1.40, 1.48
     tc_short = end_point_tc(*ch.simulate_unit("rppd", 0.5, short, root=root))
     tc_long = end_point_tc(*ch.simulate_unit("rppd", 0.5, long, root=root))
     assert tc_short < 0 < tc_long
     crossing = short + (long - short) * (0 - tc_short) / (tc_long - tc_short)
-    assert abs(br_length(rtype, 0.5) - crossing) < 0.02
+    assert abs(br_length(resistor_type, 0.5) - crossing) < 0.02
 
 
 def test_json_round_trip(rppd, root):
-    rtype, report = rppd
+    resistor_type, report = rppd
     data = json.loads((root / "rppd_typ.json").read_text())
     assert data["worst"] == report["worst"]
     assert data["grid"]["widths"] == [0.5, 1.0, 2.0, 5.0]
     assert len(data["grid"]["lengths"]) >= 4 and len(data["grid"]["temperatures"]) == 34
-    assert ch.load(root / "rppd_typ.json") == rtype
+    assert ch.load(root / "rppd_typ.json") == resistor_type
     assert not list(root.glob(".*.tmp"))
     assert data["deck"] == str(root / "rppd_typ.cir") and (root / "rppd_typ.cir").is_file()
     assert not list(root.glob("rppd_*.run-*"))

@@ -33,10 +33,12 @@ def offered(root):
 
 @pytest.mark.parametrize("kind", ["rsil", "rhigh"])
 def test_no_balanced_unit_names_both_tcs(fits, kind):
-    rtype = fits[kind]
-    body = f"{1e6 * balance.tc_body_end_point(rtype):+.0f} ppm/C"
-    end = f"{1e6 * balance.tc_end_end_point(rtype):+.0f} ppm/C"
-    for attempt in (lambda: balance.br_length(rtype, rtype.w_min), lambda: balance.size(rtype, TARGET)):
+    resistor_type = fits[kind]
+    body = f"{1e6 * balance.tc_body_end_point(resistor_type):+.0f} ppm/C"
+    end = f"{1e6 * balance.tc_end_end_point(resistor_type):+.0f} ppm/C"
+    attempts = (lambda: balance.br_length(resistor_type, resistor_type.w_min),
+                lambda: balance.size(resistor_type, TARGET))
+    for attempt in attempts:
         with pytest.raises(CartsError, match="no balanced unit") as caught:
             attempt()
         message = str(caught.value)

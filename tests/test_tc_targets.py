@@ -7,8 +7,8 @@ from carts.model import CartsError
 
 @pytest.fixture(scope="module")
 def rppd(tmp_path_factory):
-    rtype, _ = characterise("rppd", "typ", root=str(tmp_path_factory.mktemp("fit")))
-    return rtype
+    resistor_type, _ = characterise("rppd", "typ", root=str(tmp_path_factory.mktemp("fit")))
+    return resistor_type
 
 
 # Hand calculation at W 0.5 um for +50 ppm/C. The body's end-point TC is

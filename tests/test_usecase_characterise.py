@@ -27,13 +27,13 @@ def test_kit_width_offsets():
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("kind", TYPES)
 def test_fit_with_width_offset(root, kind, corner):
-    rtype, report = ch.characterise(kind, corner, root=root)
+    resistor_type, report = ch.characterise(kind, corner, root=root)
     model = kit_model(kind, corner)
     assert abs(report["worst"]["error_pct"]) <= 100 * ch.FIT_LIMIT
     assert set(model) == set(ch.FITTED)
-    assert off_the_card(rtype, model) == []
+    assert off_the_card(resistor_type, model) == []
     saved = json.loads((root / f"{kind}_{corner}.json").read_text())
-    assert saved["worst"] == report["worst"] and saved["fields"]["dw"] == rtype.dw
+    assert saved["worst"] == report["worst"] and saved["fields"]["dw"] == resistor_type.dw
 
 
 @pytest.mark.parametrize("corner", CORNERS)
