@@ -9,7 +9,7 @@ from .balance import VALUE_GOAL, VALUE_LIMIT, unit_width
 from .balance import end_point_tc as unit_tc
 from .files import write_atomic
 from .kit import KIT, RESISTOR_CORNERS, kit_root, resistor_corner
-from .model import CartsError, number
+from .model import CartsError, is_cell_name, number
 from .tc import T_REF, end_point_tc, value_at
 
 POSITIVE = "rsil"
@@ -130,7 +130,7 @@ def rank(target_r, parts):
 
 def size(target_r, positive, negative, w=None, name="carts_composite"):
     target_r = _target(target_r)
-    if not isinstance(name, str) or not name.isidentifier():
+    if not is_cell_name(name):
         raise CartsError(f"composite: name {name!r} is not a cell name")
 
     # unit widths

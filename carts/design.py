@@ -1,8 +1,9 @@
 import tomllib
 
+from . import balance
 from .files import write_atomic
 from .kit import KIT, kit_root, micron, on_grid, resistor, resistor_limits
-from .model import CartsError, Design, ResistorType, Unit, format_tree, number, parse_tree, units
+from .model import CartsError, Design, ResistorType, Unit, format_tree, is_cell_name, number, parse_tree, units
 
 FIELDS = ("name", "kit", "type", "target_r_ohm", "target_tc_ppm", "w_um", "l_um", "tree")
 
@@ -33,9 +34,19 @@ def read(path, resistor_type=None):
     for key in ("name", "kit", "type", "tree"):
         if not isinstance(data[key], str) or not data[key].strip():
             raise CartsError(f"{path}: {key} must be a non-empty string")
-    if not data["name"].isidentifier():
+    if not is_cell_name(data["name"]):
         raise CartsError(f"{path}: name {data['name']!r} is not a cell name")
-    check_kit(data["kit"])
+
+    # kit and type
+    try:
+        check_kit(data["kit"])
+    except CartsError as error:
+        raise CartsError(f"{path}: {error}") from None
+    try:
+        pcell = resistor(data["type"]).pcell
+    except CartsError as error:
+        raise CartsError(f"{path}: type: {error}") from None
+    limits = resistor_limits(pcell)
 
     # sizes and target
     w, l, target_r, target_tc = (number(data[key], f"{path}: {key}")
@@ -57,16 +68,21 @@ def read(path, resistor_type=None):
         if not on_grid(value, resistor_type.w_grid):
             raise CartsError(f"{path}: {key} {value} is off the {resistor_type.w_grid} um grid")
 
+    # The PCell takes no larger unit, and KLayout overflows its coordinates on a far larger one.
+    for key, value, largest, rule in (("w_um", w, limits["w_max"], "maxW"), ("l_um", l, limits["l_max"], "maxL")):
+        if value > largest:
+            raise CartsError(f"{path}: {key} {value:.10g} is above {largest:g} um, the kit's {pcell}_{rule}")
+
     # tree of units
     try:
-        tree = parse_tree(data["tree"], Unit(resistor_type, w, l))
+        tree = parse_tree(data["tree"], Unit(resistor_type, w, l), max_units=balance.MAX_UNITS)
     except CartsError as error:
         raise CartsError(f"{path}: {error}") from None
     return Design(data["name"], tree, target_r, target_tc, notes=(f"kit {data['kit']}",))
 
 
 def drawn_type(name):
-    limits = resistor_limits(name)
+    limits = resistor_limits(resistor(name).pcell)
     nan = float("nan")
     return ResistorType(name, nan, nan, nan, nan, nan, nan, limits["w_min"], limits["l_min"], limits["w_grid"])
 

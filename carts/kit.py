@@ -97,11 +97,13 @@ def _tech_value(params, key, scale):
 
 
 def resistor_limits(pcell, kit=KIT):
-    """Minimum W and L, the drawing grid and the default PCell bend count and poly spacing, in um."""
+    """Least and largest W and L, the drawing grid and the default PCell bend count and poly spacing, in um."""
     params = tech_params(kit)
     limits = {
         "w_min": _tech_value(params, f"{pcell}_minW", 1e6),
         "l_min": _tech_value(params, f"{pcell}_minL", 1e6),
+        "w_max": _tech_value(params, f"{pcell}_maxW", 1e6),
+        "l_max": _tech_value(params, f"{pcell}_maxL", 1e6),
         "w_grid": _tech_value(params, "grid", 1.0),
         "b": int(_tech_value(params, f"{pcell}_defB", 1.0)),
         "ps": _tech_value(params, f"{pcell}_defPS", 1e6),
