@@ -1,6 +1,6 @@
 from fractions import Fraction
 
-from .model import CartsError
+from .model import CartsError, Parallel, Series
 
 LIMIT = 8
 
@@ -23,6 +23,22 @@ def trees(leaves):
                     made.append((total, below and total < 1))
                     both = left * right / total
                     made.append((both, below and both < 1))
+        every.append(made)
+    return every[leaves]
+
+
+def shapes(leaves, unit):
+    """The trees that trees() counts, in its order, as series and parallel pairs of unit."""
+    if not 1 <= leaves <= LIMIT:
+        raise CartsError(f"brute force covers 1 to {LIMIT} units, not {leaves}")
+    every = [[], [unit]]
+    for size in range(2, leaves + 1):
+        made = []
+        for left_size in range(1, size):
+            for left in every[left_size]:
+                for right in every[size - left_size]:
+                    made.append(Series((left, right)))
+                    made.append(Parallel((left, right)))
         every.append(made)
     return every[leaves]
 

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from .model import CartsError, NoBalancedUnit
+from .model import CartsError, NoBalancedUnit, is_cell_name
 
 
 class _Parser(argparse.ArgumentParser):
@@ -56,10 +56,10 @@ def parser():
     size.add_argument("--mode", default="restricted", help="residual search, restricted (every part below one BR) or free")
     size.add_argument("--units", help="largest unit count of the residual (default the mode's limit)")
 
-    build = commands.add_parser("build", help="write the netlist, CDL and GDS of a design file")
+    build = commands.add_parser("build", help="write the netlist, CDL, xschem symbol and GDS of a design file")
     build.add_argument("design")
     build.add_argument("--build", default="build")
-    build.add_argument("--no-gds", action="store_true", help="write the netlists only")
+    build.add_argument("--no-gds", action="store_true", help="write the netlists and the symbol only")
 
     residual = commands.add_parser("residual", help="find the series/parallel residual nearest a fraction of one BR")
     residual.add_argument("fraction", help="target residual in BR, between 0 and 1")
@@ -113,7 +113,7 @@ def run_size(arguments):
     if arguments.type is None or arguments.r is None:
         raise CartsError("size needs --type and --r, or --like DESIGN.toml")
     check_kit(arguments.kit)
-    if not arguments.name.isidentifier():
+    if not is_cell_name(arguments.name):
         raise CartsError(f"name {arguments.name!r} is not a cell name")
 
     # fitted type
@@ -151,26 +151,32 @@ def offer_composite(error, arguments):
 
 
 def run_build(arguments):
-    from . import design, netlist
+    from . import design, netlist, symbol
     from .files import write_atomic
 
-    # netlist and CDL
+    # every view in memory first
     sized = design.read(arguments.design)
     spice = os.path.join(arguments.build, "spice", f"{sized.name}.spice")
     cdl = os.path.join(arguments.build, "spice", f"{sized.name}.cdl")
-    texts = {spice: netlist.spice(sized), cdl: netlist.cdl(sized)}
-    for path, text in texts.items():
-        write_atomic(path, text)
-    written = list(texts)
+    xschem = os.path.join(arguments.build, "xschem", f"{sized.name}.sym")
+    texts = {spice: netlist.spice(sized), cdl: netlist.cdl(sized), xschem: symbol.text(sized)}
 
-    # GDS unless skipped
+    # Draw the GDS before the other views are written, so that a design that cannot be drawn leaves no view.
+    written = []
     if not arguments.no_gds:
         from . import layout
 
         gds = os.path.join(arguments.build, "gds", f"{sized.name}.gds")
-        layout.build_gds(sized, gds)
+        try:
+            layout.build_gds(sized, gds)
+        except CartsError as error:
+            raise CartsError(f"{arguments.design}: {error}") from None
         written.append(gds)
-    print("wrote " + " ".join(written))
+
+    # netlist, CDL and symbol
+    for path, text in texts.items():
+        write_atomic(path, text)
+    print("wrote " + " ".join(list(texts) + written))
 
 
 def run_residual(arguments):

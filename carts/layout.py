@@ -1,6 +1,5 @@
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,14 +8,11 @@ from pathlib import Path
 
 from .files import write_atomic
 from .kit import KIT, kit_root, layout_rules, resistor_limits
-from .model import CartsError, series_groups, units
+from .model import CartsError, arranged, is_cell_name, units
 
 SCRIPT = Path(__file__).resolve().parent / "klayout" / "resistor_array.py"
 KLAYOUT = "klayout"
-RULES = ("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c")
-
-_CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-
+RULES = ("grid", "Cnt_a", "Cnt_b", "Sal_b", "Sal_c", "EXTB_c", "V1_a", "V1_c1", "Vn_a", "Vn_c1")
 
 def _on_grid(value, what, grid):
     nanometres = round(value * 1000)
@@ -31,11 +27,11 @@ def layout_data(design, kit=KIT):
 
 def array_data(name, tree, kit=KIT):
     """The design file of the array of a tree's units, which the resistor-array script draws."""
-    if not _CELL_NAME.match(name):
+    if not is_cell_name(name):
         raise CartsError(f"layout: {name!r} is not a usable cell name")
 
     # one unit size throughout
-    groups = series_groups(tree)
+    placed = arranged(tree)
     every = units(tree)
     first = every[0]
     if any(unit != first for unit in every):
@@ -53,7 +49,7 @@ def array_data(name, tree, kit=KIT):
         "l_um": _on_grid(first.l, "L", rules["grid"]),
         "bends": limits["b"],
         "ps_um": limits["ps"],
-        "groups": groups,
+        "slots": [[unit.bottom, unit.top] for unit in placed],
         "rules_nm": rules,
     }
 
@@ -99,11 +95,21 @@ def run_script(script, gds, variables):
 
 
 def build_gds(design, path=None):
+    """Draw a design's array into path, with the array's design file in the layout folder beside its folder.
+
+    The design file is put in place only with the GDS, so that a design that cannot be drawn leaves neither.
+    """
     data = layout_data(design)
     gds = Path(path) if path else Path("build/gds") / f"{design.name}.gds"
-    design_file = Path("build/layout") / f"{design.name}.json"
-    write_atomic(str(design_file), json.dumps(data, indent=1) + "\n")
-    return run_script(SCRIPT, gds, {"design": design_file})
+    design_file = gds.parent.parent / "layout" / f"{design.name}.json"
+    pending = design_file.with_name(f".{design.name}.{os.getpid()}.json")
+    write_atomic(str(pending), json.dumps(data, indent=1) + "\n")
+    try:
+        run_script(SCRIPT, gds, {"design": pending})
+        os.replace(pending, design_file)
+    finally:
+        pending.unlink(missing_ok=True)
+    return gds
 
 
 def build_block(script, gds, resistor):

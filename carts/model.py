@@ -12,6 +12,11 @@ class NoBalancedUnit(CartsError):
     """A type whose body and ends drift the same way, for which the sizer offers a composite."""
 
 
+def is_cell_name(name):
+    """Whether name can name a cell in SPICE, CDL, GDS and LEF alike."""
+    return isinstance(name, str) and name.isascii() and name.isidentifier()
+
+
 def number(value, what, positive=False):
     if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
             or (positive and value <= 0)):
@@ -92,17 +97,63 @@ def value_in_units(tree):
     return 1 / sum((1 / value for value in values), Fraction(0))
 
 
-def series_groups(tree):
-    """The groups of a tree in series from one end to the other, each a count of units in parallel."""
+def flattened(tree):
+    """The tree with series parts of a series and parallel parts of a parallel group spliced into their parent."""
     if isinstance(tree, Unit):
-        return [1]
-    if isinstance(tree, Parallel):
-        if tree.parts and all(isinstance(part, Unit) for part in tree.parts):
-            return [len(tree.parts)]
-        raise CartsError(f"a parallel group must hold units only, not {format_tree(tree)}")
-    if isinstance(tree, Series) and tree.parts:
-        return [size for part in tree.parts for size in series_groups(part)]
-    raise CartsError(f"cannot place {tree!r}")
+        return tree
+    if not isinstance(tree, (Series, Parallel)) or not tree.parts:
+        raise CartsError(f"cannot place {tree!r}")
+    parts = []
+    for part in (flattened(part) for part in tree.parts):
+        parts.extend(part.parts if type(part) is type(tree) else (part,))
+    return parts[0] if len(parts) == 1 else type(tree)(tuple(parts))
+
+
+@dataclass(frozen=True, slots=True)
+class Placed:
+    """A unit of a tree with its two nets, a and b, and the nets on its bottom and top heads in the layout."""
+
+    unit: Unit
+    a: str
+    b: str
+    bottom: str
+    top: str
+
+
+def arranged(tree, first="A", last="B"):
+    """The units of a tree in order from first to last, each with its nets.
+
+    Internal nets are n1, n2 and so on in the order in which their series strings are met. A series string turns
+    at each part, so that neighbouring parts share a net on the same side of the row: the first part has the
+    string's first net below, the second has its shared net above, and so on. The parts of a parallel group keep
+    the group's orientation.
+    """
+    placed = []
+    count = 0
+
+    def visit(node, a, b, below):
+        nonlocal count
+        if isinstance(node, Unit):
+            placed.append(Placed(node, a, b, below, b if below == a else a))
+            return
+        if isinstance(node, Parallel):
+            for part in node.parts:
+                visit(part, a, b, below)
+            return
+
+        # series string, turning at each part
+        nets = [a] + [f"n{count + index}" for index in range(1, len(node.parts))] + [b]
+        count += len(node.parts) - 1
+        forward = below == a
+        for index, part in enumerate(node.parts):
+            low, high = nets[index], nets[index + 1]
+            if forward == (index % 2 == 0):
+                visit(part, low, high, low)
+            else:
+                visit(part, low, high, high)
+
+    visit(flattened(tree), first, last, first)
+    return placed
 
 
 def format_tree(tree):
@@ -123,30 +174,41 @@ def format_tree(tree):
 
 _TOKEN = re.compile(r"\s*(?:(\d+)\s*\*\s*)?([usp])\s*(\(?)")
 
+# Every walk over a tree recurses once a level and Python stops near 1000 frames, so refuse deeper
+# nesting while reading. A tree that the sizer writes nests no deeper than its residual holds units.
+MAX_DEPTH = 100
 
-def parse_tree(text, unit):
+
+def parse_tree(text, unit, max_units=None):
     """Reads the tree grammar of a design file: u, s(...), p(...) and N*x for N copies of x."""
     position = 0
 
-    def node():
+    def node(depth):
         nonlocal position
         match = _TOKEN.match(text, position)
         if not match:
             raise CartsError(f"tree: cannot read {text[position:position + 20]!r}")
         repeat = int(match.group(1) or 1)
+        if repeat < 1:
+            raise CartsError(f"tree: a count must be at least 1, not {repeat}")
         kind = match.group(2)
         position = match.end()
         if kind == "u":
             if match.group(3):
                 raise CartsError("tree: a unit 'u' takes no parts")
-            return [unit] * repeat
+            return counted([unit], 1, repeat)
 
         # parts to the bracket
         if not match.group(3):
             raise CartsError(f"tree: '{kind}' needs a list of parts in brackets")
+        if depth == MAX_DEPTH:
+            raise CartsError(f"tree: nested deeper than {MAX_DEPTH} brackets")
         parts = []
+        count = 0
         while True:
-            parts.extend(node())
+            nodes, each = node(depth + 1)
+            parts.extend(nodes)
+            count += each * len(nodes)
             rest = text[position:].lstrip()
             position = len(text) - len(rest)
             if rest.startswith(","):
@@ -157,15 +219,20 @@ def parse_tree(text, unit):
                 break
             raise CartsError(f"tree: expected ',' or ')' at {rest[:20]!r}")
         group = (Series if kind == "s" else Parallel)(tuple(parts))
-        return [group] * repeat
+        return counted([group], count, repeat)
+
+    # Count the units before repeating a part, since a count such as 10**12 would fill the memory.
+    def counted(nodes, each, repeat):
+        if max_units is not None and each * repeat > max_units:
+            raise CartsError(f"tree: more than {max_units} units")
+        return nodes * repeat, each
 
     # whole text as one tree
     if not text.strip():
         raise CartsError("tree: empty")
-    nodes = node()
+    nodes, _ = node(0)
     if text[position:].strip():
         raise CartsError(f"tree: unexpected {text[position:].strip()[:20]!r} after the tree")
     if len(nodes) != 1:
         return Series(tuple(nodes))
     return nodes[0]
-

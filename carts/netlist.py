@@ -4,7 +4,7 @@ import jinja2
 
 from .design import design_unit, unit_fields
 from .kit import KIT
-from .model import CartsError, series_groups
+from .model import CartsError, arranged
 
 PORTS = ["A", "B", "SUB"]
 DUMMIES = 2
@@ -28,7 +28,8 @@ def _string(groups):
 def unit_lines(design, kit=KIT):
     first = design_unit(design)
     fields = unit_fields(first.type.name, first.w, first.l, kit)
-    return _string([(fields, count) for count in series_groups(design.tree)])
+    return [{**fields, "index": index, "a": unit.a, "b": unit.b}
+            for index, unit in enumerate(arranged(design.tree), 1)]
 
 
 def composite_lines(composite, kit=KIT):

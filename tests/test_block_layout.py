@@ -423,7 +423,8 @@ def test_resistors_hang_below_the_buses_with_rb_at_the_array_edge(rules, array_r
 def test_rb_is_carts_rzt_unit_in_series():
     data = block.base_feed_data("cgm_bias_rb", schematic.RB_UNITS)
     unit = design.design_unit(design.read(str(ROOT / "designs" / "carts_rzt.toml")))
-    assert data == {**layout.array_data("cgm_bias_rb", unit), "groups": [1] * schematic.RB_UNITS}
+    assert data == {**layout.array_data("cgm_bias_rb", unit), "slots": data["slots"]}
+    assert len(data["slots"]) == schematic.RB_UNITS and "B" in data["slots"][-1]
     assert (data["w_um"], data["l_um"]) == (unit.w, unit.l)
 
 

@@ -10,7 +10,8 @@ from carts.checks.layers import layer_numbers, text_layers
 from carts.layout import RULES
 
 # layers from the LVS definitions
-LAYERS = layer_numbers(["activ_drw", "cont_drw", "metal1_drw", "metal1_pin", "psd_drw", "polyres_drw"])
+LAYERS = layer_numbers(["activ_drw", "cont_drw", "metal1_drw", "metal1_pin", "psd_drw", "polyres_drw", "via1_drw",
+                        "metal2_drw", "via2_drw", "metal3_drw"])
 ACTIV = LAYERS["activ_drw"]
 CONT = LAYERS["cont_drw"]
 METAL1 = LAYERS["metal1_drw"]
@@ -18,6 +19,10 @@ METAL1_PIN = LAYERS["metal1_pin"]
 METAL1_TEXT = text_layers(["metal1_text"])["metal1_text"]
 PSD = LAYERS["psd_drw"]
 POLYRES = LAYERS["polyres_drw"]
+VIA1 = LAYERS["via1_drw"]
+METAL2 = LAYERS["metal2_drw"]
+VIA2 = LAYERS["via2_drw"]
+METAL3 = LAYERS["metal3_drw"]
 
 # The ring's margins are this layout's own choice, wider than the kit's Cnt.c, M1.c1 and pSD.c1.
 CONT_ENCLOSURE = 100
@@ -25,6 +30,12 @@ PSD_ENCLOSURE = 100
 
 # head label text size
 HEAD_LABEL_SIZE = 100
+
+# Tracks, stubs and feedthroughs are 0.3 um wide, so that they enclose a cut by more than the endcap enclosures
+# V1.c1 and Vn.c1 on every side and stay no wider than the wide-metal width of any metal.
+ROUTE_WIDTH = 300
+TRACK_PITCH = 600
+TRACK_OFFSET = 450
 
 
 def box(left, bottom, right, top):
@@ -38,9 +49,12 @@ def floor_to_grid(value, grid):
 def read_design(path):
     with open(path) as handle:
         design = json.load(handle)
-    groups = design["groups"]
-    if not groups or any(int(size) < 1 for size in groups):
-        raise ValueError(f"design {path}: groups must be a list of positive counts")
+    slots = design["slots"]
+    if not slots or any(len(nets) != 2 or "SUB" in nets or nets[0] == nets[1] for nets in slots):
+        raise ValueError(f"design {path}: slots must be a list of two different nets other than SUB")
+    ends = {net for nets in slots for net in nets}
+    if not {"A", "B"} <= ends:
+        raise ValueError(f"design {path}: the slots do not reach both ports A and B")
     if design["device"] != "rppd":
         raise ValueError(f"design {path}: device {design['device']} has no layout here")
     missing = [key for key in RULES if key not in design["rules_nm"]]
@@ -68,24 +82,10 @@ def unit_cell(layout, width, length, bends, ps):
     return cell, heads[0], heads[1]
 
 
-def head_nets(groups):
+def head_nets(slots):
     """Nets on the bottom and top heads of each slot, dummies included."""
-    bottom = ["SUB"]
-    top = ["SUB"]
-    last = len(groups) - 1
-    for index, size in enumerate(groups):
-        entry = "A" if index == 0 else f"n{index}"
-        outlet = "B" if index == last else f"n{index + 1}"
-
-        # serpentine, even groups entering below
-        if index % 2 == 0:
-            bottom += [entry] * size
-            top += [outlet] * size
-        else:
-            bottom += [outlet] * size
-            top += [entry] * size
-    bottom.append("SUB")
-    top.append("SUB")
+    bottom = ["SUB"] + [nets[0] for nets in slots] + ["SUB"]
+    top = ["SUB"] + [nets[1] for nets in slots] + ["SUB"]
     return bottom, top
 
 
@@ -95,6 +95,50 @@ def runs(nets):
         if index == len(nets) or nets[index] != nets[start]:
             yield nets[start], start, index - 1
             start = index
+
+
+def routes(bottom, top):
+    """Tracks of the nets that Metal1 straps alone cannot join, and the feedthroughs between the two sides.
+
+    A net gets a track on a side where it has more than one run of heads, or where it also has heads on the other
+    side. Places along the row are in half slots, 2 s for the head of slot s and 2 g + 1 for the gap after slot g.
+    Each track is a dict of net, side, level, the slots of its stubs and its span. Tracks of one side share a level
+    only when their spans keep one half slot apart.
+    """
+    sides = {"bottom": bottom, "top": top}
+    found = {side: {} for side in sides}
+    for side, nets in sides.items():
+        for net, first, _ in runs(nets):
+            if net != "SUB":
+                found[side].setdefault(net, []).append(first)
+    crossing = sorted(set(found["bottom"]) & set(found["top"]),
+                      key=lambda net: (min(found["bottom"][net] + found["top"][net]), net))
+
+    # one free gap for each feedthrough, nearest the net's heads
+    feedthroughs = {}
+    for net in crossing:
+        heads = found["bottom"][net] + found["top"][net]
+        middle = sum(heads) / len(heads)
+        free = [gap for gap in range(len(bottom) - 1) if gap not in feedthroughs.values()]
+        feedthroughs[net] = min(free, key=lambda gap: (abs(gap + 0.5 - middle), gap))
+
+    # tracks packed into levels from the left
+    tracks = []
+    for side in sides:
+        wanted = [(net, stubs) for net, stubs in found[side].items() if len(stubs) > 1 or net in feedthroughs]
+        spans = []
+        for net, stubs in wanted:
+            places = [2 * slot for slot in stubs] + ([2 * feedthroughs[net] + 1] if net in feedthroughs else [])
+            spans.append((min(places), max(places), net, stubs))
+        ends = []
+        for low, high, net, stubs in sorted(spans):
+            level = next((index for index, end in enumerate(ends) if end < low), len(ends))
+            if level == len(ends):
+                ends.append(high)
+            else:
+                ends[level] = high
+            tracks.append({"net": net, "side": side, "level": level, "stubs": stubs, "span": (low, high)})
+    return tracks, feedthroughs
 
 
 def add_label(top, layout, text, head, grid):
@@ -149,12 +193,61 @@ def draw_ring(top, layout, rules, core):
     return inner, outer
 
 
+def draw_routes(top, layout, tracks, feedthroughs, head, pitch, rules):
+    """Stubs, tracks and feedthroughs of the nets that the straps leave apart, and their outline."""
+    for name in ("V1", "Vn"):
+        if ROUTE_WIDTH < rules[f"{name}_a"] + 2 * rules[f"{name}_c1"]:
+            raise RuntimeError(f"a route of {ROUTE_WIDTH} nm cannot enclose a cut of {name}_a by {name}_c1")
+    grid = rules["grid"]
+    half = ROUTE_WIDTH // 2
+    center = floor_to_grid((head(0, "top").left + head(0, "top").right) // 2, grid)
+    gap = floor_to_grid(pitch // 2, grid)
+
+    def place(position):
+        return center + (position // 2) * pitch + (gap if position % 2 else 0)
+
+    def track_y(side, level):
+        if side == "top":
+            return head(0, "top").top + TRACK_OFFSET + level * TRACK_PITCH
+        return head(0, "bottom").bottom - TRACK_OFFSET - level * TRACK_PITCH
+
+    def cut(layer, x, y, size):
+        top.shapes(layout.layer(*layer)).insert(box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+
+    outline = pya.Box()
+    ends = {}
+    for track in tracks:
+        y = track_y(track["side"], track["level"])
+        low, high = track["span"]
+        shape = box(place(low) - half, y - half, place(high) + half, y + half)
+        top.shapes(layout.layer(*METAL2)).insert(shape)
+        outline += shape
+
+        # stub and cut on each run
+        for slot in track["stubs"]:
+            x = place(2 * slot)
+            end = head(slot, track["side"])
+            reach = y + half if track["side"] == "top" else y - half
+            top.shapes(layout.layer(*METAL1)).insert(box(x - half, end.center().y, x + half, reach))
+            cut(VIA1, x, y, rules["V1_a"])
+        if track["net"] in feedthroughs:
+            ends.setdefault(track["net"], []).append(y)
+
+    # feedthroughs on Metal3
+    for net, gap_slot in feedthroughs.items():
+        x = place(2 * gap_slot + 1)
+        low, high = min(ends[net]), max(ends[net])
+        top.shapes(layout.layer(*METAL3)).insert(box(x - half, low - half, x + half, high + half))
+        for y in (low, high):
+            cut(VIA2, x, y, rules["Vn_a"])
+    return outline
+
+
 def draw(layout, design, labels=True):
     """Draw the array as a new cell of layout. Return it with the boxes of its ports A, B and SUB and the inside
     edge of its ring."""
     width = round(design["w_um"] * 1000)
     length = round(design["l_um"] * 1000)
-    groups = [int(size) for size in design["groups"]]
     rules = {key: int(design["rules_nm"][key]) for key in RULES}
 
     top = layout.create_cell(design["name"])
@@ -164,7 +257,7 @@ def draw(layout, design, labels=True):
     unit_pitch = width + 2 * rules["Sal_c"] + rules["Sal_b"]
 
     # units with end dummies
-    bottom_nets, top_nets = head_nets(groups)
+    bottom_nets, top_nets = head_nets(design["slots"])
     slots = len(bottom_nets)
     for slot in range(slots):
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(slot * unit_pitch, 0)))
@@ -172,14 +265,16 @@ def draw(layout, design, labels=True):
     def head(slot, side):
         return (bottom_head if side == "bottom" else top_head).moved(slot * unit_pitch, 0)
 
-    # straps and group bars
+    # straps over neighbouring heads
     metal1 = top.shapes(layout.layer(*METAL1))
     for side, nets in (("bottom", bottom_nets), ("top", top_nets)):
         for net, first, last in runs(nets):
             if net != "SUB" and last > first:
                 metal1.insert(head(first, side) + head(last, side))
 
-    core = pya.Box()
+    # tracks for the rest
+    tracks, feedthroughs = routes(bottom_nets, top_nets)
+    core = draw_routes(top, layout, tracks, feedthroughs, head, unit_pitch, rules)
     for slot in range(slots):
         core += cell.bbox().moved(slot * unit_pitch, 0)
     inner, outer = draw_ring(top, layout, rules, core)
@@ -191,14 +286,15 @@ def draw(layout, design, labels=True):
         high = head(slot, "top")
         metal1.insert(box(high.left, high.bottom, high.right, outer.top))
 
-    # port boxes
+    # ports at the string's ends
     grid = rules["grid"]
-    last_side = "top" if len(groups) % 2 else "bottom"
     center = floor_to_grid((inner.left + inner.right) // 2, grid)
     half = ring_width(rules) // 2
+    first = min(slot for slot in range(slots) if "A" in (bottom_nets[slot], top_nets[slot]))
+    last = max(slot for slot in range(slots) if "B" in (bottom_nets[slot], top_nets[slot]))
     ports = {
-        "A": head(bottom_nets.index("A"), "bottom"),
-        "B": head(slots - 2, last_side),
+        "A": head(first, "bottom" if bottom_nets[first] == "A" else "top"),
+        "B": head(last, "bottom" if bottom_nets[last] == "B" else "top"),
         "SUB": box(center - half, outer.bottom, center + half, inner.bottom),
     }
     if labels:
