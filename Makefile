@@ -2,11 +2,15 @@ PYTHON ?= python3
 VENV := .venv
 CARTS := $(VENV)/bin/python -m carts.cli
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
-DESIGNS := carts_rzt
+DESIGNS := carts_rzt carts_nested
 LVS_CELLS := $(DESIGNS) cgm_bias
-LAYOUTS := carts_rzt cgm_bias
+LAYOUTS := $(DESIGNS) cgm_bias
 CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
+CONFIGS := $(CONFIG) signoff/carts_var.toml
+
+# the nested example keeps the search mode and unit width that it was sized with
+SIZE_carts_nested := --mode free --w 0.5
 
 .PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
 
@@ -24,9 +28,8 @@ characterise: venv
 
 # size each design again from its target, beside the pinned file that the build reads
 size: venv
-	@for design in $(DESIGNS); do \
-		$(CARTS) size --like designs/$$design.toml --fit build/characterise/rppd_typ.json --out build/designs/$$design.toml || exit 1; \
-	done
+	$(foreach design,$(DESIGNS),$(CARTS) size --like designs/$(design).toml $(SIZE_$(design)) \
+		--fit build/characterise/rppd_typ.json --out build/designs/$(design).toml &&) true
 
 build: venv
 	@for design in $(DESIGNS); do \
@@ -41,7 +44,7 @@ layout: venv
 
 # the LEF abstracts of the built layouts
 lef: venv
-	$(VENV)/bin/python -m carts.lef build/gds/carts_rzt.gds carts_rzt build/lef/carts_rzt.lef
+	$(foreach design,$(DESIGNS),$(VENV)/bin/python -m carts.lef build/gds/$(design).gds $(design) build/lef/$(design).lef &&) true
 	$(VENV)/bin/python -m carts.lef build/gds/cgm_bias.gds cgm_bias build/lef/cgm_bias.lef --input IN --output OUT
 
 # the netlist that sign-off simulates, with the wiring's resistance and capacitance
@@ -64,7 +67,7 @@ picture:
 		-rd png=doc/cgm_bias_layout.png -rd width=1400 -rd height=1100
 
 signoff: venv
-	$(RUN) signoff run $(CONFIG)
+	$(foreach config,$(CONFIGS),$(RUN) signoff run $(config) &&) true
 
 test-unit: venv
 	$(VENV)/bin/python -m pytest -q
@@ -110,13 +113,14 @@ test:
 refresh-views:
 	@for design in $(DESIGNS); do \
 		cp build/spice/$$design.spice cells/$$design.spice; \
+		cp build/xschem/$$design.sym cells/$$design.sym; \
 		cp build/designs/$$design.toml designs/$$design.toml; \
 	done
 	cp build/spice/cgm_bias.spice cells/cgm_bias.spice
 	cp build/typical.inc blocks/cgm_bias/cgm_bias.typical.inc
 	mkdir -p model lef
 	cp build/va/carts_rzt.va model/carts_rzt.va
-	cp build/lef/carts_rzt.lef build/lef/cgm_bias.lef lef/
+	cp $(DESIGNS:%=build/lef/%.lef) build/lef/cgm_bias.lef lef/
 
 # copy of the locked specification, never edited here
 lock:

@@ -47,7 +47,7 @@ PARTS = {
     "carts:next:mc_yield": make_rule("mc-yield"),
     "carts:next:every_tree": every(*(cell(name, config="carts_var")
                                      for name in ("carts_nested", "carts_rsil", "carts_rhigh", "carts_composite"))),
-    "carts:view:xschem_symbol": files("carts/templates/resistor.sym.j2", "cells/carts_rzt.sym"),
+    "carts:view:xschem_symbol": files("carts/symbol.py", "carts/templates/resistor.sym.j2", "cells/carts_rzt.sym"),
     "carts:fault:tc_sign_dropped": fault("tc_sign_dropped", config="carts_var"),
     "carts:fault:trim_bit_stuck": fault("trim_bit_stuck", config="cgm_bias_trim"),
     "carts:study:corner_robust": files("doc/corner_robust.rst"),

@@ -50,7 +50,7 @@ The table below is read from ``build/signoff/cgm_bias/spec/table.md`` of the run
 Normal use
 ----------
 
-``make`` characterises rppd from the kit's models, sizes each design in ``designs/`` again from its target into ``build/designs/``, and builds the netlist, CDL and GDS of the pinned design files. A new resistor is made in three steps.
+``make`` characterises rppd from the kit's models, sizes each design in ``designs/`` again from its target into ``build/designs/``, and builds the netlist, CDL, xschem symbol and GDS of the pinned design files. A new resistor is made in three steps.
 
 .. code-block:: sh
 
@@ -79,7 +79,7 @@ Only the options in square brackets may be left out. ``carts size`` needs ``--ty
    * - ``carts residual FRACTION [--units N] [--mode restricted|free] [--tolerance BR]``
      - a table of the nearest residual values to a fraction of one BR, with a row for each unit count that comes nearer
    * - ``carts build DESIGN.toml [--build FOLDER] [--no-gds]``
-     - ``NAME.spice`` and ``NAME.cdl`` in ``build/spice/`` and ``NAME.gds`` in ``build/gds/``
+     - ``NAME.spice`` and ``NAME.cdl`` in ``build/spice/``, ``NAME.sym`` in ``build/xschem/`` and ``NAME.gds`` in ``build/gds/``
 
 The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits seven parameters, the sheet resistance, the end resistance, the body's TC and TC2, the ends' TC and TC2 and the body width offset, and refuses a fit whose worst point is more than 0.5 % off. ``--fit`` takes such a characterisation file in place of a new run. Without it, ``carts size`` reuses the fit in ``build/characterise/``, or in the folder that ``--root`` names, when that fit names the same kit, type and corner, and characterises once otherwise. A stored fit that names another kit, type or corner, or cannot be read, stops the run with a one-line error and is left in place. Each characterisation simulates in a run folder of its own and writes its fit under a temporary name, so several sizes started at once do not clash.
 
@@ -88,7 +88,7 @@ The types are rppd, rsil and rhigh. Characterisation sweeps each type over six l
 Views of a resistor
 -------------------
 
-Besides the netlist, CDL and GDS that ``carts build`` writes, ``make views`` writes two views of carts_rzt from its layout, a LEF abstract for placing it and a Verilog-A model for simulating it without its units. The block cgm_bias gets a LEF abstract too.
+Besides the netlist, CDL, xschem symbol and GDS that ``carts build`` writes, ``make views`` writes two views of carts_rzt from its layout, a LEF abstract for placing it and a Verilog-A model for simulating it without its units. The block cgm_bias gets a LEF abstract too.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,67 @@ Besides the netlist, CDL and GDS that ``carts build`` writes, ``make views`` wri
      - ``openvaf build/va/carts_rzt.va -o build/va/carts_rzt.osdi``
 
 ``make refresh-views`` copies the LEF files and the model to their committed places, and sign-off holds each committed copy equal to the one just built.
+
+Layout of a tree
+~~~~~~~~~~~~~~~~
+
+``carts build`` draws any series/parallel tree of rppd units of one size. The units stand in one row at one pitch, the width plus twice Sal.c plus Sal.b, with a dummy unit at each end whose heads are tied to the guard ring, so that every unit sees the same neighbours. The row follows the tree from A to B. A series string turns at each of its parts, so that neighbouring parts share a net on the same side of the row, and the parts of a parallel group keep the group's orientation. Heads of one net that stand side by side on one side of the row are joined by a Metal1 strap over them.
+
+Where a net has heads apart from each other on one side, or heads on both sides, it gets a Metal2 track on that side, above the top heads or below the bottom heads. A Metal1 stub runs from the first head of each group of heads to the track, with one Via1 cut. A net with heads on both sides gets a Metal3 feedthrough in the gap between two units that lies nearest the middle of its heads, with a Via2 cut on the track at each end. Tracks of one side share a level where their spans keep half a unit pitch apart. Tracks, stubs and feedthroughs are 0.3 um wide and enclose each cut by 55 nm on every side, and the tracks stand 0.6 um apart. The guard ring closes round the units and the tracks. A string of parallel groups, such as carts_rzt, needs no track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - Metal1
+     - unit heads, straps between neighbouring heads, stubs to the tracks, ties of the dummies to the ring
+   * - Metal2
+     - tracks of the nets that the straps leave apart
+   * - Metal3
+     - feedthroughs of the nets with heads on both sides
+
+The netlist, the CDL and the GDS take the units and their nets from the same walk of the tree, so that they describe the same tree. ``tests/test_tree_layout.py`` draws every distinct tree of one to four units that the brute force enumerates, 31 trees, and runs the kit's KLayout LVS deck on each against its CDL. Each must match. A tree drawn with one head on a wrong net must fail the same deck. The test took 75 s on two workers in the run below.
+
+``python -m scripts.tree_lvs 5 --workers 3`` drew the 90 distinct trees of five units on commit COMMIT and found all 90 to match, in 169 s. ``python -m scripts.size_and_build --workers 4`` sized 50 targets spaced evenly on a log scale from 600 ohm to 200 kOhm in both search modes, with a fixed unit width of 0.5 um and with the width trim, and built every view of each design file. All 200 design files built, in 169 s on the same commit. Both scripts are run by hand, outside CI.
+
+The nested residual that ``carts size --type rppd --r 1234 --mode free --w 0.5`` writes is pinned as ``designs/carts_nested.toml``, with the tree ``s(u, p(2*u, s(2*u, p(u, s(2*u)))))``. Its net B has two groups of heads below the row and one above, so it takes a track on each side and a feedthrough. ``signoff/carts_var.toml`` lists it with ``parasitics = "c"``, and ``make test`` runs that configuration whole, where it passes drc, lvs and pex. The configuration also holds the locked rows of the resistor variants carts_rptc and carts_rntc, which stand in ``signoff/pending`` until those cells are built, so its verdict is ``SIGNOFF OPEN``.
+
+A design that the layout cannot draw, such as an rsil or rhigh design or units of two sizes, stops ``carts build`` with a one-line error that names the design file, and no view is written.
+
+Xschem symbol
+~~~~~~~~~~~~~
+
+``carts build`` writes an xschem symbol of each design to ``build/xschem/NAME.sym``, under the same build folder as the netlist, from the template ``carts/templates/resistor.sym.j2``. It draws a resistor with one pin for each port of the generated ``.subckt`` line, in the same order. ``make refresh-views`` copies the symbol of carts_rzt to ``cells/carts_rzt.sym``, and sign-off holds that copy equal to the one just built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Place on the symbol
+   * - A
+     - top end of the resistor
+   * - B
+     - bottom end of the resistor
+   * - SUB
+     - left side
+
+Beside the drawing the symbol shows the cell's name, the instance name, the target value and TC of the design file, and the number of units in its tree. These texts are fixed when the symbol is written. The symbol is of type subcircuit with the format ``@name @pinlist @symname`` and the instance name x1, so an instance with its ends on nets a and b and its substrate on sub netlists as ``x1 a b sub carts_rzt``. xschem keeps the free text of a symbol's version block when it saves the file, so the line that names the generator and the template stands there.
+
+The symbol also sets ``spice_primitive=true``, so that xschem writes the call alone and never the body of the cell. Without it xschem looks for a schematic of the cell, finds none, and writes an empty ``.subckt`` of that name, which would shadow the generated netlist. The deck that simulates a schematic with the symbol includes the generated netlist ``build/spice/NAME.spice`` for the body, together with the kit's models.
+
+To place the symbol in a schematic of the kit, start xschem with an rcfile that sources the kit's own and then puts the symbol's folder first in the library path.
+
+.. code-block:: tcl
+
+   source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+   set XSCHEM_LIBRARY_PATH /path/to/carts/build/xschem:$XSCHEM_LIBRARY_PATH
+
+The symbol is then placed as ``carts_rzt.sym``. xschem takes the first symbol of a name that it finds on its library path, so the symbol's folder must come before every other library. Further down the path a symbol of the same name from another library is placed in its stead, with its own pins and format. A symbol that is not found at all leaves the line ``IS MISSING`` in the netlist in place of the call, and xschem exits with status 10. The kit's rcfile reads the kit's name from the environment variable ``PDK`` when it is set, so ``PDK`` must then be ``ihp-sg13g2``.
+
+``xschem -n -s -q -x -r -o FOLDER --rcfile RCFILE top.sch`` netlists a schematic without a display into ``FOLDER/top.spice``. xschem creates ``.xschem`` in the home folder at start, so ``HOME`` must name a folder that exists and can be written.
+
+``tests/test_symbol.py`` builds the symbol of carts_rzt and places it in ``tests/cases/xschem/top.sch``, with its pins on the nets net_a, net_b and net_sub. It netlists that schematic with an rcfile that puts the built symbol's folder first, and requires the call ``x1 net_a net_b net_sub carts_rzt``, no ``.subckt carts_rzt`` line, and the built file as the symbol that xschem placed. A missing xschem fails the test.
 
 LEF abstract
 ~~~~~~~~~~~~

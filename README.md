@@ -1,22 +1,22 @@
 # CARTS
 
-CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a chosen temperature coefficient on IHP SG13G2 from the kit's models. It writes their netlist, CDL and GDS views and proves them inside a constant-gm bias block. A poly resistor is split into a body and two end contacts whose resistances drift with temperature in opposite directions, so a unit of one length, the balanced resistor, has zero TC. Any value is then built from identical balanced units by series count, width trim and a series/parallel residual.
+CARTS (Contact-Aware Resistor Temperature Sizer) sizes on-chip resistors with a chosen temperature coefficient on IHP SG13G2 from the kit's models. It writes their netlist, CDL, GDS and xschem symbol views for any series/parallel tree of rppd units, and proves them inside a constant-gm bias block. A poly resistor is split into a body and two end contacts whose resistances drift with temperature in opposite directions, so a unit of one length, the balanced resistor, has zero TC. Any value is then built from identical balanced units by series count, width trim and a series/parallel residual.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | sets up `.venv`, characterises rppd from the kit's models, sizes each design from its target, builds the netlist, CDL and GDS of each design, draws the block, writes the LEF abstracts of both cells, extracts them, fits and compiles the Verilog-A model of carts_rzt, writes the block's typical gm under `build/`, and prints the sizing summary |
+| `make` | sets up `.venv`, characterises rppd from the kit's models, sizes each design from its target, builds the netlist, CDL, xschem symbol and GDS of each design, draws the block, writes the LEF abstracts of the designs and the block, extracts them, fits and compiles the Verilog-A model of carts_rzt, writes the block's typical gm under `build/`, and prints the sizing summary |
 | `make check-layout` | runs the project's own layout checks, the guard ring, LU.b and the spacing beside wide metal, on every built GDS, prints each rule's margin and writes the results to `build/checks/` |
-| `make test` | runs `make views`, the kit's KLayout LVS on carts_rzt and cgm_bias, the own layout checks, the unit tests and one whole sign-off run, prints the time of each stage, and prints and checks the pending list |
+| `make test` | runs `make views`, the kit's KLayout LVS on each built layout, the own layout checks, the unit tests and a whole sign-off run of each configuration, prints the time of each stage, and prints and checks the pending list |
 
-`make signoff` runs the sign-off alone, and `make refresh-views` copies the generated netlists, design files, LEF files, model and typical gm to their committed places after a change that is meant. `make picture` draws the block's layout into `doc/cgm_bias_layout.png`. CI runs `.ci/run`, which calls `make test` and never `make refresh-views`.
+`make signoff` runs the sign-off alone, and `make refresh-views` copies the generated netlists, symbols, design files, LEF files, model and typical gm to their committed places after a change that is meant. `make picture` draws the block's layout into `doc/cgm_bias_layout.png`. CI runs `.ci/run`, which calls `make test` and never `make refresh-views`.
 
 ## Tools
 
-CARTS needs Python 3.11, ngspice, KLayout, Magic, Netgen, OpenVAF and the IHP SG13G2 kit under `PDK_ROOT`. OpenVAF compiles the resistor's Verilog-A model for ngspice. The kit's KLayout LVS deck runs under the Python named by `PYTHON_EXE`, which must have the klayout module.
+CARTS needs Python 3.11, ngspice, KLayout, Magic, Netgen, OpenVAF, xschem and the IHP SG13G2 kit under `PDK_ROOT`. OpenVAF compiles the resistor's Verilog-A model for ngspice, and the unit tests netlist the resistor's xschem symbol with xschem. The kit's KLayout LVS deck runs under the Python named by `PYTHON_EXE`, which must have the klayout module.
 
-Sign-off is the installed `signoff` command, which the project needs and does not change. It reads `signoff/cgm_bias.toml`, judges the built views against the locked specification and ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make test` prints. `make pending` prints the list and fails when a project row (`carts:...`) stands while the part that delivers it exists, or is gone while the part is missing.
+Sign-off is the installed `signoff` command, which the project needs and does not change. `make signoff` runs it on `signoff/cgm_bias.toml` and `signoff/carts_var.toml` in turn. Each run judges the built views against the locked specification and ends with one verdict line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows and parts not met or not built yet, which `make test` prints. `make pending` prints the list and fails when a project row (`carts:...`) stands while the part that delivers it exists, or is gone while the part is missing.
 
 ## Command line
 
@@ -29,8 +29,9 @@ Bad input gets a one-line error and exit status 2. Every view is written to a te
 | design | type | target | pinned tree |
 |---|---|---|---|
 | carts_rzt | rppd | 10397.2 ohm (ln 8 / 200 uS), 0 ppm/C | 13 units of W 0.545 um and L 1.435 um in series |
+| carts_nested | rppd | 1234 ohm, 0 ppm/C, free search at W 0.5 um | 8 units of W 0.5 um and L 1.435 um as s(u, p(2*u, s(2*u, p(u, s(2*u))))) |
 
-carts_rzt also has a LEF abstract, `lef/carts_rzt.lef`, and a Verilog-A model fitted to its extracted netlist, `model/carts_rzt.va`. Both are generated by `make views`, and the user manual describes them in its section Views of a resistor.
+carts_nested is the example of a nested residual that sign-off judges in `signoff/carts_var.toml`, where it passes drc, lvs and pex. Both designs have a committed netlist and xschem symbol in `cells/` and a LEF abstract in `lef/`, and carts_rzt has a Verilog-A model fitted to its extracted netlist, `model/carts_rzt.va`. All are generated by `make views`, and the user manual describes them in its section Views of a resistor.
 
 ## Blocks
 
