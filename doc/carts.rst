@@ -135,9 +135,9 @@ Where a net has heads apart from each other on one side, or heads on both sides,
    * - Metal3
      - feedthroughs of the nets with heads on both sides
 
-The netlist, the CDL and the GDS take the units and their nets from the same walk of the tree, so that they describe the same tree. ``tests/test_tree_layout.py`` draws every distinct tree of one to four units that the brute force enumerates, 31 trees, and runs the kit's KLayout LVS deck on each against its CDL. Each must match. A tree drawn with one head on a wrong net must fail the same deck. The test took 75 s on two workers in the run below.
+The netlist, the CDL and the GDS take the units and their nets from the same walk of the tree, so that they describe the same tree. ``tests/test_tree_layout.py`` draws every distinct tree of one to four units that the brute force enumerates, 31 trees, and runs the kit's KLayout LVS deck on each against its CDL. Each must match. A tree drawn with one head on a wrong net must fail the same deck. On a clean clone of commit 37547b9, pinned to two cores with ``taskset -c 0,1``, the test took 87 s with two workers.
 
-``python -m scripts.tree_lvs 5 --workers 3`` drew the 90 distinct trees of five units on commit COMMIT and found all 90 to match, in 169 s. ``python -m scripts.size_and_build --workers 4`` sized 50 targets spaced evenly on a log scale from 600 ohm to 200 kOhm in both search modes, with a fixed unit width of 0.5 um and with the width trim, and built every view of each design file. All 200 design files built, in 169 s on the same commit. Both scripts are run by hand, outside CI.
+``python -m scripts.tree_lvs 5 --workers 3`` drew the 90 distinct trees of five units on commit 37547b9 and found all 90 to match, in 138 s. ``python -m scripts.size_and_build --workers 4`` sized 50 targets spaced evenly on a log scale from 600 ohm to 200 kOhm in both search modes, with a fixed unit width of 0.5 um and with the width trim, and built every view of each design file. All 200 design files built, in 162 s on the same commit. Both scripts are run by hand, outside CI.
 
 The nested residual that ``carts size --type rppd --r 1234 --mode free --w 0.5`` writes is pinned as ``designs/carts_nested.toml``, with the tree ``s(u, p(2*u, s(2*u, p(u, s(2*u)))))``. Its net B has two groups of heads below the row and one above, so it takes a track on each side and a feedthrough. ``signoff/carts_var.toml`` lists it with ``parasitics = "c"``, and ``make test`` runs that configuration whole, where it passes drc, lvs and pex. The configuration also holds the locked rows of the resistor variants carts_rptc and carts_rntc, which stand in ``signoff/pending`` until those cells are built, so its verdict is ``SIGNOFF OPEN``.
 

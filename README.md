@@ -45,18 +45,18 @@ The design review table and its listed misses are in `doc/design_review.rst`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit b6033a3 with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 10 min 50 s on 2026-12-25. `make test` printed these stage times.
+A whole `.ci/run` on a clean clone of commit 37547b9 with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 12 min 39 s in `make test` on 2026-12-25. `make test` printed these stage times.
 
 | stage | time |
 |---|---|
-| `make views`, with the set-up of `.venv`, the block's layout, the LEF abstracts, the extraction of both cells and the resistor's model | 95 s |
-| the kit's KLayout LVS on carts_rzt and cgm_bias | 9 s |
+| `make views`, with the set-up of `.venv`, the block's layout, the LEF abstracts, the extraction of carts_rzt and cgm_bias and the resistor's model | 82 s |
+| the kit's KLayout LVS on carts_rzt, carts_nested and cgm_bias | 10 s |
 | the own layout checks, guard ring, LU.b and wide-metal spacing | 1 s |
-| the unit tests | 105 s |
-| the sign-off run, of which extraction took 49 s, the specification's rows 201 s and the eight faults 238 s | 439 s |
-| `make test` in all | 650 s |
+| the unit tests, of which the kit's LVS on the 31 trees of up to four units took 87 s | 189 s |
+| the sign-off run of cgm_bias, of which extraction took 54 s, the specification's rows 214 s and the eight faults 255 s, and the run of carts_var, 10 s | 477 s |
+| `make test` in all | 759 s |
 
-Each fault's build remakes only what its patch touches, with `make build`, `make layout` or `make model`, or nothing where the fault damages a built GDS. The same eight faults took 390 s on two cores in the run on a clean clone of commit 381c191, when every build but two called `make views`, and 238 s in the run above.
+Each fault's build remakes only what its patch touches, with `make build`, `make layout` or `make model`, or nothing where the fault damages a built GDS. The same eight faults took 390 s on two cores in the run on a clean clone of commit 381c191, when every build but two called `make views`.
 
 On the netlist extracted from the block's layout, one start-up run at ss_cold and -40 C took 5.9 s and two Monte Carlo samples 4.8 and 6.3 s, each run alone on one thread with ngspice's default solver. The start-up run at ff_hot_rhigh and 125 C is the slowest, and the datasheet's section Benches gives its time with the default solver and with the KLU solver, which the configuration sets.
 
