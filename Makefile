@@ -2,17 +2,21 @@ PYTHON ?= python3
 VENV := .venv
 CARTS := $(VENV)/bin/python -m carts.cli
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
-DESIGNS := carts_rzt carts_nested
+SIZED := carts_rzt carts_nested carts_composite
+DESIGNS := $(SIZED) carts_rsil carts_rhigh
 LVS_CELLS := $(DESIGNS) cgm_bias
 LAYOUTS := $(DESIGNS) cgm_bias
 CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(CONFIG) signoff/carts_var.toml
 
-# the nested example keeps the search mode and unit width that it was sized with
-SIZE_carts_nested := --mode free --w 0.5
+# The nested example keeps the search mode and unit width that it was sized with, and the composite takes the
+# fits of rsil and rhigh that the sizer makes for it. rsil and rhigh designs are written by hand, since the sizer
+# offers the composite for both types.
+SIZE_carts_rzt := --fit build/characterise/rppd_typ.json
+SIZE_carts_nested := --fit build/characterise/rppd_typ.json --mode free --w 0.5
 
-.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending clean
+.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending corner-tc clean
 
 views: venv characterise size build schematic layout lef extract model typical
 
@@ -28,8 +32,8 @@ characterise: venv
 
 # size each design again from its target, beside the pinned file that the build reads
 size: venv
-	$(foreach design,$(DESIGNS),$(CARTS) size --like designs/$(design).toml $(SIZE_$(design)) \
-		--fit build/characterise/rppd_typ.json --out build/designs/$(design).toml &&) true
+	$(foreach design,$(SIZED),$(CARTS) size --like designs/$(design).toml $(SIZE_$(design)) \
+		--out build/designs/$(design).toml &&) true
 
 build: venv
 	@for design in $(DESIGNS); do \
@@ -92,6 +96,12 @@ check-layout: venv
 	done; \
 	exit $$status
 
+# value and TC of each design at the res corners, on carts_rzt's rc extraction and the others' c extraction,
+# run by hand for the manual
+corner-tc: venv
+	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt,$(DESIGNS))
+	$(VENV)/bin/python -m scripts.corner_tc $(DESIGNS)
+
 pending: venv
 	@echo "pending rows (signoff/pending)"
 	@cat signoff/pending
@@ -114,6 +124,8 @@ refresh-views:
 	@for design in $(DESIGNS); do \
 		cp build/spice/$$design.spice cells/$$design.spice; \
 		cp build/xschem/$$design.sym cells/$$design.sym; \
+	done
+	@for design in $(SIZED); do \
 		cp build/designs/$$design.toml designs/$$design.toml; \
 	done
 	cp build/spice/cgm_bias.spice cells/cgm_bias.spice

@@ -102,11 +102,12 @@ def run_characterise(arguments):
 def run_size(arguments):
     from . import balance, characterise, design
     from .design import check_kit
+    from .model import units
 
     # target from options or design
     if arguments.like:
         pinned = design.read(arguments.like)
-        arguments.type = design.design_unit(pinned).type.name
+        arguments.type = units(pinned.tree)[0].type.name
         arguments.r = pinned.target_r
         arguments.tc = pinned.target_tc
         arguments.name = pinned.name
@@ -125,21 +126,21 @@ def run_size(arguments):
         resistor_type = characterise.stored(arguments.type, "typ", root=arguments.root, kit=arguments.kit)
 
     # size, or offer a composite
+    out = arguments.out or os.path.join("build", "designs", f"{arguments.name}.toml")
     try:
         sized = balance.size(resistor_type, arguments.r, arguments.tc, arguments.name, w=arguments.w,
                              mode=arguments.mode, max_units=arguments.units)
     except NoBalancedUnit as error:
-        offer_composite(error, arguments)
+        offer_composite(error, arguments, out)
         return
-    out = arguments.out or os.path.join("build", "designs", f"{arguments.name}.toml")
     design.write(sized, out)
     for note in sized.notes:
         print(note)
     print(f"wrote {out}")
 
 
-def offer_composite(error, arguments):
-    from . import composite
+def offer_composite(error, arguments, out):
+    from . import composite, design
 
     print(str(error).removeprefix("size: "))
     if arguments.tc != 0:
@@ -147,7 +148,8 @@ def offer_composite(error, arguments):
     offer = composite.offer(arguments.r, kit=arguments.kit, w=arguments.w, name=arguments.name)
     for line in composite.report(offer):
         print(line)
-    print(f"no design file was written, the composite's netlist is {offer.netlist}")
+    design.write(composite.as_design(offer), out)
+    print(f"wrote {out}")
 
 
 def run_build(arguments):

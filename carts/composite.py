@@ -7,9 +7,10 @@ from pathlib import Path
 from . import characterise, netlist, spice
 from .balance import VALUE_GOAL, VALUE_LIMIT, unit_width
 from .balance import end_point_tc as unit_tc
+from .design import drawn_type
 from .files import write_atomic
-from .kit import KIT, RESISTOR_CORNERS, kit_root, resistor_corner
-from .model import CartsError, is_cell_name, number
+from .kit import KIT, RESISTOR_CORNERS, kit_root, resistor, resistor_corner, resistor_limits
+from .model import CartsError, Design, Series, Unit, is_cell_name, number
 from .tc import T_REF, end_point_tc, value_at
 
 POSITIVE = "rsil"
@@ -19,6 +20,7 @@ MAX_LENGTH = 100.0
 MAX_UNITS = 64
 MAX_WORKERS = 3
 SPLIT_ROUNDS = 50
+SEARCH_ROUNDS = 40
 
 
 @dataclass(frozen=True, slots=True)
@@ -75,23 +77,18 @@ def unit_length(resistor_type, w, unit_r):
 
 
 def unit_count(resistor_type, w, part_r):
-    """The fewest units no longer than MAX_LENGTH that make part_r in series, and their exact length."""
+    """The fewest units no longer than MAX_LENGTH that make part_r in series, and their exact length.
+
+    The length may lie below the kit's minimum, or below zero where part_r is less than the ends alone.
+    """
     for count in range(1, MAX_UNITS + 1):
         length = unit_length(resistor_type, w, part_r / count)
         if length <= MAX_LENGTH + 1e-9:
-            break
-    else:
-        raise CartsError(
-            f"composite: the {resistor_type.name} part of {part_r:.1f} ohm needs more than {MAX_UNITS} units"
-            f" of at most {MAX_LENGTH:g} um"
-        )
-    if length < resistor_type.l_min - 1e-9:
-        raise CartsError(
-            f"composite: the {resistor_type.name} part of {part_r:.1f} ohm needs a unit {length:.3f} um long "
-            f"at W {w:g} um,"
-            f" below the minimum {resistor_type.l_min:g} um, so give a larger target or a wider W"
-        )
-    return count, length
+            return count, length
+    raise CartsError(
+        f"composite: the {resistor_type.name} part of {part_r:.1f} ohm needs more than {MAX_UNITS} units"
+        f" of at most {MAX_LENGTH:g} um"
+    )
 
 
 def split(target_r, tc_positive, tc_negative):
@@ -101,6 +98,107 @@ def split(target_r, tc_positive, tc_negative):
         )
     negative = target_r * tc_positive / (tc_positive - tc_negative)
     return target_r - negative, negative
+
+
+def _shapes(target_r, types, widths):
+    """The settled exact split, each part's resistance, unit count and exact unit length."""
+    tcs = tuple(unit_tc(kind, width, kind.l_min) for kind, width in zip(types, widths))
+    for _ in range(SPLIT_ROUNDS):
+        resistances = split(target_r, *tcs)
+        shapes = [(part_r, *unit_count(kind, width, part_r))
+                  for kind, width, part_r in zip(types, widths, resistances)]
+
+        # Take the TC of a unit below the minimum length at the minimum, so that a split that cannot be
+        # drawn still settles and the searches for a drawable target and width see the same split.
+        settled = tuple(unit_tc(kind, width, max(length, kind.l_min))
+                        for kind, width, (_, _, length) in zip(types, widths, shapes))
+        if max(abs(new - old) for new, old in zip(settled, tcs)) < 1e-9:
+            return shapes
+        tcs = settled
+    raise CartsError(f"composite: the split of {target_r:g} ohm did not settle in {SPLIT_ROUNDS} rounds")
+
+
+def _short(types, widths, shapes):
+    """The first part whose exact unit length lies below its type's minimum, or None."""
+    for kind, width, (part_r, count, length) in zip(types, widths, shapes):
+        if length < kind.l_min - 1e-9:
+            return kind, width, part_r, count, length
+    return None
+
+
+def _drawable(target_r, types, widths):
+    try:
+        return _short(types, widths, _shapes(target_r, types, widths)) is None
+    except CartsError:
+        return False
+
+
+def _least(first, last, passes):
+    """The least whole number from first to last that passes, where every larger one passes too, or None."""
+    if first > last:
+        return None
+    if passes(first):
+        return first
+    low, high = first, first
+    for _ in range(SEARCH_ROUNDS):
+        high = min(2 * high, last)
+        if passes(high):
+            break
+        if high == last:
+            return None
+        low = high
+    else:
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def nearest_target(target_r, types, widths):
+    """The least whole number of ohms from target_r up whose split can be drawn at these widths, or None."""
+    first = max(1, math.ceil(target_r))
+    return _least(first, first * 2 ** SEARCH_ROUNDS, lambda target: _drawable(target, types, widths))
+
+
+def nearest_width(target_r, types, widths):
+    """The least grid width from the present ones up at which both parts of target_r can be drawn, or None."""
+    grid = max(kind.w_grid for kind in types)
+    widest = min(resistor_limits(resistor(kind.name).pcell)["w_max"] for kind in types)
+    first = math.ceil(max(widths) / grid - 1e-9)
+    steps = _least(first, math.floor(widest / grid + 1e-9),
+                   lambda step: _drawable(target_r, types, (round(step * grid, 9),) * len(types)))
+    return None if steps is None else round(steps * grid, 9)
+
+
+def _refusal(target_r, types, widths, short):
+    kind, width, part_r, count, length = short
+    ends = count * kind.ends(width)
+    if part_r < ends:
+        reason = (f"the {kind.name} part of {part_r:.1f} ohm is below the {ends:.1f} ohm of its ends alone"
+                  f" at W {width:g} um, so it would need a negative length")
+    else:
+        # Give more places where three would round the length up to the minimum itself.
+        shown = f"{length:.3f}" if round(length, 3) < kind.l_min else f"{length:.9f}".rstrip("0")
+        reason = (f"the {kind.name} part of {part_r:.1f} ohm needs a unit {shown} um long at W {width:g} um,"
+                  f" below the minimum {kind.l_min:g} um")
+
+    # suggestions from the same split
+    target = nearest_target(target_r, types, widths)
+    width_text = " and ".join(sorted({f"{each:g}" for each in widths}))
+    if target is None:
+        by_target = f"No target draws at W {width_text} um"
+    else:
+        by_target = f"The nearest target that can be drawn at W {width_text} um is {target} ohm"
+    wider = nearest_width(target_r, types, widths)
+    if wider is None:
+        by_width = f"no W up to the kit's largest draws {target_r:g} ohm"
+    else:
+        by_width = f"the nearest W at which {target_r:g} ohm can be drawn is {wider:g} um"
+    return f"composite: {reason}. {by_target}, and {by_width}."
 
 
 def _grid_lengths(resistor_type, exact):
@@ -137,18 +235,12 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
     types = (positive, negative)
     widths = tuple(_width(resistor_type, w) for resistor_type in types)
 
-    # Repeat the exact split until the TCs settle, because a unit's TC moves a little with its length.
-    tcs = tuple(unit_tc(resistor_type, width, resistor_type.l_min) for resistor_type, width in zip(types, widths))
-    for _ in range(SPLIT_ROUNDS):
-        resistances = split(target_r, *tcs)
-        shapes = [unit_count(kind, width, part_r) for kind, width, part_r in zip(types, widths, resistances)]
-        settled = tuple(unit_tc(kind, width, length) for kind, width, (_, length) in zip(types, widths, shapes))
-        if max(abs(new - old) for new, old in zip(settled, tcs)) < 1e-9:
-            break
-        tcs = settled
-    else:
-        raise CartsError(f"composite: the split of {target_r:g} ohm did not settle in {SPLIT_ROUNDS} rounds")
-    (positive_count, _), (negative_count, negative_length) = shapes
+    # exact split
+    shapes = _shapes(target_r, types, widths)
+    short = _short(types, widths, shapes)
+    if short is not None:
+        raise CartsError(_refusal(target_r, types, widths, short))
+    (_, positive_count, _), (_, negative_count, negative_length) = shapes
     positive_width, negative_width = widths
 
     # Snap the rhigh length first and solve rsil for zero TC around it, because one grid step of rhigh
@@ -180,6 +272,15 @@ def size(target_r, positive, negative, w=None, name="carts_composite"):
     return CompositeDesign(name, target_r, tuple(parts), value, tc)
 
 
+def as_design(result):
+    """The composite as a design of two parts in series, each a string of its units."""
+    parts = []
+    for part in result.parts:
+        unit = Unit(drawn_type(part.type), part.w, part.l)
+        parts.append(unit if part.n == 1 else Series((unit,) * part.n))
+    return Design(result.name, Series(tuple(parts)), result.target_r, 0.0)
+
+
 def _deck(result, path, corner):
     lines = [
         f"* {result.name} at {corner}",
@@ -204,7 +305,7 @@ def simulate(result, kit=KIT, root="build/composite", corners=CORNERS):
     corners = _corners(corners)
     kit_root(kit)
     path = Path(root) / f"{result.name}.spice"
-    write_atomic(str(path), netlist.composite_spice(result, kit))
+    write_atomic(str(path), netlist.spice(as_design(result), generator="carts composite"))
 
     # one worker for each corner
     with spice.kit_environment(kit):
@@ -247,14 +348,14 @@ def report(result):
         f"predicted at typ {result.predicted_r:.1f} ohm ({error:+.3f} % from the target)"
         f" and {result.predicted_tc:+.2f} ppm/C",
         "",
-        f"{'corner':<6} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9} {'predicted':>10}",
+        f"{'res corner':<10} {'R(27 C) ohm':>12} {'from predicted':>15} {'TC ppm/C':>9} {'predicted TC':>13}",
     ]
 
     # corners, predicted at typ only
     for corner in result.corners:
         shift = 100 * (corner.r - result.predicted_r) / result.predicted_r
-        predicted = f"{result.predicted_tc:>+10.2f}" if corner.name == "typ" else f"{'-':>10}"
-        lines.append(f"{corner.name:<6} {corner.r:>12.1f} {shift:>+14.2f}% {corner.tc:>+9.1f} {predicted}")
+        predicted = f"{result.predicted_tc:>+13.2f}" if corner.name == "typ" else f"{'-':>13}"
+        lines.append(f"{corner.name:<10} {corner.r:>12.1f} {shift:>+14.2f}% {corner.tc:>+9.1f} {predicted}")
     if len(result.corners) > 1:
         low = min(result.corners, key=lambda corner: corner.tc)
         high = max(result.corners, key=lambda corner: corner.tc)

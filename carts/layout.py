@@ -7,8 +7,8 @@ import tempfile
 from pathlib import Path
 
 from .files import write_atomic
-from .kit import KIT, kit_root, layout_rules, resistor_limits
-from .model import CartsError, arranged, is_cell_name, units
+from .kit import KIT, kit_root, layout_rules, resistor, resistor_limits
+from .model import CartsError, is_cell_name, runs, units
 
 SCRIPT = Path(__file__).resolve().parent / "klayout" / "resistor_array.py"
 KLAYOUT = "klayout"
@@ -26,32 +26,29 @@ def layout_data(design, kit=KIT):
 
 
 def array_data(name, tree, kit=KIT):
-    """The design file of the array of a tree's units, which the resistor-array script draws."""
+    """The design file of the array of a tree's units, which the resistor-array script draws.
+
+    Each run of neighbouring units of one type and size is a part of the row, drawn from its own PCell with a dummy
+    at each end.
+    """
     if not is_cell_name(name):
         raise CartsError(f"layout: {name!r} is not a usable cell name")
-
-    # one unit size throughout
-    placed = arranged(tree)
-    every = units(tree)
-    first = every[0]
-    if any(unit != first for unit in every):
-        raise CartsError("layout: every unit of a design must share one type and one size")
-    if first.type.name != "rppd":
-        raise CartsError(f"layout: no array layout for device {first.type.name}, only rppd")
-
-    # unit on the kit's grid
-    limits = resistor_limits(first.type.name, kit)
     rules = layout_rules(RULES, kit)
-    return {
-        "name": name,
-        "device": first.type.name,
-        "w_um": _on_grid(first.w, "W", rules["grid"]),
-        "l_um": _on_grid(first.l, "L", rules["grid"]),
-        "bends": limits["b"],
-        "ps_um": limits["ps"],
-        "slots": [[unit.bottom, unit.top] for unit in placed],
-        "rules_nm": rules,
-    }
+
+    # each run on the kit's grid
+    drawn = []
+    for unit, placed in runs(tree):
+        entry = resistor(unit.type.name)
+        limits = resistor_limits(entry.pcell, kit)
+        drawn.append({
+            "device": entry.pcell,
+            "w_um": _on_grid(unit.w, "W", rules["grid"]),
+            "l_um": _on_grid(unit.l, "L", rules["grid"]),
+            "bends": limits["b"],
+            "ps_um": limits["ps"],
+            "slots": [[each.bottom, each.top] for each in placed],
+        })
+    return {"name": name, "parts": drawn, "rules_nm": rules}
 
 
 def _last_error(output):

@@ -156,6 +156,16 @@ def arranged(tree, first="A", last="B"):
     return placed
 
 
+def runs(tree):
+    """The runs of neighbouring placed units of one type and size, each as the unit and its placed units."""
+    every = []
+    for placed in arranged(tree):
+        if not every or every[-1][0] != placed.unit:
+            every.append((placed.unit, []))
+        every[-1][1].append(placed)
+    return every
+
+
 def format_tree(tree):
     if isinstance(tree, Unit):
         return "u"

@@ -73,7 +73,7 @@ Only the options in square brackets may be left out. ``carts size`` needs ``--ty
    * - ``carts characterise TYPE [--corner typ|bcs|wcs]``
      - a table of the fitted sheet and end resistance, their TCs and TC2s, the width offset, the worst fit point, and the BR where one exists, written to ``build/characterise/TYPE_CORNER.json``
    * - ``carts size --type TYPE --r OHM [--tc PPM] [--w UM] [--mode restricted|free] [--units N] [--name NAME] [--out FILE] [--fit FILE] [--root FOLDER]``
-     - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another, or for rsil and rhigh the offer of an rsil/rhigh composite
+     - a design file, ``build/designs/NAME.toml`` unless ``--out`` names another, which for rsil and rhigh holds an rsil/rhigh composite
    * - ``carts size --like DESIGN.toml``
      - the same, with the name, type and target of a design file
    * - ``carts residual FRACTION [--units N] [--mode restricted|free] [--tolerance BR]``
@@ -84,6 +84,52 @@ Only the options in square brackets may be left out. ``carts size`` needs ``--ty
 The types are rppd, rsil and rhigh. Characterisation sweeps each type over six lengths from the kit's minimum to 40 times it, four widths from the minimum to 10 times it (0.5 to 5 um on rppd), and from -40 to 125 C in 5 C steps, in one ngspice deck for each type and corner. It fits seven parameters, the sheet resistance, the end resistance, the body's TC and TC2, the ends' TC and TC2 and the body width offset, and refuses a fit whose worst point is more than 0.5 % off. ``--fit`` takes such a characterisation file in place of a new run. Without it, ``carts size`` reuses the fit in ``build/characterise/``, or in the folder that ``--root`` names, when that fit names the same kit, type and corner, and characterises once otherwise. A stored fit that names another kit, type or corner, or cannot be read, stops the run with a one-line error and is left in place. Each characterisation simulates in a run folder of its own and writes its fit under a temporary name, so several sizes started at once do not clash.
 
 ``--w`` fixes the unit width and leaves only the residual to reach the value. ``--tc`` takes a positive or negative end-point TC, which changes only the unit length. It must lie between the body's and the ends' own TCs.
+
+Design files
+~~~~~~~~~~~~
+
+A design file is a TOML file that pins a resistor's units and tree. A design of one unit size, such as ``designs/carts_rzt.toml``, gives all its keys at the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``name``
+     - cell name, in ASCII letters, digits and underscores
+   * - ``kit``
+     - process kit, ``ihp-sg13g2``
+   * - ``target_r_ohm``, ``target_tc_ppm``
+     - the targets that the design was sized for
+   * - ``type``
+     - rppd, rsil or rhigh
+   * - ``w_um``, ``l_um``
+     - the unit's drawn width and length, on the kit's 5 nm grid
+   * - ``tree``
+     - the units' tree, ``u`` for one unit, ``s(...)`` for a series string, ``p(...)`` for a parallel group, and ``N*u`` for N units in a row
+
+A design of units of more than one type or size keeps ``name``, ``kit`` and the two targets at the top level and gives each part as a ``[[part]]`` table with ``type``, ``w_um``, ``l_um`` and ``tree``. The parts stand in series from A to B in the order of the file, so the composite of the section Types without a balanced unit reads as follows.
+
+.. code-block:: toml
+
+   name = "carts_composite"
+   kit = "ihp-sg13g2"
+   target_r_ohm = 10000.0
+   target_tc_ppm = 0
+
+   [[part]]
+   type = "rsil"
+   w_um = 0.500
+   l_um = 76.200
+   tree = "s(4*u)"
+
+   [[part]]
+   type = "rhigh"
+   w_um = 0.500
+   l_um = 1.695
+   tree = "u"
+
+A unit below the type's minimum, above the kit's largest or off the 5 nm grid, a tree of more than 2000 units or with a count of zero, an unknown type or kit, a cell name outside ASCII letters, digits and underscores, and a single ``[[part]]`` table are each refused with a one-line error that names the file and the field. The minimum unit is 0.5 by 0.5 um for rppd and rsil and 0.5 by 0.96 um for rhigh.
 
 Views of a resistor
 -------------------
@@ -119,7 +165,7 @@ Besides the netlist, CDL, xschem symbol and GDS that ``carts build`` writes, ``m
 Layout of a tree
 ~~~~~~~~~~~~~~~~
 
-``carts build`` draws any series/parallel tree of rppd units of one size. The units stand in one row at one pitch, the width plus twice Sal.c plus Sal.b, with a dummy unit at each end whose heads are tied to the guard ring, so that every unit sees the same neighbours. The row follows the tree from A to B. A series string turns at each of its parts, so that neighbouring parts share a net on the same side of the row, and the parts of a parallel group keep the group's orientation. Heads of one net that stand side by side on one side of the row are joined by a Metal1 strap over them.
+``carts build`` draws any series/parallel tree of rppd, rsil or rhigh units. Each unit is an instance of the kit's SG13_dev PCell of its type, and the spacings that the array keeps are read from the kit's ``sg13g2_tech.json`` by rule name. The units stand in one row at one pitch, the width plus twice Sal.c plus Sal.b, with a dummy unit at each end whose heads are tied to the guard ring, so that every unit sees the same neighbours. The row follows the tree from A to B. A series string turns at each of its parts, so that neighbouring parts share a net on the same side of the row, and the parts of a parallel group keep the group's orientation. Heads of one net that stand side by side on one side of the row are joined by a Metal1 strap over them.
 
 Where a net has heads apart from each other on one side, or heads on both sides, it gets a Metal2 track on that side, above the top heads or below the bottom heads. A Metal1 stub runs from the first head of each group of heads to the track, with one Via1 cut. A net with heads on both sides gets a Metal3 feedthrough in the gap between two units that lies nearest the middle of its heads, with a Via2 cut on the track at each end. Tracks of one side share a level where their spans keep half a unit pitch apart. Tracks, stubs and feedthroughs are 0.3 um wide and enclose each cut by 55 nm on every side, and the tracks stand 0.6 um apart. The guard ring closes round the units and the tracks. A string of parallel groups, such as carts_rzt, needs no track.
 
@@ -141,7 +187,68 @@ The netlist, the CDL and the GDS take the units and their nets from the same wal
 
 The nested residual that ``carts size --type rppd --r 1234 --mode free --w 0.5`` writes is pinned as ``designs/carts_nested.toml``, with the tree ``s(u, p(2*u, s(2*u, p(u, s(2*u)))))``. Its net B has two groups of heads below the row and one above, so it takes a track on each side and a feedthrough. ``signoff/carts_var.toml`` lists it with ``parasitics = "c"``, and ``make test`` runs that configuration whole, where it passes drc, lvs and pex. The configuration also holds the locked rows of the resistor variants carts_rptc and carts_rntc, which stand in ``signoff/pending`` until those cells are built, so its verdict is ``SIGNOFF OPEN``.
 
-A design that the layout cannot draw, such as an rsil or rhigh design or units of two sizes, stops ``carts build`` with a one-line error that names the design file, and no view is written.
+A design of several parts is drawn as one row of arrays inside one guard ring, one array for each run of neighbouring units of one type and size, each with a dummy of its own type at both ends. The composite carts_composite is thus an array of four rsil units and one of a single rhigh unit, with four dummies in all. The row keeps the same pitch rule from part to part, and the straps and tracks join the parts as they join the units of one part. The CDL's first lines give the number of dummies.
+
+A design that the layout cannot draw, such as a unit off the kit's grid, stops ``carts build`` with a one-line error that names the design file, and no view is written.
+
+Example cells of each type
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/carts_var.toml`` lists three more cells with ``parasitics = "c"``, pinned in ``designs/``, and ``make test`` runs them through signoff's drc, lvs and pex and through the kit's KLayout LVS deck. The sizer offers only the composite for rsil and rhigh, so the rsil string and the rhigh tree are written by hand from the typed description.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Units
+     - Tree
+   * - carts_rsil
+     - 8 rsil units of W 0.5 um and L 5 um
+     - ``s(8*u)``
+   * - carts_rhigh
+     - 6 rhigh units of W 0.5 um and L 2 um
+     - ``s(3*u, p(u, s(2*u)))``
+   * - carts_composite
+     - 4 rsil units of W 0.5 um and L 76.2 um and one rhigh unit of W 0.5 um and L 1.695 um
+     - ``s(4*u)`` then ``u``
+
+The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. carts_rzt is measured on the netlist that ``make views`` extracts with ``parasitics = "rc"``, and the others on the netlists with ``parasitics = "c"``. The run was ``make corner-tc`` on commit COMMIT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - R at 27 C, typ (ohm)
+     - TC typ (ppm/C)
+     - TC bcs (ppm/C)
+     - TC wcs (ppm/C)
+   * - carts_rzt
+     - 10377.6
+     - +0.2
+     - -16.5
+     - +14.3
+   * - carts_nested
+     - 1234.5
+     - -0.1
+     - -16.8
+     - +14.0
+   * - carts_rsil
+     - 682.5
+     - +3109.3
+     - +3109.3
+     - +3109.3
+   * - carts_rhigh
+     - 24919.7
+     - -2234.9
+     - -2234.9
+     - -2234.9
+   * - carts_composite
+     - 9983.7
+     - -0.0
+     - +159.3
+     - -107.3
+
+The res corners scale the body and the ends of rsil and of rhigh together, so a string of one of those types keeps its TC at every corner. The composite holds 0 ppm/C only at typical. At bcs its rsil part falls and its rhigh part rises against each other, and the TC moves to +159.3 ppm/C, and at wcs it moves to -107.3 ppm/C, a spread of 266.7 ppm/C. The rppd strings move by about 31 ppm/C over the same corners, because the corners move the sheet resistance and leave the ends.
 
 Xschem symbol
 ~~~~~~~~~~~~~
@@ -233,7 +340,7 @@ Layout checks
 
 ``make check-layout`` runs the project's own checks of the built layouts, which signoff does not make, on every GDS that ``make views`` builds, and writes each result to ``build/checks/``. It reads the built files and never rebuilds one, so a damaged GDS is judged as it stands.
 
-The guard-ring check, ``python -m carts.checks.guard_ring GDS ... --out FILE``, reads the layers through the hierarchy, since every rppd body sits in a PCell subcell. It takes the body as the kit's KLayout LVS deck derives rppd, so rsil and rhigh bodies are left out. A body is guarded when it lies in the hole of a closed ptap ring, Activ and pSD outside NWell, without touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts on each of its four sides. For every cell whose hierarchy holds rppd devices the check prints the bodies and rings it judged and the shapes it read on each layer. A body outside every guarding ring gives a line that ends in ``not enclosed by a guard ring`` with the reason in brackets, and exit status 1. A cell whose rppd devices yield fewer bodies than devices also fails. A missing, empty or unreadable file and a file with no rppd device give a one-line error and exit status 2.
+The guard-ring check, ``python -m carts.checks.guard_ring GDS ... --out FILE``, reads the layers through the hierarchy, since every resistor body sits in a PCell subcell. It judges the bodies of rppd, rsil and rhigh, each derived as the kit's KLayout LVS deck derives it. Each starts from PolyRes inside EXTBlock that touches GatPoly and lies outside Activ and the deck's other exclusion layers. An rppd body lies under pSD and SalBlock and outside nSD, an rhigh body lies under pSD, nSD and SalBlock, and an rsil body lies under RES and outside pSD, nSD and SalBlock. A body is guarded when it lies in the hole of a closed ptap ring, Activ and pSD outside NWell, without touching it, and the Metal1 over that ring closes round the body and is joined to the ring's Activ by contacts on each of its four sides. For every cell whose hierarchy holds resistor devices the check prints the bodies of each type that the cell holds, the rings it judged and the shapes it read on each layer, and its JSON result records the devices and bodies of each type. A body outside every guarding ring gives a line that names its type and ends in ``not enclosed by a guard ring`` with the reason in brackets, and exit status 1. A cell whose devices of one type yield fewer bodies of that type than devices also fails. A missing, empty or unreadable file and a file with no rppd, rsil or rhigh device give a one-line error and exit status 2. Where a ring's pSD reaches over an rsil body, the deck no longer counts that part as rsil, and neither does the check.
 
 The LU.b check, ``python -m carts.checks.lu_b GDS ... --out FILE``, measures the kit's rule that every part of N+ Activ outside NWell lies within 20 um of a substrate tie. N+ Activ is Activ without pSD and outside the nSD block, NWell and the PWell block, as the kit's DRC deck derives it, and a tie is a region of P+ Activ outside NWell that holds a contact under Metal1. The check reads each top cell through the hierarchy and finds, for every N+ region, the point farthest from its nearest tie, with the Euclidean distance and to within 1 nm. It prints the greatest distance of the layout, its place and the cell whose Activ holds it, the nearest tie, and the margin to the limit, which it reads from the kit's DRC rule table. Each region beyond the limit gives a line that ends in ``beyond 20 um``, and exit status 1.
 
@@ -299,14 +406,15 @@ The residual search is a dynamic program over unit counts with exact fractions. 
 
 A larger unit count is refused with a one-line error. The restricted mode first reaches the interval from 0.40 to 0.45 BR with 7 units, at 3/7 = 0.4286 BR, which Table 2 of the paper prints truncated as 0.42. The free mode reaches 0.40 BR with 4 units. A brute-force enumeration of every series/parallel tree of up to 8 units gives the same least count for every value in both modes. The times of both are in ``doc/residual_benchmark.txt``.
 
-``carts build`` draws a tree of units in series and groups of units in parallel. A residual of another shape is written to the design file and the netlist, and the layout refuses it with a one-line error.
 
 Types without a balanced unit
 -----------------------------
 
-The body and ends of rsil both rise with temperature and those of rhigh both fall, so neither has a BR. ``carts size`` on such a type says so and offers an rsil/rhigh composite instead, a series pair whose resistances make the weighted TC zero at the typical corner. It simulates the composite at the corners typ, bcs and wcs and prints its value and TC at each. The two types do not track over the resistor corners, so the composite's TC drifts. No design file is written for it.
+The body and ends of rsil both rise with temperature and those of rhigh both fall, so neither has a BR. ``carts size`` on such a type says so and offers an rsil/rhigh composite instead, a series pair whose resistances make the weighted TC zero at the typical corner. It simulates the composite at the corners typ, bcs and wcs, prints its value and TC at each, and writes its design file of two parts, an rsil string and an rhigh string, which ``carts build`` draws as two arrays in one ring. The two types do not track over the resistor corners, so the composite's TC drifts.
 
-The table gives a 10 kOhm composite of 4 rsil units of 0.5 by 76.2 um and one rhigh unit of 0.5 by 1.695 um, from the run ``carts size --type rsil --r 10000`` on commit f5a973d, on 2026-12-25. The prediction comes from the fits at typ only.
+Where the rhigh part would need a unit below its minimum length of 0.96 um, the composite cannot be drawn, and ``carts size`` writes no file. It gives a one-line error and exit status 2, with the length that the part would need, the nearest larger target that can be drawn at the same width and the nearest width at which the target can be drawn. At 5 kOhm and W 0.5 um the rhigh part would need 0.800 um. Below about 200 ohm the part is smaller than the resistance of its two ends alone, and the error says that it would need a negative length.
+
+The table gives a 10 kOhm composite of 4 rsil units of 0.5 by 76.2 um and one rhigh unit of 0.5 by 1.695 um, from the run ``carts size --type rsil --r 10000 --tc 0 --name carts_composite --out designs/carts_composite.toml`` on commit COMMIT, which pinned ``designs/carts_composite.toml``. The prediction comes from the fits at typ only.
 
 .. list-table::
    :header-rows: 1

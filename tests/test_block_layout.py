@@ -423,9 +423,11 @@ def test_resistors_hang_below_the_buses_with_rb_at_the_array_edge(rules, array_r
 def test_rb_is_carts_rzt_unit_in_series():
     data = block.base_feed_data("cgm_bias_rb", schematic.RB_UNITS)
     unit = design.design_unit(design.read(str(ROOT / "designs" / "carts_rzt.toml")))
-    assert data == {**layout.array_data("cgm_bias_rb", unit), "slots": data["slots"]}
-    assert len(data["slots"]) == schematic.RB_UNITS and "B" in data["slots"][-1]
-    assert (data["w_um"], data["l_um"]) == (unit.w, unit.l)
+    single = layout.array_data("cgm_bias_rb", unit)
+    assert len(data["parts"]) == 1 and data["parts"][0] == {**single["parts"][0], "slots": data["parts"][0]["slots"]}
+    slots = data["parts"][0]["slots"]
+    assert len(slots) == schematic.RB_UNITS and "B" in slots[-1]
+    assert (data["parts"][0]["w_um"], data["parts"][0]["l_um"]) == (unit.w, unit.l)
 
 
 def array_at(right, top):

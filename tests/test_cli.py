@@ -1,12 +1,15 @@
+import json
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
+import carts
 from carts import characterise
 from carts.cli import main
-from carts.design import read
+from carts.design import parts, read
 from carts.model import format_tree, units
 
 DESIGN = "designs/carts_rzt.toml"
@@ -102,13 +105,63 @@ def test_size_at_a_given_width_keeps_it(tmp_path, fits, capsys):
     assert format_tree(pinned.tree) == "s(17*u, p(4*u))"
 
 
-def test_size_of_a_type_without_balanced_unit_offers_the_composite(tmp_path, capsys, monkeypatch):
+@pytest.fixture(scope="module")
+def composite_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("composite")
+    arguments = ["size", "--type", "rsil", "--r", "10000", "--name", "mix"]
+
+    # Run from the temporary folder with this checkout's package on the path, not the installed one.
+    environment = {**os.environ, "PYTHONPATH": str(Path(carts.__file__).resolve().parents[1])}
+    result = subprocess.run([sys.executable, "-m", "carts.cli", *arguments], capture_output=True, text=True,
+                            cwd=folder, env=environment)
+    return folder, result
+
+
+def test_composite_offer_writes_its_design_file(composite_run):
+    folder, result = composite_run
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "no balanced unit for rsil" in lines[0] and lines[-1] == "wrote build/designs/mix.toml"
+
+    # parts as printed
+    printed = [line.split() for line in lines if line.split()[:1] in (["rsil"], ["rhigh"])]
+    pinned = read(str(folder / "build" / "designs" / "mix.toml"))
+    assert (pinned.name, pinned.target_r, pinned.target_tc) == ("mix", 10000.0, 0.0)
+    found = []
+    for part in parts(pinned):
+        unit = units(part)[0]
+        found.append([unit.type.name, str(len(units(part))), f"{unit.w:g}", f"{unit.l:g}"])
+    assert found == [row[:4] for row in printed] and [row[0] for row in found] == ["rsil", "rhigh"]
+
+
+def test_composite_offer_prints_the_tc_at_each_res_corner(composite_run):
+    folder, result = composite_run
+    record = json.loads((folder / "build" / "composite" / "mix.json").read_text())
+    rows = {line.split()[0]: line.split() for line in result.stdout.splitlines()
+            if line.split()[:1] in (["typ"], ["bcs"], ["wcs"])}
+    assert "res corner" in result.stdout and "TC ppm/C" in result.stdout
+    assert list(rows) == ["typ", "bcs", "wcs"]
+    assert {name: row[3] for name, row in rows.items()} == {
+        corner["name"]: f"{corner['tc']:+.1f}" for corner in record["corners"]}
+
+
+def test_composite_sized_again_like_its_design_file(composite_run, tmp_path, monkeypatch):
+    folder, _ = composite_run
+    monkeypatch.chdir(folder)
+    again = tmp_path / "again.toml"
+    assert main(["size", "--like", "build/designs/mix.toml", "--out", str(again)]) == 0
+    assert again.read_text() == (folder / "build" / "designs" / "mix.toml").read_text()
+
+
+def test_composite_that_cannot_be_drawn_is_one_line_and_no_file(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    assert main(["size", "--type", "rhigh", "--r", "10000", "--name", "mix"]) == 0
-    printed = capsys.readouterr().out
-    assert "no balanced unit for rhigh" in printed
-    assert all(f"\n{corner} " in printed for corner in ("typ", "bcs", "wcs"))
-    assert not (tmp_path / "build" / "designs").exists()
+    out = tmp_path / "five.toml"
+    assert main(["size", "--type", "rsil", "--r", "5000", "--name", "five", "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and "below the minimum 0.96 um" in error
+    assert "nearest target that can be drawn at W 0.5 um is" in error
+    assert "nearest W at which 5000 ohm can be drawn is" in error
+    assert not out.exists() and not (tmp_path / "build" / "designs").exists()
 
 
 def test_eight_sizings_at_once_share_one_fit(tmp_path):

@@ -1,12 +1,13 @@
 import json
 import math
+import re
 
 import pytest
 
-from carts import balance, composite, kit, spice
+from carts import balance, composite, design, kit, spice
 from carts.characterise import characterise
 from carts.composite import CompositeDesign, Corner, Part
-from carts.model import CartsError, ResistorType
+from carts.model import CartsError, ResistorType, units
 
 TARGET = 10000.0
 
@@ -103,8 +104,7 @@ def test_unit_count_limits():
     with pytest.raises(CartsError, match="more than 64 units"):
         composite.unit_count(POSITIVE, 1.0, 64010.0)
     assert composite.unit_count(NEGATIVE, 1.0, 100.0) == (1, 1.0)
-    with pytest.raises(CartsError, match="below the minimum"):
-        composite.unit_count(NEGATIVE, 1.0, 99.0)
+    assert composite.unit_count(NEGATIVE, 1.0, 99.0) == (1, pytest.approx(0.99))
 
 
 def test_rank_in_both_orders():
@@ -167,10 +167,65 @@ def test_bad_width(w):
         composite.size(1000.0, POSITIVE, NEGATIVE, w=w)
 
 
-def test_target_too_small(fits):
-    with pytest.raises(CartsError, match="below the minimum 0.96 um"):
+def suggestions(message):
+    target = re.search(r"can be drawn at W [\d.]+ um is (\d+) ohm", message)
+    width = re.search(r"the nearest W at which [\d.]+ ohm can be drawn is ([\d.]+) um", message)
+    assert target and width, message
+    return int(target.group(1)), float(width.group(1))
+
+
+def test_hand_suggestions():
+    assert composite.size(200.0, POSITIVE, NEGATIVE).parts[1].l == 1.0
+    with pytest.raises(CartsError) as caught:
+        composite.size(199.0, POSITIVE, NEGATIVE)
+    assert "needs a unit 0.995 um long at W 1 um, below the minimum 1 um" in str(caught.value)
+    assert suggestions(str(caught.value)) == (200, 2.0)
+
+
+def test_too_short_split_takes_the_tc_at_the_minimum_length():
+    negative = ResistorType("rhigh", 100.0, 25.0, -2000e-6, -1000e-6, 0.0, 0.0, 1.0, 1.0, 1.0)
+    with pytest.raises(CartsError) as caught:
+        composite.size(165.0, POSITIVE, negative)
+    assert "rhigh part of 90.0 ohm needs a unit 0.400 um long at W 1 um" in str(caught.value)
+    assert suggestions(str(caught.value)) == (275, 2.0)
+
+
+def test_design_of_the_parts():
+    parts = (Part("rsil", 0.5, 76.2, 2, 2000.0, 3100.0), Part("rhigh", 0.5, 1.695, 1, 5800.0, -2200.0))
+    result = composite.as_design(CompositeDesign("pair", TARGET, parts, 7800.0, 0.0))
+    found = [(units(part)[0].type.name, units(part)[0].w, units(part)[0].l, len(units(part)))
+             for part in design.parts(result)]
+    assert found == [("rsil", 0.5, 76.2, 2), ("rhigh", 0.5, 1.695, 1)]
+    assert (result.name, result.target_r, result.target_tc) == ("pair", TARGET, 0.0)
+
+
+def test_too_short_suggests_drawable_target_and_width(fits):
+    with pytest.raises(CartsError) as caught:
         composite.size(5000.0, fits["rsil"], fits["rhigh"])
-    assert composite.size(5000.0, fits["rsil"], fits["rhigh"], w=1.0).parts[1].l >= 0.96
+    message = str(caught.value)
+    assert "rhigh part" in message and "0.800 um long" in message and "below the minimum 0.96 um" in message
+    assert "\n" not in message
+    target, width = suggestions(message)
+
+    # each suggestion and one step past it
+    assert composite.size(target, fits["rsil"], fits["rhigh"]).parts[1].l == pytest.approx(0.96)
+    assert composite.size(5000.0, fits["rsil"], fits["rhigh"], w=width).parts[1].l >= 0.96
+    for attempt in (lambda: composite.size(target - 1, fits["rsil"], fits["rhigh"]),
+                    lambda: composite.size(5000.0, fits["rsil"], fits["rhigh"], w=round(width - 0.005, 3))):
+        with pytest.raises(CartsError, match="below the minimum 0.96 um"):
+            attempt()
+
+
+def test_negative_length_gives_the_reason(fits):
+    with pytest.raises(CartsError) as caught:
+        composite.size(200.0, fits["rsil"], fits["rhigh"])
+    message = str(caught.value)
+    assert "rhigh part of 116.4 ohm is below the 320.0 ohm of its ends alone" in message
+    assert "would need a negative length" in message and not re.search(r"-\d", message)
+    target, width = suggestions(message)
+    assert composite.size(200.0, fits["rsil"], fits["rhigh"], w=width).predicted_r == pytest.approx(200.0, rel=0.01)
+    with pytest.raises(CartsError, match="rsil part of 0.4 ohm .* no W up to the kit's largest draws 1 ohm"):
+        composite.size(1.0, fits["rsil"], fits["rhigh"])
 
 
 def test_missing_ngspice(root, monkeypatch):

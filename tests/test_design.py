@@ -101,3 +101,47 @@ def test_unit_limit_is_the_sizer_limit(tmp_path, monkeypatch):
     assert len(units(design.read(variant(tmp_path, "tree", '"s(12*u)"')).tree)) == 12
     with pytest.raises(CartsError, match="more than 12 units"):
         design.read(variant(tmp_path, "tree", '"s(13*u)"'))
+
+
+# designs of parts
+
+COMPOSITE = ROOT / "designs" / "carts_composite.toml"
+
+
+def composite_variant(folder, change):
+    path = folder / "parts.toml"
+    path.write_text(change(COMPOSITE.read_text()))
+    return path
+
+
+def test_design_of_parts_reads_and_writes_back_unchanged(tmp_path):
+    pinned = design.read(COMPOSITE)
+    found = [(units(part)[0].type.name, units(part)[0].w, units(part)[0].l, len(units(part)))
+             for part in design.parts(pinned)]
+    assert found == [("rsil", 0.5, 76.2, 4), ("rhigh", 0.5, 1.695, 1)]
+    design.write(pinned, tmp_path / "again.toml")
+    assert (tmp_path / "again.toml").read_text() == COMPOSITE.read_text()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:text.index("[[part]]", text.index("[[part]]") + 1)],
+     "part must be a list of at least two [[part]] tables"),
+    (lambda text: text.replace('tree = "u"', ""), "part 2: missing tree"),
+    (lambda text: text.replace('tree = "s(4*u)"', 'tree = "s(4*u)"\nm = 2'), "part 1: unknown key m"),
+    (lambda text: text.replace('target_tc_ppm = 0', 'target_tc_ppm = 0\ntype = "rsil"'), "unknown key type"),
+    (lambda text: text.replace("l_um = 1.695", "l_um = 0.955"), "part 2: unit 0.5 x 0.955 um is below the rhigh minimum"),
+    (lambda text: text.replace('type = "rhigh"', 'type = "nokit"'), "part 2: type: unknown resistor type 'nokit'"),
+    (lambda text: text.replace('"s(4*u)"', '"s(2000*u)"'), "the parts hold more than 2000 units"),
+    (lambda text: text[:text.index("[[part]]")] + "part = 3\n", "part must be a list of at least two [[part]] tables"),
+], ids=["one part", "missing tree", "unknown key", "type outside the parts", "rhigh too short", "nokit",
+        "2001 units", "not a table"])
+def test_bad_part_is_refused_with_its_field(tmp_path, change, message):
+    path = composite_variant(tmp_path, change)
+    with pytest.raises(CartsError) as caught:
+        design.read(path)
+    assert str(caught.value).startswith(f"{path}: ") and message in str(caught.value)
+
+
+def test_parts_of_2000_units_are_read(tmp_path):
+    path = composite_variant(tmp_path, lambda text: text.replace('"s(4*u)"', '"s(1999*u)"'))
+    assert len(units(design.read(path).tree)) == 2000

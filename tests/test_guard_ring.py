@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYOUT_CASES = "guard_ring"
 REMOVE = ROOT / "tests" / "faults" / "remove_guard_ring.py"
 MISS = "not enclosed by a guard ring"
-MISS_LINE = re.compile(r"^(\w+): rppd body at \((-?[\d.]+), (-?[\d.]+)\) um not enclosed by a guard ring \((.+)\)$")
+MISS_LINE = re.compile(
+    r"^(\w+): (rppd|rsil|rhigh) body at \((-?[\d.]+), (-?[\d.]+)\) um not enclosed by a guard ring \((.+)\)$")
+SUMMARY = re.compile(r"^guard ring: (\w+, .+, \d+ rings?)$")
 
 
 def check(capsys, tmp_path, *layouts):
@@ -26,13 +28,22 @@ def check(capsys, tmp_path, *layouts):
 
 
 def misses(output):
+    """The misses printed for each cell, each as its centre, reason and type."""
     found = {}
     for line in output.splitlines():
         match = MISS_LINE.match(line)
         if match:
             found.setdefault(match.group(1), []).append(
-                (float(match.group(2)), float(match.group(3)), match.group(4)))
+                (float(match.group(3)), float(match.group(4)), match.group(5), match.group(2)))
     return found
+
+
+def summaries(output):
+    return [match.group(1) for match in map(SUMMARY.match, output.splitlines()) if match]
+
+
+def case_type(case):
+    return next((kind for kind in ("rsil", "rhigh") if case.endswith(f"_{kind}")), "rppd")
 
 
 def cells(result):
@@ -71,11 +82,10 @@ def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     layout_cases.refused(guard_ring, capsys, cases / "closed.gds", "--out", tmp_path / "guard_ring.json")
 
 
-# passing layouts, with the rppd devices placed below each cell judged
+# passing layouts, with the resistor devices placed below each cell judged
 @pytest.mark.parametrize("case, summary, devices", [
     ("closed", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
     ("body_clear", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
-    ("resistor_kinds", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
     ("subcell_ringed", ["block, 3 rppd bodies, 1 ring", "array, 3 rppd bodies, 1 ring"], {"block": 3, "array": 3}),
     ("block", ["cgm_bias, 9 rppd bodies, 2 rings", "rb, 4 rppd bodies, 1 ring", "carts_rzt, 5 rppd bodies, 1 ring"],
      {"cgm_bias": 9, "rb": 4, "carts_rzt": 5}),
@@ -83,15 +93,49 @@ def test_check_without_the_kit_exits_2(cases, tmp_path, monkeypatch, capsys):
     ("block_arrayed", ["block, 12 rppd bodies, 2 rings", "array, 6 rppd bodies, 1 ring"], {"block": 12, "array": 6}),
     ("twin_holes", ["twin, 6 rppd bodies, 2 rings"], {"twin": 6}),
     ("named_like_rppd", ["array, 3 rppd bodies, 1 ring"], {"array": 3}),
+    ("closed_rsil", ["array, 3 rsil bodies, 1 ring"], {"array": 3}),
+    ("closed_rhigh", ["array, 3 rhigh bodies, 1 ring"], {"array": 3}),
+    ("subcell_ringed_rsil", ["block, 3 rsil bodies, 1 ring", "array, 3 rsil bodies, 1 ring"],
+     {"block": 3, "array": 3}),
+    ("subcell_ringed_rhigh", ["block, 3 rhigh bodies, 1 ring", "array, 3 rhigh bodies, 1 ring"],
+     {"block": 3, "array": 3}),
+    ("mixed", ["array, 1 rppd body, 2 rsil bodies, 3 rhigh bodies, 1 ring"], {"array": 6}),
 ])
 def test_guarded_arrays_pass(cases, tmp_path, capsys, case, summary, devices):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
     assert status == 0
-    assert [line[len("guard ring: "):] for line in printed.out.splitlines()
-            if line.startswith("guard ring: ") and "rppd bodies" in line] == summary
+    assert summaries(printed.out) == summary
     assert MISS not in printed.out + printed.err
     assert result["pass"] and all(cell["pass"] and not cell["misses"] for cell in cells(result).values())
     assert {name: cell["devices"] for name, cell in cells(result).items()} == devices
+
+
+# each type's devices and bodies recorded apart, so that a body taken as another type shows
+@pytest.mark.parametrize("case, numbers", [
+    ("closed", {"rppd": (3, 3), "rsil": (0, 0), "rhigh": (0, 0)}),
+    ("closed_rsil", {"rppd": (0, 0), "rsil": (3, 3), "rhigh": (0, 0)}),
+    ("closed_rhigh", {"rppd": (0, 0), "rsil": (0, 0), "rhigh": (3, 3)}),
+    ("mixed", {"rppd": (1, 1), "rsil": (2, 2), "rhigh": (3, 3)}),
+    ("resistor_kinds", {"rppd": (3, 3), "rsil": (1, 1), "rhigh": (1, 1)}),
+])
+def test_bodies_are_recorded_by_type(cases, tmp_path, capsys, case, numbers):
+    _, _, result = check(capsys, tmp_path, cases / f"{case}.gds")
+    judged = cells(result)["array"]
+    assert {kind: (found["devices"], found["bodies"]) for kind, found in judged["types"].items()} == numbers
+    assert judged["bodies"] == sum(bodies for _, bodies in numbers.values())
+
+
+# rsil and rhigh units placed beside a ringed rppd array, each a miss of its own type at its own place
+def test_bodies_outside_the_ring_are_named_by_type(cases, drawing, tmp_path, capsys):
+    status, printed, result = check(capsys, tmp_path, cases / "resistor_kinds.gds")
+    assert status == 1
+    middle = drawing.LENGTH / 2 / 1000
+    expected = [(-7.75, middle, "no closed ptap ring round it", "rsil"),
+                (8.25, middle, "no closed ptap ring round it", "rhigh")]
+    assert misses(printed.out) == {"array": expected}
+    assert [(miss["type"], miss["x_um"]) for miss in cells(result)["array"]["misses"]] == [("rsil", -7.75),
+                                                                                         ("rhigh", 8.25)]
+    assert summaries(printed.out) == ["array, 3 rppd bodies, 1 rsil body, 1 rhigh body, 1 ring"]
 
 
 # The two arrays of twin_holes share one ptap polygon, so a check that reads only its first hole misses an array.
@@ -126,6 +170,15 @@ def test_twin_rings_are_one_ptap_polygon_with_two_holes(cases, drawing):
     ("pair_cells_bare_second", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
     ("subcell_stray", {"block": 1, "array": 1}, "no closed ptap ring round it"),
     ("twin_holes_stray", {"twin": 1}, "no closed ptap ring round it"),
+    ("gap_rsil", {"array": 3}, "no closed ptap ring round it"),
+    ("gap_rhigh", {"array": 3}, "no closed ptap ring round it"),
+    ("body_touching_rhigh", {"array": 1}, "it touches the ptap ring"),
+    ("pair_cells_bare_first_rsil", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("pair_cells_bare_second_rsil", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("pair_cells_bare_first_rhigh", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("pair_cells_bare_second_rhigh", {"pair": 3, "bare": 3}, "no closed ptap ring round it"),
+    ("subcell_stray_rsil", {"block": 1, "array": 1}, "no closed ptap ring round it"),
+    ("subcell_stray_rhigh", {"block": 1, "array": 1}, "no closed ptap ring round it"),
 ])
 def test_unguarded_bodies_fail_one_line_each(cases, tmp_path, capsys, case, expected, reason):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
@@ -133,6 +186,7 @@ def test_unguarded_bodies_fail_one_line_each(cases, tmp_path, capsys, case, expe
     found = misses(printed.out)
     assert {cell: len(lines) for cell, lines in found.items()} == expected
     assert {line[2] for lines in found.values() for line in lines} == {reason}
+    assert {line[3] for lines in found.values() for line in lines} == {case_type(case)}
     assert printed.out.count(MISS) == sum(expected.values())
     judged = cells(result)
     assert {name for name, cell in judged.items() if not cell["pass"]} == set(expected)
@@ -142,10 +196,10 @@ def test_unguarded_bodies_fail_one_line_each(cases, tmp_path, capsys, case, expe
 
 def test_body_one_grid_step_across_the_ring_is_the_first_unit(cases, drawing, tmp_path, capsys):
     grid = drawing.RULES["grid"]
-    for case, left in (("body_touching", 0), ("body_crossing", grid)):
+    for case, left in (("body_touching", 0), ("body_crossing", grid), ("body_touching_rhigh", 0)):
         status, printed, _ = check(capsys, tmp_path, cases / f"{case}.gds")
         assert status == 1
-        x, _, _ = misses(printed.out)["array"][0]
+        x = misses(printed.out)["array"][0][0]
         assert x == pytest.approx((left + drawing.WIDTH) / 2 / 1000)
 
 
@@ -155,20 +209,25 @@ def test_body_one_grid_step_across_the_ring_is_the_first_unit(cases, drawing, tm
     ("pair_flat_bare_second", 10.0),
     ("pair_cells_bare_first", 0.0),
     ("pair_cells_bare_second", 10.0),
+    ("pair_cells_bare_first_rsil", 0.0),
+    ("pair_cells_bare_second_rsil", 10.0),
+    ("pair_cells_bare_first_rhigh", 0.0),
+    ("pair_cells_bare_second_rhigh", 10.0),
 ])
 def test_only_the_bare_array_misses(cases, drawing, tmp_path, capsys, case, start):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
     assert status == 1
     centres = [start + (slot * drawing.UNIT_PITCH + drawing.WIDTH / 2) / 1000 for slot in range(3)]
-    assert sorted(x for x, _, _ in misses(printed.out)["pair"]) == pytest.approx(centres)
+    assert sorted(miss[0] for miss in misses(printed.out)["pair"]) == pytest.approx(centres)
     assert cells(result)["pair"]["rings"] == 1
 
 
-def test_subcell_miss_follows_the_placement(cases, drawing, tmp_path, capsys):
-    status, printed, _ = check(capsys, tmp_path, cases / "subcell_stray.gds")
+@pytest.mark.parametrize("case", ["subcell_stray", "subcell_stray_rsil", "subcell_stray_rhigh"])
+def test_subcell_miss_follows_the_placement(cases, drawing, tmp_path, capsys, case):
+    status, printed, _ = check(capsys, tmp_path, cases / f"{case}.gds")
     assert status == 1
     found = misses(printed.out)
-    x, y, _ = found["array"][0]
+    x, y, _, _ = found["array"][0]
     placed = drawing.PLACEMENT * kdb.Point(round(x * 1000), round(y * 1000))
     assert found["block"][0][:2] == pytest.approx((placed.x / 1000, placed.y / 1000))
 
@@ -191,6 +250,16 @@ def test_miss_names_the_furthest_ring(cases, tmp_path, capsys, case, reasons):
     ("filled_square", "array: 3 rppd devices yield no rppd body"),
     ("one_unit_without_body", "array: 3 rppd devices yield only 2 rppd bodies"),
     ("arrayed_short", "array: 7 rppd devices yield only 6 rppd bodies"),
+    ("rhigh_named_rppd", "array: 3 rppd devices yield no rppd body"),
+    ("no_body_rsil", "array: 3 rsil devices yield no rsil body"),
+    ("no_body_rhigh", "array: 3 rhigh devices yield no rhigh body"),
+    ("one_unit_without_body_rsil", "array: 3 rsil devices yield only 2 rsil bodies"),
+    ("one_unit_without_body_rhigh", "array: 3 rhigh devices yield only 2 rhigh bodies"),
+    ("rppd_named_rhigh", "array: 3 rhigh devices yield no rhigh body"),
+    ("rsil_without_res", "array: 3 rsil devices yield no rsil body"),
+    ("rsil_under_psd", "array: 3 rsil devices yield no rsil body"),
+    ("rsil_under_salblock", "array: 3 rsil devices yield no rsil body"),
+    ("rsil_under_nsd", "array: 3 rsil devices yield no rsil body"),
 ])
 def test_devices_without_bodies_fail(cases, tmp_path, capsys, case, problem):
     status, printed, result = check(capsys, tmp_path, cases / f"{case}.gds")
@@ -198,6 +267,17 @@ def test_devices_without_bodies_fail(cases, tmp_path, capsys, case, problem):
     assert problem in printed.out.splitlines()
     assert MISS not in printed.out
     assert not result["pass"] and cells(result)["array"]["problems"]
+
+
+# a type is named when the cell holds its devices or its bodies
+@pytest.mark.parametrize("case, summary", [
+    ("rppd_named_rhigh", "array, 3 rppd bodies, 0 rhigh bodies, 1 ring"),
+    ("rhigh_named_rppd", "array, 0 rppd bodies, 3 rhigh bodies, 1 ring"),
+    ("rsil_named_rppd", "array, 0 rppd bodies, 3 rsil bodies, 1 ring"),
+])
+def test_summary_names_devices_and_bodies_of_each_type(cases, tmp_path, capsys, case, summary):
+    _, printed, _ = check(capsys, tmp_path, cases / f"{case}.gds")
+    assert summaries(printed.out) == [summary]
 
 
 def test_absent_layers_are_reported_as_no_shapes(cases, tmp_path, capsys):
@@ -214,8 +294,8 @@ def test_absent_layers_are_reported_as_no_shapes(cases, tmp_path, capsys):
     ("empty", "empty layout file"),
     ("garbled", "unreadable layout"),
     ("no_top_cell", "the layout has no top cell"),
-    ("no_rppd", "no cell holds an rppd device"),
-    ("only_named_like_rppd", "no cell holds an rppd device"),
+    ("no_resistor", "no cell holds an rppd, rsil or rhigh device"),
+    ("only_named_like_rppd", "no cell holds an rppd, rsil or rhigh device"),
 ])
 def test_unjudgeable_layout_exits_2_with_one_line(cases, tmp_path, capsys, case, words):
     out = tmp_path / "guard_ring.json"
@@ -241,7 +321,7 @@ def test_crash_exits_2_with_one_line(cases, tmp_path, capsys, monkeypatch):
     def crash(regions):
         raise ZeroDivisionError("division by zero\nsecond line")
 
-    monkeypatch.setattr(guard_ring, "rppd_bodies", crash)
+    monkeypatch.setattr(guard_ring, "resistor_bodies", crash)
     out = tmp_path / "guard_ring.json"
     out.write_text('{"pass": true}\n')
     assert guard_ring.main([str(cases / "closed.gds"), "--out", str(out)]) == 2

@@ -24,9 +24,11 @@ def design(tree, name="small"):
 def test_layout_data_lists_slots_in_tree_order():
     tree = Series((UNIT, UNIT, Parallel((UNIT, UNIT, UNIT)), UNIT, Parallel((UNIT, UNIT))))
     data = layout.layout_data(design(tree, "carts_rzt"))
-    assert data["slots"] == [["A", "n1"], ["n2", "n1"], ["n2", "n3"], ["n2", "n3"], ["n2", "n3"], ["n4", "n3"],
+    assert data["parts"][0]["slots"] == [["A", "n1"], ["n2", "n1"], ["n2", "n3"], ["n2", "n3"], ["n2", "n3"], ["n4", "n3"],
                              ["n4", "B"], ["n4", "B"]]
-    assert (data["name"], data["device"], data["w_um"], data["l_um"]) == ("carts_rzt", "rppd", 0.51, 1.435)
+    part = data["parts"][0]
+    assert (data["name"], len(data["parts"]), part["device"], part["w_um"], part["l_um"]) == (
+        "carts_rzt", 1, "rppd", 0.51, 1.435)
 
 
 # rule values from the kit
@@ -34,17 +36,19 @@ def test_layout_data_carries_the_kit_rules():
     data = layout.layout_data(design(UNIT))
     assert data["rules_nm"] == {"grid": 5, "Cnt_a": 160, "Cnt_b": 180, "Sal_b": 420, "Sal_c": 200, "EXTB_c": 310,
                                 "V1_a": 190, "V1_c1": 50, "Vn_a": 190, "Vn_c1": 50}
-    assert (data["bends"], data["ps_um"]) == (0, 0.18)
+    assert (data["parts"][0]["bends"], data["parts"][0]["ps_um"]) == (0, 0.18)
 
 
 def test_layout_data_takes_one_unit():
-    assert layout.layout_data(design(UNIT))["slots"] == [["A", "B"]]
+    assert layout.layout_data(design(UNIT))["parts"][0]["slots"] == [["A", "B"]]
 
 
 def test_array_data_takes_a_name_and_a_tree_without_a_design():
     data = layout.array_data("cgm_bias_rb", Series((UNIT,) * 16))
-    assert data == {**layout.layout_data(design(UNIT, "cgm_bias_rb")), "slots": data["slots"]}
-    assert len(data["slots"]) == 16
+    single = layout.layout_data(design(UNIT, "cgm_bias_rb"))
+    assert data["rules_nm"] == single["rules_nm"] and len(data["parts"]) == 1
+    assert data["parts"][0] == {**single["parts"][0], "slots": data["parts"][0]["slots"]}
+    assert len(data["parts"][0]["slots"]) == 16
     with pytest.raises(CartsError, match="cell name"):
         layout.array_data("cgm bias rb", Series((UNIT,) * 16))
 
@@ -54,16 +58,22 @@ def test_array_data_takes_a_name_and_a_tree_without_a_design():
     (Series((UNIT, Parallel((UNIT, Parallel((UNIT, UNIT)))))), [["A", "n1"], ["B", "n1"], ["B", "n1"], ["B", "n1"]]),
 ], ids=["series in parallel", "nested parallel"])
 def test_layout_data_takes_nested_trees(tree, slots):
-    assert layout.layout_data(design(tree))["slots"] == slots
+    assert layout.layout_data(design(tree))["parts"][0]["slots"] == slots
+
+
+def test_units_of_two_sizes_are_drawn_as_two_parts():
+    tree = Series((UNIT, UNIT, Unit(RPPD, 0.51, 1.44)))
+    parts = layout.layout_data(design(tree))["parts"]
+    assert [(part["w_um"], part["l_um"], part["slots"]) for part in parts] == [
+        (0.51, 1.435, [["A", "n1"], ["n2", "n1"]]), (0.51, 1.44, [["n2", "B"]])]
 
 
 @pytest.mark.parametrize("tree", [
     Series((UNIT, Unit(RPPD, 0.512, 1.435))),
-    Parallel((UNIT, Unit(RPPD, 0.51, 1.44))),
-    Unit(RPPD, 0.512, 1.435),
-], ids=["two widths", "two lengths", "off the grid"])
-def test_layout_data_refuses_units_of_two_sizes_or_off_the_grid(tree):
-    with pytest.raises(CartsError):
+    Unit(RPPD, 0.51, 1.4351),
+], ids=["width", "length"])
+def test_layout_data_refuses_a_unit_off_the_grid(tree):
+    with pytest.raises(CartsError, match="off the 5 nm grid"):
         layout.layout_data(design(tree))
 
 
@@ -81,7 +91,7 @@ def test_build_gds_writes_design_file_and_gds(small_gds):
     assert path == Path("build/gds/small.gds")
     assert sorted(item.name for item in (folder / "build" / "gds").iterdir()) == ["small.gds"]
     data = json.loads((folder / "build" / "layout" / "small.json").read_text())
-    assert data["slots"] == [["A", "n1"], ["n2", "n1"], ["n2", "n3"], ["B", "n3"], ["B", "n3"]]
+    assert data["parts"][0]["slots"] == [["A", "n1"], ["n2", "n1"], ["n2", "n3"], ["B", "n3"], ["B", "n3"]]
 
 
 def test_gds_holds_units_dummies_labels_and_ring(small_gds):

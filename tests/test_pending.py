@@ -11,6 +11,7 @@ from blocks.pending import PARTS
 from carts.pending import problems
 
 PROJECT = Path(__file__).resolve().parents[1]
+LVS_CELLS = ("carts_rzt", "carts_nested", "carts_rsil", "carts_rhigh", "carts_composite", "cgm_bias")
 
 
 @pytest.fixture
@@ -19,7 +20,7 @@ def project(tmp_path):
     root = tmp_path / "project"
     shutil.copytree(PROJECT, root, ignore=shutil.ignore_patterns(
         "build", ".venv", ".git", "__pycache__", ".pytest_cache", "*.egg-info"))
-    for cell in ("carts_rzt", "cgm_bias"):
+    for cell in LVS_CELLS:
         write_result(root, cell, {"cell": cell, "match": True, "detail": "planted by a test"})
     return root
 
@@ -41,8 +42,8 @@ def copy_list(root, change=None):
 
 
 def test_copy_holds_no_build_but_the_planted_results(project):
-    assert sorted(str(path.relative_to(project)) for path in (project / "build").rglob("*")) == [
-        "build/checks", "build/checks/lvs_klayout_carts_rzt.json", "build/checks/lvs_klayout_cgm_bias.json"]
+    assert sorted(str(path.relative_to(project)) for path in (project / "build").rglob("*")) == sorted(
+        ["build/checks"] + [f"build/checks/lvs_klayout_{cell}.json" for cell in LVS_CELLS])
 
 
 def test_project_list_matches_parts(project):
@@ -69,7 +70,7 @@ def test_tool_row_may_stand(project):
     assert problems(path, PARTS, root=project) == []
 
 
-@pytest.mark.parametrize("cell", ["carts_rzt", "cgm_bias"])
+@pytest.mark.parametrize("cell", LVS_CELLS)
 def test_failed_lvs_with_its_row_gone_is_found(project, cell):
     write_result(project, cell, {"cell": cell, "match": False, "detail": "planted by a test"})
     assert problems(copy_list(project), PARTS, root=project) == [

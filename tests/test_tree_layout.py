@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 import sys
 import time
@@ -76,7 +77,7 @@ def test_netlist_of_a_series_of_groups_names_nets_along_the_string():
 # routes between the straps
 
 def heads(text):
-    return ARRAY.head_nets([[unit.bottom, unit.top] for unit in arranged(parse_tree(text, UNIT))])
+    return ARRAY.head_nets([[[unit.bottom, unit.top] for unit in arranged(parse_tree(text, UNIT))]])
 
 
 def test_a_string_needs_no_track():
@@ -132,7 +133,7 @@ def test_a_tree_drawn_with_a_wrong_net_fails_the_kit_lvs(tmp_path):
 
     # the last unit's top head moved from B to n3
     data = layout.layout_data(design)
-    data["slots"][-1] = ["n4", "n3"]
+    data["parts"][0]["slots"][-1] = ["n4", "n3"]
     design_file = tmp_path / "wrong.json"
     design_file.write_text(json.dumps(data))
     gds = layout.run_script(layout.SCRIPT, tmp_path / "wrong.gds", {"design": design_file})
@@ -175,12 +176,13 @@ def test_free_search_at_a_fixed_width_builds_every_view(tmp_path, fit, target, t
     assert result["match"] is True, result["detail"]
 
 
-def test_a_design_without_an_array_layout_writes_no_view(tmp_path):
-    design = tmp_path / "strip.toml"
-    design.write_text((ROOT / "designs" / "carts_rzt.toml").read_text()
-                      .replace('name = "carts_rzt"', 'name = "strip"').replace('type = "rppd"', 'type = "rsil"')
-                      .replace("w_um = 0.545", "w_um = 0.5").replace("l_um = 1.435", "l_um = 1.5"))
-    built = carts("build", str(design), "--build", str(tmp_path / "build"), cwd=tmp_path)
+# A GDS that cannot be drawn, here for want of KLayout, leaves no view at all.
+def test_a_design_that_cannot_be_drawn_writes_no_view(tmp_path):
+    design = tmp_path / "carts_rzt.toml"
+    design.write_text((ROOT / "designs" / "carts_rzt.toml").read_text())
+    bare = {**os.environ, "PATH": os.path.dirname(sys.executable)}
+    built = subprocess.run([sys.executable, "-m", "carts.cli", "build", str(design), "--build", str(tmp_path / "build")],
+                           capture_output=True, text=True, cwd=tmp_path, env=bare)
     assert built.returncode == 2
-    assert built.stderr.strip() == f"carts: error: {design}: layout: no array layout for device rsil, only rppd"
-    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["strip.toml"]
+    assert built.stderr.strip() == f"carts: error: {design}: layout: klayout not found on PATH"
+    assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["carts_rzt.toml"]

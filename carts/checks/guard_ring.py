@@ -9,22 +9,22 @@ from .command import count
 from .layers import device_counts, flatten, layer_numbers, read_gds, shape_summary
 
 MISS = "not enclosed by a guard ring"
+TYPES = ("rppd", "rsil", "rhigh")
 
-# Take the rppd body as the kit's KLayout LVS deck derives rppd_res, so that an rsil body, without pSD and
-# SalBlock, and an rhigh body, under nSD, are left out.
 BODY_LAYERS = ("polyres_drw", "extblock_drw", "gatpoly_drw", "gatpoly_filler", "psd_drw", "salblock_drw",
-               "nsd_drw", "nsd_block")
+               "nsd_drw", "nsd_block", "res_drw")
 EXCLUSION_LAYERS = ("activ_drw", "activ_filler", "pwell_block", "nsd_block", "nbulay_drw", "thickgateox_drw",
                     "trans_drw", "emwind_drw", "emwihv_drw", "activ_mask", "recog_diode", "recog_esd", "ind_drw",
                     "ind_pin", "substrate_drw")
 RING_LAYERS = ("activ_drw", "psd_drw", "nwell_drw", "cont_drw", "metal1_drw")
 
-# rppd PCell names
-DEVICE = re.compile(r"rppd(\$\d+)?\Z")
+# kit PCell names of each type
+PCELLS = {kind: re.compile(rf"{kind}(\$\d+)?\Z") for kind in TYPES}
+DEVICE = PCELLS["rppd"]
 
 
 def is_device(name):
-    return DEVICE.match(name) is not None
+    return any(pattern.match(name) for pattern in PCELLS.values())
 
 
 def layers():
@@ -32,14 +32,22 @@ def layers():
     return layer_numbers(list(names))
 
 
-def rppd_bodies(regions):
+def resistor_bodies(regions):
+    """Bodies of each type, derived as the kit's KLayout LVS deck derives rppd_res, rsil_res and rhigh_res."""
     gatpoly = regions["gatpoly_drw"] + regions["gatpoly_filler"]
     exclusion = kdb.Region()
     for name in EXCLUSION_LAYERS:
         exclusion += regions[name]
     poly_resistor = (regions["polyres_drw"] & regions["extblock_drw"]).interacting(gatpoly) - exclusion
-    rppd = poly_resistor & regions["psd_drw"] & regions["salblock_drw"]
-    return list((rppd - regions["nsd_drw"] - regions["nsd_block"]).merged().each())
+    psd, nsd, salblock = regions["psd_drw"], regions["nsd_drw"], regions["salblock_drw"]
+    nsd_block = regions["nsd_block"]
+
+    found = {
+        "rppd": (poly_resistor & psd & salblock) - nsd - nsd_block,
+        "rsil": (poly_resistor & regions["res_drw"]) - (psd + salblock + nsd + nsd_block),
+        "rhigh": poly_resistor & psd & nsd & salblock,
+    }
+    return {kind: list(found[kind].merged().each()) for kind in TYPES}
 
 
 def hull(polygon):
@@ -95,7 +103,7 @@ class Ring:
 def judge_cell(layout, cell, devices, numbers):
     # bodies and rings
     regions, counts = flatten(layout, cell, numbers)
-    bodies = rppd_bodies(regions)
+    bodies = resistor_bodies(regions)
     ptap = ((regions["activ_drw"] & regions["psd_drw"]) - regions["nwell_drw"]).merged()
     rings = [Ring(polygon, index, regions["metal1_drw"], regions["cont_drw"])
              for polygon in ptap.each() for index in range(polygon.holes())]
@@ -103,39 +111,47 @@ def judge_cell(layout, cell, devices, numbers):
     # each body against the rings
     used = set()
     misses = []
-    for body in bodies:
-        region = kdb.Region(body)
-        best = (0, "no closed ptap ring round it")
-        for number, ring in enumerate(rings):
-            verdict = ring.judge(region)
-            if verdict[0] == 4:
-                used.add(number)
-                break
-            best = max(best, verdict, key=lambda item: item[0])
-        else:
-            box = body.bbox()
-            misses.append({"x_um": round((box.left + box.right) / 2 * layout.dbu, 4),
-                           "y_um": round((box.bottom + box.top) / 2 * layout.dbu, 4), "reason": best[1]})
+    for kind in TYPES:
+        for body in bodies[kind]:
+            region = kdb.Region(body)
+            best = (0, "no closed ptap ring round it")
+            for number, ring in enumerate(rings):
+                verdict = ring.judge(region)
+                if verdict[0] == 4:
+                    used.add(number)
+                    break
+                best = max(best, verdict, key=lambda item: item[0])
+            else:
+                box = body.bbox()
+                misses.append({"type": kind, "x_um": round((box.left + box.right) / 2 * layout.dbu, 4),
+                               "y_um": round((box.bottom + box.top) / 2 * layout.dbu, 4), "reason": best[1]})
 
     # devices without a body
     problems = []
-    if devices and not bodies:
-        problems.append(f"{count(devices, 'rppd device yields', 'rppd devices yield')} no rppd body")
-    elif len(bodies) < devices:
-        problems.append(f"{devices} rppd devices yield only {count(len(bodies), 'rppd body', 'rppd bodies')}")
-    return {"cell": cell.name, "devices": devices, "bodies": len(bodies), "rings": len(used), "shapes": counts,
-            "misses": misses, "problems": problems, "pass": not misses and not problems}
+    for kind in TYPES:
+        placed, found = devices[kind], len(bodies[kind])
+        if placed and not found:
+            problems.append(f"{count(placed, f'{kind} device yields', f'{kind} devices yield')} no {kind} body")
+        elif found < placed:
+            problems.append(f"{placed} {kind} devices yield only {count(found, f'{kind} body', f'{kind} bodies')}")
+
+    types = {kind: {"devices": devices[kind], "bodies": len(bodies[kind])} for kind in TYPES}
+    return {"cell": cell.name, "devices": sum(devices.values()), "bodies": sum(map(len, bodies.values())),
+            "types": types, "rings": len(used), "shapes": counts, "misses": misses, "problems": problems,
+            "pass": not misses and not problems}
 
 
 def judge_file(path):
     layout = read_gds(path)
     numbers = layers()
-    counts = device_counts(layout, is_device)
+    counts = {kind: device_counts(layout, pattern.match) for kind, pattern in PCELLS.items()}
     cells = [layout.cell(index) for index in layout.each_cell_top_down()
-             if counts[index] and not is_device(layout.cell(index).name)]
+             if any(counts[kind][index] for kind in TYPES) and not is_device(layout.cell(index).name)]
     if not cells:
-        raise CartsError(f"{path}: no cell holds an rppd device, so the guard-ring check has nothing to judge")
-    judged = [judge_cell(layout, cell, counts[cell.cell_index()], numbers) for cell in cells]
+        raise CartsError(f"{path}: no cell holds an rppd, rsil or rhigh device, so the guard-ring check has "
+                         "nothing to judge")
+    judged = [judge_cell(layout, cell, {kind: counts[kind][cell.cell_index()] for kind in TYPES}, numbers)
+              for cell in cells]
     return command.file_result(path, layout, judged)
 
 
@@ -143,11 +159,12 @@ def report(result):
     lines = []
     for cell in result["cells"]:
         name = cell["cell"]
-        bodies = count(cell["bodies"], "rppd body", "rppd bodies")
-        lines.append(f"guard ring: {name}, {bodies}, {count(cell['rings'], 'ring', 'rings')}")
+        bodies = [count(numbers["bodies"], f"{kind} body", f"{kind} bodies")
+                  for kind, numbers in cell["types"].items() if numbers["devices"] or numbers["bodies"]]
+        lines.append(f"guard ring: {name}, {', '.join(bodies)}, {count(cell['rings'], 'ring', 'rings')}")
         lines.append(f"  {name} shapes judged: {shape_summary(cell['shapes'])}")
         lines += [f"{name}: {problem}" for problem in cell["problems"]]
-        lines += [f"{name}: rppd body at ({miss['x_um']:g}, {miss['y_um']:g}) um {MISS} ({miss['reason']})"
+        lines += [f"{name}: {miss['type']} body at ({miss['x_um']:g}, {miss['y_um']:g}) um {MISS} ({miss['reason']})"
                   for miss in cell["misses"]]
     return lines
 

@@ -46,46 +46,55 @@ def floor_to_grid(value, grid):
     return value - value % grid
 
 
+DEVICES = ("rppd", "rsil", "rhigh")
+
+
 def read_design(path):
     with open(path) as handle:
         design = json.load(handle)
-    slots = design["slots"]
-    if not slots or any(len(nets) != 2 or "SUB" in nets or nets[0] == nets[1] for nets in slots):
-        raise ValueError(f"design {path}: slots must be a list of two different nets other than SUB")
-    ends = {net for nets in slots for net in nets}
+    parts = design["parts"]
+    if not parts:
+        raise ValueError(f"design {path}: no part to draw")
+    for part in parts:
+        slots = part["slots"]
+        if not slots or any(len(nets) != 2 or "SUB" in nets or nets[0] == nets[1] for nets in slots):
+            raise ValueError(f"design {path}: slots must be a list of two different nets other than SUB")
+        if part["device"] not in DEVICES:
+            raise ValueError(f"design {path}: device {part['device']} has no layout here")
+    ends = {net for part in parts for nets in part["slots"] for net in nets}
     if not {"A", "B"} <= ends:
         raise ValueError(f"design {path}: the slots do not reach both ports A and B")
-    if design["device"] != "rppd":
-        raise ValueError(f"design {path}: device {design['device']} has no layout here")
     missing = [key for key in RULES if key not in design["rules_nm"]]
     if missing:
         raise ValueError(f"design {path}: the kit rule {missing[0]} is missing from rules_nm")
     return design
 
 
-def unit_cell(layout, width, length, bends, ps):
+def unit_cell(layout, device, width, length, bends, ps):
     cell = layout.create_cell(
-        "rppd", "SG13_dev",
+        device, "SG13_dev",
         {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "b": bends, "ps": f"{ps:g}u"})
     if cell is None:
-        raise RuntimeError("SG13_dev rppd PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
+        raise RuntimeError(f"SG13_dev {device} PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
 
     # body at the origin
     body = cell.bbox_per_layer(layout.layer(*POLYRES))
     if body != box(0, 0, width, length):
-        raise RuntimeError(f"rppd PCell body is {body}, expected {box(0, 0, width, length)}")
+        raise RuntimeError(f"{device} PCell body is {body}, expected {box(0, 0, width, length)}")
 
     heads = sorted((shape.bbox() for shape in cell.shapes(layout.layer(*METAL1)).each()),
                    key=lambda head: head.bottom)
     if len(heads) != 2 or heads[0].top > 0 or heads[1].bottom < length:
-        raise RuntimeError(f"rppd PCell heads are {heads}, expected one below and one above the body")
+        raise RuntimeError(f"{device} PCell heads are {heads}, expected one below and one above the body")
     return cell, heads[0], heads[1]
 
 
-def head_nets(slots):
-    """Nets on the bottom and top heads of each slot, dummies included."""
-    bottom = ["SUB"] + [nets[0] for nets in slots] + ["SUB"]
-    top = ["SUB"] + [nets[1] for nets in slots] + ["SUB"]
+def head_nets(parts):
+    """Nets on the bottom and top heads of each slot, with a dummy at each end of each part."""
+    bottom, top = [], []
+    for slots in parts:
+        bottom += ["SUB"] + [nets[0] for nets in slots] + ["SUB"]
+        top += ["SUB"] + [nets[1] for nets in slots] + ["SUB"]
     return bottom, top
 
 
@@ -193,23 +202,27 @@ def draw_ring(top, layout, rules, core):
     return inner, outer
 
 
-def draw_routes(top, layout, tracks, feedthroughs, head, pitch, rules):
-    """Stubs, tracks and feedthroughs of the nets that the straps leave apart, and their outline."""
+def draw_routes(top, layout, tracks, feedthroughs, centers, edges, rules):
+    """Stubs, tracks and feedthroughs of the nets that the straps leave apart, and their outline.
+
+    centers holds the x of each slot's heads, and edges the y of the outer edge of the heads on each side.
+    """
     for name in ("V1", "Vn"):
         if ROUTE_WIDTH < rules[f"{name}_a"] + 2 * rules[f"{name}_c1"]:
             raise RuntimeError(f"a route of {ROUTE_WIDTH} nm cannot enclose a cut of {name}_a by {name}_c1")
     grid = rules["grid"]
     half = ROUTE_WIDTH // 2
-    center = floor_to_grid((head(0, "top").left + head(0, "top").right) // 2, grid)
-    gap = floor_to_grid(pitch // 2, grid)
 
     def place(position):
-        return center + (position // 2) * pitch + (gap if position % 2 else 0)
+        slot = position // 2
+        if position % 2:
+            return floor_to_grid((centers[slot] + centers[slot + 1]) // 2, grid)
+        return centers[slot]
 
     def track_y(side, level):
         if side == "top":
-            return head(0, "top").top + TRACK_OFFSET + level * TRACK_PITCH
-        return head(0, "bottom").bottom - TRACK_OFFSET - level * TRACK_PITCH
+            return edges["top"] + TRACK_OFFSET + level * TRACK_PITCH
+        return edges["bottom"] - TRACK_OFFSET - level * TRACK_PITCH
 
     def cut(layer, x, y, size):
         top.shapes(layout.layer(*layer)).insert(box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
@@ -224,11 +237,10 @@ def draw_routes(top, layout, tracks, feedthroughs, head, pitch, rules):
         outline += shape
 
         # stub and cut on each run
-        for slot in track["stubs"]:
+        for slot, start in track["stubs"]:
             x = place(2 * slot)
-            end = head(slot, track["side"])
             reach = y + half if track["side"] == "top" else y - half
-            top.shapes(layout.layer(*METAL1)).insert(box(x - half, end.center().y, x + half, reach))
+            top.shapes(layout.layer(*METAL1)).insert(box(x - half, start, x + half, reach))
             cut(VIA1, x, y, rules["V1_a"])
         if track["net"] in feedthroughs:
             ends.setdefault(track["net"], []).append(y)
@@ -246,24 +258,30 @@ def draw_routes(top, layout, tracks, feedthroughs, head, pitch, rules):
 def draw(layout, design, labels=True):
     """Draw the array as a new cell of layout. Return it with the boxes of its ports A, B and SUB and the inside
     edge of its ring."""
-    width = round(design["w_um"] * 1000)
-    length = round(design["l_um"] * 1000)
     rules = {key: int(design["rules_nm"][key]) for key in RULES}
-
     top = layout.create_cell(design["name"])
-    cell, bottom_head, top_head = unit_cell(layout, width, length, int(design["bends"]), design["ps_um"])
 
-    # unit pitch at Sal.b
-    unit_pitch = width + 2 * rules["Sal_c"] + rules["Sal_b"]
+    # one unit cell per part
+    row = []
+    for part in design["parts"]:
+        width = round(part["w_um"] * 1000)
+        length = round(part["l_um"] * 1000)
+        cell, bottom_head, top_head = unit_cell(layout, part["device"], width, length, int(part["bends"]),
+                                                part["ps_um"])
+        row += [(cell, bottom_head, top_head, width)] * (len(part["slots"]) + 2)
 
-    # units with end dummies
-    bottom_nets, top_nets = head_nets(design["slots"])
-    slots = len(bottom_nets)
-    for slot in range(slots):
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(slot * unit_pitch, 0)))
+    # slots at the Sal.b spacing of their bodies
+    places = [0]
+    for _, _, _, width in row[:-1]:
+        places.append(places[-1] + width + 2 * rules["Sal_c"] + rules["Sal_b"])
+    for (cell, _, _, _), x in zip(row, places):
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, 0)))
+    bottom_nets, top_nets = head_nets([part["slots"] for part in design["parts"]])
+    slots = len(row)
 
     def head(slot, side):
-        return (bottom_head if side == "bottom" else top_head).moved(slot * unit_pitch, 0)
+        cell, bottom_head, top_head, _ = row[slot]
+        return (bottom_head if side == "bottom" else top_head).moved(places[slot], 0)
 
     # straps over neighbouring heads
     metal1 = top.shapes(layout.layer(*METAL1))
@@ -274,17 +292,23 @@ def draw(layout, design, labels=True):
 
     # tracks for the rest
     tracks, feedthroughs = routes(bottom_nets, top_nets)
-    core = draw_routes(top, layout, tracks, feedthroughs, head, unit_pitch, rules)
-    for slot in range(slots):
-        core += cell.bbox().moved(slot * unit_pitch, 0)
+    for track in tracks:
+        track["stubs"] = [(slot, head(slot, track["side"]).center().y) for slot in track["stubs"]]
+    centers = [floor_to_grid(head(slot, "top").center().x, rules["grid"]) for slot in range(slots)]
+    edges = {"top": max(head(slot, "top").top for slot in range(slots)),
+             "bottom": min(head(slot, "bottom").bottom for slot in range(slots))}
+    core = draw_routes(top, layout, tracks, feedthroughs, centers, edges, rules)
+    for (cell, _, _, _), x in zip(row, places):
+        core += cell.bbox().moved(x, 0)
     inner, outer = draw_ring(top, layout, rules, core)
 
     # dummy heads to ring
-    for slot in (0, slots - 1):
-        low = head(slot, "bottom")
-        metal1.insert(box(low.left, outer.bottom, low.right, low.top))
-        high = head(slot, "top")
-        metal1.insert(box(high.left, high.bottom, high.right, outer.top))
+    for slot in range(slots):
+        if bottom_nets[slot] == "SUB":
+            low = head(slot, "bottom")
+            metal1.insert(box(low.left, outer.bottom, low.right, low.top))
+            high = head(slot, "top")
+            metal1.insert(box(high.left, high.bottom, high.right, outer.top))
 
     # ports at the string's ends
     grid = rules["grid"]

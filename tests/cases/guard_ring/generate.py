@@ -6,6 +6,7 @@ from carts.layout import RULES as ARRAY_RULES
 
 LAYERS = layer_numbers(("activ_drw", "psd_drw", "nsd_drw", "nwell_drw", "cont_drw", "metal1_drw", "gatpoly_drw",
                         "salblock_drw", "extblock_drw", "polyres_drw", "res_drw"))
+TYPES = ("rppd", "rsil", "rhigh")
 RULES = layout_rules(ARRAY_RULES)
 
 # The unit keeps the offsets of the kit's rppd PCell round its body, and the ring those of the project's
@@ -25,7 +26,9 @@ def draw(cell, name, *shapes):
         target.insert(shape)
 
 
-def resistor(layout, name="rppd", kind="rppd", length=LENGTH):
+def resistor(layout, name="rppd", kind="rppd", length=LENGTH, over=()):
+    """A unit of the kind's layers, rppd, rsil, rhigh, rsil_without_res or no_body, with the layers named in
+    over added across its body."""
     cell = layout.create_cell(name)
     middle = kdb.Box(-200, 0, WIDTH + 200, length)
     ends = (kdb.Box(-180, -610, WIDTH + 180, 0), kdb.Box(-180, length, WIDTH + 180, length + 610))
@@ -36,14 +39,16 @@ def resistor(layout, name="rppd", kind="rppd", length=LENGTH):
     draw(cell, "cont_drw", kdb.Box(70, -360, WIDTH - 70, -200), kdb.Box(70, length + 200, WIDTH - 70, length + 360))
     draw(cell, "metal1_drw", kdb.Box(20, -430, WIDTH - 20, -130), kdb.Box(20, length + 130, WIDTH - 20, length + 430))
 
-    # rsil carries RES without pSD or SalBlock, and rhigh is rppd with nSD added
+    # rsil carries RES without pSD or SalBlock, and rhigh is rppd with nSD over its body and ends
     if kind == "rsil":
         draw(cell, "res_drw", kdb.Box(0, 0, WIDTH, length))
-    else:
+    elif kind != "rsil_without_res":
         draw(cell, "psd_drw", middle, *ends)
         draw(cell, "salblock_drw", middle)
     if kind == "rhigh":
-        draw(cell, "nsd_drw", middle)
+        draw(cell, "nsd_drw", middle, *ends)
+    for layer in over:
+        draw(cell, layer, middle)
     return cell
 
 
@@ -115,9 +120,9 @@ def new_layout():
     return layout
 
 
-def single(**options):
+def single(kind="rppd", **options):
     layout = new_layout()
-    unit = resistor(layout)
+    unit = resistor(layout, kind, kind)
     array(layout, "array", [unit] * 3, **options)
     return layout
 
@@ -131,16 +136,25 @@ def resistor_kinds():
     return layout
 
 
-def named_rppd(kind):
+def named(name, kind, over=()):
+    """An array of units whose cells carry the PCell name of one type and the layers of another."""
     layout = new_layout()
-    array(layout, "array", [resistor(layout, kind=kind)] * 3)
+    array(layout, "array", [resistor(layout, name, kind, over=over)] * 3)
     return layout
 
 
-def one_unit_without_body():
+# one ringed array of each type, with unequal counts so that counts swapped between types show
+def mixed():
     layout = new_layout()
-    unit = resistor(layout)
-    array(layout, "array", [unit, resistor(layout, "rppd$1", "no_body"), unit])
+    units = [resistor(layout, kind, kind) for kind in TYPES]
+    array(layout, "array", [units[0]] + [units[1]] * 2 + [units[2]] * 3)
+    return layout
+
+
+def one_unit_without_body(kind="rppd"):
+    layout = new_layout()
+    unit = resistor(layout, kind, kind)
+    array(layout, "array", [unit, resistor(layout, f"{kind}$1", "no_body"), unit])
     return layout
 
 
@@ -159,9 +173,9 @@ def pair_flat(bare_first):
     return layout
 
 
-def pair_cells(bare_first):
+def pair_cells(bare_first, kind="rppd"):
     layout = new_layout()
-    unit = resistor(layout)
+    unit = resistor(layout, kind, kind)
     top = layout.create_cell("pair")
     for ringed in ((False, True) if bare_first else (True, False)):
         x = 0 if ringed != bare_first else 10000
@@ -174,9 +188,9 @@ def pair_cells(bare_first):
 PLACEMENT = kdb.Trans(1, False, 20000, 5000)
 
 
-def subcell(stray):
+def subcell(stray, kind="rppd"):
     layout = new_layout()
-    unit = resistor(layout)
+    unit = resistor(layout, kind, kind)
     cell = array(layout, "array", [unit] * 3)
     if stray:
         right = cell.bbox().right
@@ -278,9 +292,10 @@ def named_like_rppd(ringed=True):
     return layout
 
 
-def no_rppd():
+# a transistor's substrate ring alone
+def no_resistor():
     layout = new_layout()
-    array(layout, "array", [resistor(layout, "rsil", "rsil")] * 3)
+    ring(layout.create_cell("npn13G2"), kdb.Box(0, 0, 2000, 2000))
     return layout
 
 
@@ -296,8 +311,15 @@ CASES = {
     "body_touching": lambda: single(inner_left=0),
     "body_crossing": lambda: single(inner_left=RULES["grid"]),
     "resistor_kinds": resistor_kinds,
-    "no_body": lambda: named_rppd("no_body"),
-    "rsil_named_rppd": lambda: named_rppd("rsil"),
+    "no_body": lambda: named("rppd", "no_body"),
+    "rsil_named_rppd": lambda: named("rppd", "rsil"),
+    "rhigh_named_rppd": lambda: named("rppd", "rhigh"),
+    "rppd_named_rhigh": lambda: named("rhigh", "rppd"),
+    "rsil_without_res": lambda: named("rsil", "rsil_without_res"),
+    "rsil_under_psd": lambda: named("rsil", "rsil", over=("psd_drw",)),
+    "rsil_under_salblock": lambda: named("rsil", "rsil", over=("salblock_drw",)),
+    "rsil_under_nsd": lambda: named("rsil", "rsil", over=("nsd_drw",)),
+    "mixed": mixed,
     "one_unit_without_body": one_unit_without_body,
     "pair_flat_bare_first": lambda: pair_flat(True),
     "pair_flat_bare_second": lambda: pair_flat(False),
@@ -314,9 +336,26 @@ CASES = {
     "twin_holes": twin_holes,
     "twin_holes_stray": lambda: twin_holes(stray=True),
     "named_like_rppd": named_like_rppd,
-    "no_rppd": no_rppd,
+    "no_resistor": no_resistor,
     "only_named_like_rppd": lambda: named_like_rppd(ringed=False),
     "no_top_cell": new_layout,
 }
 for side in SIDES:
     CASES[f"no_contacts_{side}"] = lambda side=side: single(sides=tuple(name for name in SIDES if name != side))
+
+# the cases of each further type, named after the rppd case with the type appended
+for kind in TYPES[1:]:
+    CASES.update({
+        f"closed_{kind}": lambda kind=kind: single(kind),
+        f"gap_{kind}": lambda kind=kind: single(kind, gap=True),
+        f"no_body_{kind}": lambda kind=kind: named(kind, "no_body"),
+        f"one_unit_without_body_{kind}": lambda kind=kind: one_unit_without_body(kind),
+        f"pair_cells_bare_first_{kind}": lambda kind=kind: pair_cells(True, kind),
+        f"pair_cells_bare_second_{kind}": lambda kind=kind: pair_cells(False, kind),
+        f"subcell_ringed_{kind}": lambda kind=kind: subcell(False, kind),
+        f"subcell_stray_{kind}": lambda kind=kind: subcell(True, kind),
+    })
+
+# An rsil body is left without a touching case, since the ring's pSD reaches into its hole and takes the body's
+# edge off the rsil body, as the deck derives it.
+CASES["body_touching_rhigh"] = lambda: single("rhigh", inner_left=0)
