@@ -212,7 +212,7 @@ Example cells of each type
      - 4 rsil units of W 0.5 um and L 76.2 um and one rhigh unit of W 0.5 um and L 1.695 um
      - ``s(4*u)`` then ``u``
 
-The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. carts_rzt is measured on the netlist that ``make views`` extracts with ``parasitics = "rc"``, and the others on the netlists with ``parasitics = "c"``. The run was ``make corner-tc`` on commit COMMIT.
+The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. carts_rzt is measured on the netlist that ``make views`` extracts with ``parasitics = "rc"``, and the others on the netlists with ``parasitics = "c"``. The run was ``make corner-tc`` on commit a492d78.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ The body and ends of rsil both rise with temperature and those of rhigh both fal
 
 Where the rhigh part would need a unit below its minimum length of 0.96 um, the composite cannot be drawn, and ``carts size`` writes no file. It gives a one-line error and exit status 2, with the length that the part would need, the nearest larger target that can be drawn at the same width and the nearest width at which the target can be drawn. At 5 kOhm and W 0.5 um the rhigh part would need 0.800 um. Below about 200 ohm the part is smaller than the resistance of its two ends alone, and the error says that it would need a negative length.
 
-The table gives a 10 kOhm composite of 4 rsil units of 0.5 by 76.2 um and one rhigh unit of 0.5 by 1.695 um, from the run ``carts size --type rsil --r 10000 --tc 0 --name carts_composite --out designs/carts_composite.toml`` on commit COMMIT, which pinned ``designs/carts_composite.toml``. The prediction comes from the fits at typ only.
+The table gives a 10 kOhm composite of 4 rsil units of 0.5 by 76.2 um and one rhigh unit of 0.5 by 1.695 um, from the run ``carts size --type rsil --r 10000 --tc 0 --name carts_composite --out designs/carts_composite.toml`` on commit a492d78, which pinned ``designs/carts_composite.toml``. The prediction comes from the fits at typ only.
 
 .. list-table::
    :header-rows: 1
