@@ -96,8 +96,7 @@ check-layout: venv
 	done; \
 	exit $$status
 
-# value and TC of each design at the res corners, on carts_rzt's rc extraction and the others' c extraction,
-# run by hand for the manual
+# value and TC of each design at the res corners for the manual, with carts_rzt as make views extracted it
 corner-tc: venv
 	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt,$(DESIGNS))
 	$(VENV)/bin/python -m scripts.corner_tc $(DESIGNS)

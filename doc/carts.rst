@@ -212,7 +212,7 @@ Example cells of each type
      - 4 rsil units of W 0.5 um and L 76.2 um and one rhigh unit of W 0.5 um and L 1.695 um
      - ``s(4*u)`` then ``u``
 
-The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. carts_rzt is measured on the netlist that ``make views`` extracts with ``parasitics = "rc"``, and the others on the netlists with ``parasitics = "c"``. The run was ``make corner-tc`` on commit a492d78.
+The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. Every cell is extracted with ``parasitics = "c"``, carts_rzt by ``make views`` from ``signoff/cgm_bias.toml`` and the others from ``signoff/carts_var.toml``. The run was ``make corner-tc`` on commit a492d78.
 
 .. list-table::
    :header-rows: 1
