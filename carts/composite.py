@@ -281,22 +281,10 @@ def as_design(result):
     return Design(result.name, Series(tuple(parts)), result.target_r, 0.0)
 
 
-def _deck(result, path, corner):
-    lines = [
-        f"* {result.name} at {corner}",
-        f".lib cornerRES.lib {resistor_corner(corner)}",
-        f'.include "{Path(path).resolve()}"',
-        f"I1 0 a {spice.TEST_CURRENT:g}",
-        f"X1 a 0 0 {result.name}",
-        ".save v(a)",
-    ]
-    return "\n".join(lines + spice.temperature_sweep())
-
-
 def _simulate_corner(result, path, corner, root, kit):
     name = f"{result.name}_{corner}"
     temperatures, (values,) = spice.resistance_sweep(
-        _deck(result, path, corner), Path(root) / corner, name, kit, ["a"], "composite"
+        spice.corner_deck(result.name, path, corner), Path(root) / corner, name, kit, ["a"], "composite"
     )
     return Corner(corner, value_at(temperatures, values, T_REF), end_point_tc(temperatures, values))
 

@@ -11,7 +11,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from .files import read_toml
-from .kit import KIT, MODELS, SPICEINIT, kit_file, kit_root
+from .kit import KIT, MODELS, SPICEINIT, kit_file, kit_root, resistor_corner
 from .model import CartsError
 from .tc import T_MAX, T_MIN
 
@@ -129,6 +129,19 @@ def temperature_sweep():
         ".end",
         "",
     ]
+
+
+def corner_deck(cell, netlist, corner):
+    """A deck that drives a resistor cell of ports A B SUB with TEST_CURRENT over temperature at one res corner."""
+    lines = [
+        f"* {cell} at {corner}",
+        f".lib cornerRES.lib {resistor_corner(corner)}",
+        f'.include "{Path(netlist).resolve()}"',
+        f"I1 0 a {TEST_CURRENT:g}",
+        f"X1 a 0 0 {cell}",
+        ".save v(a)",
+    ]
+    return "\n".join(lines + temperature_sweep())
 
 
 @contextmanager

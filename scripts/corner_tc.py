@@ -4,29 +4,18 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from carts import spice
-from carts.kit import KIT, RESISTOR_CORNERS, resistor_corner
+from carts.kit import KIT, RESISTOR_CORNERS
 from carts.model import CartsError
 from carts.tc import T_REF, end_point_tc, value_at
 
 CORNERS = tuple(RESISTOR_CORNERS)
 
 
-def deck(cell, netlist, corner):
-    lines = [
-        f"* {cell} at {corner}",
-        f".lib cornerRES.lib {resistor_corner(corner)}",
-        f'.include "{Path(netlist).resolve()}"',
-        f"I1 0 a {spice.TEST_CURRENT:g}",
-        f"X1 a 0 0 {cell}",
-        ".save v(a)",
-    ]
-    return "\n".join(lines + spice.temperature_sweep())
-
-
 def measure(cell, netlist, corner, folder):
     """The resistance at 27 C and the end-point TC in ppm/C of a cell's netlist at one res corner."""
-    temperatures, (values,) = spice.resistance_sweep(deck(cell, netlist, corner), Path(folder) / cell / corner,
-                                                     f"{cell}_{corner}", KIT, ["a"], "corner_tc")
+    deck = spice.corner_deck(cell, netlist, corner)
+    temperatures, (values,) = spice.resistance_sweep(deck, Path(folder) / cell / corner, f"{cell}_{corner}", KIT,
+                                                     ["a"], "corner_tc")
     return value_at(temperatures, values, T_REF), end_point_tc(temperatures, values)
 
 
