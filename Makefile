@@ -2,21 +2,24 @@ PYTHON ?= python3
 VENV := .venv
 CARTS := $(VENV)/bin/python -m carts.cli
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
-SIZED := carts_rzt carts_nested carts_composite
+SIZED := carts_rzt carts_nested carts_composite carts_rptc carts_rntc
 DESIGNS := $(SIZED) carts_rsil carts_rhigh
 LVS_CELLS := $(DESIGNS) cgm_bias
 LAYOUTS := $(DESIGNS) cgm_bias
 CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
 CONFIGS := $(CONFIG) signoff/carts_var.toml
+VARIANTS := carts_rptc carts_rntc
 
 # The nested example keeps the search mode and unit width that it was sized with, and the composite takes the
 # fits of rsil and rhigh that the sizer makes for it. rsil and rhigh designs are written by hand, since the sizer
 # offers the composite for both types.
 SIZE_carts_rzt := --fit build/characterise/rppd_typ.json
 SIZE_carts_nested := --fit build/characterise/rppd_typ.json --mode free --w 0.5
+SIZE_carts_rptc := --fit build/characterise/rppd_typ.json
+SIZE_carts_rntc := --fit build/characterise/rppd_typ.json
 
-.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending corner-tc clean
+.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending corner-tc tc-chart clean
 
 views: venv characterise size build schematic layout lef extract model typical
 
@@ -34,6 +37,12 @@ characterise: venv
 size: venv
 	$(foreach design,$(SIZED),$(CARTS) size --like designs/$(design).toml $(SIZE_$(design)) \
 		--out build/designs/$(design).toml &&) true
+
+# One design sized again from its target into its pinned file and built alone, for a fault of the sizer, since
+# make views builds every cell from its pinned file and never reaches a changed sizer.
+resize-%: venv
+	$(CARTS) size --like designs/$*.toml $(SIZE_$*) --out designs/$*.toml
+	$(CARTS) build designs/$*.toml
 
 build: venv
 	@for design in $(DESIGNS); do \
@@ -54,11 +63,14 @@ lef: venv
 # the netlist that sign-off simulates, with the wiring's resistance and capacitance
 extract: venv
 	$(RUN) signoff extract $(CONFIG) carts_rzt cgm_bias
+	$(RUN) signoff extract signoff/carts_var.toml $(VARIANTS)
 
 # the resistor's Verilog-A model, fitted to its extracted netlist, and OpenVAF's build of it
 model: venv
 	$(VENV)/bin/python -m carts.vamodel $(CONFIG) build/extracted/carts_rzt.spice carts_rzt build/va/carts_rzt.va
 	openvaf build/va/carts_rzt.va -o build/va/carts_rzt.osdi
+	$(foreach cell,$(VARIANTS),$(VENV)/bin/python -m carts.vamodel signoff/carts_var.toml build/extracted/$(cell).spice \
+		$(cell) build/va/$(cell).va && openvaf build/va/$(cell).va -o build/va/$(cell).osdi &&) true
 
 # typical gm of the mc bench on that netlist, since the mc row compares each sample with it
 typical: venv
@@ -98,8 +110,13 @@ check-layout: venv
 
 # value and TC of each design at the res corners for the manual, with carts_rzt as make views extracted it
 corner-tc: venv
-	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt,$(DESIGNS))
+	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt $(VARIANTS),$(DESIGNS))
 	$(VENV)/bin/python -m scripts.corner_tc $(DESIGNS)
+
+# R(T) / R(27 C) of each design at the res corners, drawn for the manual from the same netlists
+tc-chart: venv
+	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt $(VARIANTS),$(DESIGNS))
+	$(VENV)/bin/python -m scripts.tc_chart --out doc/tc_chart.png $(DESIGNS)
 
 pending: venv
 	@echo "pending rows (signoff/pending)"
@@ -131,6 +148,7 @@ refresh-views:
 	cp build/typical.inc blocks/cgm_bias/cgm_bias.typical.inc
 	mkdir -p model lef
 	cp build/va/carts_rzt.va model/carts_rzt.va
+	cp $(VARIANTS:%=build/va/%.va) model/
 	cp $(DESIGNS:%=build/lef/%.lef) build/lef/cgm_bias.lef lef/
 
 # copy of the locked specification, never edited here

@@ -5,7 +5,7 @@ from blocks.cgm_bias import crossings
 from carts.pending import bench, cell, every, fault, files, lvs_klayout, main, make_rule, review_complete
 
 # design review findings
-REVIEW_FINDINGS = 13
+REVIEW_FINDINGS = 16
 
 
 def crossings_met(root):

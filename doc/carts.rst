@@ -47,6 +47,166 @@ The table below is read from ``build/signoff/cgm_bias/spec/table.md`` of the run
      - 0.1885 %
      - tt, the only corner of the row
 
+The P-TC and N-TC resistors
+---------------------------
+
+carts_rptc and carts_rntc are strings of rppd units sized for a signed TC, with the same ports as carts_rzt. ``make views`` sizes each again from its target like carts_rzt and builds it from its pinned design file, and sign-off judges both in ``signoff/carts_var.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - Target
+     - Pinned design
+   * - carts_rptc
+     - bias of the RFID rectifier
+     - 50 kOhm at +100 ppm/C
+     - 26 units of W 0.5 um and L 3.515 um in series
+   * - carts_rntc
+     - timing resistor of the relaxation oscillator
+     - 20 kOhm at -100 ppm/C
+     - 36 units of W 0.505 um and L 0.83 um in series
+
+A unit longer than the BR carries more of the body, whose TC is positive, and a shorter one more of the ends, whose TC is negative. The sizer takes the unit length whose end-point TC is the target at typical and then reaches the value with the count and the width trim as for a zero TC. The benches ``tc_rptc``, ``value_rptc``, ``tc_rntc`` and ``value_rntc`` drive each string with a 10 uA test current, and ``vamodel_rptc`` and ``vamodel_rntc`` compare each cell with its Verilog-A model, ``model/carts_rptc.va`` and ``model/carts_rntc.va``. The table below is read from ``build/signoff/carts_var/spec/table.md`` of the run ``make signoff`` on commit RUN18. Every figure comes from the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figures
+     - State
+   * - ``rptc_tc``, signed end-point TC at tt
+     - 95 to 105 ppm/C
+     - +100.04 ppm/C
+     - met
+   * - ``rptc_tc_corners``, the same at every res corner
+     - 85 to 115 ppm/C
+     - +91.6 (bcs) to +107.0 (wcs) ppm/C
+     - met
+   * - ``rptc_tc_stretch``
+     - 90 to 110 ppm/C
+     - +91.6 to +107.0 ppm/C
+     - met (stretch)
+   * - ``rptc_value``, error against 50 kOhm at 27 C
+     - at most 1 %
+     - 0.098 %
+     - met
+   * - ``rntc_tc``, signed end-point TC at tt
+     - -105 to -95 ppm/C
+     - -99.90 ppm/C
+     - met
+   * - ``rntc_tc_corners``, the same at every res corner
+     - -130 to -70 ppm/C
+     - -122.8 (bcs) to -80.2 (wcs) ppm/C
+     - met
+   * - ``rntc_tc_stretch``
+     - -110 to -90 ppm/C
+     - -122.8 to -80.2 ppm/C
+     - missed (stretch)
+   * - ``rntc_value``, error against 20 kOhm at 27 C
+     - at most 1 %
+     - 0.084 %
+     - met
+
+The Verilog-A models keep within 0.26 % of each cell's value over temperature and 0.25 % of its TC, and their -3 dB frequencies lie 6.5 % below the cells', against the 10 % of the rows ``rptc_model_*`` and ``rntc_model_*``.
+
+The N-TC stretch row is left unmet. The res corners move the sheet resistance and leave the ends, so the body's share of the string, and with it the TC, moves at bcs and wcs. The short unit of carts_rntc is mostly ends, and its TC spreads over 42.6 ppm/C between the two corners, where the stretch row allows 20. No unit length of one type alone brings that spread within the row, as the section Centring the TC over the res corners shows.
+
+TC chart
+~~~~~~~~
+
+The chart shows R(T) / R(27 C) of each signed-off resistor from -40 to 125 C, with one panel for each cell and one line for each res corner, typ, bcs and wcs. The legend gives the end-point TC of each corner, which is the slope of the normalised curve between its two end points. The curves come from the same extracted netlists, deck and runner as the table of the example cells, so the legend gives the same TCs for the cells of that table. The strings of rsil and of rhigh keep their TC at every corner, and their three lines lie on top of each other.
+
+.. image:: tc_chart.png
+
+``make tc-chart`` extracts the netlists of carts_nested, carts_composite, carts_rsil and carts_rhigh as ``make corner-tc`` does, and then draws every signed-off resistor into ``doc/tc_chart.png``. The netlists of carts_rzt, carts_rptc and carts_rntc come from ``make views``. The drawing step alone is the following command.
+
+.. code-block:: text
+
+   python -m scripts.tc_chart [--out doc/tc_chart.png] [--folder build/tc_chart] [--workers 2] CELL...
+
+The script reads each cell's netlist from ``build/extracted/CELL.spice`` and runs two ngspice runs side by side unless ``--workers`` says otherwise, each in a folder of its own under ``--folder``. It prints the TCs that it draws. A missing netlist, or one that ngspice cannot run, stops the script with a one-line error and exit status 2, and no picture is written. The picture has a fixed size and resolution, is drawn in matplotlib's default style with the Agg backend and leaves out the PNG field that names the matplotlib version, so the same netlists give the same file.
+
+The picture in ``doc/`` was drawn by ``make tc-chart`` on commit RUN18.
+
+Centring the TC over the res corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizer sets the unit length so that the TC at typical is the target. The res corners then move the TC to either side, and the middle of the bcs and wcs figures need not lie on the target. The study keeps the type, width and tree of the pinned design and searches for the unit length on the kit's 5 nm grid at which the mean of the bcs and wcs end-point TCs comes nearest the target. The table compares that centred length with the pinned one. The value is that of the whole tree at typical and 27 C, and its error is taken against the design's target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Length
+     - L (um)
+     - R at 27 C, typ (ohm)
+     - Value error (%)
+     - TC typ (ppm/C)
+     - TC bcs (ppm/C)
+     - TC wcs (ppm/C)
+     - Spread (ppm/C)
+     - Typical row
+     - Stretch row
+   * - carts_rptc
+     - pinned
+     - 3.515
+     - 50049.1
+     - +0.10
+     - +100.0
+     - +91.6
+     - +107.0
+     - 15.4
+     - met
+     - met
+   * - carts_rptc
+     - centred
+     - 3.545
+     - 50445.2
+     - +0.89
+     - +100.7
+     - +92.3
+     - +107.6
+     - 15.3
+     - met
+     - met
+   * - carts_rntc
+     - pinned
+     - 0.830
+     - 20016.8
+     - +0.08
+     - -99.9
+     - -122.8
+     - -80.2
+     - 42.6
+     - met
+     - missed
+   * - carts_rntc
+     - centred
+     - 0.835
+     - 20107.4
+     - +0.54
+     - -98.6
+     - -121.5
+     - -79.0
+     - 42.5
+     - met
+     - missed
+
+The spread is the TC at wcs less the TC at bcs. The typical row holds the TC at typ within 5 ppm/C of the target, and the stretch row holds it within 10 ppm/C at every res corner, as the locked specification gives them.
+
+Centring moves the unit of carts_rptc by 30 nm and that of carts_rntc by 5 nm, and the spread stays where it was. The target TC fixes the share of the ends in the unit, and that share sets how far the corners move the TC, so a length that keeps the TC near its target keeps the spread as well. The best spread that the length reaches is thus 15.3 ppm/C for carts_rptc, which meets its stretch row, and 42.5 ppm/C for carts_rntc, more than twice the 20 ppm/C that its stretch row allows. The N-TC stretch row is left unmet. A series string at either centred length would still take 26 and 36 units, the counts nearest the targets, and would read the values in the table.
+
+The study is run by hand and is no part of ``make test``.
+
+.. code-block:: text
+
+   python -m scripts.centre_tc [--limits signoff/carts_var.limits.toml] [--folder build/centre_tc] carts_rptc carts_rntc
+
+The script reads each design from ``designs/CELL.toml`` and refuses one of more than one type or unit size. It writes the string at each length as ``carts build`` writes its netlist, without extraction, and simulates it with the kit's res corner libraries in the deck of the table of the example cells, two ngspice runs at a time. The bcs and wcs figures of a length are simulated once and kept. The search bisects the grid between half and twice the pinned length, within the kit's least and largest unit length, and ends on the nearer of the two last steps. A range in which the middle TC does not cross the target stops the script with a one-line error and exit status 2, and so does a locked file without one typical and one stretch TC row for the cell. The figures above are those of a run on commit RUN18.
+
 Normal use
 ----------
 
@@ -212,7 +372,7 @@ Example cells of each type
      - 4 rsil units of W 0.5 um and L 76.2 um and one rhigh unit of W 0.5 um and L 1.695 um
      - ``s(4*u)`` then ``u``
 
-The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 10 uA test current from -40 to 125 C. Every cell is extracted with ``parasitics = "c"``, carts_rzt by ``make views`` from ``signoff/cgm_bias.toml`` and the others from ``signoff/carts_var.toml``. The run was ``make corner-tc`` on commit a492d78.
+The table gives the value and end-point TC of each example cell at the three res corners, from its netlist extracted by ``signoff extract signoff/carts_var.toml CELL``, simulated by ``python -m scripts.corner_tc CELL``, the project's runner with a 1 uA test current from -40 to 125 C. Every cell is extracted with ``parasitics = "c"``, carts_rzt by ``make views`` from ``signoff/cgm_bias.toml`` and the others from ``signoff/carts_var.toml``. The run was ``make corner-tc`` on commit a492d78.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists thirteen faults in the design of CARTS, DR1 to DR8 in the resistor tool and DR9 to DR13 in the bias block, with the test or run in this project that shows that each stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
+The table lists sixteen faults in the design of CARTS, DR1 to DR8 in the resistor tool, DR9 to DR13 in the bias block, DR14 and DR15 in the trimmed reference and DR16 in the resistor variants, with the test or run in this project that shows that each stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,18 @@ The table lists thirteen faults in the design of CARTS, DR1 to DR8 in the resist
    * - DR13
      - the guard-ring fault would be refused by signoff
      - the fault ``guard_ring_missing`` with ``says = "not enclosed by a guard ring"``, and the passing cases of ``tests/test_guard_ring.py``, which assert that the clean output lacks that text
+     - built
+   * - DR14
+     - the trimmed block's start-up row would fail on a block that starts, since one window cannot hold codes 0 and 63
+     - a post-script test at codes 0 and 63 with their own hand values, one just inside and one just outside the window, and the row ``trim_startup`` on the extracted netlist
+     - open, the trimmed reference cgm_bias_trim is not built yet
+   * - DR15
+     - the trimmed block had no configuration in CI
+     - ``signoff/cgm_bias_trim.toml`` run whole by ``make test``, the fault ``trim_bit_stuck`` caught by ``spec:trim_step_min`` in that run, and the CI time in the README
+     - open, the trimmed reference cgm_bias_trim is not built yet
+   * - DR16
+     - the sign fault could not reach the cell that its row simulates, since every cell is built from its pinned design file
+     - the fault ``tc_sign_dropped`` in ``signoff/carts_var.toml``, whose build ``make resize-carts_rntc`` sizes carts_rntc again from its target with the patched sizer into its design file and draws it, caught by ``spec:rntc_tc``, and ``tests/test_sign_fault.py``, which shows that this build changes carts_rntc from 36 units of 0.505 by 0.83 um to another tree of longer units and leaves the design file unchanged without the patch
      - built
 
 Listed misses
@@ -126,3 +138,48 @@ With Q2 cut to 20 instances the pair has no Delta Vbe, so the reference cannot r
 
 Under this fault ``make views`` reports that the reference does not start at tt, 1.08 V and -40 C, and writes a typical gm of 0 into ``build/typical.inc``.
 
+
+Rows under the fault tc_sign_dropped
+------------------------------------
+
+Under the sign fault the sizer gives carts_rntc 11 units of W 0.53 um and L 3.51 um in place of 36 units of W 0.505 um and L 0.83 um. The value stays within its row, since the sizer still reaches 20 kOhm, so only the TC rows, the model rows fitted to the pinned cell and the views compared with their committed copies see the fault. The figures below come from ``signoff run signoff/carts_var.toml --only spec,lvs,rebuilt`` in a copy of the project with the fault's patch applied and ``make resize-carts_rntc`` run, taken from the working tree of commit ef93cd8 with the cells and benches of carts_rptc and carts_rntc added. The model of carts_rntc in that copy is the one fitted to the pinned cell, as in the fault's own run, which remakes nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or check
+     - Limit
+     - Figures under the fault
+     - State
+   * - ``rntc_tc``
+     - -105 to -95 ppm/C at tt
+     - +100.03 ppm/C
+     - missed
+   * - ``rntc_tc_corners``
+     - -130 to -70 ppm/C
+     - +91.6 to +107.0 ppm/C
+     - missed at all three res corners
+   * - ``rntc_value``
+     - at most 1 %
+     - 0.129 %
+     - met
+   * - ``rntc_model_r``
+     - at most 10 %
+     - 1.77 %
+     - met
+   * - ``rntc_model_tc``
+     - at most 10 %
+     - 199.7 %
+     - missed
+   * - ``rntc_model_f3db``
+     - at most 10 %
+     - 54.8 %
+     - missed
+   * - lvs of carts_rntc
+     - match
+     - the committed schematic holds W 0.505 um units and the layout W 0.53 um units
+     - failed
+   * - rebuilt
+     - equal
+     - the design file, the netlist and the symbol of carts_rntc differ from their committed copies
+     - failed

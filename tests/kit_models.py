@@ -48,3 +48,20 @@ def off_the_card(resistor_type, model, rel=0.01, dw_nm=2.0, zero=1e-9):
         if bad:
             found.append(f"{name} {fitted:.6g} against {expected:.6g}")
     return found
+
+
+def string_by_hand(parameters, unit, count):
+    """The value at 27 C and the end-point TC in ppm/C of count units by hand.
+
+    Each unit is a body of rsh L / (W + dw) and two ends of rend / W, each with its own TC and TC2 about 27 C, and
+    the end-point TC is the line through -40 and 125 C. The parameters are a kit card's or a fit's, of the same names.
+    """
+    body = parameters["rsh"] * unit.l / (unit.w + parameters["dw"])
+    ends = 2 * parameters["rend"] / unit.w
+
+    def value(temperature):
+        step = temperature - 27
+        return count * (body * (1 + parameters["tc_body"] * step + parameters["tc2_body"] * step ** 2)
+                        + ends * (1 + parameters["tc_end"] * step + parameters["tc2_end"] * step ** 2))
+
+    return value(27), (value(125) - value(-40)) / (value(27) * 165) * 1e6

@@ -287,22 +287,22 @@ def review_copy(tmp_path, states):
 
 
 def test_review_with_every_finding_built_is_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 13)
+    root = review_copy(tmp_path, ["built"] * 16)
     assert PARTS["carts:doc:design_review"](root)
 
 
 def test_review_with_a_later_round_built_is_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 14)
+    root = review_copy(tmp_path, ["built"] * 17)
     assert PARTS["carts:doc:design_review"](root)
 
 
 def test_review_with_one_open_finding_is_not_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 12 + ["open, with the block"])
+    root = review_copy(tmp_path, ["built"] * 15 + ["open, with the block"])
     assert not PARTS["carts:doc:design_review"](root)
 
 
 def test_review_short_of_a_finding_is_not_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 12)
+    root = review_copy(tmp_path, ["built"] * 15)
     assert not PARTS["carts:doc:design_review"](root)
 
 
@@ -312,12 +312,12 @@ def test_review_of_the_first_round_only_is_not_delivered(tmp_path):
 
 
 def test_review_with_a_gap_or_a_repeat_is_not_delivered(tmp_path):
-    root = review_copy(tmp_path, ["built"] * 14)
+    root = review_copy(tmp_path, ["built"] * 17)
     path = root / "doc" / "design_review.rst"
     text = path.read_text()
-    path.write_text(text.replace("* - DR5\n", "* - DR14\n"))
+    path.write_text(text.replace("* - DR5\n", "* - DR17\n"))
     assert not PARTS["carts:doc:design_review"](root)
-    path.write_text(text.replace("* - DR14\n", "* - DR13\n"))
+    path.write_text(text.replace("* - DR17\n", "* - DR16\n"))
     assert not PARTS["carts:doc:design_review"](root)
 
 

@@ -8,7 +8,7 @@ import layout_cases
 from carts import design, lvs_klayout, spice
 from carts.kit import KIT
 from carts.model import units, value_in_units
-from kit_models import kit_model
+from kit_models import kit_model, string_by_hand
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "designs"
@@ -53,28 +53,13 @@ def test_composite_cdl_holds_both_parts_with_their_types_and_sizes(built):
     assert "* The layout holds 4 dummy units with every terminal on SUB." in lines
 
 
-# Each unit is a body of rsh L / (W + dw) and two ends of rend / W, with their own TC and TC2 from the kit's card at
-# the corner, and the end-point TC is the line through -40 and 125 C.
-def hand(kind, corner, unit, count):
-    card = kit_model(kind, corner)
-    body = card["rsh"] * unit.l / (unit.w + card["dw"])
-    ends = 2 * card["rend"] / unit.w
-
-    def value(temperature):
-        step = temperature - 27
-        return count * (body * (1 + card["tc_body"] * step + card["tc2_body"] * step ** 2)
-                        + ends * (1 + card["tc_end"] * step + card["tc2_end"] * step ** 2))
-
-    return value(27), (value(125) - value(-40)) / (value(27) * 165) * 1e6
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name, kind", [("rsil_string", "rsil"), ("rhigh_residual", "rhigh")])
 def test_value_and_tc_at_each_res_corner_against_the_kit_card_by_hand(built, tmp_path, name, kind, corner):
     tree = design.read(CASES / f"{name}.toml").tree
     with spice.kit_environment(KIT):
         value, tc = CORNER_TC.measure(name, built[name]["spice"], corner, tmp_path)
-    hand_value, hand_tc = hand(kind, corner, units(tree)[0], float(value_in_units(tree)))
+    hand_value, hand_tc = string_by_hand(kit_model(kind, corner), units(tree)[0], float(value_in_units(tree)))
     assert value == pytest.approx(hand_value, rel=0.002)
     assert tc == pytest.approx(hand_tc, abs=1.0)
 
