@@ -8,7 +8,7 @@ LVS_CELLS := $(DESIGNS) cgm_bias
 LAYOUTS := $(DESIGNS) cgm_bias
 CHECKS := guard_ring lu_b wide_metal_spacing
 CONFIG := signoff/cgm_bias.toml
-CONFIGS := $(CONFIG) signoff/carts_var.toml
+CONFIGS := $(CONFIG) signoff/carts_var.toml signoff/cgm_bias_trim.toml
 VARIANTS := carts_rptc carts_rntc
 
 # The nested example keeps the search mode and unit width that it was sized with, and the composite takes the
@@ -51,6 +51,8 @@ build: venv
 
 schematic: venv
 	$(VENV)/bin/python -m blocks.cgm_bias.schematic build/spice/cgm_bias.spice build/spice/cgm_bias.cdl build/spice/carts_rzt.cdl
+	$(VENV)/bin/python -m blocks.cgm_bias.schematic --block cgm_bias_trim build/spice/cgm_bias_trim.spice \
+		build/spice/cgm_bias_trim.cdl build/spice/carts_rzt.cdl
 
 layout: venv
 	$(VENV)/bin/python -m carts.layout blocks/cgm_bias/layout.py build/gds/cgm_bias.gds build/layout/carts_rzt.json
@@ -145,6 +147,7 @@ refresh-views:
 		cp build/designs/$$design.toml designs/$$design.toml; \
 	done
 	cp build/spice/cgm_bias.spice cells/cgm_bias.spice
+	cp build/spice/cgm_bias_trim.spice cells/cgm_bias_trim.spice
 	cp build/typical.inc blocks/cgm_bias/cgm_bias.typical.inc
 	mkdir -p model lef
 	cp build/va/carts_rzt.va model/carts_rzt.va

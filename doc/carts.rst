@@ -68,7 +68,7 @@ carts_rptc and carts_rntc are strings of rppd units sized for a signed TC, with 
      - 20 kOhm at -100 ppm/C
      - 36 units of W 0.505 um and L 0.83 um in series
 
-A unit longer than the BR carries more of the body, whose TC is positive, and a shorter one more of the ends, whose TC is negative. The sizer takes the unit length whose end-point TC is the target at typical and then reaches the value with the count and the width trim as for a zero TC. The benches ``tc_rptc``, ``value_rptc``, ``tc_rntc`` and ``value_rntc`` drive each string with a 10 uA test current, and ``vamodel_rptc`` and ``vamodel_rntc`` compare each cell with its Verilog-A model, ``model/carts_rptc.va`` and ``model/carts_rntc.va``. The table below is read from ``build/signoff/carts_var/spec/table.md`` of the run ``make signoff`` on commit RUN18. Every figure comes from the extracted netlist.
+A unit longer than the BR carries more of the body, whose TC is positive, and a shorter one more of the ends, whose TC is negative. The sizer takes the unit length whose end-point TC is the target at typical and then reaches the value with the count and the width trim as for a zero TC. The benches ``tc_rptc``, ``value_rptc``, ``tc_rntc`` and ``value_rntc`` drive each string with a 10 uA test current, and ``vamodel_rptc`` and ``vamodel_rntc`` compare each cell with its Verilog-A model, ``model/carts_rptc.va`` and ``model/carts_rntc.va``. The table below is read from ``build/signoff/carts_var/spec/table.md`` of the run ``make signoff`` on commit 73c1f4b. Every figure comes from the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The chart shows R(T) / R(27 C) of each signed-off resistor from -40 to 125 C, wi
 
 The script reads each cell's netlist from ``build/extracted/CELL.spice`` and runs two ngspice runs side by side unless ``--workers`` says otherwise, each in a folder of its own under ``--folder``. It prints the TCs that it draws. A missing netlist, or one that ngspice cannot run, stops the script with a one-line error and exit status 2, and no picture is written. The picture has a fixed size and resolution, is drawn in matplotlib's default style with the Agg backend and leaves out the PNG field that names the matplotlib version, so the same netlists give the same file.
 
-The picture in ``doc/`` was drawn by ``make tc-chart`` on commit RUN18.
+The picture in ``doc/`` was drawn by ``make tc-chart`` on commit 73c1f4b.
 
 Centring the TC over the res corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -205,7 +205,7 @@ The study is run by hand and is no part of ``make test``.
 
    python -m scripts.centre_tc [--limits signoff/carts_var.limits.toml] [--folder build/centre_tc] carts_rptc carts_rntc
 
-The script reads each design from ``designs/CELL.toml`` and refuses one of more than one type or unit size. It writes the string at each length as ``carts build`` writes its netlist, without extraction, and simulates it with the kit's res corner libraries in the deck of the table of the example cells, two ngspice runs at a time. The bcs and wcs figures of a length are simulated once and kept. The search bisects the grid between half and twice the pinned length, within the kit's least and largest unit length, and ends on the nearer of the two last steps. A range in which the middle TC does not cross the target stops the script with a one-line error and exit status 2, and so does a locked file without one typical and one stretch TC row for the cell. The figures above are those of a run on commit RUN18.
+The script reads each design from ``designs/CELL.toml`` and refuses one of more than one type or unit size. It writes the string at each length as ``carts build`` writes its netlist, without extraction, and simulates it with the kit's res corner libraries in the deck of the table of the example cells, two ngspice runs at a time. The bcs and wcs figures of a length are simulated once and kept. The search bisects the grid between half and twice the pinned length, within the kit's least and largest unit length, and ends on the nearer of the two last steps. A range in which the middle TC does not cross the target stops the script with a one-line error and exit status 2, and so does a locked file without one typical and one stretch TC row for the cell. The figures above are those of a run on commit 73c1f4b.
 
 Normal use
 ----------

@@ -65,12 +65,12 @@ The table lists sixteen faults in the design of CARTS, DR1 to DR8 in the resisto
      - built
    * - DR14
      - the trimmed block's start-up row would fail on a block that starts, since one window cannot hold codes 0 and 63
-     - a post-script test at codes 0 and 63 with their own hand values, one just inside and one just outside the window, and the row ``trim_startup`` on the extracted netlist
-     - open, the trimmed reference cgm_bias_trim is not built yet
+     - the post script ``blocks/cgm_bias/startup_trim_post.py`` judges each code against VT ln 8 / R with R the resistance of that code, and ``tests/test_trim_startup_post.py`` holds a case at code 0 and one at code 63 with their own hand values, one just inside and one just outside the window, and the row ``trim_startup`` whose schematic item gates CI until the layout is drawn
+     - built
    * - DR15
      - the trimmed block had no configuration in CI
-     - ``signoff/cgm_bias_trim.toml`` run whole by ``make test``, the fault ``trim_bit_stuck`` caught by ``spec:trim_step_min`` in that run, and the CI time in the README
-     - open, the trimmed reference cgm_bias_trim is not built yet
+     - ``signoff/cgm_bias_trim.toml`` run whole by ``make test``, the fault ``trim_bit_stuck`` caught by ``spec:trim_step_min/schematic`` in that run, and the CI time in the README
+     - built
    * - DR16
      - the sign fault could not reach the cell that its row simulates, since every cell is built from its pinned design file
      - the fault ``tc_sign_dropped`` in ``signoff/carts_var.toml``, whose build ``make resize-carts_rntc`` sizes carts_rntc again from its target with the patched sizer into its design file and draws it, caught by ``spec:rntc_tc``, and ``tests/test_sign_fault.py``, which shows that this build changes carts_rntc from 36 units of 0.505 by 0.83 um to another tree of longer units and leaves the design file unchanged without the patch

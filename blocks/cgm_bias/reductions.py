@@ -1,9 +1,10 @@
 import math
 import re
+from fractions import Fraction
 
 import numpy as np
 
-from carts.model import CartsError
+from carts.model import CartsError, value_in_units
 from carts.results import KELVIN, data_lines, finite
 from carts.spice import Corner
 from carts.tc import T_MAX, T_MIN, T_REF
@@ -168,3 +169,94 @@ def read_typical(path, temperature=None):
     if temperature is not None and not math.isclose(corner.temp, temperature, rel_tol=0, abs_tol=1e-9):
         raise CartsError(f"{path}: the typical gm is at {corner.temp:g} C, not at the run's {temperature:g} C")
     return value
+
+
+def trim_units(code, trim):
+    """The emitter resistance of a trim code in units of carts_rzt's unit, exact, with its switches neglected.
+
+    A low bit leaves its segment in the string, so code 0 holds every segment and the top code the fixed string alone.
+    """
+    top = 2 ** len(trim.segments) - 1
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= top:
+        raise CartsError(f"trim: the code {code!r} is not a whole number from 0 to {top}")
+    units = Fraction(trim.fixed_units)
+    for bit, segment in enumerate(trim.segments):
+        if not code >> bit & 1:
+            units += Fraction(1, segment.units) if segment.parallel else Fraction(segment.units)
+    return units
+
+
+def trim_resistance(code, design, trim):
+    """The emitter resistance in ohm of a trim code, from the unit of a design file's tree at its target."""
+    return float(trim_units(code, trim) / value_in_units(design.tree)) * design.target_r
+
+
+def trim_target(resistance, ratio):
+    """The trimmed stage gm in S, ln(ratio) / R for a resistance R in ohm, as the hand current VT ln(ratio) / R
+    gives gm = I / VT."""
+    if not math.isfinite(resistance) or resistance <= 0:
+        raise CartsError(f"trim: the resistance {resistance!r} ohm is not a positive number")
+    if not ratio > 1:
+        raise CartsError(f"trim: the emitter ratio {ratio!r} is not above 1")
+    return math.log(ratio) / resistance
+
+
+def code_sweep(codes, gms, count):
+    """The gm of each code as an array indexed by code, from a sweep that holds the codes 0 to count - 1 in order."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size != count:
+        raise CartsError(f"trim: the sweep holds {codes.size} codes, not {count}")
+    wrong = np.flatnonzero(codes != np.arange(count))
+    if wrong.size:
+        raise CartsError(f"trim: the sweep's code {codes[wrong[0]]:g} stands where code {wrong[0]} belongs")
+    return np.asarray(gms, dtype=float)
+
+
+def nearest_code(gms, target):
+    """The code whose gm lies nearest target, of a table of gm by code.
+
+    Of two codes equally near, the lower one wins, as in the trim deck, which keeps a code only when it misses
+    target by strictly less than the best code so far.
+    """
+    misses = np.abs(np.asarray(gms, dtype=float) - target)
+
+    # argmin returns the first of equal misses
+    return int(np.argmin(misses))
+
+
+def successive_code(gms, target):
+    """The code that a successive approximation over a table of gm by code ends on, as mc_trim's deck searches.
+
+    From the top bit down a bit is kept when gm with it stays at or below target. That ends on the highest code at
+    or below target, so the next code up replaces it when it lies strictly nearer. A tie keeps the lower code, as
+    nearest_code does, and on a rising table the two give the same code.
+    """
+    gms = np.asarray(gms, dtype=float)
+    bits = gms.size.bit_length() - 1
+    if bits < 1 or gms.size != 2 ** bits:
+        raise CartsError(f"trim: a successive approximation needs a table of 2, 4, 8 ... codes, not {gms.size}")
+
+    # top bit down
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if gms[trial] <= target:
+            code = trial
+
+    # next code up
+    if code + 1 < gms.size and abs(gms[code + 1] - target) < abs(gms[code] - target):
+        code += 1
+    return code
+
+
+def code_steps(gms, target):
+    """The least and the greatest magnitude of the gm step between neighbouring codes, in percent of target."""
+    steps = np.abs(np.diff(np.asarray(gms, dtype=float))) / target * 100
+    if steps.size == 0:
+        raise CartsError("trim: a sweep of one code has no step")
+    return float(steps.min()), float(steps.max())
+
+
+def worst_miss(gms, target):
+    """The largest magnitude of gm / target - 1 in percent."""
+    return float(np.max(np.abs(np.asarray(gms, dtype=float) / target - 1)) * 100)
