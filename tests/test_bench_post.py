@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from post_checks import assert_refused
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "bench_post"
 PYTHON = str(ROOT / ".venv" / "bin" / "python")
@@ -38,12 +40,6 @@ def posts(config):
 def spec_rows(path):
     with open(path, "rb") as stream:
         return {row["name"]: row for row in tomllib.load(stream)["spec"]}
-
-
-def assert_refused(result):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
 
 
 # 2 ohm over 165 C on 101 ohm at 27 C is 1e6 * 2 / (101 * 165) = 120.012 ppm/C. Each unit of carts_rptc has
@@ -110,8 +106,7 @@ def test_tc_cases_are_the_generators_output(tmp_path):
 ])
 def test_tc_refuses_a_bad_sweep(tmp_path, case, message):
     result = tc_post(case, tmp_path)
-    assert_refused(result)
-    assert message in result.stderr
+    assert_refused(result, message)
 
 
 # the design's target is 10000 ohm
@@ -143,8 +138,7 @@ def test_value_error_of_the_variants_at_and_just_past_one_percent(tmp_path, desi
 @pytest.mark.parametrize("case, message", [("value_word.dat", "'ohm'"), (None, "value.dat")])
 def test_value_of_the_variants_refuses_a_garbled_or_missing_file(tmp_path, design, case, message):
     result = value_post(case, tmp_path, f"designs/{design}.toml")
-    assert_refused(result)
-    assert message in result.stderr
+    assert_refused(result, message)
 
 
 @pytest.mark.parametrize("case, arguments, message", [
@@ -160,8 +154,7 @@ def test_value_of_the_variants_refuses_a_garbled_or_missing_file(tmp_path, desig
 ])
 def test_value_refuses_a_bad_input(tmp_path, case, arguments, message):
     result = value_post(case, tmp_path, *arguments)
-    assert_refused(result)
-    assert message in result.stderr
+    assert_refused(result, message)
 
 
 # 10511.5692 ohm is 1.011 times the carts_rzt target of 10397.2 ohm
@@ -195,5 +188,4 @@ def test_post_lines_of_the_variant_benches(tmp_path, bench, case, data, printed)
 ])
 def test_refused_without_a_run_folder(tmp_path, command, case, data):
     result = run([PYTHON, "-m", *command], case, data, tmp_path, folder=False)
-    assert_refused(result)
-    assert "SIGNOFF_DIR" in result.stderr
+    assert_refused(result, "SIGNOFF_DIR")
