@@ -68,7 +68,7 @@ carts_rptc and carts_rntc are strings of rppd units sized for a signed TC, with 
      - 20 kOhm at -100 ppm/C
      - 36 units of W 0.505 um and L 0.83 um in series
 
-A unit longer than the BR carries more of the body, whose TC is positive, and a shorter one more of the ends, whose TC is negative. The sizer takes the unit length whose end-point TC is the target at typical and then reaches the value with the count and the width trim as for a zero TC. The benches ``tc_rptc``, ``value_rptc``, ``tc_rntc`` and ``value_rntc`` drive each string with a 10 uA test current, and ``vamodel_rptc`` and ``vamodel_rntc`` compare each cell with its Verilog-A model, ``model/carts_rptc.va`` and ``model/carts_rntc.va``. The table below is read from ``build/signoff/carts_var/spec/table.md`` of the run ``make signoff`` on commit 73c1f4b. Every figure comes from the extracted netlist.
+A unit longer than the BR carries more of the body, whose TC is positive, and a shorter one more of the ends, whose TC is negative. The sizer takes the unit length whose end-point TC is the target at typical and then reaches the value with the count and the width trim as for a zero TC. The benches ``tc_rptc``, ``value_rptc``, ``tc_rntc`` and ``value_rntc`` drive each string with a 10 uA test current, and ``vamodel_rptc`` and ``vamodel_rntc`` compare each cell with its Verilog-A model, ``model/carts_rptc.va`` and ``model/carts_rntc.va``. The table below is read from ``build/signoff/carts_var/spec/table.md`` of the sign-off run of ``.ci/run`` on a clean clone of commit 73c1f4b. Every figure comes from the extracted netlist.
 
 .. list-table::
    :header-rows: 1
