@@ -878,7 +878,7 @@ def draw_block(block, resistor_file):
     npn = layout.create_cell("npn13G2", "SG13_dev", {})
     if npn is None:
         raise RuntimeError("SG13_dev npn13G2 PCell not found, so KLAYOUT_PATH must name the kit's libs.tech/klayout")
-    plan = centroid_plan(block.units, block.ratio)
+    plan = centroid_plan(block.units, schematic.reference_units(block) // block.units)
     array = place_npn_array(drawing, npn, plan)
     buses = place_buses(drawing, array)
 
