@@ -19,7 +19,7 @@ SIZE_carts_nested := --fit build/characterise/rppd_typ.json --mode free --w 0.5
 SIZE_carts_rptc := --fit build/characterise/rppd_typ.json
 SIZE_carts_rntc := --fit build/characterise/rppd_typ.json
 
-.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending corner-tc tc-chart clean
+.PHONY: views venv characterise size build schematic layout lef extract model typical picture signoff test test-unit lvs-klayout check-layout refresh-views lock pending examples corner-tc tc-chart clean
 
 views: venv characterise size build schematic layout lef extract model typical
 
@@ -110,14 +110,16 @@ check-layout: venv
 	done; \
 	exit $$status
 
-# value and TC of each design at the res corners for the manual, with carts_rzt as make views extracted it
-corner-tc: venv
+# the example cells that make views does not extract
+examples: venv
 	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt $(VARIANTS),$(DESIGNS))
+
+# value and TC of each design at the res corners for the manual, with the others as make views extracted them
+corner-tc: examples
 	$(VENV)/bin/python -m scripts.corner_tc $(DESIGNS)
 
 # R(T) / R(27 C) of each design at the res corners, drawn for the manual from the same netlists
-tc-chart: venv
-	$(RUN) signoff extract signoff/carts_var.toml $(filter-out carts_rzt $(VARIANTS),$(DESIGNS))
+tc-chart: examples
 	$(VENV)/bin/python -m scripts.tc_chart --out doc/tc_chart.png $(DESIGNS)
 
 pending: venv
@@ -125,7 +127,7 @@ pending: venv
 	@cat signoff/pending
 	$(VENV)/bin/python -m blocks.pending signoff/pending
 
-# views, unit tests, own checks and one whole sign-off run, each timed
+# views, unit tests, own checks and a whole sign-off run of each configuration, each timed
 test:
 	@total=$$(date +%s); \
 	for stage in views lvs-klayout check-layout test-unit signoff; do \
