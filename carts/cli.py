@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from .model import CartsError, NoBalancedUnit, is_cell_name
+from .model import CartsError, NoBalancedUnit, is_cell_name, units
 
 
 class _Parser(argparse.ArgumentParser):
@@ -102,7 +102,6 @@ def run_characterise(arguments):
 def run_size(arguments):
     from . import balance, characterise, design
     from .design import check_kit
-    from .model import units
 
     # target from options or design
     if arguments.like:
