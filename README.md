@@ -51,16 +51,18 @@ The design review table and its listed misses are in `doc/design_review.rst`.
 
 ## CI time
 
-A whole `.ci/run` on a clean clone of commit 37547b9 with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 12 min 39 s in `make test` on 2026-12-25. `make test` printed these stage times.
+A whole `.ci/run` on a clean clone of commit 17d540b with an empty HOME, pinned to two cores of this workplace's 8-core machine with `taskset -c 0,1`, took 15 min 13 s in `make test` on 2026-12-25. `make test` printed these stage times.
 
 | stage | time |
 |---|---|
-| `make views`, with the set-up of `.venv`, the block's layout, the LEF abstracts, the extraction of carts_rzt and cgm_bias and the resistor's model | 82 s |
-| the kit's KLayout LVS on carts_rzt, carts_nested and cgm_bias | 10 s |
+| `make views`, with the set-up of `.venv`, the block's layout, the LEF abstracts, the extraction of carts_rzt, cgm_bias, carts_rptc and carts_rntc and the three Verilog-A models | 99 s |
+| the kit's KLayout LVS on the seven resistor cells and cgm_bias | 28 s |
 | the own layout checks, guard ring, LU.b and wide-metal spacing | 1 s |
-| the unit tests, of which the kit's LVS on the 31 trees of up to four units took 87 s | 189 s |
-| the sign-off run of cgm_bias, of which extraction took 54 s, the specification's rows 214 s and the eight faults 255 s, and the run of carts_var, 10 s | 477 s |
-| `make test` in all | 759 s |
+| the unit tests, 1654 passed and 1 expected miss | 281 s |
+| the sign-off runs of cgm_bias (extraction 49 s, rows 182 s, eight faults 224 s), carts_var (its checks 32 s) and cgm_bias_trim (rows on the schematic 67 s, one fault 14 s) | 504 s |
+| `make test` in all | 913 s |
+
+The configuration of cgm_bias_trim alone, `signoff run -j 2 signoff/cgm_bias_trim.toml` pinned to two cores with `taskset -c 2,3`, took 86 s on the working tree of commit c82e72b.
 
 Each fault's build remakes only what its patch touches, with `make build`, `make layout` or `make model`, or nothing where the fault damages a built GDS. The same eight faults took 390 s on two cores in the run on a clean clone of commit 381c191, when every build but two called `make views`.
 
