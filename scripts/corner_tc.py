@@ -11,12 +11,29 @@ from carts.tc import T_REF, end_point_tc, value_at
 CORNERS = tuple(RESISTOR_CORNERS)
 
 
-def measure(cell, netlist, corner, folder):
-    """The resistance at 27 C and the end-point TC in ppm/C of a cell's netlist at one res corner."""
+def sweep(cell, netlist, corner, folder, label="corner_tc"):
+    """Temperatures in C and the resistance in ohm of a cell's netlist at one res corner."""
     deck = spice.corner_deck(cell, netlist, corner)
     temperatures, (values,) = spice.resistance_sweep(deck, Path(folder) / cell / corner, f"{cell}_{corner}", KIT,
-                                                     ["a"], "corner_tc")
+                                                     ["a"], label)
+    return temperatures, values
+
+
+def measure(cell, netlist, corner, folder):
+    """The resistance at 27 C and the end-point TC in ppm/C of a cell's netlist at one res corner."""
+    temperatures, values = sweep(cell, netlist, corner, folder)
     return value_at(temperatures, values, T_REF), end_point_tc(temperatures, values)
+
+
+def every_corner(cells, task, workers):
+    """task(cell, netlist, corner) for each cell's extracted netlist at every res corner, keyed by (cell, corner)."""
+    missing = [cell for cell in cells if not Path(f"build/extracted/{cell}.spice").is_file()]
+    if missing:
+        raise CartsError(f"build/extracted/{missing[0]}.spice not found, run signoff extract first")
+    jobs = [(cell, corner) for cell in cells for corner in CORNERS]
+    with spice.kit_environment(KIT), ThreadPoolExecutor(max_workers=workers) as pool:
+        results = pool.map(lambda job: task(job[0], f"build/extracted/{job[0]}.spice", job[1]), jobs)
+        return dict(zip(jobs, results))
 
 
 def main(argv=None):
@@ -28,20 +45,15 @@ def main(argv=None):
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     # every cell at every res corner
-    jobs = [(cell, corner) for cell in arguments.cells for corner in CORNERS]
     try:
-        missing = [cell for cell in arguments.cells if not Path(f"build/extracted/{cell}.spice").is_file()]
-        if missing:
-            raise CartsError(f"build/extracted/{missing[0]}.spice not found, run signoff extract first")
-        with spice.kit_environment(KIT), ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            results = list(pool.map(lambda job: measure(job[0], f"build/extracted/{job[0]}.spice", job[1],
-                                                        arguments.folder), jobs))
+        figures = every_corner(arguments.cells, lambda cell, netlist, corner: measure(cell, netlist, corner,
+                                                                                        arguments.folder),
+                               arguments.workers)
     except CartsError as error:
         print(f"corner_tc: {error}", file=sys.stderr)
         return 2
 
     # one row per cell
-    figures = dict(zip(jobs, results))
     print(f"{'cell':<16} {'R(27 C) ohm':>12} " + " ".join(f"{'TC ' + corner:>10}" for corner in CORNERS)
           + f" {'spread':>8}")
     for cell in arguments.cells:

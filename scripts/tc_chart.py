@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -9,24 +8,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot
 
-from carts import spice
-from carts.kit import KIT
 from carts.model import CartsError
 from carts.tc import T_REF, value_at
-from scripts.corner_tc import CORNERS
+from scripts.corner_tc import CORNERS, every_corner, sweep
 
 COLUMNS = 2
 PANEL_INCHES = (5.0, 3.4)
 DPI = 100
 COLOURS = {"typ": "black", "bcs": "tab:blue", "wcs": "tab:red"}
-
-
-def curve(cell, netlist, corner, folder):
-    """Temperatures in C and the resistance in ohm of a cell's netlist at one res corner."""
-    deck = spice.corner_deck(cell, netlist, corner)
-    temperatures, (values,) = spice.resistance_sweep(deck, Path(folder) / cell / corner, f"{cell}_{corner}", KIT,
-                                                     ["a"], "tc_chart")
-    return temperatures, [float(value) for value in values]
 
 
 def normalised(temperatures, values):
@@ -43,15 +32,10 @@ def end_point_slope(temperatures, ratios):
 
 def curves(cells, folder, workers):
     """Each cell's normalised curve at each res corner, keyed by (cell, corner)."""
-    missing = [cell for cell in cells if not Path(f"build/extracted/{cell}.spice").is_file()]
-    if missing:
-        raise CartsError(f"build/extracted/{missing[0]}.spice not found, run signoff extract first")
-
-    # every cell at every res corner
-    jobs = [(cell, corner) for cell in cells for corner in CORNERS]
-    with spice.kit_environment(KIT), ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda job: curve(job[0], f"build/extracted/{job[0]}.spice", job[1], folder), jobs))
-    return {job: (temperatures, normalised(temperatures, values)) for job, (temperatures, values) in zip(jobs, results)}
+    swept = every_corner(cells, lambda cell, netlist, corner: sweep(cell, netlist, corner, folder, "tc_chart"),
+                         workers)
+    return {job: (temperatures, normalised(temperatures, [float(value) for value in values]))
+            for job, (temperatures, values) in swept.items()}
 
 
 def draw(cells, figures, out):
