@@ -76,6 +76,8 @@ def test_mc_deck_steps_and_stops_where_the_reduction_reads():
 @pytest.mark.parametrize("deck, pattern", [
     ("startup.sp", r'^\s*echo\s+"\$&ibias"\s*>\s*startup_op\.dat\s*$'),
     ("startup.sp", r"^\s*wrdata\s+startup\.dat\s+ibias\s*$"),
+    ("startup.sp", r"^RSIG\s+0\s+sig\s+\{rsig\}\s*$"),
+    ("startup.sp", r"^CIN\s+sig\s+in\s+\{cin\}\s*$"),
     ("gm.sp", r'^\s*echo\s+"\$temperature \$&gm_s"\s*>>\s*gm\.dat\s*$'),
     ("gm.sp", r"^\s*foreach\s+temperature\s+-40\b.*\b27\b.*\b125\s*$"),
 ])

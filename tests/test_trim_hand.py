@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from kit_models import kit_model, string_by_hand
 
-from blocks.cgm_bias import bench, schematic
+from blocks.cgm_bias import bench, reductions, schematic
 from blocks.cgm_bias.block import PLAIN, RESISTOR_DESIGN, TRIMMED
 from carts import design, spice
 from carts.model import value_in_units
@@ -17,6 +17,9 @@ from project_copy import bench_project
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = 2 ** len(TRIMMED.trim.segments)
+
+# The start-up leaves 0.3 to 0.5 uA in its weak NMOS by design.
+STARTUP_STATIC = 0.4e-6
 
 # The comparison holds to about 0.01 %, while the LSB segment of 100 ohm counted twice where it is left in moves gm
 # by about 1 %, so 0.1 % sits ten times above the one and ten times below the other. A bypassed segment counted
@@ -40,11 +43,15 @@ def unit():
 
 
 @pytest.fixture(scope="module")
-def sweep(root):
-    folder = bench.run("trim", Corner(), root / "runs" / "trim", root, block=TRIMMED)
-    gms = read_table(folder / "trim_codes.dat", 2)[:, 1]
+def trim_run(root):
+    return bench.run("trim", Corner(), root / "runs" / "trim", root, block=TRIMMED)
+
+
+@pytest.fixture(scope="module")
+def sweep(trim_run):
+    gms = read_table(trim_run / "trim_codes.dat", 2)[:, 1]
     assert gms.size == CODES
-    return int(read_number(folder / "trim_choice.dat")), gms
+    return int(read_number(trim_run / "trim_choice.dat")), gms
 
 
 # The core's base currents and Early effect take about 1.1 % off ln 8 / R. cgm_bias with the trimmed block's npn
@@ -109,3 +116,14 @@ def test_trimmed_gm_at_typical_is_ln8_over_the_codes_resistance(root, unit, swee
     if not code & 1:
         twice = core_share * math.log(TRIMMED.ratio) / hand_resistance(code, unit, conductances, twice=0)
         assert gms[code] != pytest.approx(twice, rel=TOLERANCE)
+
+
+def test_supply_current_at_typical_is_three_branches_and_the_startup(root, unit, trim_run, sweep):
+    chosen, _ = sweep
+    temperatures, _, currents = read_table(trim_run / "trim_temp.dat", 3).T
+    (index,) = np.flatnonzero(np.isclose(temperatures, 27.0))
+    resistance = hand_resistance(chosen, unit, switch_conductances(root, chosen))
+    hand = 3 * reductions.hand_current(27.0, resistance) + STARTUP_STATIC
+
+    # 2 % of the hand value is about 0.3 uA, while the stage's branch left out takes a third off
+    assert currents[index] == pytest.approx(hand, rel=0.02)

@@ -63,7 +63,7 @@ def test_cases_are_the_generators_output(tmp_path):
     r'^\s*echo\s+"\$code \$&gm_s"\s*>>\s*trim_codes\.dat\s*$',
     r'^\s*echo\s+"\$chosen"\s*>\s*trim_choice\.dat\s*$',
     r'^\s*echo\s+"\$temperature \$&gm_s \$idd"\s*>>\s*trim_temp\.dat\s*$',
-    r"^\s*let\s+idd_a\s*=\s*-i\(vdd\)\s*$",
+    r"^\s*let\s+idd_a\s*=\s*-\(i\(vdd\)\s*\+\s*i\(vout\)\)\s*$",
     r"^\s*if\s+miss\s*<\s*\$best\s*$",
 ])
 def test_deck_writes_what_the_script_reads(pattern):

@@ -187,9 +187,18 @@ def test_refuses_a_bad_argument_or_environment(tmp_path, arguments, temperature,
     r'^\s*echo\s+"\$&ibias"\s*>\s*startup_op_code63\.dat\s*$',
     r"^\s*wrdata\s+startup_code63\.dat\s+ibias\s*$",
     r"^VDD\s+vdd\s+0\s+dc\s+\{vdd\}\s+pwl\(0 0 1u \{vdd\}\)\s*$",
+    r"^RSIG\s+0\s+sig\s+\{rsig\}\s*$",
+    r"^CIN\s+sig\s+in\s+\{cin\}\s*$",
 ])
 def test_deck_writes_what_the_script_reads(pattern):
     assert re.search(pattern, DECK.read_text(), re.MULTILINE)
+
+
+def test_deck_couples_in_as_the_plain_start_up_deck_does():
+    coupling = re.compile(r"^\.param\s+cin=.*$", re.MULTILINE)
+    (plain,) = coupling.findall((ROOT / "blocks" / "cgm_bias" / "startup.sp").read_text())
+    (trimmed,) = coupling.findall(DECK.read_text())
+    assert trimmed == plain
 
 
 # The stand-in draws each code's hand value at the full supply and follows the 1 us ramp, so each code enters

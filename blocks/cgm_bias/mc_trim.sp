@@ -2,8 +2,9 @@ cgm_bias_trim mismatch sample trimmed at 27 C by successive approximation, then 
 
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 VOUT out 0 dc {vdd} pwl(0 0 1u {vdd})
-* IN takes its AC signal from a current source and not through a coupling capacitor, because such a capacitor
-* charges through the base feed for about 18 us at -40 C and would hide the block's own start-up.
+* IN takes its AC signal from a current source and not through a coupling capacitor, which would charge through
+* the base feed during the start-up transient at the end. The startup_trim bench times the start-up with the
+* coupling that the datasheet allows.
 ISIG 0 in dc 0 ac 1u
 ET0 t0 0 vdd 0 0
 ET1 t1 0 vdd 0 0

@@ -2,6 +2,13 @@ cgm_bias_trim start-up from a supply ramp of 1 us at codes 0 and 63
 
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 VOUT out 0 dc {vdd} pwl(0 0 1u {vdd})
+
+* IN coupled as the datasheet's Ports table allows, from a source at 0 V. signoff's --at cin= and rsig=
+* replace these values, because signoff writes its parameters after the deck's own.
+.param cin=47p rsig=1k
+RSIG 0 sig {rsig}
+CIN sig in {cin}
+
 ET0 t0 0 vdd 0 0
 ET1 t1 0 vdd 0 0
 ET2 t2 0 vdd 0 0

@@ -48,7 +48,7 @@ end
 foreach temperature -40 -20 0 27 50 75 100 125
   option temp=$temperature
   op
-  let idd_a = -i(vdd)
+  let idd_a = -(i(vdd) + i(vout))
   set idd = "$&idd_a"
   ac lin 1 100k 100k
   let gm_s = abs(i(vout)) / abs(v(in))
