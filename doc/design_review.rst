@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table lists sixteen faults in the design of CARTS, DR1 to DR8 in the resistor tool, DR9 to DR13 in the bias block, DR14 and DR15 in the trimmed reference and DR16 in the resistor variants, with the test or run in this project that shows that each stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
+The table lists the faults in the design of CARTS, DR1 to DR8 in the resistor tool, DR9 to DR13 in the bias block, DR14 and DR15 in the trimmed reference, DR16 in the resistor variants, and two in the block's benches in its last row, with the test or run in this project that shows that each stays fixed. A finding is built when that guard exists and passes in ``make test``, and open when the part it guards has not landed yet.
 
 .. list-table::
    :header-rows: 1
@@ -74,6 +74,10 @@ The table lists sixteen faults in the design of CARTS, DR1 to DR8 in the resisto
    * - DR16
      - the sign fault could not reach the cell that its row simulates, since every cell is built from its pinned design file
      - the fault ``tc_sign_dropped`` in ``signoff/carts_var.toml``, whose build ``make resize-carts_rntc`` sizes carts_rntc again from its target with the patched sizer into its design file and draws it, caught by ``spec:rntc_tc``, and ``tests/test_sign_fault.py``, which shows that this build changes carts_rntc from 36 units of 0.505 by 0.83 um to another tree of longer units and leaves the design file unchanged without the patch
+     - built
+   * - coupled IN
+     - start-up benches left IN open, and the trim bench's supply current left out OUT
+     - rows ``startup`` and ``trim_startup`` with IN coupled as the datasheet's Ports table allows, and the supply current hand test of ``tests/test_trim_hand.py``
      - built
 
 Listed misses
